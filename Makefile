@@ -1,0 +1,58 @@
+# ALANO: netlists, co-simulation build, benches and tests
+
+CELLS   := alano_esd alano_buf alano_tsw alano_drv alano_bias
+BENCHES := function pin droop settle offset stab seq supply startup mode
+CONFIG  := signoff/alano.toml
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+COSIM    := build/seq/alano_seq_cosim.vvp
+
+.PHONY: all netlist cosim sim test tighten s2size signoff clean
+
+all: netlist cosim
+
+# NETLISTS from the xschem leaf cells
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat build/netlist/$*.log; rm -f $@; exit 1; }
+
+# SEQUENCER for the seq bench's co-simulation
+cosim: $(COSIM)
+
+$(COSIM): rtl/alano_seq.sv tb/alano_seq_cosim.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o $@ tb/alano_seq_cosim.sv rtl/alano_seq.sv
+
+# THE CHANNEL AT TYPICAL: every bench once, then the results table
+sim: all
+	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
+	@cat build/signoff/alano.sim.*/spec/table.md 2>/dev/null | sed -n '1,200p'
+
+# WHAT CI RUNS after signoff: measurement tests and the leakage known-answer cases
+test: all
+	tclsh tests/run.tcl
+
+# TOLERANCES TEN TIMES TIGHTER on the leakage benches; the record goes to docs/review.md by hand
+tighten: all
+	tclsh tests/tighten.tcl
+
+# S2 FEASIBILITY: on-resistance at slow_cold, hold leakage at fast_hot
+KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+s2size:
+	@mkdir -p build
+	printf '.lib %s ss\n.temp -40\n.param vdd=1.62\n' "$(KITLIB)" > build/kit.spice
+	ngspice -b -D ngbehavior=hsa -D ng_nomodcheck benches/s2_size.spice > build/s2size_slow_cold.log 2>&1
+	printf '.lib %s ff\n.temp 125\n.param vdd=1.98\n' "$(KITLIB)" > build/kit.spice
+	ngspice -b -D ngbehavior=hsa -D ng_nomodcheck benches/s2_size.spice > build/s2size_fast_hot.log 2>&1
+	@grep -hE '^(ron|leak|known)' build/s2size_slow_cold.log build/s2size_fast_hot.log
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

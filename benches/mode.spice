@@ -1,0 +1,41 @@
+alano mode bench: forward bias of the pin-side and S2 junctions on power-up, BOOT edges and full-scale pin steps
+.include $ROOT/spice/alano_channel.spice
+.include $ROOT/benches/kit_dnw.spice
+
+* SUPPLY: power-up with the pin at vdd-0.1 V, then down and up again with the pin at 0.1 V
+VDD vdd 0 PWL(0 0 1u {vdd} 52u {vdd} 53u 0 56u 0 57u {vdd})
+
+* PIN: proportional to the supply while it rises; to 0.1 V in hold at 26 us, full-scale up and down in track
+Vsrc src 0 PWL(0 0 1u {vdd-0.1} 26u {vdd-0.1} 26.002u 0.1 36u 0.1 36.002u {vdd-0.1} 40u {vdd-0.1} 40.002u 0.1)
+Rsrc src pin 10k
+
+* TRACK: hold from 24 us to 30 us; the controls follow the supply through its cycle
+Vtrack track_src 0 PWL(0 0 1u {vdd} 24u {vdd} 24.002u 0 30u 0 30.002u {vdd} 52u {vdd} 53u 0 56u 0 57u {vdd})
+Rtrack track_src track 1k
+
+* BOOT: on from power-up; off and on again at vdd-0.1 V (12 us, 17 us) and at 0.1 V (44 us, 48 us)
+Vboot boot_src 0 PWL(0 0 1u {vdd} 12u {vdd} 12.002u 0 17u 0 17.002u {vdd}
++ 44u {vdd} 44.002u 0 48u 0 48.002u {vdd} 52u {vdd} 53u 0 56u 0 57u {vdd})
+Rboot boot_src boot 1k
+
+Xdut pin out track boot vdd 0 alano_channel
+Cadc out 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(pin) v(vdd) v(xdut.xcore.gl) v(xdut.xcore.gu) v(xdut.xcore.mid) v(xdut.xcore.hold) v(xdut.xcore.xtsw.pw) v(xdut.xcore.xtsw.nw)
+tran 2n 70u 0 10n
+
+* FORWARD BIAS, anode minus cathode
+let j2 = v(xdut.xcore.gl) - v(pin)
+let j3 = v(pin) - v(xdut.xcore.gu)
+let s2n_mid = v(xdut.xcore.xtsw.pw) - v(xdut.xcore.mid)
+let s2n_hold = v(xdut.xcore.xtsw.pw) - v(xdut.xcore.hold)
+let s2n_dnw = v(xdut.xcore.xtsw.pw) - v(vdd)
+let s2p_mid = v(xdut.xcore.mid) - v(xdut.xcore.xtsw.nw)
+let s2p_hold = v(xdut.xcore.hold) - v(xdut.xcore.xtsw.nw)
+wrdata mode.dat j2 j3 s2n_mid s2n_hold s2n_dnw s2p_mid s2p_hold
+.endc
+.end

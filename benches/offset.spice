@@ -1,0 +1,29 @@
+alano offset bench: both buffers' offset in track with their loads, over a fine sweep of the pin
+.include $ROOT/spice/alano_channel.spice
+.include $ROOT/benches/kit_dnw.spice
+
+VDD vdd 0 {vdd}
+Vhigh lhigh 0 {vdd-0.1}
+
+Vsrc src 0 DC 0.1
+Rsrc src pin 10k
+Vtrack track 0 DC {vdd}
+Vboot boot 0 DC {vdd}
+Xdut pin out track boot vdd 0 alano_channel
+Cadc out 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let tmp = v(lhigh)
+set lhigh = "$&tmp"
+
+* SWEEP 0.1 V .. vdd-0.1 V in 10 mV steps: pin buffer GUARD - PIN, output buffer OUT - HOLD
+dc vsrc 0.1 $lhigh 0.01
+let osp = v(xdut.guard) - v(pin)
+let oso = v(out) - v(xdut.xcore.hold)
+wrdata offset.dat v(vdd) v(pin) osp oso
+.endc
+.end

@@ -1,0 +1,130 @@
+# Loop gain by Tian's double injection, and its margins.
+# A voltage probe Vi in series at the break and a current probe Ii into its loop
+# side, run once with each; T = -1 / (1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)).
+
+namespace eval loop {}
+
+# COMPLEX ARITHMETIC on {re im} pairs
+proc loop::mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc loop::div {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0} {
+        error "loop: division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+proc loop::add {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc loop::sub {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+# READ one AC run: "frequency v v i i" with real and imaginary columns.
+proc loop::read_run {path} {
+    if {![file readable $path]} {
+        error "loop: no data file $path"
+    }
+    set f [open $path r]
+    set lines [split [string trim [::read $f]] \n]
+    close $f
+    if {[llength $lines] < 3} {
+        error "loop: $path has fewer than two points"
+    }
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $header] != 5 || [lindex $header 0] ne "frequency"} {
+        error "loop: $path header is not 'frequency v v i i': $header"
+    }
+    set run {}
+    set n 1
+    foreach line [lrange $lines 1 end] {
+        incr n
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] != 5} {
+            error "loop: $path line $n has [llength $w] values, expected 5"
+        }
+        foreach value $w {
+            if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+                error "loop: $path line $n: '$value' is not a number"
+            }
+        }
+        lappend run [list [lindex $w 0] [lrange $w 1 2] [lrange $w 3 4]]
+    }
+    return $run
+}
+
+# T(f) from the voltage-injection run and the current-injection run.
+proc loop::tian {run1 run2} {
+    if {[llength $run1] != [llength $run2]} {
+        error "loop: the two runs have [llength $run1] and [llength $run2] points"
+    }
+    set result {}
+    foreach p1 $run1 p2 $run2 {
+        lassign $p1 f v1 i1
+        lassign $p2 f2 v2 i2
+        if {$f != $f2} {
+            error "loop: frequencies differ between runs ($f, $f2)"
+        }
+        set cross [loop::sub [loop::mul $i1 $v2] [loop::mul $v1 $i2]]
+        set den [loop::add [loop::add [loop::mul {2 0} $cross] $v1] $i2]
+        set inner [loop::sub {1 0} [loop::div {1 0} $den]]
+        set t [loop::div {-1 0} $inner]
+        lappend result [list $f $t]
+    }
+    return $result
+}
+
+# Unity-gain frequency, phase margin and low-frequency gain of T(f).
+# Phase is unwrapped from the first point; a loop that never crosses unity fails.
+proc loop::margins {tf} {
+    set pi [expr {acos(-1)}]
+    set prev_phase ""
+    set offset 0.0
+    set points {}
+    foreach p $tf {
+        lassign $p f t
+        lassign $t re im
+        set mag [expr {hypot($re, $im)}]
+        set phase [expr {atan2($im, $re) * 180 / $pi}]
+        if {$prev_phase ne ""} {
+            while {$phase + $offset - $prev_phase > 180} {
+                set offset [expr {$offset - 360}]
+            }
+            while {$phase + $offset - $prev_phase < -180} {
+                set offset [expr {$offset + 360}]
+            }
+        }
+        set phase [expr {$phase + $offset}]
+        set prev_phase $phase
+        lappend points [list $f $mag $phase]
+    }
+    lassign [lindex $points 0] f0 mag0 phase0
+    if {$mag0 <= 1} {
+        error "loop: loop gain at [format %g $f0] Hz is not above unity"
+    }
+    if {abs($phase0) > 45} {
+        error "loop: low-frequency phase is [format %.1f $phase0] deg, not a negative-feedback loop"
+    }
+    set prev [lindex $points 0]
+    foreach p [lrange $points 1 end] {
+        lassign $prev fa ma pa
+        lassign $p fb mb pb
+        if {$ma > 1 && $mb <= 1} {
+            set x [expr {log($ma) / (log($ma) - log($mb))}]
+            set fc [expr {exp(log($fa) + $x * (log($fb) - log($fa)))}]
+            set pc [expr {$pa + $x * ($pb - $pa)}]
+            return [list $fc [expr {180 + $pc}] [expr {20 * log10($mag0)}]]
+        }
+        set prev $p
+    }
+    error "loop: loop gain never falls through unity"
+}

@@ -1,0 +1,196 @@
+# Waveform reading and measurement for the channel benches' post scripts.
+# Every proc fails with an error on missing or malformed data: a figure is never
+# made up from an empty or partial record.
+
+namespace eval wave {}
+
+# READ
+# ngspice wrdata with wr_singlescale and wr_vecnames: a header line of names,
+# then one row of numbers per point. Returns a dict name -> list.
+proc wave::read {path} {
+    if {![file readable $path]} {
+        error "wave: no data file $path"
+    }
+    set f [open $path r]
+    set text [::read $f]
+    close $f
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 3} {
+        error "wave: $path has fewer than two points"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2} {
+        error "wave: $path has no header of vector names"
+    }
+    foreach name $names {
+        dict set data $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "wave: $path line $row has [llength $values] values, expected [llength $names]"
+        }
+        foreach name $names value $values {
+            if {![wave::number $value]} {
+                error "wave: $path line $row: '$value' is not a number"
+            }
+            dict lappend data $name $value
+        }
+    }
+    return $data
+}
+
+# A finite number: Tcl's 'string is double' also takes nan and inf.
+proc wave::number {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    return [expr {$value == $value && abs($value) < 1e300}]
+}
+
+proc wave::column {data name} {
+    if {![dict exists $data $name]} {
+        error "wave: no vector '$name' (have: [dict keys $data])"
+    }
+    return [dict get $data $name]
+}
+
+# SAMPLING
+# Linear interpolation of ys at x; x must lie inside the record.
+proc wave::at {xs ys x} {
+    set n [llength $xs]
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "wave: x = $x lies outside the record [lindex $xs 0] .. [lindex $xs end]"
+    }
+    set lo 0
+    set hi [expr {$n - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $xs $mid] <= $x} {
+            set lo $mid
+        } else {
+            set hi $mid
+        }
+    }
+    set x0 [lindex $xs $lo]
+    set x1 [lindex $xs $hi]
+    set y0 [lindex $ys $lo]
+    set y1 [lindex $ys $hi]
+    if {$x1 == $x0} {
+        return $y1
+    }
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# Times where ys crosses level, rising ("rise"), falling ("fall") or both ("any").
+proc wave::crossings {xs ys level dir} {
+    set result {}
+    set xp [lindex $xs 0]
+    set yp [lindex $ys 0]
+    foreach x [lrange $xs 1 end] y [lrange $ys 1 end] {
+        set up [expr {$yp < $level && $y >= $level}]
+        set down [expr {$yp > $level && $y <= $level}]
+        if {($up && $dir ne "fall") || ($down && $dir ne "rise")} {
+            lappend result [expr {$xp + double($level - $yp) * ($x - $xp) / ($y - $yp)}]
+        }
+        set xp $x
+        set yp $y
+    }
+    return $result
+}
+
+# Extremes of ys over x0 <= x <= x1, with the end points interpolated.
+proc wave::window {xs ys x0 x1} {
+    set values [list [wave::at $xs $ys $x0] [wave::at $xs $ys $x1]]
+    foreach x $xs y $ys {
+        if {$x > $x0 && $x < $x1} {
+            lappend values $y
+        }
+    }
+    return $values
+}
+
+proc wave::max_in {xs ys x0 x1} {
+    return [tcl::mathfunc::max {*}[wave::window $xs $ys $x0 $x1]]
+}
+
+# Mean of ys over x0 .. x1 by the trapezoid rule.
+proc wave::mean {xs ys x0 x1} {
+    if {$x1 <= $x0} {
+        error "wave: empty window $x0 .. $x1"
+    }
+    set points [list [list $x0 [wave::at $xs $ys $x0]]]
+    foreach x $xs y $ys {
+        if {$x > $x0 && $x < $x1} {
+            lappend points [list $x $y]
+        }
+    }
+    lappend points [list $x1 [wave::at $xs $ys $x1]]
+    set area 0.0
+    lassign [lindex $points 0] xp yp
+    foreach point [lrange $points 1 end] {
+        lassign $point x y
+        set area [expr {$area + 0.5 * ($y + $yp) * ($x - $xp)}]
+        set xp $x
+        set yp $y
+    }
+    return [expr {$area / ($x1 - $x0)}]
+}
+
+# PHASES
+# Intervals {start end} where a logic signal (0 .. vdd) is low, i.e. hold phases of
+# TRACK. A phase still open at the end of the record is dropped.
+proc wave::low_phases {xs ys level} {
+    set falls [wave::crossings $xs $ys $level fall]
+    set rises [wave::crossings $xs $ys $level rise]
+    set phases {}
+    foreach t0 $falls {
+        foreach t1 $rises {
+            if {$t1 > $t0} {
+                lappend phases [list $t0 $t1]
+                break
+            }
+        }
+    }
+    return $phases
+}
+
+proc wave::high_phases {xs ys level} {
+    set rises [wave::crossings $xs $ys $level rise]
+    set falls [wave::crossings $xs $ys $level fall]
+    set phases {}
+    foreach t0 $rises {
+        foreach t1 $falls {
+            if {$t1 > $t0} {
+                lappend phases [list $t0 $t1]
+                break
+            }
+        }
+    }
+    return $phases
+}
+
+# REPORT
+proc wave::figure {name value} {
+    if {![wave::number $value]} {
+        error "wave: figure $name is not a number: $value"
+    }
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Run a post script's body; any error exits non-zero so that the run fails.
+proc wave::guard {body} {
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "post: $message"
+        exit 1
+    }
+}
+
+proc wave::run_dir {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return $::env(SIGNOFF_DIR)
+}

@@ -1,0 +1,81 @@
+# loop.tcl and stab.tcl against a loop with an analytic answer:
+# T = 1000 / ((1 + s/p1)(1 + s/p2)), p1 = 10 kHz, p2 = 1/(2 pi 1k Cl)
+source [file join $test::root benches post loop.tcl]
+
+
+proc run_known {dir cl} {
+    set here [pwd]
+    cd $dir
+    set text [string map [list "cl=15.9p" "cl=$cl"] [test::slurp [file join $test::root tests cases tian_known.spice]]]
+    test::write $dir known.spice $text
+    set code [catch {exec ngspice -b known.spice > ngspice.log 2>@1}]
+    cd $here
+    return $code
+}
+
+proc test::slurp {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+proc analytic {cl} {
+    set pi [expr {acos(-1)}]
+    set p1 [expr {1 / (2 * $pi * 1e6 * 15.9e-12)}]
+    set p2 [expr {1 / (2 * $pi * 1e3 * $cl)}]
+    set lo 1e3
+    set hi 1e10
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($lo * $hi)}]
+        if {1000 / hypot(1, $f / $p1) / hypot(1, $f / $p2) > 1} {
+            set lo $f
+        } else {
+            set hi $f
+        }
+    }
+    return [list $f [expr {180 - (atan($f / $p1) + atan($f / $p2)) * 180 / $pi}]]
+}
+
+set dir_a [test::folder stab_loop_a]
+set dir_b [test::folder stab_loop_b]
+if {[run_known $dir_a 15.9p] || [run_known $dir_b 47.7p]} {
+    test::record stab_known_loop 0 "ngspice failed on the known loop"
+} else {
+    set run1 [loop::read_run [file join $dir_a run1.dat]]
+    set run2 [loop::read_run [file join $dir_a run2.dat]]
+    lassign [loop::margins [loop::tian $run1 $run2]] fc pm gain
+    lassign [analytic 15.9e-12] fc_ref pm_ref
+    test::record stab_known_pm [expr {abs($pm - $pm_ref) < 0.5}] "pm $pm, expected $pm_ref"
+    test::record stab_known_fc [expr {abs($fc / $fc_ref - 1) < 0.01}] "fc $fc, expected $fc_ref"
+    test::record stab_known_gain [expr {abs($gain - 60.0) < 0.05}] "gain $gain dB, expected 60"
+    test::record stab_runs_swapped [catch {loop::margins [loop::tian $run2 $run1]}] \
+        "swapped runs gave a margin"
+
+    # twelve cases, one with the slower load: the worst is picked whatever its place
+    lassign [analytic 47.7e-12] fc_b pm_b
+    foreach slow_case {1 9} name {stab_worst_first stab_worst_later} {
+        set dir [test::folder $name]
+        set idx ""
+        set n 0
+        foreach trk {1.8 0} {
+            foreach lev {0.1 0.9 1.7} {
+                foreach buffer {pin out} {
+                    incr n
+                    append idx "case $n $buffer $trk $lev\n"
+                    set src [expr {$n == $slow_case ? $dir_b : $dir_a}]
+                    file copy [file join $src run1.dat] [file join $dir stab_v_$n]
+                    file copy [file join $src run2.dat] [file join $dir stab_i_$n]
+                }
+            }
+        }
+        test::write $dir stab.idx $idx
+        set buffer_b [expr {$slow_case == 1 ? "pm_pin_track" : "pm_pin_hold"}]
+        set other [expr {$slow_case == 1 ? "pm_pin_hold" : "pm_pin_track"}]
+        test::expect $name stab.tcl $dir [list $buffer_b $pm_b $other $pm_ref pm_out_track $pm_ref gain_mid_db 60.0] 0.01
+    }
+
+    set dir [test::folder stab_missing_case]
+    test::write $dir stab.idx "case 1 pin 1.8 0.1\n"
+    test::expect_fail stab_too_few_cases stab.tcl $dir
+}

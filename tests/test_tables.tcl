@@ -1,0 +1,109 @@
+# pin.tcl, droop.tcl and offset.tcl on tables with known answers
+
+# PIN: ratio per level |i_ref| / |i_boot|; the worst is the smallest, in either order
+proc pin_table {dir pairs {tran ""}} {
+    set text ""
+    foreach {level boot ref} $pairs {
+        append text "point $level 1 $boot\npoint $level 0 $ref\n"
+    }
+    if {$tran eq ""} {
+        set tran "transient [lindex $pairs 6] 1 [lindex $pairs 7]"
+    }
+    append text "$tran\n"
+    test::write $dir pin.dat $text
+}
+
+set dir [test::folder pin_known]
+pin_table $dir {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.7 4e-12 -24e-12 0.9 -2e-12 30e-12 0.1 1e-12 -20e-12}
+test::expect pin_worst_high_level pin.tcl $dir {ratio_min 6.0 ratio_1 20.0 i_boot_pa_2 -2.0 i_ref_pa_3 -24.0 tran_dev_pa 0.0}
+
+set dir [test::folder pin_known_down]
+pin_table $dir {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.7 1e-12 -24e-12 0.9 -2e-12 30e-12 0.1 5e-12 -10e-12}
+test::expect pin_worst_last_level pin.tcl $dir {ratio_min 2.0 ratio_3 24.0}
+
+set dir [test::folder pin_tran_off]
+pin_table $dir {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.7 4e-12 -24e-12 0.9 -2e-12 30e-12 0.1 1e-12 -20e-12} \
+    "transient 1.7 1 5e-12"
+test::expect pin_transient_deviation pin.tcl $dir {tran_dev_pa 1.0}
+
+set dir [test::folder pin_unpaired]
+test::write $dir pin.dat "point 0.1 1 1e-12\npoint 0.1 1 2e-12\ntransient 0.1 1 1e-12\n"
+test::expect_fail pin_unpaired_points pin.tcl $dir
+
+set dir [test::folder pin_no_transient]
+pin_table $dir {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.7 4e-12 -24e-12 0.9 -2e-12 30e-12 0.1 1e-12 -20e-12} " "
+test::expect_fail pin_missing_transient pin.tcl $dir
+
+# DROOP: leakage (= -supplied current) over capacitance, signed; worst by magnitude
+proc droop_table {dir rows} {
+    set text ""
+    foreach {level isupply c} $rows {
+        append text "point $level $level $isupply $isupply $c\n"
+    }
+    test::write $dir droop.dat $text
+}
+
+set dir [test::folder droop_known]
+droop_table $dir {0.1 2e-12 5e-12 0.9 -1e-12 5e-12 1.7 -6e-12 4e-12 0.9 -1e-12 5e-12 0.1 2e-12 5e-12}
+test::expect droop_worst_high droop.tcl $dir {droop_max 1.5 droop_mvms_1 -0.4 leak_pa_3 6.0 droop_mvms_3 1.5 c_hold_pf 5.0}
+
+set dir [test::folder droop_known_last]
+droop_table $dir {0.1 2e-12 5e-12 0.9 -1e-12 5e-12 1.7 -1e-12 4e-12 0.9 -1e-12 5e-12 0.1 10e-12 5e-12}
+test::expect droop_worst_last droop.tcl $dir {droop_max 2.0 droop_mvms_5 -2.0}
+
+set dir [test::folder droop_not_forced]
+test::write $dir droop.dat "point 0.1 0.2 1e-12 1e-12 5e-12\npoint 0.9 0.9 1e-12 1e-12 5e-12\npoint 1.7 1.7 1e-12 1e-12 5e-12\npoint 0.9 0.9 1e-12 1e-12 5e-12\npoint 0.1 0.1 1e-12 1e-12 5e-12\n"
+test::expect_fail droop_hold_off_level droop.tcl $dir
+
+set dir [test::folder droop_short]
+droop_table $dir {0.1 2e-12 5e-12 0.9 -1e-12 5e-12}
+test::expect_fail droop_too_few_levels droop.tcl $dir
+
+# OFFSET: worst of both buffers at 0.1 V, vdd/2 and vdd-0.1 V, and over the sweep
+proc offset_sweep {dir levels peaks {vdd 1.8}} {
+    set v {}
+    set a {}
+    set b {}
+    set n [expr {int(round(($vdd - 0.2) / 0.01))}]
+    for {set i 0} {$i <= $n} {incr i} {
+        set p [expr {0.1 + 0.01 * $i}]
+        lappend v $p
+        set x 0.0001
+        set y -0.0001
+        foreach {level pb ob} $levels {
+            if {abs($p - $level) < 1e-9} {
+                set x $pb
+                set y $ob
+            }
+        }
+        foreach {at pa po} $peaks {
+            if {abs($p - $at) < 1e-9} {
+                set x $pa
+                set y $po
+            }
+        }
+        lappend a $x
+        lappend b $y
+    }
+    set vd [lrepeat [llength $v] $vdd]
+    test::wrdata $dir offset.dat {v-sweep v(vdd) v(pin) osp oso} [list $v $vd $v $a $b]
+}
+
+set dir [test::folder offset_known]
+offset_sweep $dir {0.1 0.001 -0.002 0.9 0.0005 0.0003 1.7 -0.0035 0.001} {1.3 0.004 -0.006}
+test::expect offset_worst_pin_buffer offset.tcl $dir {offset_max 3.5 offset_out_mv_1 -2.0 offset_pin_mv_2 0.5 offset_sweep 6.0}
+
+set dir [test::folder offset_known_out]
+offset_sweep $dir {0.1 0.001 -0.0042 0.9 0.0005 0.0003 1.7 -0.0015 0.001} {0.5 -0.007 0.001}
+test::expect offset_worst_out_buffer offset.tcl $dir {offset_max 4.2 offset_sweep 7.0}
+
+set dir [test::folder offset_slow_cold_levels]
+offset_sweep $dir {0.1 0.001 0.0 0.81 -0.002 0.0 1.52 0.0 0.0025} {} 1.62
+test::expect offset_levels_follow_vdd offset.tcl $dir {offset_pin_mv_2 -2.0 offset_out_mv_3 2.5 offset_max 2.5}
+
+set dir [test::folder offset_short]
+test::wrdata $dir offset.dat {v-sweep v(vdd) v(pin) osp oso} {{0.1 0.2} {1.8 1.8} {0.1 0.2} {0 0} {0 0}}
+test::expect_fail offset_short_sweep offset.tcl $dir
+
+set dir [test::folder offset_missing]
+test::expect_fail offset_missing_file offset.tcl $dir

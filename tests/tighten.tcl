@@ -1,0 +1,73 @@
+# Leakage benches with tolerances ten times tighter: copies of pin, droop and seq with
+# gmin, abstol and reltol divided by 10, run at tt and 125 C next to the plain decks.
+# Prints each figure both ways and the largest relative move.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set out build/tighten
+file mkdir $out/benches
+
+proc slurp {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+proc spit {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+set benches {pin droop seq}
+foreach bench $benches {
+    set deck [slurp benches/$bench.spice]
+    set tight [string map {{gmin=1e-15 abstol=1e-15 reltol=1e-5} {gmin=1e-16 abstol=1e-16 reltol=1e-6}} $deck]
+    if {$tight eq $deck} {
+        puts stderr "tighten: no tolerance line in benches/$bench.spice"
+        exit 1
+    }
+    spit $out/benches/$bench.spice $tight
+}
+set config [slurp signoff/alano.toml]
+foreach bench $benches {
+    set config [string map [list "deck = \"benches/$bench.spice\"" "deck = \"$out/benches/$bench.spice\""] $config]
+}
+spit $out/alano.toml $config
+
+proc figures {config bench folder} {
+    set code [catch {exec signoff sim $config $bench --corner tt --at temp=125 --out $folder 2>@1} output]
+    set result {}
+    foreach line [split $output \n] {
+        if {[regexp "^$bench tt\[^:\]*: (.*)$" $line -> list]} {
+            foreach item [split $list ,] {
+                if {[regexp {^\s*(\S+)=(\S+)\s*$} $item -> name value]} {
+                    dict set result $name $value
+                }
+            }
+        }
+    }
+    if {[dict size $result] == 0} {
+        puts stderr "tighten: $bench gave no figures:\n$output"
+        exit 1
+    }
+    return $result
+}
+
+set worst 0.0
+foreach bench $benches {
+    set plain [figures signoff/alano.toml $bench $out/plain_$bench]
+    set tight [figures $out/alano.toml $bench $out/tight_$bench]
+    dict for {name value} $plain {
+        if {![dict exists $tight $name]} {
+            puts stderr "tighten: $bench.$name missing from the tight run"
+            exit 1
+        }
+        set other [dict get $tight $name]
+        set move [expr {abs($other - $value) / max(abs($value), 1e-30)}]
+        set worst [expr {max($worst, $move)}]
+        puts [format "%-8s %-22s plain %-14s tight %-14s move %.2f%%" $bench $name $value $other [expr {100 * $move}]]
+    }
+}
+puts [format "largest move %.2f%%" [expr {100 * $worst}]]

@@ -1,0 +1,410 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {alano_buf: rail-to-rail unity-gain buffer (XBP pin buffer, XBO output buffer). Ports INP INN OUT IBIAS VDD VSS; unity gain by INN=OUT above.
+nfet/pfet_01v8_lvt input pairs with current spill-over (switch MSW, hand-over vref from the PMOS replica MR1 + RR: VDD - Vsg,p - Vdsat - margin),
+folded-cascode summing stage with floating current source (MFP, MFN), Monticelli class-AB output (MAP, MAN floating control), cascoded Miller CC1, CC2.
+IBIAS: the bias block sinks 10 uA (tt) out of the diode MB0; every current here is a mirror of it (tail 30, fold tops 8 + I_sw/2 each, stacks 2.5 each).
+Class-AB loop, floating sources and cascodes are lvt. Current sources and mirrors are standard Vt (pfet Avt 5.9, nfet 3.4 mV.um against lvt pfet 13.9).
+Junction areas: every MOS keeps the symbol's ad/as/pd/ps (0.29 um diffusion per finger side, from W and nf).} -1400 -2000 0 0 0.3 0.3 {}
+T {Stack table (rev 2), ss, 1.62 V, -40 C, IBIAS 8.0 uA (headroom left = Vds - Vdsat, op of bench buf2/mkstack.sh):
+input 0.81 V  NMOS pair only: MNT +0.00 (tightest) | MN1 +1.10 | MPF2 +0.13 | MPS2 +0.14 | MP6 +0.52 | MN6 +0.30 | MN4 +0.15 | MAP +0.13, MAN +0.10
+              AB stacks: MNAB +0.006 (tight, unchanged from rev 1) | MPAB +0.15 | MFP +0.08
+input 0.10 V  PMOS pair only: MPT +0.53 | MP1 +0.58 | MN4, MN3 +0.12 (23 uA) | MPF2 +0.13 | MPS2 off | MNO +0.045 | MNT -0.03 (off, no current)
+input 1.52 V  MN1 +0.47 | MAN +0.02 | MAP +0.07 | MPO -0.11 (output in triode at the rail, as rev 1)
+rev 2: the fold tops carry I0 + I_sw/2 (MPF + MPS), the summing current stays I0 in both pair regions.} -1400 -1620 0 0 0.25 0.25 {}
+T {Estimated wire loads (CW*): 0.1 fF per um of estimated route, route from the core floor plan (pairs common-centroid in the middle,
+CC1/CC2 at the output side): OUT 80 um, INP/INN 50 um, ptail 50 um, fr/br 40 um, gp/gn 30 um, fl/bl 30 um.} -1400 -1100 0 0 0.25 0.25 {}
+C {ipin.sym} -1300 -800 0 0 {name=p1 lab=INP}
+C {ipin.sym} -1300 -750 0 0 {name=p2 lab=INN}
+C {opin.sym} -1150 -800 0 0 {name=p3 lab=OUT}
+C {iopin.sym} -1300 -700 0 0 {name=p4 lab=IBIAS}
+C {iopin.sym} -1300 -650 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -1300 -600 0 0 {name=p6 lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=MB0 L=4 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -830 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 -800 0 0 {name=l2 lab=IBIAS}
+C {lab_pin.sym} 20 -770 0 1 {name=l3 lab=IBIAS}
+C {lab_pin.sym} 20 -800 0 1 {name=l4 lab=VDD}
+T {IBIAS diode, 10 uA: W/L 10 keeps
+Vsg low for the bias sink; L=4 for
+mirror accuracy (unit 10 um per 2.5 uA)} -60 -740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 400 -800 0 0 {name=MB1 L=4 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -830 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 380 -800 0 0 {name=l6 lab=IBIAS}
+C {lab_pin.sym} 420 -770 0 1 {name=l7 lab=vbn}
+C {lab_pin.sym} 420 -800 0 1 {name=l8 lab=VDD}
+T {2.5 uA (1 unit) into the NMOS
+reference MB2} 340 -740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 800 -800 0 0 {name=MPT L=4 W=120 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -830 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 780 -800 0 0 {name=l10 lab=IBIAS}
+C {lab_pin.sym} 820 -770 0 1 {name=l11 lab=ptail}
+C {lab_pin.sym} 820 -800 0 1 {name=l12 lab=VDD}
+T {input tail 30 uA (12 units): slew
+I_tail/(CC1+CC2), 18 uA at slow_cold;
+Vsd 0.26 V at 0.81 V, slow_cold (stack table)} 740 -740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -800 0 0 {name=MPF1 L=4 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -830 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 1180 -800 0 0 {name=l14 lab=IBIAS}
+C {lab_pin.sym} 1220 -770 0 1 {name=l15 lab=fl}
+C {lab_pin.sym} 1220 -800 0 1 {name=l16 lab=VDD}
+T {fold top fixed part I0 = 8 uA (3.2 units):
+the summing current; MPS1 adds I_sw/2, so the
+fold top is 8 uA in the PMOS-pair region (rev 2)} 1140 -740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -800 0 0 {name=MPF2 L=4 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -830 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 1580 -800 0 0 {name=l18 lab=IBIAS}
+C {lab_pin.sym} 1620 -770 0 1 {name=l19 lab=fr}
+C {lab_pin.sym} 1620 -800 0 1 {name=l20 lab=VDD}
+T {matched to MPF1 (own device,
+no m=); 8 uA as MPF1} 1540 -740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -800 0 0 {name=MPAB L=4 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -830 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 1980 -800 0 0 {name=l22 lab=IBIAS}
+C {lab_pin.sym} 2020 -770 0 1 {name=l23 lab=vabn}
+C {lab_pin.sym} 2020 -800 0 1 {name=l24 lab=VDD}
+T {2.5 uA into the NMOS class-AB stack;
+Vsd 0.30 V (+0.18) at slow_cold} 1940 -740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -800 0 0 {name=MPBC L=4 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -830 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 2380 -800 0 0 {name=l26 lab=IBIAS}
+C {lab_pin.sym} 2420 -770 0 1 {name=l27 lab=vbnc}
+C {lab_pin.sym} 2420 -800 0 1 {name=l28 lab=VDD}
+T {2.5 uA into the NMOS cascode
+bias MBNC} 2340 -740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -800 0 0 {name=MR1 L=5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 -830 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 2780 -800 0 0 {name=l30 lab=rp}
+C {lab_pin.sym} 2820 -770 0 1 {name=l31 lab=rp}
+C {lab_pin.sym} 2820 -800 0 1 {name=l32 lab=VDD}
+T {PMOS pair replica: same L, same current
+density (2.5 uA in W=8 vs 15 uA in W=48)
+gives VDD - Vsg,p of the pair} 2740 -740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 3200 -800 0 0 {name=RR W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3200 -830 0 1 {name=l33 lab=rp}
+C {lab_pin.sym} 3200 -770 0 1 {name=l34 lab=vref}
+C {lab_pin.sym} 3180 -800 0 0 {name=l35 lab=VSS}
+T {Vdsat + margin ~0.3 V at 2.5 uA;
+constant-gm bias: I*R tracks Vov
+so vref stays inside the overlap} 3140 -740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -800 0 0 {name=MBP1 L=1 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 -830 0 1 {name=l36 lab=VDD}
+C {lab_pin.sym} 3580 -800 0 0 {name=l37 lab=ap}
+C {lab_pin.sym} 3620 -770 0 1 {name=l38 lab=ap}
+C {lab_pin.sym} 3620 -800 0 1 {name=l39 lab=VDD}
+T {replica of MPO (1:12, same L):
+sets Iq 30 uA with MBP2/MAP} 3540 -740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -800 0 0 {name=MBPC L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4020 -830 0 1 {name=l40 lab=VDD}
+C {lab_pin.sym} 3980 -800 0 0 {name=l41 lab=vbpc}
+C {lab_pin.sym} 4020 -770 0 1 {name=l42 lab=vbpc}
+C {lab_pin.sym} 4020 -800 0 1 {name=l43 lab=VDD}
+T {W/L 0.5 at 2.5 uA: Vsg 0.2-0.3 V above the
+cascodes' Vsg, which is the fold tops' Vsd} 3940 -740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 -800 0 0 {name=MPO L=1 W=18 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4420 -830 0 1 {name=l44 lab=VDD}
+C {lab_pin.sym} 4380 -800 0 0 {name=l45 lab=gp}
+C {lab_pin.sym} 4420 -770 0 1 {name=l46 lab=OUT}
+C {lab_pin.sym} 4420 -800 0 1 {name=l47 lab=VDD}
+T {output PMOS, Iq 30 uA (tt, mid): gm for the
+2.3 pF pole; L=1 keeps Vsg above Vsd(MPF2)
++ Vdsat(MP6) at fast_hot} 4340 -740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=MP1 L=5 W=48 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -480 0 1 {name=l48 lab=ptail}
+C {lab_pin.sym} -20 -450 0 0 {name=l49 lab=INP}
+C {lab_pin.sym} 20 -420 0 1 {name=l50 lab=br}
+C {lab_pin.sym} 20 -450 0 1 {name=l51 lab=ptail}
+T {PMOS pair half: WL 240, sigma(Vos) 1.27 mV
+(Avt 13.9 mV.um); larger WL loads OUT through
+Cgs and costs PM (0.75 mV needs WL 690)} -60 -390 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -450 0 0 {name=MP2 L=5 W=48 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -480 0 1 {name=l52 lab=ptail}
+C {lab_pin.sym} 380 -450 0 0 {name=l53 lab=INN}
+C {lab_pin.sym} 420 -420 0 1 {name=l54 lab=bl}
+C {lab_pin.sym} 420 -450 0 1 {name=l55 lab=ptail}
+T {matched half; own well on ptail
+(no body effect, Cgb bootstrapped)} 340 -390 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -450 0 0 {name=MSW L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -480 0 1 {name=l56 lab=ptail}
+C {lab_pin.sym} 780 -450 0 0 {name=l57 lab=vref}
+C {lab_pin.sym} 820 -420 0 1 {name=l58 lab=nsw}
+C {lab_pin.sym} 820 -450 0 1 {name=l59 lab=ptail}
+T {spill-over switch: W/L 40 takes the whole
+tail within ~0.1 V above vref; well on ptail
+like the pair so the hand-over is at vref} 740 -390 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -450 0 0 {name=MP5 L=0.5 W=14 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -480 0 1 {name=l60 lab=fl}
+C {lab_pin.sym} 1180 -450 0 0 {name=l61 lab=vbpc}
+C {lab_pin.sym} 1220 -420 0 1 {name=l62 lab=xl}
+C {lab_pin.sym} 1220 -450 0 1 {name=l63 lab=VDD}
+T {top cascode: small W for a high
+fold-node pole (bigger W cost PM)} 1140 -390 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -450 0 0 {name=MP6 L=0.5 W=14 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 -480 0 1 {name=l64 lab=fr}
+C {lab_pin.sym} 1580 -450 0 0 {name=l65 lab=vbpc}
+C {lab_pin.sym} 1620 -420 0 1 {name=l66 lab=gp}
+C {lab_pin.sym} 1620 -450 0 1 {name=l67 lab=VDD}
+T {as MP5; its source fr takes CC1
+(cascoded Miller)} 1540 -390 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -450 0 0 {name=MBP2 L=0.5 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 -480 0 1 {name=l68 lab=ap}
+C {lab_pin.sym} 1980 -450 0 0 {name=l69 lab=vabp}
+C {lab_pin.sym} 2020 -420 0 1 {name=l70 lab=vabp}
+C {lab_pin.sym} 2020 -450 0 1 {name=l71 lab=ap}
+T {replica of MAP (1:2): low density and well
+on source so 2 Vsg fit in 1.62 V at -40 C} 1940 -390 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -450 0 0 {name=MFP L=0.5 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 -480 0 1 {name=l72 lab=xl}
+C {lab_pin.sym} 2380 -450 0 0 {name=l73 lab=vabp}
+C {lab_pin.sym} 2420 -420 0 1 {name=l74 lab=yl}
+C {lab_pin.sym} 2420 -450 0 1 {name=l75 lab=xl}
+T {floating current source, P half:
+copy of MAP so xl, yl track gp, gn} 2340 -390 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -450 0 0 {name=MAP L=0.5 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 -480 0 1 {name=l76 lab=gp}
+C {lab_pin.sym} 2780 -450 0 0 {name=l77 lab=vabp}
+C {lab_pin.sym} 2820 -420 0 1 {name=l78 lab=gn}
+C {lab_pin.sym} 2820 -450 0 1 {name=l79 lab=gp}
+T {class-AB control P: 2x MBP2 for a
+5 uA share of the 10 uA summing current} 2740 -390 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3200 -480 0 1 {name=l80 lab=fr}
+C {lab_pin.sym} 3200 -420 0 1 {name=l81 lab=OUT}
+T {cascoded Miller, 0.66 pF: f_u 11-13 MHz
+at slow_cold, PM >= 55 at fast_hot;
+bottom plate on OUT (driven)} 3140 -390 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3600 -480 0 1 {name=l82 lab=br}
+C {lab_pin.sym} 3600 -420 0 1 {name=l83 lab=OUT}
+T {as CC1, into the bottom fold node} 3540 -390 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=MN1 L=6.5 W=12 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l84 lab=fr}
+C {lab_pin.sym} -20 -100 0 0 {name=l85 lab=INP}
+C {lab_pin.sym} 20 -70 0 1 {name=l86 lab=ntail}
+C {lab_pin.sym} 20 -100 0 1 {name=l87 lab=VSS}
+T {NMOS pair half: WL 78, sigma(Vos) 0.87 mV
+(Avt 5.5 mV.um); W/L 1.8 lowers gm/Id so
+f_u with the NMOS pair matches the PMOS one} -60 -40 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=MN2 L=6.5 W=12 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -130 0 1 {name=l88 lab=fl}
+C {lab_pin.sym} 380 -100 0 0 {name=l89 lab=INN}
+C {lab_pin.sym} 420 -70 0 1 {name=l90 lab=ntail}
+C {lab_pin.sym} 420 -100 0 1 {name=l91 lab=VSS}
+T {matched half} 340 -40 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=MFN L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 1 {name=l92 lab=xl}
+C {lab_pin.sym} 780 -100 0 0 {name=l93 lab=vabn}
+C {lab_pin.sym} 820 -70 0 1 {name=l94 lab=yl}
+C {lab_pin.sym} 820 -100 0 1 {name=l95 lab=VSS}
+T {floating current source, N half:
+copy of MAN} 740 -40 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -100 0 0 {name=MAN L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -130 0 1 {name=l96 lab=gp}
+C {lab_pin.sym} 1180 -100 0 0 {name=l97 lab=vabn}
+C {lab_pin.sym} 1220 -70 0 1 {name=l98 lab=gn}
+C {lab_pin.sym} 1220 -100 0 1 {name=l99 lab=VSS}
+T {class-AB control N: 2x MBN2} 1140 -40 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -100 0 0 {name=MN5 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 -130 0 1 {name=l100 lab=yl}
+C {lab_pin.sym} 1580 -100 0 0 {name=l101 lab=vbnc}
+C {lab_pin.sym} 1620 -70 0 1 {name=l102 lab=bl}
+C {lab_pin.sym} 1620 -100 0 1 {name=l103 lab=VSS}
+T {bottom cascode, mirror input side;
+small W for a high pole} 1540 -40 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -100 0 0 {name=MN6 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 -130 0 1 {name=l104 lab=gn}
+C {lab_pin.sym} 1980 -100 0 0 {name=l105 lab=vbnc}
+C {lab_pin.sym} 2020 -70 0 1 {name=l106 lab=br}
+C {lab_pin.sym} 2020 -100 0 1 {name=l107 lab=VSS}
+T {as MN5; source br takes CC2} 1940 -40 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -100 0 0 {name=MBN2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 -130 0 1 {name=l108 lab=vabn}
+C {lab_pin.sym} 2380 -100 0 0 {name=l109 lab=vabn}
+C {lab_pin.sym} 2420 -70 0 1 {name=l110 lab=an}
+C {lab_pin.sym} 2420 -100 0 1 {name=l111 lab=VSS}
+T {replica of MAN (1:2), 2.5 uA} 2340 -40 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MB2 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 220 0 1 {name=l112 lab=vbn}
+C {lab_pin.sym} -20 250 0 0 {name=l113 lab=vbn}
+C {lab_pin.sym} 20 280 0 1 {name=l114 lab=VSS}
+C {lab_pin.sym} 20 250 0 1 {name=l115 lab=VSS}
+T {NMOS reference, 2.5 uA; L=4 as its
+mirrors MNR, MNAB, MNBC} -60 310 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=MNSW L=4 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 220 0 1 {name=l116 lab=nsw}
+C {lab_pin.sym} 380 250 0 0 {name=l117 lab=nsw}
+C {lab_pin.sym} 420 280 0 1 {name=l118 lab=VSS}
+C {lab_pin.sym} 420 250 0 1 {name=l119 lab=VSS}
+T {takes the steered tail current;
+W/L 7.5: Vov ~0.15 V} 340 310 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MNT L=4 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 220 0 1 {name=l120 lab=ntail}
+C {lab_pin.sym} 780 250 0 0 {name=l121 lab=nsw}
+C {lab_pin.sym} 820 280 0 1 {name=l122 lab=VSS}
+C {lab_pin.sym} 820 250 0 1 {name=l123 lab=VSS}
+T {NMOS tail 1:1: Vds 0.13 V (+0.02 over
+Vdsat) at 0.81 V, slow_cold: tightest} 740 310 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=MNR L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 220 0 1 {name=l124 lab=vref}
+C {lab_pin.sym} 1180 250 0 0 {name=l125 lab=vbn}
+C {lab_pin.sym} 1220 280 0 1 {name=l126 lab=VSS}
+C {lab_pin.sym} 1220 250 0 1 {name=l127 lab=VSS}
+T {2.5 uA through MR1 and RR} 1140 310 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MN3 L=1.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 220 0 1 {name=l128 lab=bl}
+C {lab_pin.sym} 1580 250 0 0 {name=l129 lab=yl}
+C {lab_pin.sym} 1620 280 0 1 {name=l130 lab=VSS}
+C {lab_pin.sym} 1620 250 0 1 {name=l131 lab=VSS}
+T {bottom mirror, 8-23 uA: L=1.5 W=12: L=1 gave
+sigma(Vos) 4.5 mV at 0.1 V (short-L mismatch), L=2 W=32
+cost 10 deg at fast_hot mid (yl pole); this is between} 1540 310 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=MN4 L=1.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 220 0 1 {name=l132 lab=br}
+C {lab_pin.sym} 1980 250 0 0 {name=l133 lab=yl}
+C {lab_pin.sym} 2020 280 0 1 {name=l134 lab=VSS}
+C {lab_pin.sym} 2020 250 0 1 {name=l135 lab=VSS}
+T {matched to MN3 (own device)} 1940 310 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=MNAB L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 220 0 1 {name=l136 lab=vabp}
+C {lab_pin.sym} 2380 250 0 0 {name=l137 lab=vbn}
+C {lab_pin.sym} 2420 280 0 1 {name=l138 lab=VSS}
+C {lab_pin.sym} 2420 250 0 1 {name=l139 lab=VSS}
+T {2.5 uA under the PMOS class-AB
+stack; Vds 0.17 V at slow_cold} 2340 310 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 250 0 0 {name=MBN1 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 220 0 1 {name=l140 lab=an}
+C {lab_pin.sym} 2780 250 0 0 {name=l141 lab=an}
+C {lab_pin.sym} 2820 280 0 1 {name=l142 lab=VSS}
+C {lab_pin.sym} 2820 250 0 1 {name=l143 lab=VSS}
+T {replica of MNO (1:10, same L)} 2740 310 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 3200 250 0 0 {name=MNBC L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 220 0 1 {name=l144 lab=vbpc}
+C {lab_pin.sym} 3180 250 0 0 {name=l145 lab=vbn}
+C {lab_pin.sym} 3220 280 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 3220 250 0 1 {name=l147 lab=VSS}
+T {2.5 uA for MBPC} 3140 310 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 3600 250 0 0 {name=MBNC L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 220 0 1 {name=l148 lab=vbnc}
+C {lab_pin.sym} 3580 250 0 0 {name=l149 lab=vbnc}
+C {lab_pin.sym} 3620 280 0 1 {name=l150 lab=VSS}
+C {lab_pin.sym} 3620 250 0 1 {name=l151 lab=VSS}
+T {standard Vt diode against lvt cascodes:
+bl, br at 0.2-0.35 V keep MN3/MN4 saturated
+and the PMOS pair drains below gate + Vt} 3540 310 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 250 0 0 {name=MNO L=0.5 W=30 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4020 220 0 1 {name=l152 lab=OUT}
+C {lab_pin.sym} 3980 250 0 0 {name=l153 lab=gn}
+C {lab_pin.sym} 4020 280 0 1 {name=l154 lab=VSS}
+C {lab_pin.sym} 4020 250 0 1 {name=l155 lab=VSS}
+T {output NMOS, Iq 30 uA; weak inversion,
+sinks the 2 pF load edges} 3940 310 0 0 0.2 0.2 {}
+
+C {devices/capa.sym} 0 650 0 0 {name=CW1 m=1 value=8f}
+C {lab_pin.sym} 0 620 0 1 {name=l156 lab=OUT}
+C {lab_pin.sym} 0 680 0 1 {name=l157 lab=VSS}
+C {devices/capa.sym} 300 650 0 0 {name=CW2 m=1 value=5f}
+C {lab_pin.sym} 300 620 0 1 {name=l158 lab=INP}
+C {lab_pin.sym} 300 680 0 1 {name=l159 lab=VSS}
+C {devices/capa.sym} 600 650 0 0 {name=CW3 m=1 value=5f}
+C {lab_pin.sym} 600 620 0 1 {name=l160 lab=INN}
+C {lab_pin.sym} 600 680 0 1 {name=l161 lab=VSS}
+C {devices/capa.sym} 900 650 0 0 {name=CW4 m=1 value=5f}
+C {lab_pin.sym} 900 620 0 1 {name=l162 lab=ptail}
+C {lab_pin.sym} 900 680 0 1 {name=l163 lab=VSS}
+C {devices/capa.sym} 1200 650 0 0 {name=CW5 m=1 value=4f}
+C {lab_pin.sym} 1200 620 0 1 {name=l164 lab=fr}
+C {lab_pin.sym} 1200 680 0 1 {name=l165 lab=VSS}
+C {devices/capa.sym} 1500 650 0 0 {name=CW6 m=1 value=4f}
+C {lab_pin.sym} 1500 620 0 1 {name=l166 lab=br}
+C {lab_pin.sym} 1500 680 0 1 {name=l167 lab=VSS}
+C {devices/capa.sym} 1800 650 0 0 {name=CW7 m=1 value=3f}
+C {lab_pin.sym} 1800 620 0 1 {name=l168 lab=gp}
+C {lab_pin.sym} 1800 680 0 1 {name=l169 lab=VSS}
+C {devices/capa.sym} 2100 650 0 0 {name=CW8 m=1 value=3f}
+C {lab_pin.sym} 2100 620 0 1 {name=l170 lab=gn}
+C {lab_pin.sym} 2100 680 0 1 {name=l171 lab=VSS}
+C {devices/capa.sym} 2400 650 0 0 {name=CW9 m=1 value=3f}
+C {lab_pin.sym} 2400 620 0 1 {name=l172 lab=fl}
+C {lab_pin.sym} 2400 680 0 1 {name=l173 lab=VSS}
+C {devices/capa.sym} 2700 650 0 0 {name=CW10 m=1 value=3f}
+C {lab_pin.sym} 2700 620 0 1 {name=l174 lab=bl}
+C {lab_pin.sym} 2700 680 0 1 {name=l175 lab=VSS}
+T {wire loads, rule above: OUT 80 um, INP 50, INN 50, ptail 50, fr 40, br 40, gp 30, gn 30, fl 30, bl 30} -60 720 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 4400 250 0 0 {name=MNF L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 220 0 1 {name=l176 lab=fd}
+C {lab_pin.sym} 4380 250 0 0 {name=l177 lab=nsw}
+C {lab_pin.sym} 4420 280 0 1 {name=l178 lab=VSS}
+C {lab_pin.sym} 4420 250 0 1 {name=l179 lab=VSS}
+T {rev 2 feed: copies the switched tail current
+I_sw/6 (W 5 against MNSW 30) into MPFD; its ratio
+error is common to both fold tops (no offset)} 4340 310 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -800 0 0 {name=MPFD L=4 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 -830 0 1 {name=l180 lab=VDD}
+C {lab_pin.sym} 4780 -800 0 0 {name=l181 lab=fd}
+C {lab_pin.sym} 4820 -770 0 1 {name=l182 lab=fd}
+C {lab_pin.sym} 4820 -800 0 1 {name=l183 lab=VDD}
+T {feed diode, I_sw/6 (5 uA at tt, NMOS
+region); 10 um fingers as MPS1/MPS2} 4740 -740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -800 0 0 {name=MPS1 L=4 W=60 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 -830 0 1 {name=l184 lab=VDD}
+C {lab_pin.sym} 5180 -800 0 0 {name=l185 lab=fd}
+C {lab_pin.sym} 5220 -770 0 1 {name=l186 lab=fl}
+C {lab_pin.sym} 5220 -800 0 1 {name=l187 lab=VDD}
+T {I_sw/2 into the fold top (x3 MPFD): what the
+NMOS pair draws, so the summing current stays
+I0 in both regions (mirror 8-23 uA, was 8-38)} 5140 -740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 5600 -800 0 0 {name=MPS2 L=4 W=60 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5620 -830 0 1 {name=l188 lab=VDD}
+C {lab_pin.sym} 5580 -800 0 0 {name=l189 lab=fd}
+C {lab_pin.sym} 5620 -770 0 1 {name=l190 lab=fr}
+C {lab_pin.sym} 5620 -800 0 1 {name=l191 lab=VDD}
+T {matched to MPS1 (own device, WL 240:
+its mismatch acts in the NMOS region only)} 5540 -740 0 0 0.2 0.2 {}

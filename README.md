@@ -1,0 +1,55 @@
+# ALANO
+
+ALANO is a bootstrapped low-leakage analog input for a SKY130 microcontroller. The pin's ESD
+path is two stacked N+/p-well junctions per rail, each stack's midpoint a guard node. A pin
+buffer holds both guard nodes at a copy of the pin, so the pin-side junctions see only the
+buffer's offset and the pin draws picoamperes at 125 C. Behind it a T-switch and a 5 pF MIM
+capacitor form a low-droop track-and-hold, and an output buffer drives the chip's ADC. The
+channel runs from 1.62 to 1.98 V and -40 to 125 C.
+
+```
+          VDD ──J4── GU ──J3── PIN ──J2── GL ──J1── VSS            alano_esd
+                     │   guard TGs (BON) │
+                     └───────┬───────────┘   rail ties when BOOT = 0
+                             │ GUARD
+ PIN ─10k─► [alano_buf XBP] ─┴─ S1 ── MID ── S2 ── HOLD ─► [alano_buf XBO] ─► OUT ─► ADC
+                                      │ S3 to OUT  │ 5 pF MIM                 │
+                                      │ S4 to VSS  └── S2 wells on FB = OUT ◄─┘
+ TRACK, BOOT ─► [alano_drv] ─► switch gates, BON      [alano_bias] ─► IB_PIN, IB_OUT, START
+```
+
+| block | file | content |
+|---|---|---|
+| alano_esd | xschem/alano_esd.sch | J1..J4 as nfet_01v8 drain junctions in deep n-well, DNW diodes, guard TGs, rail ties |
+| alano_buf | xschem/alano_buf.sch | rail-to-rail buffer: lvt pairs with spill-over, folded cascode, class-AB output, cascoded Miller |
+| alano_tsw | xschem/alano_tsw.sch | S1, S3 lvt TGs, S2 with bootstrapped wells, S4, 5 pF cap_mim_m3_1 |
+| alano_drv | xschem/alano_drv.sch | break-before-make switch drivers, BOOT latch, slow guard TG drive held until START |
+| alano_bias | xschem/alano_bias.sch | constant-gm bias on res_high_po with start-up and START |
+| alano_channel | spice/alano_channel.spice | the top level, hand-written |
+| alano_seq | rtl/alano_seq.sv | production test sequencer: a bootstrapped pass, then a rails-tied pass |
+
+## Results
+
+All figures are from the schematic (no block is drawn yet), from the `signoff run` of
+CI, unless the table says otherwise. The full list of rows, with every miss and its reason,
+is in signoff/pending; the design review and its status are in docs/review.md.
+
+RESULTS_TABLE
+
+## Use
+
+```
+make sim     # the channel at typical: every bench once, then the results table
+make test    # measurement tests and the leakage benches' known-answer cases
+```
+
+The sign-off command `signoff` is needed (it is installed on the design machines and in CI;
+`signoff help` describes it). CI runs `signoff run signoff/alano.toml` and then `make test`.
+Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
+failed is listed in signoff/pending.
+
+Other targets: `make s2size` (the S2 feasibility deck at slow_cold and fast_hot),
+`make tighten` (the leakage benches again with tolerances ten times tighter).
+
+Simulated gate current is zero because the kit has gate tunnelling off (igcmod = igbmod = 0);
+every input and pin current in this project excludes it.

@@ -1,0 +1,84 @@
+# Design failures
+
+Each note says where the failure was seen, its cause and the fix. Figures are from the
+schematic unless a note says otherwise.
+
+## Kit deep n-well diodes lose current
+Seen: block pin bench of alano_esd at ff, 125 C: 4.8 uA of pin current, GU 160 mV below VDD, and a 10 pA known-answer current read back as 2.4 pA. A lone pw2dn with its anode at 1.0 V and cathode at 1.5 V carried 0 A into the anode and 205 pA out of the cathode.
+Cause: the kit's pw2dn and ps2dn models carry rs = 900e-12. ngspice makes an internal node with about 1e12 S to it, and round-off on that node breaks the current balance once the anode is off ground. Tighter tolerances, KLU and more iterations gave the same wrong answer.
+Fix: benches/kit_dnw.spice sets rs = 0 at run time (altermod) on every deep n-well diode of the channel. The schematics keep the kit's devices. rs matters only at ESD currents.
+
+## Deep n-well diode stops transients at ss
+Seen: T-switch transients at ss stopped at the first time point with "timestep too small", on a ps2dn whose anode is VSS.
+Cause: the same rs = 900e-12 of the kit's model.
+Fix: the ps2dn instances are in the run-time list of benches/kit_dnw.spice too.
+
+## Sequencer ran at twice its count in co-simulation
+Seen: seq bench probe: boot rose 0.8 ns after track instead of one clock later, and track lasted 20 clocks instead of 41.
+Cause: the adc_bridge passed through an unknown state between in_low and in_high, and Verilog takes both 0 to X and X to 1 as rising edges, so every clock edge counted twice.
+Fix: in_low = in_high = vdd/2 on the bridge into the sequencer, so no unknown state is made.
+
+## S2 transmission gate has a dead band at slow_cold
+Seen: benches/s2_size.spice: R_on(S1+S2) 56 to 361 kOhm with standard or hvt PMOS at ss, 1.62 V, -40 C; with an lvt PMOS, 0.13 to 5 nA of hold leakage at ff, 125 C.
+Cause: the standard nfet (0.71 V) and pfet (1.09 V) thresholds at slow_cold add up to more than 1.62 V, so a standard-Vt gate has a dead band near 1 V whatever its size. An lvt PMOS has only 0.1 V of gate drive to spare at vdd-0.1 V.
+Fix: none within a transmission gate. S2 is lvt 2/0.5 NMOS with std 16/0.5 PMOS: 24.5 kOhm worst (against 12) and 2.9 pA of S2 leakage (within 3 + 1 pA). A gate-bootstrapped NMOS S2 is proposed in docs/review.md.
+
+## Bias supply current 13.6 uA per output at tt
+Seen: block start-up bench of alano_bias.
+Cause: R1 of res_high_po at L = 26 um, about 9 kOhm.
+Fix: L = 34 um (11.4 kOhm) gives 9.8 uA.
+
+## START rose at 14% of the bias current
+Seen: block start-up bench, 100 us ramp.
+Cause: the comparator's mirror was too strong (MN1/2).
+Fix: MS3 is MN1/6.4. START still rises at VDD of 1.0 to 1.2 V on a slow ramp; see the open items in docs/review.md.
+
+## Bias deck fails at ss
+Seen: a fatal model error at ss on the start-up pull-up.
+Cause: the pfet_01v8 bin of W = 0.42 um, L = 20 um has a negative Pclm at ss.
+Fix: pull-up widened to 0.55 um.
+
+## Driver operating point fails at ss with L = 20 um
+Seen: alano_drv's DC operating point gives NaN on S2 and S2B at ss, any temperature.
+Cause: not found; the devices sat at the L = 20 um bin edge (the kit's longest model; 40 and 60 um have no model).
+Fix: L = 16 um devices in series.
+
+## Well rail ties too weak for the break-before-make gap
+Seen: MID 0.32 V above S2's n-well at the start of track.
+Cause: 0.42/0.5 ties did not bring the well to VDD within the 17 ns gap.
+Fix: ties of 2/0.15 and 4/0.15; 0.08 V or less.
+
+## Buffer top cascodes in triode
+Seen: alano_buf's first operating point at tt: MP6 with 0.01 V across it.
+Cause: the wide lvt output PMOS had a Vsg of 0.37 V, less than the fold source's Vsd plus the cascode's Vdsat.
+Fix: output PMOS at a higher current density with L = 1 um, and its replica MBP1 to match.
+
+## Buffer class-AB stack collapsed at slow_cold
+Seen: vabp at 0.00 to 0.10 V with a standard-Vt output PMOS.
+Cause: a standard and an lvt Vsg did not fit in 1.62 V at -40 C.
+Fix: lvt output PMOS, and MBP2 at low density with its well on its source.
+
+## Buffer phase margin near zero
+Seen: first Tian run of alano_buf.
+Cause: the PMOS pair loading OUT through its gate capacitance, a mirror pole near 17 MHz from L = 4 um, and 0.3 pF compensation.
+Fix: PMOS pair WL 240 um^2, mirror L = 1 um, Miller capacitors 0.66 pF each, NMOS pair W/L 1.8.
+
+## Buffer supply 148 uA at tt
+Seen: 44 uA of quiescent output current in the NMOS-pair region.
+Cause: the summing current there was below what the class-AB stacks were sized for.
+Fix: class-AB control devices at twice their replicas; 131 uA.
+
+## Buffer offset -6 mV at fast_hot, 0.1 V
+Seen: after the bottom fold nodes were lowered.
+Cause: the bottom mirror went into triode.
+Fix: bottom cascode bias back to L = 4 um (fold nodes at 0.2 to 0.35 V).
+
+## Droop bench held the wrong mode
+Seen: droop bench at tt, 125 C: 134 pA out of HOLD at mid-supply, the same figure as the seq bench's rails-tied pass.
+Cause: in hold the drivers' BOOT latch is bistable, and the operating point settled with BOOT latched low.
+Fix: .nodeset on the latch node (bootstrapped) in the droop and stab benches.
+
+## Measurement code
+Seen: the post scripts' tests: wave::crossings gave whole-sample times on integer data, and the readers took "nan" as a number.
+Cause: integer division in Tcl's expr, and Tcl's 'string is double' accepting nan and inf.
+Fix: floating-point division, and a finite-number check in every reader.

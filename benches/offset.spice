@@ -4,6 +4,7 @@ alano offset bench: both buffers' offset in track with their loads, over a fine 
 
 VDD vdd 0 {vdd}
 Vhigh lhigh 0 {vdd-0.1}
+Vstep lstep 0 {(vdd-0.2)/32}
 
 Vsrc src 0 DC 0.1
 Rsrc src pin 10k
@@ -19,9 +20,11 @@ set wr_vecnames
 op
 let tmp = v(lhigh)
 set lhigh = "$&tmp"
+let tmp = v(lstep)
+set lstep = "$&tmp"
 
-* SWEEP 0.1 V .. vdd-0.1 V in 10 mV steps: pin buffer GUARD - PIN, output buffer OUT - HOLD
-dc vsrc 0.1 $lhigh 0.01
+* SWEEP 0.1 V .. vdd-0.1 V in 32 steps, on which vdd/2 falls: pin buffer GUARD - PIN, output buffer OUT - HOLD
+dc vsrc 0.1 $lhigh $lstep
 let osp = v(xdut.guard) - v(pin)
 let oso = v(out) - v(xdut.xcore.hold)
 wrdata offset.dat v(vdd) v(pin) osp oso

@@ -3,6 +3,9 @@ alano seq bench: the test sequencer in Icarus runs both passes on the channel, h
 .include $ROOT/benches/kit_dnw.spice
 .option gmin=1e-15 abstol=1e-15 reltol=1e-5
 
+* gknown is the known-answer case of the tests (a conductance from HOLD to VSS); it is 0 here.
+.param gknown=0
+
 VDD vdd 0 PWL(0 0 1u {vdd})
 Vsrc src 0 {vdd/2}
 Rsrc src pin 10k
@@ -29,6 +32,7 @@ Cadc out 0 2p
 
 * HOLD NODE BALANCE at mid-supply, as in the droop bench
 Eforce xdut.xcore.hold 0 src 0 1
+Gknown xdut.xcore.hold 0 xdut.xcore.hold 0 {gknown}
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@
 # current at each level, so the per-level figures must move by exactly that.
 
 proc signoff_figures {bench out args} {
-    set cmd [list signoff sim signoff/alano.toml $bench --corner tt --out $out --at temp=125 {*}$args]
+    set cmd [list signoff sim signoff/alano.toml $bench --corner tt --samples 0 --out $out --at temp=125 {*}$args]
     set here [pwd]
     cd $test::root
     set code [catch {exec {*}$cmd 2>@1} output]
@@ -62,4 +62,21 @@ if {[catch {
     test::record known_droop_current [expr {[llength $bad] == 0}] [join $bad "; "]
 } message]} {
     test::record known_droop_current 0 $message
+}
+
+# SEQ: both passes' hold leakage moves by -g*V at mid-supply
+if {[catch {
+    set base [signoff_figures seq build/tests/known_seq_0]
+    set known [signoff_figures seq build/tests/known_seq_g --at gknown=$g]
+    set bad {}
+    foreach figure {leak_on_pa leak_off_pa} {
+        set delta [expr {[dict get $known $figure] - [dict get $base $figure]}]
+        set expect [expr {-1e12 * $g * 0.9}]
+        if {abs($delta - $expect) > 0.1 * abs($expect)} {
+            lappend bad "$figure moved $delta pA, expected $expect"
+        }
+    }
+    test::record known_seq_current [expr {[llength $bad] == 0}] [join $bad "; "]
+} message]} {
+    test::record known_seq_current 0 $message
 }

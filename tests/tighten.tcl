@@ -37,7 +37,7 @@ foreach bench $benches {
 spit $out/alano.toml $config
 
 proc figures {config bench folder} {
-    set code [catch {exec signoff sim $config $bench --corner tt --at temp=125 --out $folder 2>@1} output]
+    set code [catch {exec signoff sim $config $bench --corner tt --samples 0 --at temp=125 --out $folder 2>@1} output]
     set result {}
     foreach line [split $output \n] {
         if {[regexp "^$bench tt\[^:\]*: (.*)$" $line -> list]} {

@@ -26,7 +26,8 @@ Xdrv TRACK BOOT START S1 S1B S2 S2B S3 S3B S4 BON BONB VDD VSS alano_drv
 Xbias IB_PIN IB_OUT START VDD VSS alano_bias
 
 * ESTIMATED WIRE LOADS
-* Rule: 0.1 fF per um of route on metal 2/3 over field, from a floorplan with the pad
+* Routes between the blocks (each cell carries its own inner wires). Rule: 0.1 fF per um
+* of route on metal 2/3 over field, from a floorplan with the pad
 * 150 um from the stacks and the buffers 100 um apart; ten gate loads on the switch controls.
 Cw_pin PIN VSS 30f
 Cw_guard GUARD VSS 20f

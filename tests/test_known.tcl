@@ -50,9 +50,9 @@ if {[catch {
 if {[catch {
     set base [signoff_figures droop build/tests/known_droop_0]
     set known [signoff_figures droop build/tests/known_droop_g --at gknown=$g]
-    set c [expr {1e-12 * [dict get $base c_hold_pf]}]
     set bad {}
     foreach k {1 2 3 4 5} level $levels {
+        set c [expr {1e-12 * [dict get $base c_hold_pf_$k]}]
         set delta [expr {[dict get $known droop_mvms_$k] - [dict get $base droop_mvms_$k]}]
         set expect [expr {-$g * $level / $c}]
         if {abs($delta - $expect) > 0.1 * abs($expect)} {

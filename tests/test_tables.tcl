@@ -45,7 +45,7 @@ proc droop_table {dir rows} {
 
 set dir [test::folder droop_known]
 droop_table $dir {0.1 2e-12 5e-12 0.9 -1e-12 5e-12 1.7 -6e-12 4e-12 0.9 -1e-12 5e-12 0.1 2e-12 5e-12}
-test::expect droop_worst_high droop.tcl $dir {droop_max 1.5 droop_mvms_1 -0.4 leak_pa_3 6.0 droop_mvms_3 1.5 c_hold_pf 5.0}
+test::expect droop_worst_high droop.tcl $dir {droop_max 1.5 droop_mvms_1 -0.4 leak_pa_3 6.0 droop_mvms_3 1.5 c_hold_pf_1 5.0 c_hold_pf_3 4.0}
 
 set dir [test::folder droop_known_last]
 droop_table $dir {0.1 2e-12 5e-12 0.9 -1e-12 5e-12 1.7 -1e-12 4e-12 0.9 -1e-12 5e-12 0.1 10e-12 5e-12}

@@ -49,25 +49,38 @@ proc figures {config bench folder} {
         }
     }
     if {[dict size $result] == 0} {
-        puts stderr "tighten: $bench gave no figures:\n$output"
-        exit 1
+        puts "tighten: $bench gave no figures: [lindex [split $output \n] 0]"
     }
     return $result
 }
 
 set worst 0.0
+set failed {}
 foreach bench $benches {
     set plain [figures signoff/alano.toml $bench $out/plain_$bench]
     set tight [figures $out/alano.toml $bench $out/tight_$bench]
+    if {[dict size $plain] == 0 || [dict size $tight] == 0} {
+        lappend failed $bench
+        continue
+    }
     dict for {name value} $plain {
+        # a name printed several times in one run comes back as a range: not a figure
+        if {![string is double -strict $value]} {
+            continue
+        }
         if {![dict exists $tight $name]} {
             puts stderr "tighten: $bench.$name missing from the tight run"
             exit 1
         }
         set other [dict get $tight $name]
-        set move [expr {abs($other - $value) / max(abs($value), 1e-30)}]
+        # check figures near zero (a transient's deviation) are compared against 0.001
+        set move [expr {abs($other - $value) / max(abs($value), abs($other), 1e-3)}]
         set worst [expr {max($worst, $move)}]
         puts [format "%-8s %-22s plain %-14s tight %-14s move %.2f%%" $bench $name $value $other [expr {100 * $move}]]
     }
 }
 puts [format "largest move %.2f%%" [expr {100 * $worst}]]
+if {[llength $failed] > 0} {
+    puts "tighten: no comparison for $failed"
+    exit 1
+}

@@ -28,9 +28,8 @@ wave::guard {
         if {$worst eq "" || abs($droop) > $worst} {
             set worst [expr {abs($droop)}]
         }
-        if {$k == 1} {
-            wave::figure c_hold_pf [expr {1e12 * $chold}]
-        }
+        # the output buffer's input capacitance moves with the level (both pairs on at mid-supply)
+        wave::figure c_hold_pf_$k [expr {1e12 * $chold}]
     }
     wave::figure droop_max $worst
 }

@@ -30,11 +30,36 @@ channel runs from 1.62 to 1.98 V and -40 to 125 C.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from the `signoff run` of
-CI, unless the table says otherwise. The full list of rows, with every miss and its reason,
-is in signoff/pending; the design review and its status are in docs/review.md.
+All figures are from the schematic (no block is drawn yet), from one `signoff run` of
+.ci/run on a clean clone (12 minutes on 8 cores). Each row holds at tt, slow_cold (ss,
+1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C) unless the row names fewer; the table gives
+the worst corner. Every missed row stands in signoff/pending with its reason, and the design
+review and its status are in docs/review.md.
 
-RESULTS_TABLE
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| function_tt, held error over 9 levels up and down | <= 15 mV | 4.66 mV | tt | met |
+| function | <= 15 mV | 6.08 mV | fast_hot | met |
+| pin_ratio, rails-tied over bootstrapped pin current | >= 5 | 29.5 | fast_hot, 125 C | met |
+| pin_ratio_mc, 20 samples | >= 5 | 6.88 | fast_hot, 125 C | met |
+| pin_ratio_stretch (gates nothing) | >= 20 | 133 | tt, 27 C | met |
+| droop | <= 2 mV/ms | 0.159 mV/ms | fast_hot, 125 C | met |
+| droop_mc, 20 samples | <= 2 mV/ms | 1.67 mV/ms | fast_hot, 125 C | met |
+| settle, full-scale steps after 2 us of track | <= 1 mV | 0.029 mV | fast_hot | met |
+| offset, both buffers | <= 5 mV | 0.92 mV | fast_hot | met |
+| offset_mc, 30 samples | <= 5 mV | 9.51 mV | fast_hot | missed |
+| pm_pin_track, PIN through 10 kOhm | >= 55 deg | 29.5 deg | fast_hot | missed |
+| pm_pin_hold | >= 55 deg | 35.4 deg | fast_hot | missed |
+| pm_out_track | >= 55 deg | 48.5 deg | fast_hot | missed |
+| pm_out_hold (rails-tied hold) | >= 55 deg | 54.3 deg | fast_hot | missed |
+| headroom, loop gain at vdd/2 | >= 60 dB | 86.1 dB | fast_hot | met |
+| seq_passes | >= 2 | 2 | tt, 125 C | met |
+| seq_leak_ratio | >= 5 | 2394 | tt, 125 C | met |
+| supply | <= 350 uA | 277 uA | tt | met |
+| startup_time | <= 50 us | 0.35 us | slow_cold | met |
+| startup_current | >= 0.1 uA | 6.84 uA | slow_cold | met |
+| mode, forward bias of pin-side and S2 junctions (project row) | <= 300 mV | 757 mV | slow_cold | missed |
+| model_held, logic_bench, flow_* | | not built | | pending |
 
 ## Use
 

@@ -82,3 +82,43 @@ Fix: .nodeset on the latch node (bootstrapped) in the droop and stab benches.
 Seen: the post scripts' tests: wave::crossings gave whole-sample times on integer data, and the readers took "nan" as a number.
 Cause: integer division in Tcl's expr, and Tcl's 'string is double' accepting nan and inf.
 Fix: floating-point division, and a finite-number check in every reader.
+
+## Buffer mismatch offset 12 to 14 mV
+Seen: alano_buf block mismatch run, tt_mm, 24 to 30 samples: sigma 5.5 mV at 0.1 V, worst sample 14.2 mV.
+Cause: the bottom mirror at L = 1 um (short-channel mismatch) carrying up to 38 uA, because the summing current changed by half the tail current between the two pair regions.
+Fix: a copy of the switched tail feeds half of it into each fold top, so the summing current stays at 8 uA, and the mirror is L = 1.5 um (rev 2): sigma 2.6 mV, worst 6.3 mV. Still over the 5 mV row.
+
+## Longer buffer mirror lost phase margin
+Seen: mirror at L = 2 um, W = 32 um: 50 deg at fast_hot mid-supply and at slow_cold high.
+Cause: the larger gate area put the mirror pole near crossover at 8 uA.
+Fix: L = 1.5 um, W = 12 um.
+
+## Buffer tracking error 3 mV at fast_hot, 0.1 V
+Seen: block offset sweep, first cut.
+Cause: the top cascode MP6 carried 26 uA there and went into triode (0.14 V against a 0.30 V Vdsat).
+Fix: the tail feed of rev 2 leaves it 8 uA; -0.70 mV.
+
+## Unequal Miller capacitors gave no slew
+Seen: 0.31 pF and 0.88 pF: 12.6 V/us at slow_cold, 5 deg of margin lost, more overshoot.
+Cause: the falling edge also loses tail current through the spill-over switch.
+Fix: not kept; equal 0.66 pF capacitors.
+
+## Narrow feed devices raised the buffer's supply
+Seen: single-finger feed devices of 2.5 and 3 um.
+Cause: their threshold differs from the 10 um fingers they copy, so the ratio broke.
+Fix: equal finger widths; the feed's 5 uA could not be trimmed yet.
+
+## Offset bench took 1.5 minutes a run
+Seen: signoff run, offset bench: 162 dynamic gmin steppings in one run, 96 runs.
+Cause: every point of the 10 mV sweep needed gmin stepping to converge.
+Fix: the sweep has 33 points, (vdd-0.2)/32 apart, so 0.1 V, vdd/2 and vdd-0.1 V fall on it; 19 s a run.
+
+## Pin bench transient stopped at 27 C
+Seen: pin bench at tt, 27 C: "timestep too small" at 0.33 us of the power-up ramp.
+Cause: a power-up with abstol at 1e-15 A, where the currents are femtoamperes.
+Fix: the transient check starts from the rails-tied operating point and turns the bootstrap on at 1 us; it agrees with the operating point within 6e-5 pA.
+
+## Tightened seq bench does not finish
+Seen: `make tighten`: seq with abstol 1e-16 and reltol 1e-6 stops with "timestep too small" at 27.2 us, on the hold node's forcing source.
+Cause: not found yet.
+Fix: none yet; the tightening record says so.

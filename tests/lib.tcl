@@ -112,3 +112,25 @@ proc test::transpose {columns} {
     }
     return $rows
 }
+
+# Figures of one bench from `signoff sim` at tt, 125 C, without mismatch samples, as a dict.
+# A run that prints no figure line gives an empty dict; the caller decides.
+proc test::signoff_figures {config bench out args} {
+    variable root
+    set cmd [list signoff sim $config $bench --corner tt --samples 0 --out $out --at temp=125 {*}$args]
+    set here [pwd]
+    cd $root
+    set code [catch {exec {*}$cmd 2>@1} output]
+    cd $here
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp "^$bench tt\[^:\]*: (.*)$" $line -> list]} {
+            foreach item [split $list ,] {
+                if {[regexp {^\s*(\S+)=(\S+)\s*$} $item -> name value]} {
+                    dict set figures $name $value
+                }
+            }
+        }
+    }
+    return [list $figures $output]
+}

@@ -3,21 +3,7 @@
 # current at each level, so the per-level figures must move by exactly that.
 
 proc signoff_figures {bench out args} {
-    set cmd [list signoff sim signoff/alano.toml $bench --corner tt --samples 0 --out $out --at temp=125 {*}$args]
-    set here [pwd]
-    cd $test::root
-    set code [catch {exec {*}$cmd 2>@1} output]
-    cd $here
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp "^$bench tt\[^:\]*: (.*)$" $line -> list]} {
-            foreach item [split $list ,] {
-                if {[regexp {^\s*(\S+)=(\S+)\s*$} $item -> name value]} {
-                    dict set figures $name $value
-                }
-            }
-        }
-    }
+    lassign [test::signoff_figures signoff/alano.toml $bench $out {*}$args] figures output
     if {[dict size $figures] == 0} {
         error "signoff sim $bench gave no figures: [string range $output 0 2000]"
     }

@@ -34,29 +34,46 @@ set dir [test::folder pin_no_transient]
 pin_table $dir {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.7 4e-12 -24e-12 0.9 -2e-12 30e-12 0.1 1e-12 -20e-12} " "
 test::expect_fail pin_missing_transient pin.tcl $dir
 
-# DROOP: leakage (= -supplied current) over capacitance, signed; worst by magnitude
-proc droop_table {dir rows} {
-    set text ""
-    foreach {level isupply c} $rows {
-        append text "point $level $level $isupply $isupply $c\n"
+# DROOP: leakage (= -supplied current) over capacitance, read late in each 30 us hold,
+# signed; the worst by magnitude. Each hold k has a supplied current and a capacitance.
+proc droop_record {dir holds {off_level 0}} {
+    set t {0}
+    set src {0.1}
+    set track {1.8}
+    set hold {0.1}
+    set isup {0}
+    set now 0.0
+    foreach {level isupply c} $holds {
+        set t0 [expr {$now + 1e-6}]
+        set ramp [expr {$isupply + $c * 1000.0}]
+        set vh [expr {$level + $off_level}]
+        foreach {dt tr vi} [list 0.02e-6 1.8 1e-9 1e-6 1.8 1e-9 1.002e-6 0 1e-9 25.5e-6 0 $isupply 28.2e-6 0 $isupply \
+                                29.3e-6 0 $ramp 30.998e-6 0 $ramp 31e-6 1.8 1e-9] {
+            lappend t [expr {$now + $dt}]
+            lappend src $level
+            lappend track $tr
+            lappend hold $vh
+            lappend isup $vi
+        }
+        set now [expr {$now + 31e-6}]
     }
-    test::write $dir droop.dat $text
+    test::wrdata $dir droop.dat {time v(src) v(track) v(xdut.xcore.hold) isupply} [list $t $src $track $hold $isup]
 }
 
 set dir [test::folder droop_known]
-droop_table $dir {0.1 2e-12 5e-12 0.9 -1e-12 5e-12 1.7 -6e-12 4e-12 0.9 -1e-12 5e-12 0.1 2e-12 5e-12}
+droop_record $dir {0.1 2e-12 5e-12 0.9 -1e-12 5e-12 1.7 -6e-12 4e-12 0.9 -1e-12 5e-12 0.1 2e-12 5e-12}
 test::expect droop_worst_high droop.tcl $dir {droop_max 1.5 droop_mvms_1 -0.4 leak_pa_3 6.0 droop_mvms_3 1.5 c_hold_pf_1 5.0 c_hold_pf_3 4.0}
 
 set dir [test::folder droop_known_last]
-droop_table $dir {0.1 2e-12 5e-12 0.9 -1e-12 5e-12 1.7 -1e-12 4e-12 0.9 -1e-12 5e-12 0.1 10e-12 5e-12}
+droop_record $dir {0.1 2e-12 5e-12 0.9 -1e-12 5e-12 1.7 -1e-12 4e-12 0.9 -1e-12 5e-12 0.1 10e-12 5e-12}
 test::expect droop_worst_last droop.tcl $dir {droop_max 2.0 droop_mvms_5 -2.0}
 
 set dir [test::folder droop_not_forced]
-test::write $dir droop.dat "point 0.1 0.2 1e-12 1e-12 5e-12\npoint 0.9 0.9 1e-12 1e-12 5e-12\npoint 1.7 1.7 1e-12 1e-12 5e-12\npoint 0.9 0.9 1e-12 1e-12 5e-12\npoint 0.1 0.1 1e-12 1e-12 5e-12\n"
+droop_record $dir {0.1 2e-12 5e-12 0.9 -1e-12 5e-12 1.7 -1e-12 4e-12 0.9 -1e-12 5e-12 0.1 10e-12 5e-12} 0.01
 test::expect_fail droop_hold_off_level droop.tcl $dir
 
 set dir [test::folder droop_short]
-droop_table $dir {0.1 2e-12 5e-12 0.9 -1e-12 5e-12}
+droop_record $dir {0.1 2e-12 5e-12 0.9 -1e-12 5e-12}
 test::expect_fail droop_too_few_levels droop.tcl $dir
 
 # OFFSET: worst of both buffers at 0.1 V, vdd/2 and vdd-0.1 V, and over the sweep

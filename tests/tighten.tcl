@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root tests lib.tcl]
 set out build/tighten
 file mkdir $out/benches
 
@@ -37,17 +38,7 @@ foreach bench $benches {
 spit $out/alano.toml $config
 
 proc figures {config bench folder} {
-    set code [catch {exec signoff sim $config $bench --corner tt --samples 0 --at temp=125 --out $folder 2>@1} output]
-    set result {}
-    foreach line [split $output \n] {
-        if {[regexp "^$bench tt\[^:\]*: (.*)$" $line -> list]} {
-            foreach item [split $list ,] {
-                if {[regexp {^\s*(\S+)=(\S+)\s*$} $item -> name value]} {
-                    dict set result $name $value
-                }
-            }
-        }
-    }
+    lassign [test::signoff_figures $config $bench $folder] result output
     if {[dict size $result] == 0} {
         puts "tighten: $bench gave no figures: [lindex [split $output \n] 0]"
     }

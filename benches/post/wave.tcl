@@ -140,14 +140,14 @@ proc wave::mean {xs ys x0 x1} {
 }
 
 # PHASES
-# Intervals {start end} where a logic signal (0 .. vdd) is low, i.e. hold phases of
-# TRACK. A phase still open at the end of the record is dropped.
-proc wave::low_phases {xs ys level} {
-    set falls [wave::crossings $xs $ys $level fall]
-    set rises [wave::crossings $xs $ys $level rise]
+# Intervals {start end} from each crossing of level in direction dir ("rise" or "fall") to
+# the next crossing the other way. A phase still open at the end of the record is dropped.
+proc wave::phases {xs ys level dir} {
+    set other [expr {$dir eq "rise" ? "fall" : "rise"}]
+    set ends [wave::crossings $xs $ys $level $other]
     set phases {}
-    foreach t0 $falls {
-        foreach t1 $rises {
+    foreach t0 [wave::crossings $xs $ys $level $dir] {
+        foreach t1 $ends {
             if {$t1 > $t0} {
                 lappend phases [list $t0 $t1]
                 break
@@ -157,19 +157,13 @@ proc wave::low_phases {xs ys level} {
     return $phases
 }
 
+# hold phases of TRACK (low) and track phases (high)
+proc wave::low_phases {xs ys level} {
+    return [wave::phases $xs $ys $level fall]
+}
+
 proc wave::high_phases {xs ys level} {
-    set rises [wave::crossings $xs $ys $level rise]
-    set falls [wave::crossings $xs $ys $level fall]
-    set phases {}
-    foreach t0 $rises {
-        foreach t1 $falls {
-            if {$t1 > $t0} {
-                lappend phases [list $t0 $t1]
-                break
-            }
-        }
-    }
-    return $phases
+    return [wave::phases $xs $ys $level rise]
 }
 
 # REPORT

@@ -31,7 +31,7 @@ channel runs from 1.62 to 1.98 V and -40 to 125 C.
 ## Results
 
 All figures are from the schematic (no block is drawn yet), from one `signoff run` of
-.ci/run on a clean clone (12 minutes on 8 cores). Each row holds at tt, slow_cold (ss,
+.ci/run on a clean clone (13 minutes on 8 cores). Each row holds at tt, slow_cold (ss,
 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C) unless the row names fewer; the table gives
 the worst corner. Every missed row stands in signoff/pending with its reason, and the design
 review and its status are in docs/review.md.
@@ -43,8 +43,8 @@ review and its status are in docs/review.md.
 | pin_ratio, rails-tied over bootstrapped pin current | >= 5 | 29.5 | fast_hot, 125 C | met |
 | pin_ratio_mc, 20 samples | >= 5 | 6.88 | fast_hot, 125 C | met |
 | pin_ratio_stretch (gates nothing) | >= 20 | 133 | tt, 27 C | met |
-| droop | <= 2 mV/ms | 0.159 mV/ms | fast_hot, 125 C | met |
-| droop_mc, 20 samples | <= 2 mV/ms | 1.67 mV/ms | fast_hot, 125 C | met |
+| droop, held values up then down | <= 2 mV/ms | 18.3 mV/ms | fast_hot, 125 C, 0.1 V after a step down | missed |
+| droop_mc, 20 samples | <= 2 mV/ms | 19.9 mV/ms | fast_hot, 125 C | missed |
 | settle, full-scale steps after 2 us of track | <= 1 mV | 0.029 mV | fast_hot | met |
 | offset, both buffers | <= 5 mV | 0.92 mV | fast_hot | met |
 | offset_mc, 30 samples | <= 5 mV | 9.51 mV | fast_hot | missed |

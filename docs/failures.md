@@ -123,7 +123,7 @@ Seen: `make tighten`: seq with abstol 1e-16 and reltol 1e-6 stops with "timestep
 Cause: not found yet.
 Fix: none yet; the tightening record says so.
 
-## Droop read too early after a step down
-Seen: droop bench as one transient through the five held values: after the step from vdd/2 to 0.1 V, 274 pA into HOLD 2 us into the hold, drifting 80 pA across the reading window (tt, 125 C), against -0.23 pA at 0.1 V on the way up.
-Cause: not leakage. After a large step the hold node takes about 25 us to settle: 0.43 nA at first, 46 pA after 10 us, 0.4 pA after 30 us, about 2 fC (0.4 mV) in all. The output buffer's input stage relaxing through its gate capacitance is the likely source; it was not traced to a device. The earlier bench started every point from its own operating point, so it could not see this.
-Fix: 30 us holds, with the leakage read 25 to 27 us in; the residue after the step down (1.1 pA, drifting 0.3 pA at tt, 125 C) is printed as leak_drift_pa. The settling itself stays open as a pedestal-like error of the held value.
+## Droop after a step down: the output buffer's off pair settles slowly
+Seen: droop bench as one transient through the five held values. At tt, 125 C, after the step from vdd/2 to 0.1 V: 274 pA into HOLD 2 us into the hold, 46 pA after 10 us, 0.4 pA after 30 us, against -0.23 pA at 0.1 V on the way up. At fast_hot the same hold still carries 87 pA, drifting 4 pA per us, 25 us in: 18.3 mV/ms. The earlier bench started every point from its own operating point and could not see it.
+Cause: at 0.1 V the output buffer's NMOS input pair is off. Its tail (ntail), the spill-over node (nsw) and the feed node (fd) then settle on subthreshold currents, moving millivolts per microsecond 25 us into the hold (fast_hot), and the pair's gate capacitance couples that drift into HOLD.
+Fix: the bench reads leakage 25 to 27 us into 30 us holds, which is enough at tt and slow_cold. In the buffer, none yet: the off pair's tail needs holding (a small bleed current, or a clamp) so that it cannot float. droop and droop_mc stay open until then.

@@ -10,7 +10,7 @@ folded-cascode summing stage with floating current source (MFP, MFN), Monticelli
 IBIAS: the bias block sinks 10 uA (tt) out of the diode MB0; every current here is a mirror of it (tail 30, fold tops 8 + I_sw/2 each, stacks 2.5 each).
 Class-AB loop, floating sources and cascodes are lvt. Current sources and mirrors are standard Vt (pfet Avt 5.9, nfet 3.4 mV.um against lvt pfet 13.9).
 Junction areas: every MOS keeps the symbol's ad/as/pd/ps (0.29 um diffusion per finger side, from W and nf).} -1400 -2000 0 0 0.3 0.3 {}
-T {Stack table (rev 2), ss, 1.62 V, -40 C, IBIAS 8.0 uA (headroom left = Vds - Vdsat, op of bench buf2/mkstack.sh):
+T {Stack table (rev 2), ss, 1.62 V, -40 C, IBIAS 8.0 uA (headroom left = Vds - Vdsat, from a block operating point of the buffer alone):
 input 0.81 V  NMOS pair only: MNT +0.00 (tightest) | MN1 +1.10 | MPF2 +0.13 | MPS2 +0.14 | MP6 +0.52 | MN6 +0.30 | MN4 +0.15 | MAP +0.13, MAN +0.10
               AB stacks: MNAB +0.006 (tight, unchanged from rev 1) | MPAB +0.15 | MFP +0.08
 input 0.10 V  PMOS pair only: MPT +0.53 | MP1 +0.58 | MN4, MN3 +0.12 (23 uA) | MPF2 +0.13 | MPS2 off | MNO +0.045 | MNT -0.03 (off, no current)

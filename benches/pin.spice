@@ -1,4 +1,4 @@
-alano pin bench: pin current in track, bootstrapped and rails-tied, three levels up then down
+alano pin bench: pin current in track, bootstrapped and rails-tied, three levels up then down in one transient and at DC
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
 .option gmin=1e-15 abstol=1e-15 reltol=1e-5
@@ -11,15 +11,20 @@ VDD vdd 0 {vdd}
 Vmid lmid 0 {vdd/2}
 Vhigh lhigh 0 {vdd-0.1}
 
-* PIN SOURCE THROUGH 10 kOhm
-Vsrc src 0 DC 0.1
+* PIN THROUGH 10 kOhm: 0.1 V, vdd/2, vdd-0.1 V, vdd/2, 0.1 V, a new level every 36 us in the
+* transient; the operating points set the DC value instead
+Vsrc src 0 DC 0.1 PWL(0 0.1 36u 0.1 36.02u {vdd/2} 72u {vdd/2} 72.02u {vdd-0.1} 108u {vdd-0.1}
++ 108.02u {vdd/2} 144u {vdd/2} 144.02u 0.1)
 Rsrc src pin 10k
 Gknown pin 0 pin 0 {gknown}
 
-* CONTROLS: track; the bootstrap is switched per operating point, and the transient check
-* starts rails-tied and turns it on at 1 us
+* CONTROLS: track throughout. At each level of the transient the bootstrap is on from 1 us
+* to 31 us, then rails-tied for 5 us; the pin current is read late in each part, after the
+* buffers have settled from the step (the output side needs about 25 us, see the droop bench).
 Vtrack track 0 {vdd}
-Vboot boot 0 DC {vdd} PWL(0 0 1u 0 1.002u {vdd})
+Vboot boot 0 DC {vdd} PWL(0 0 1u 0 1.002u {vdd} 31u {vdd} 31.002u 0 37u 0 37.002u {vdd} 67u {vdd} 67.002u 0
++ 73u 0 73.002u {vdd} 103u {vdd} 103.002u 0 109u 0 109.002u {vdd} 139u {vdd} 139.002u 0
++ 145u 0 145.002u {vdd} 175u {vdd} 175.002u 0)
 
 Xdut pin out track boot vdd 0 alano_channel
 Cadc out 0 2p
@@ -48,13 +53,14 @@ foreach lev 0.1 $lmid $lhigh $lmid 0.1
   echo "point $lev 0 $&ipin" >> pin.dat
 end
 
-* TRANSIENT CHECK: rails-tied, then bootstrapped at vdd-0.1 V
-alter vsrc dc = $lhigh
-alter vboot dc = $lvdd
-save i(vsrc)
-tran 2n 12u 0 20n
-meas tran itran avg i(vsrc) from=11u to=12u
-let itran = -itran
-echo "transient $lhigh 1 $&itran" >> pin.dat
+* TRANSIENT: the five levels in order, each bootstrapped then rails-tied
+alter vsrc dc = 0.1
+alter vboot dc = 0
+set wr_singlescale
+set wr_vecnames
+save v(src) v(boot) i(vsrc)
+tran 2n 180.2u 0 50n
+let ipin = -i(vsrc)
+wrdata pin_tran.dat v(src) v(boot) ipin
 .endc
 .end

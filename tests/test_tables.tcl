@@ -1,38 +1,62 @@
 # pin.tcl, droop.tcl and offset.tcl on tables with known answers
 
-# PIN: ratio per level |i_ref| / |i_boot|; the worst is the smallest, in either order
-proc pin_table {dir pairs {tran ""}} {
+# PIN: ratio per level |i_ref| / |i_boot| from the transient and from the operating points;
+# the worst is the smallest of both, in either order.
+# dcpairs: level boot ref per level; tranpairs: boot ref per level in the transient.
+proc pin_files {dir dcpairs tranpairs {levels_tran ""}} {
     set text ""
-    foreach {level boot ref} $pairs {
+    foreach {level boot ref} $dcpairs {
         append text "point $level 1 $boot\npoint $level 0 $ref\n"
     }
-    if {$tran eq ""} {
-        set tran "transient [lindex $pairs 6] 1 [lindex $pairs 7]"
-    }
-    append text "$tran\n"
     test::write $dir pin.dat $text
+    if {$levels_tran eq ""} {
+        foreach {level boot ref} $dcpairs {
+            lappend levels_tran $level
+        }
+    }
+    set t {0}
+    set src [list [lindex $levels_tran 0]]
+    set bt {0}
+    set ip {0}
+    set s 0.0
+    foreach level $levels_tran {ib ir} $tranpairs {
+        foreach {dt b i} [list 0.02e-6 0 $ir 1e-6 0 $ir 1.002e-6 1.8 $ib 31e-6 1.8 $ib 31.002e-6 0 $ir 35.99e-6 0 $ir] {
+            lappend t [expr {$s + $dt}]
+            lappend src $level
+            lappend bt $b
+            lappend ip $i
+        }
+        set s [expr {$s + 36e-6}]
+    }
+    test::wrdata $dir pin_tran.dat {time v(src) v(boot) ipin} [list $t $src $bt $ip]
 }
 
+set dcp {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.7 4e-12 -24e-12 0.9 -2e-12 30e-12 0.1 1e-12 -20e-12}
 set dir [test::folder pin_known]
-pin_table $dir {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.7 4e-12 -24e-12 0.9 -2e-12 30e-12 0.1 1e-12 -20e-12}
+pin_files $dir $dcp {1e-12 -20e-12 -2e-12 30e-12 4e-12 -24e-12 -2e-12 30e-12 1e-12 -20e-12}
 test::expect pin_worst_high_level pin.tcl $dir {ratio_min 6.0 ratio_1 20.0 i_boot_pa_2 -2.0 i_ref_pa_3 -24.0 tran_dev_pa 0.0}
 
 set dir [test::folder pin_known_down]
-pin_table $dir {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.7 1e-12 -24e-12 0.9 -2e-12 30e-12 0.1 5e-12 -10e-12}
-test::expect pin_worst_last_level pin.tcl $dir {ratio_min 2.0 ratio_3 24.0}
+pin_files $dir $dcp {1e-12 -20e-12 -2e-12 30e-12 1e-12 -24e-12 -2e-12 30e-12 5e-12 -10e-12}
+test::expect pin_worst_after_step_down pin.tcl $dir {ratio_min 2.0 ratio_5 2.0 ratio_3 24.0 dc_ratio_5 20.0 tran_dev_pa 4.0}
 
-set dir [test::folder pin_tran_off]
-pin_table $dir {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.7 4e-12 -24e-12 0.9 -2e-12 30e-12 0.1 1e-12 -20e-12} \
-    "transient 1.7 1 5e-12"
-test::expect pin_transient_deviation pin.tcl $dir {tran_dev_pa 1.0}
+set dir [test::folder pin_dc_worse]
+pin_files $dir {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.7 8e-12 -24e-12 0.9 -2e-12 30e-12 0.1 1e-12 -20e-12} \
+    {1e-12 -20e-12 -2e-12 30e-12 1e-12 -24e-12 -2e-12 30e-12 1e-12 -20e-12}
+test::expect pin_worst_from_dc pin.tcl $dir {ratio_min 3.0 ratio_3 24.0 dc_ratio_3 3.0 tran_dev_pa 7.0}
 
 set dir [test::folder pin_unpaired]
-test::write $dir pin.dat "point 0.1 1 1e-12\npoint 0.1 1 2e-12\ntransient 0.1 1 1e-12\n"
+test::write $dir pin.dat "point 0.1 1 1e-12\npoint 0.1 1 2e-12\n"
 test::expect_fail pin_unpaired_points pin.tcl $dir
 
 set dir [test::folder pin_no_transient]
-pin_table $dir {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.7 4e-12 -24e-12 0.9 -2e-12 30e-12 0.1 1e-12 -20e-12} " "
+pin_files $dir $dcp {1e-12 -20e-12 -2e-12 30e-12 4e-12 -24e-12 -2e-12 30e-12 1e-12 -20e-12}
+file delete [file join $dir pin_tran.dat]
 test::expect_fail pin_missing_transient pin.tcl $dir
+
+set dir [test::folder pin_levels_differ]
+pin_files $dir $dcp {1e-12 -20e-12 -2e-12 30e-12 4e-12 -24e-12 -2e-12 30e-12 1e-12 -20e-12} {0.1 0.9 1.7 0.9 0.2}
+test::expect_fail pin_transient_level_mismatch pin.tcl $dir
 
 # DROOP: leakage (= -supplied current) over capacitance, read late in each 30 us hold,
 # signed; the worst by magnitude. Each hold k has a supplied current and a capacitance.

@@ -1,15 +1,18 @@
 # Pin current ratio, rails-tied over bootstrapped, per level and worst.
+# The levels are read from one transient, in order, and again at DC; the worst ratio is
+# taken over both, and their difference is printed.
 source [file join [file dirname [info script]] wave.tcl]
 source [file join [file dirname [info script]] table.tcl]
 
 wave::guard {
-    set rows [table::read [file join [wave::run_dir] pin.dat] {point transient} 4]
-    set points [table::select $rows point]
+    set dir [wave::run_dir]
+
+    # DC POINTS: a bootstrapped and a rails-tied point per level
+    set points [table::read [file join $dir pin.dat] {point} 4]
     if {[llength $points] != 10} {
         error "expected 10 pin points (5 levels, 2 modes), found [llength $points]"
     }
-
-    set worst ""
+    set dc {}
     set k 0
     foreach {boot ref} $points {
         incr k
@@ -18,28 +21,54 @@ wave::guard {
         if {$mode_b != 1 || $mode_r != 0 || $level != $level_r} {
             error "pin point $k is not a bootstrapped and rails-tied pair at one level"
         }
-        if {$i_boot == 0} {
-            error "pin point $k: bootstrapped current is exactly zero"
+        lappend dc [list $level $i_boot $i_ref]
+    }
+
+    # TRANSIENT: bootstrapped 27 to 29 us after BOOT rises, rails-tied 3 to 4.5 us after it falls
+    set data [wave::read [file join $dir pin_tran.dat]]
+    set t [wave::column $data time]
+    set src [wave::column $data v(src)]
+    set boot [wave::column $data v(boot)]
+    set ipin [wave::column $data ipin]
+    set half [expr {[tcl::mathfunc::max {*}$boot] / 2}]
+    set rises [wave::crossings $t $boot $half rise]
+    set falls [wave::crossings $t $boot $half fall]
+    if {[llength $rises] != 5 || [llength $falls] != 5} {
+        error "expected 5 bootstrapped parts in the transient, found [llength $rises] rises and [llength $falls] falls"
+    }
+
+    set worst ""
+    set deviation 0.0
+    set k 0
+    foreach rise $rises fall $falls point $dc {
+        incr k
+        lassign $point level dc_boot dc_ref
+        if {$fall - $rise < 29.5e-6} {
+            error "level $k: bootstrapped for [expr {$fall - $rise}] s, shorter than the reading window"
+        }
+        set level_tran [wave::at $t $src [expr {$rise + 28e-6}]]
+        if {abs($level_tran - $level) > 1e-6} {
+            error "level $k: the transient is at $level_tran V where the operating point is at $level V"
+        }
+        set i_boot [wave::mean $t $ipin [expr {$rise + 27e-6}] [expr {$rise + 29e-6}]]
+        set i_ref [wave::mean $t $ipin [expr {$fall + 3e-6}] [expr {$fall + 4.5e-6}]]
+        if {$i_boot == 0 || $dc_boot == 0} {
+            error "level $k: bootstrapped current is exactly zero"
         }
         set ratio [expr {abs($i_ref) / abs($i_boot)}]
+        set ratio_dc [expr {abs($dc_ref) / abs($dc_boot)}]
         wave::figure i_boot_pa_$k [expr {1e12 * $i_boot}]
         wave::figure i_ref_pa_$k [expr {1e12 * $i_ref}]
         wave::figure ratio_$k $ratio
-        if {$worst eq "" || $ratio < $worst} {
-            set worst $ratio
+        wave::figure dc_ratio_$k $ratio_dc
+        foreach r [list $ratio $ratio_dc] {
+            if {$worst eq "" || $r < $worst} {
+                set worst $r
+            }
         }
+        set deviation [expr {max($deviation, abs($i_boot - $dc_boot))}]
     }
     wave::figure ratio_min $worst
-
-    # transient check against the operating point at the same level
-    set tran [table::select $rows transient]
-    if {[llength $tran] != 1} {
-        error "expected one transient check, found [llength $tran]"
-    }
-    lassign [lindex $tran 0] - level - i_tran
-    lassign [lindex $points 4] - level_dc - i_dc
-    if {$level != $level_dc} {
-        error "transient check at $level V has no operating point at that level"
-    }
-    wave::figure tran_dev_pa [expr {1e12 * abs($i_tran - $i_dc)}]
+    # the transient against the operating points, bootstrapped: history and settling
+    wave::figure tran_dev_pa [expr {1e12 * $deviation}]
 }

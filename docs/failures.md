@@ -127,3 +127,8 @@ Fix: none yet; the tightening record says so.
 Seen: droop bench as one transient through the five held values. At tt, 125 C, after the step from vdd/2 to 0.1 V: 274 pA into HOLD 2 us into the hold, 46 pA after 10 us, 0.4 pA after 30 us, against -0.23 pA at 0.1 V on the way up. At fast_hot the same hold still carries 87 pA, drifting 4 pA per us, 25 us in: 18.3 mV/ms. The earlier bench started every point from its own operating point and could not see it.
 Cause: at 0.1 V the output buffer's NMOS input pair is off. Its tail (ntail), the spill-over node (nsw) and the feed node (fd) then settle on subthreshold currents, moving millivolts per microsecond 25 us into the hold (fast_hot), and the pair's gate capacitance couples that drift into HOLD.
 Fix: the bench reads leakage 25 to 27 us into 30 us holds, which is enough at tt and slow_cold. In the buffer, none yet: the off pair's tail needs holding (a small bleed current, or a clamp) so that it cannot float. droop and droop_mc stay open until then.
+
+## Pin bench levels had no history
+Seen: the pin bench's five levels, up then down, were separate operating points, so both orders gave equal figures and nothing showed the effect of the previous level.
+Cause: the bench was built on DC points only, with one transient check at one level.
+Fix: one transient steps through the five levels in order, bootstrapped for 30 us and then rails-tied for 5 us at each; the ratio is the worst of the transient and the DC points. At fast_hot, 125 C, the hold at 0.1 V after the step down reads 1.1 pA in the transient against 81 pA at DC (worst ratio unchanged, 29.5). At tt, 27 C the reading windows still carry settling currents of a few pA against femtoampere leakage (rails-tied -9.0 pA against -1.29 pA at DC after the step down), so the stretch row reads 1.41 where the DC points give 133; longer holds would be needed to read 27 C leakage in a transient.

@@ -12,7 +12,7 @@ signoff/pending for every row still missed.
 | R2 | T-switch dead band at slow_cold | `make s2size` (R_on of S1+S2 at slow_cold, leakage at fast_hot); function bench, 9 levels up and down, every corner | missed: no TG size meets both ends. Chosen S2 (lvt 2/0.5 n, 16/0.5 p): 24.5 kOhm worst at 1.04 V against 12 kOhm; S2 leakage 2.88 pA at fast_hot (budget 3 + 1 pA). function still met at every corner (6.1 mV worst, fast_hot, CI). A gate-bootstrapped NMOS S2 is proposed below |
 | R3 | buffer headroom and spill-over hand-over at slow_cold | stab.gain_mid_db (headroom row); offset bench fine sweep at every corner | headroom met: 86 dB worst (fast_hot), 98 dB at tt (CI); hand-over from a PMOS replica (0.59 V at slow_cold) |
 | R4 | settling and slew at slow_cold | settle bench at every corner; stab prints each buffer's f_u | settle met (0.029 mV worst, fast_hot, CI); pin buffer f_u in track 7.1 MHz at fast_hot, 9.0 at slow_cold, 8.6 at tt (CI). Block bench slew 15.8 V/us rising, 12.9 falling at slow_cold: under the 18 V/us that C2 asks for |
-| R5 | pin ratio has no margin at the mismatch tail | pin bench: ratio and signed currents per level; pin_ratio_mc | pin_ratio met (29.5 worst, fast_hot, 125 C) and pin_ratio_mc met (6.88 worst of 60 samples) in CI; J3 side 6.2x the J2 side at ff, 125 C (block bench of alano_esd). The junction/channel split per level is printed by the block bench only |
+| R5 | pin ratio has no margin at the mismatch tail | pin bench: ratio and signed currents per level, the levels up then down in one transient and again at DC, worst of both; pin_ratio_mc | pin_ratio met (29.5 worst, fast_hot, 125 C) and pin_ratio_mc met (6.88 worst of 60 samples) in CI; J3 side 6.2x the J2 side at ff, 125 C (block bench of alano_esd). The junction/channel split per level is printed by the block bench only |
 | R6 | guard hand-over and power-up forward-bias pin-side junctions | mode bench (project row, at most 300 mV): BOOT edges both ways at 0.1 and vdd-0.1 V, two power-ups | row missed (757 mV at slow_cold, CI), from the pin steps of C2. The BOOT edges themselves stay under the row; power-up with the pin at 94% of VDD gives 511 mV on J3 at tt, because the rail tie is off below its threshold |
 | R7 | seq_leak_ratio: signs can cancel, resolution | seq bench: hold-node current balance in each pass's hold at mid-supply, signed; known-answer cases of pin, droop and seq in `make test` | seq_leak_ratio met: 2394 (on -0.056 pA, off -134 pA, tt, 125 C). Slope cross-check of R7 not built |
 | R8 | CI time | .ci/run prints its run time; `make tighten` reruns pin, droop and seq with tolerances ten times tighter | see the record below |
@@ -30,6 +30,7 @@ signoff/pending for every row still missed.
 - Pedestal of the chosen S2: up to 7.7 mV at vdd-0.1 V (block bench, fast_hot), against the 0.5 mV budget; the function row still holds at 9.1 mV.
 - Buffer rev 2 draws up to 141 uA per buffer at one level, over its 140 uA plan budget; the channel's supply row (350 uA) is met at 277 uA.
 - The offset bench's operating point converged only through ngspice's transient fallback (signoff's note in CI); the channel is in track there, so no latch is involved, but a slow node may be unsettled.
+- At tt, 27 C the bootstrapped DC pin currents are 4 to 8 fA, a few times the benches' abstol (1e-15 A) and gmin times a volt (1 fA). The stretch figure therefore sits near the numerical floor; the tightening record was run at 125 C only.
 - The stab bench's hold cases run in the rails-tied hold (S4 on), because an operating point always powers the drivers' BOOT latch up low. The bootstrapped hold, with the output buffer driving MID through S3, is not measured yet.
 
 ## Tolerance-tightening record (R8)

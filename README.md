@@ -41,7 +41,7 @@ review and its status are in docs/review.md.
 | function_tt, held error over 9 levels up and down | <= 15 mV | 4.66 mV | tt | met |
 | function | <= 15 mV | 6.08 mV | fast_hot | met |
 | pin_ratio, rails-tied over bootstrapped pin current, levels up then down in one transient and at DC | >= 5 | 29.5 | fast_hot, 125 C | met |
-| pin_ratio_mc, 20 samples | >= 5 | 6.88 | fast_hot, 125 C | met |
+| pin_ratio_mc, 20 samples | >= 5 | 6.87 | fast_hot, 125 C | met |
 | pin_ratio_stretch (gates nothing) | >= 20 | 1.41 (133 at DC) | tt, 27 C | missed: the transient's reading windows hold settling currents of a few pA against fA leakage |
 | droop, held values up then down | <= 2 mV/ms | 18.3 mV/ms | fast_hot, 125 C, 0.1 V after a step down | missed |
 | droop_mc, 20 samples | <= 2 mV/ms | 19.9 mV/ms | fast_hot, 125 C | missed |

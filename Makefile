@@ -29,15 +29,26 @@ $(COSIM): rtl/alano_seq.sv tb/alano_seq_cosim.sv
 	iverilog -g2012 -o $@ tb/alano_seq_cosim.sv rtl/alano_seq.sv
 
 # THE CHANNEL AT TYPICAL: every bench once, then the results table
+# signoff sim exits non-zero on a missed row too; only a run that gave no figure stops the target.
 sim: all
-	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
-	@cat build/signoff/alano.sim.*/spec/table.md 2>/dev/null | sed -n '1,200p'
+	@mkdir -p build/sim
+	@status=0; \
+	for b in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$b --corner tt > build/sim/$$b.log 2>&1; rc=$$?; \
+	  cat build/sim/$$b.log; \
+	  if [ $$rc -ne 0 ] && { grep -q 'not measured' build/sim/$$b.log || ! grep -q ', missed on the ' build/sim/$$b.log; }; then \
+	    echo "sim: bench $$b did not run (build/sim/$$b.log)"; status=1; \
+	  fi; \
+	done; \
+	echo; echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"; \
+	for b in $(BENCHES); do tail -n +3 build/signoff/alano.sim.$$b/spec/table.md 2>/dev/null; done; \
+	exit $$status
 
 # WHAT CI RUNS after signoff: measurement tests and the leakage known-answer cases
 test: all
 	tclsh tests/run.tcl
 
-# TOLERANCES TEN TIMES TIGHTER on the leakage benches; the record goes to docs/review.md by hand
+# TOLERANCES TEN TIMES TIGHTER on the leakage benches; the record goes to doc/review.md by hand
 tighten: all
 	tclsh tests/tighten.tcl
 

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed by reading, before any design work, in two rounds. Each finding is a
 failing case worked through the plan. The table keeps the case, its severity, the fix and
-the test or run that covers it. docs/review.md gives the result of each one now.
+the test or run that covers it. doc/review.md gives the result of each one now.
 
 First round
 -----------

@@ -34,7 +34,7 @@ All figures are from the schematic (no block is drawn yet), from one `signoff ru
 .ci/run on a clean clone (13 minutes on 8 cores). Each row holds at tt, slow_cold (ss,
 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C) unless the row names fewer; the table gives
 the worst corner. Every missed row stands in signoff/pending with its reason, and the design
-review and its status are in docs/review.md.
+review and its status are in doc/review.md.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|

@@ -21,7 +21,7 @@ Fix: in_low = in_high = vdd/2 on the bridge into the sequencer, so no unknown st
 ## S2 transmission gate has a dead band at slow_cold
 Seen: benches/s2_size.spice: R_on(S1+S2) 56 to 361 kOhm with standard or hvt PMOS at ss, 1.62 V, -40 C; with an lvt PMOS, 0.13 to 5 nA of hold leakage at ff, 125 C.
 Cause: the standard nfet (0.71 V) and pfet (1.09 V) thresholds at slow_cold add up to more than 1.62 V, so a standard-Vt gate has a dead band near 1 V whatever its size. An lvt PMOS has only 0.1 V of gate drive to spare at vdd-0.1 V.
-Fix: none within a transmission gate. S2 is lvt 2/0.5 NMOS with std 16/0.5 PMOS: 24.5 kOhm worst (against 12) and 2.9 pA of S2 leakage (within 3 + 1 pA). A gate-bootstrapped NMOS S2 is proposed in docs/review.md.
+Fix: none within a transmission gate. S2 is lvt 2/0.5 NMOS with std 16/0.5 PMOS: 24.5 kOhm worst (against 12) and 2.9 pA of S2 leakage (within 3 + 1 pA). A gate-bootstrapped NMOS S2 is proposed in doc/review.md.
 
 ## Bias supply current 13.6 uA per output at tt
 Seen: block start-up bench of alano_bias.
@@ -31,7 +31,7 @@ Fix: L = 34 um (11.4 kOhm) gives 9.8 uA.
 ## START rose at 14% of the bias current
 Seen: block start-up bench, 100 us ramp.
 Cause: the comparator's mirror was too strong (MN1/2).
-Fix: MS3 is MN1/6.4. START still rises at VDD of 1.0 to 1.2 V on a slow ramp; see the open items in docs/review.md.
+Fix: MS3 is MN1/6.4. START still rises at VDD of 1.0 to 1.2 V on a slow ramp; see the open items in doc/review.md.
 
 ## Bias deck fails at ss
 Seen: a fatal model error at ss on the start-up pull-up.

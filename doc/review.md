@@ -8,7 +8,7 @@ signoff/pending for every row still missed.
 
 | # | finding | held by | result now (run) |
 |---|---|---|---|
-| R1 | S2's HOLD-side junctions not bootstrapped | droop bench: one transient through the held values up then down, signed leakage per level from the forced-HOLD current balance 25 to 27 us into each hold; wells of S2 on FB in hold | the S2 part holds: every hold reached from below reads under 0.16 mV/ms at fast_hot (-0.75 pA worst), 0.21 mV/ms at tt. The row is missed at 18.3 mV/ms (fast_hot, CI) on the hold at 0.1 V reached by a step down: the output buffer's off NMOS pair settles slowly and couples into HOLD (docs/failures.md) |
+| R1 | S2's HOLD-side junctions not bootstrapped | droop bench: one transient through the held values up then down, signed leakage per level from the forced-HOLD current balance 25 to 27 us into each hold; wells of S2 on FB in hold | the S2 part holds: every hold reached from below reads under 0.16 mV/ms at fast_hot (-0.75 pA worst), 0.21 mV/ms at tt. The row is missed at 18.3 mV/ms (fast_hot, CI) on the hold at 0.1 V reached by a step down: the output buffer's off NMOS pair settles slowly and couples into HOLD (doc/failures.md) |
 | R2 | T-switch dead band at slow_cold | `make s2size` (R_on of S1+S2 at slow_cold, leakage at fast_hot); function bench, 9 levels up and down, every corner | missed: no TG size meets both ends. Chosen S2 (lvt 2/0.5 n, 16/0.5 p): 24.5 kOhm worst at 1.04 V against 12 kOhm; S2 leakage 2.88 pA at fast_hot (budget 3 + 1 pA). function still met at every corner (6.1 mV worst, fast_hot, CI). A gate-bootstrapped NMOS S2 is proposed below |
 | R3 | buffer headroom and spill-over hand-over at slow_cold | stab.gain_mid_db (headroom row); offset bench fine sweep at every corner | headroom met: 86 dB worst (fast_hot), 98 dB at tt (CI); hand-over from a PMOS replica (0.59 V at slow_cold) |
 | R4 | settling and slew at slow_cold | settle bench at every corner; stab prints each buffer's f_u | settle met (0.029 mV worst, fast_hot, CI); pin buffer f_u in track 7.1 MHz at fast_hot, 9.0 at slow_cold, 8.6 at tt (CI). Block bench slew 15.8 V/us rising, 12.9 falling at slow_cold: under the 18 V/us that C2 asks for |

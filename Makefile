@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/seq/alano_seq_cosim.vvp
 
-.PHONY: all netlist cosim sim test tighten s2size signoff clean
+.PHONY: all netlist cosim sim droopcheck crossings test tighten s2size signoff clean
 
 all: netlist cosim
 
@@ -28,20 +28,44 @@ $(COSIM): rtl/alano_seq.sv tb/alano_seq_cosim.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ tb/alano_seq_cosim.sv rtl/alano_seq.sv
 
+# ONE BENCH AT ONE CORNER, into build/sim: signoff sim exits non-zero on a missed row too, so
+# only a run that gave no figure sets status (the caller's shell variable) to 1.
+define run_bench
+signoff sim $(1) $(2) --corner $(3) $(4) > build/sim/$(2).$(3).log 2>&1; rc=$$?; \
+cat build/sim/$(2).$(3).log; \
+if [ $$rc -ne 0 ] && { grep -q 'not measured' build/sim/$(2).$(3).log || \
+   ! grep -q ', missed on the ' build/sim/$(2).$(3).log; }; then \
+  echo "bench $(2) did not run at $(3) (build/sim/$(2).$(3).log)"; status=1; \
+fi
+endef
+
 # THE CHANNEL AT TYPICAL: every bench once, then the results table
-# signoff sim exits non-zero on a missed row too; only a run that gave no figure stops the target.
 sim: all
 	@mkdir -p build/sim
 	@status=0; \
-	for b in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$b --corner tt > build/sim/$$b.log 2>&1; rc=$$?; \
-	  cat build/sim/$$b.log; \
-	  if [ $$rc -ne 0 ] && { grep -q 'not measured' build/sim/$$b.log || ! grep -q ', missed on the ' build/sim/$$b.log; }; then \
-	    echo "sim: bench $$b did not run (build/sim/$$b.log)"; status=1; \
-	  fi; \
-	done; \
+	for b in $(BENCHES); do $(call run_bench,$(CONFIG),$$b,tt,); done; \
 	echo; echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"; \
 	for b in $(BENCHES); do tail -n +3 build/signoff/alano.sim.$$b/spec/table.md 2>/dev/null; done; \
+	exit $$status
+
+# RECORDS OUTSIDE CI, kept in doc/review.md
+# droopcheck: the floating hold's slope of OUT against the droop bench's forced figures.
+# crossings: each block's shortest bench at the four crossings of the specification's ranges.
+RECORDS       := benches/records.toml
+CROSSINGS     := ss_hv_cold ff_lv_hot ff_hv_cold_rc_high ss_lv_hot_rc_low
+CROSS_BENCHES := startup function pin
+
+droopcheck: all
+	@mkdir -p build/sim
+	@status=0; \
+	$(call run_bench,$(RECORDS),droopcheck,fast_hot,--samples 0); \
+	$(call run_bench,$(CONFIG),droop,fast_hot,--samples 0); \
+	exit $$status
+
+crossings: all
+	@mkdir -p build/sim
+	@status=0; \
+	for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do $(call run_bench,$(RECORDS),$$b,$$c,--samples 0); done; done; \
 	exit $$status
 
 # WHAT CI RUNS after signoff: measurement tests and the leakage known-answer cases

@@ -139,6 +139,34 @@ proc wave::mean {xs ys x0 x1} {
     return [expr {$area / ($x1 - $x0)}]
 }
 
+# Least-squares slope of ys against xs over x0 .. x1, from the points inside; at least five.
+proc wave::slope {xs ys x0 x1} {
+    set n 0
+    set sx 0.0
+    set sy 0.0
+    foreach x $xs y $ys {
+        if {$x >= $x0 && $x <= $x1} {
+            incr n
+            set sx [expr {$sx + $x}]
+            set sy [expr {$sy + $y}]
+        }
+    }
+    if {$n < 5} {
+        error "wave: $n points in $x0 .. $x1, too few for a slope"
+    }
+    set mx [expr {$sx / $n}]
+    set my [expr {$sy / $n}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        if {$x >= $x0 && $x <= $x1} {
+            set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+            set sxx [expr {$sxx + ($x - $mx) * ($x - $mx)}]
+        }
+    }
+    return [expr {$sxy / $sxx}]
+}
+
 # PHASES
 # Intervals {start end} from each crossing of level in direction dir ("rise" or "fall") to
 # the next crossing the other way. A phase still open at the end of the record is dropped.

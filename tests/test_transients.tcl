@@ -44,7 +44,20 @@ startup_record $dir 2e-6 30e-6 8e-6 11e-6
 test::expect startup_slow_ramp_worst startup.tcl $dir {time_us 30.0 ibias_ua 8.0} 0.02
 set dir [test::folder startup_dead]
 startup_record $dir 2e-6 3e-6 0.0 11e-6
-test::expect_fail startup_zero_current startup.tcl $dir
+test::expect startup_zero_current startup.tcl $dir {time_us 249.0 ibias_ua 0.0 time_us_s_pin 3.0} 0.02
+set dir [test::folder startup_no_start]
+startup_record $dir 2e-6 3e-6 10e-6 11e-6
+set f [open [file join $dir startup.dat]]
+set lines [split [string trim [read $f]] \n]
+close $f
+set text "[lindex $lines 0]\n"
+foreach line [lrange $lines 1 end] {
+    append text "[lreplace $line 3 3 0.0]\n"
+}
+test::write $dir startup.dat $text
+test::expect startup_start_low startup.tcl $dir {time_us 249.0 ibias_ua 10.0 time_us_s_pin 3.0} 0.02
+set dir [test::folder startup_missing]
+test::expect_fail startup_missing_file startup.tcl $dir
 
 # SEQ: two holds in their modes, with known leakage
 proc seq_record {dir pass1_mode pass2_mode leak1 leak2 done} {

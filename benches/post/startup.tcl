@@ -30,16 +30,17 @@ wave::guard {
         if {$ramp_end eq ""} {
             error "supply $vddname never reaches its final value"
         }
-        if {[lindex [wave::column $data $startname] end] < 0.5 * $vfinal} {
-            error "START of ramp $ramp is low at the end"
-        }
+        # A bias that never starts, or never reports START, is a measured failure: its time
+        # is the whole record after the ramp, and its current is what it settles at.
+        set started [expr {[lindex [wave::column $data $startname] end] >= 0.5 * $vfinal}]
         foreach out {pin out} {
             set y [wave::column $data i${ramp}_$out]
             set settled [wave::mean $t $y [expr {$t_end - 20e-6}] $t_end]
-            if {$settled <= 0} {
-                error "bias current $ramp $out settles at $settled A"
+            if {$started && $settled > 1e-9} {
+                set time [settle_time $t $y $ramp_end $settled]
+            } else {
+                set time [expr {$t_end - $ramp_end}]
             }
-            set time [settle_time $t $y $ramp_end $settled]
             wave::figure time_us_${ramp}_$out [expr {1e6 * $time}]
             wave::figure ibias_ua_${ramp}_$out [expr {1e6 * $settled}]
             set worst_time [expr {max($worst_time, $time)}]

@@ -3,23 +3,47 @@
 CELLS   := alano_esd alano_buf alano_tsw alano_drv alano_bias
 BENCHES := function pin droop settle offset stab seq supply startup mode
 CONFIG  := signoff/alano.toml
+DRAWN   := alano_tsw
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/seq/alano_seq_cosim.vvp
 
-.PHONY: all netlist cosim sim test tighten s2size signoff clean
+.PHONY: all netlist cosim layout png sim test tighten s2size signoff clean
 
-all: netlist cosim
+all: netlist cosim layout
 
-# NETLISTS from the xschem leaf cells
-netlist: $(NETLISTS)
+# NETLISTS from the xschem leaf cells; drawn cells also get an LVS netlist without the
+# deep n-well diodes, which Magic does not extract (lvs_ignore in the schematic)
+netlist: $(NETLISTS) $(DRAWN:%=build/netlist/lvs/%.spice)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat build/netlist/$*.log; rm -f $@; exit 1; }
+
+build/netlist/lvs/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' \
+	  -o build/netlist/lvs -N $*.spice $< > build/netlist/lvs/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat build/netlist/lvs/$*.log; rm -f $@; exit 1; }
+
+# LAYOUT: Magic Tcl scripts of the drawn cells, GDS under build/gds
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 </dev/null
+	@grep -q '^wrote ' build/gds/$*.log || { echo "magic wrote no GDS for $*"; tail -20 build/gds/$*.log; exit 1; }
+
+# LAYOUT PLOT for the documentation
+png: doc/alano_tsw_layout.png
+
+doc/alano_tsw_layout.png: build/gds/alano_tsw.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< alano_tsw $@
 
 # SEQUENCER for the seq bench's co-simulation
 cosim: $(COSIM)

@@ -7,8 +7,7 @@ E {}
 T {alano_tsw: T-switch onto the 5 pF hold capacitor. S1 IN-MID (lvt TG), S2 MID-HOLD (wells bootstrapped to FB),
 S3 MID-FB (lvt TG), S4 MID-VSS, S2 well switches and their control. Gate inputs are full-swing logic from alano_drv.
 Junction areas: every MOS keeps the symbol's ad/as/pd/ps from W and nf (nf=2: D is the shared middle diffusion).
-Wire-load rule: 0.1 fF per um of estimated route; routes estimated around a 50 um x 50 um MIM (HOLD 100 um,
-MID 150 um, FB 150 um, IN 100 um); other nets are local (< 20 um, no load drawn).
+Drawn in layout/alano_tsw.tcl: the wires' loads come from the extraction, so no wire load is drawn here.
 S2 feasibility (benches/s2_size.spice): no TG size meets both R_on <= 12 kOhm at slow_cold and the fast_hot leakage;
 this is the best found (nfet_01v8_lvt 2/0.5 + pfet_01v8 16/0.5): leakage met, R_on max ~25 kOhm near 1.0 V.
 Open: pedestal +5.3 mV at 1.7 V (tt) from M4's channel charge (budget 0.5 mV); wells on the rails (BOOT=0)
@@ -82,14 +81,16 @@ C {lab_pin.sym} 900 -30 0 1 {name=l29 lab=HOLD}
 C {lab_pin.sym} 900 30 0 1 {name=l30 lab=VSS}
 T {CH: 50 x 50 um at 2 fF/um2 = 5 pF (4.45 pF cap-low with the kit's spread); top plate on HOLD,
 bottom plate (M3, the one with substrate capacitance) on VSS} 940 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 900 200 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=30 perim=22 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 900 200 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=18.6 perim=17.3 spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 900 230 0 1 {name=l31 lab=PW}
 C {lab_pin.sym} 900 170 0 1 {name=l32 lab=VDD}
-T {S2's p-well to its deep n-well (DNW on VDD): p-well 6 x 5 um around M3; leaks into PW, which a switch drives} 940 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 900 400 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=64 perim=32 spiceprefix=X}
+T {S2's p-well to its deep n-well (DNW on VDD): the drawn p-well inside the n-well ring, 4.39 x 4.24 um around M3;
+leaks into PW, which a switch drives. Magic extracts no deep n-well diode, so LVS leaves it out (lvs_ignore)} 940 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 900 400 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=40.6 perim=25.5 spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 900 430 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 900 370 0 1 {name=l34 lab=VDD}
-T {deep n-well (8 x 8 um) to substrate, on VDD} 940 380 0 0 0.2 0.2 {}
+T {deep n-well to substrate, on VDD: drawn 6.45 x 6.3 um (M3's ring and the n-well ring's inner 1.03 um);
+not extracted by Magic, so left out of LVS as D1} 940 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 570 0 1 {name=l35 lab=PW}
 C {lab_pin.sym} 880 600 0 0 {name=l36 lab=WX}
@@ -219,19 +220,3 @@ C {lab_pin.sym} 2580 1400 0 0 {name=l108 lab=WX}
 C {lab_pin.sym} 2620 1430 0 1 {name=l109 lab=VSS}
 C {lab_pin.sym} 2620 1400 0 1 {name=l110 lab=VSS}
 T {minimum logic} 2660 1380 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 0 0 0 {name=CW1 value=10f}
-C {lab_pin.sym} 1400 -30 0 1 {name=l111 lab=HOLD}
-C {lab_pin.sym} 1400 30 0 1 {name=l112 lab=VSS}
-T {wire load HOLD: 100 um x 0.1 fF/um} 1440 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 200 0 0 {name=CW2 value=15f}
-C {lab_pin.sym} 1400 170 0 1 {name=l113 lab=MID}
-C {lab_pin.sym} 1400 230 0 1 {name=l114 lab=VSS}
-T {wire load MID: 150 um} 1440 190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 400 0 0 {name=CW3 value=15f}
-C {lab_pin.sym} 1400 370 0 1 {name=l115 lab=FB}
-C {lab_pin.sym} 1400 430 0 1 {name=l116 lab=VSS}
-T {wire load FB: 150 um} 1440 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 600 0 0 {name=CW4 value=10f}
-C {lab_pin.sym} 1400 570 0 1 {name=l117 lab=IN}
-C {lab_pin.sym} 1400 630 0 1 {name=l118 lab=VSS}
-T {wire load IN: 100 um} 1440 590 0 0 0.2 0.2 {}

@@ -11,9 +11,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/seq/alano_seq_cosim.vvp
 
-.PHONY: all netlist cosim layout png sim test tighten s2size signoff clean
+.PHONY: all netlist cosim layout extracted png sim test tighten s2size signoff clean
 
-all: netlist cosim layout
+all: netlist cosim layout extracted
 
 # NETLISTS from the xschem leaf cells; drawn cells also get an LVS netlist without the
 # deep n-well diodes, which Magic does not extract (lvs_ignore in the schematic)
@@ -38,6 +38,14 @@ build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 </dev/null
 	@grep -q '^wrote ' build/gds/$*.log || { echo "magic wrote no GDS for $*"; tail -20 build/gds/$*.log; exit 1; }
+
+# EXTRACTED alano_tsw for the channel's benches, with the deep n-well diodes that Magic
+# does not extract (named as the extracted netlist of alano_tsw in signoff/alano.toml)
+extracted: build/extracted/alano_tsw_dnw.spice
+
+build/extracted/alano_tsw_dnw.spice: build/gds/alano_tsw.gds build/netlist/lvs/alano_tsw.spice build/netlist/alano_tsw.spice layout/with_dnw.tcl
+	signoff extract signoff/alano_tsw.toml alano_tsw
+	tclsh layout/with_dnw.tcl build/extracted/alano_tsw.spice build/netlist/alano_tsw.spice $@
 
 # LAYOUT PLOT for the documentation
 png: doc/alano_tsw_layout.png

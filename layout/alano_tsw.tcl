@@ -1,7 +1,3 @@
-# alano_tsw layout: the kit's device cells in one row, S/D and bodies wired down to a
-# lower metal3 channel, gates up to an upper one, and the 5 pF MIM under the lower channel.
-# Run from the project's root: magic -dnull -noconsole -rcfile <kit magicrc> layout/alano_tsw.tcl
-
 set gds_out [file normalize build/gds/alano_tsw.gds]
 file mkdir build/gds build/layout
 cd build/layout
@@ -91,7 +87,8 @@ foreach {name kind w l nf d g s b} $devices {
     set bbox($name) [lmap v [box values] {expr {$v * $scale}}]
 }
 
-# PLACEMENT: one row at y = 0, 1.4 um between cells; S2's NMOS gets room for its deep n-well
+# PLACEMENT: one row at y = 0, 1.4 um between cells; S2's NMOS gets room for its deep n-well.
+# Sources, drains and bodies go down to the lower metal3 channel, gates up to the upper one.
 load alano_tsw -quiet
 set gap 1.4
 set dnw_room 6.2

@@ -36,6 +36,7 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 </dev/null
 	@grep -q '^wrote ' build/gds/$*.log || { echo "magic wrote no GDS for $*"; tail -20 build/gds/$*.log; exit 1; }
 

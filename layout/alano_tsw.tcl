@@ -37,6 +37,14 @@ proc via34 {x y} {
 # m2 from (x, y1) to (x, y2), 0.2 wide
 proc m2v {x y1 y2} { rect metal2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}] }
 
+# a via onto a net's track; each track later runs only between its outermost vias
+proc tap {side net x} {
+    global track_low track_up reach
+    set y [expr {$side eq "low" ? $track_low($net) : $track_up($net)}]
+    via23 $x $y
+    lappend reach($side,$net) $x
+}
+
 # DEVICE TABLE
 # name  kit device              W     L     nf  D    G    S    B
 set devices {
@@ -70,7 +78,8 @@ set devices {
 }
 
 # CHANNEL TRACKS, top of each channel first
-set lower {VSS VDD IN MID HOLD FB PW NW DS1 WN1 WP1 DY S1D WX WF}
+# HOLD lies between the supplies, away from MID and FB
+set lower {VSS HOLD VDD IN MID FB PW NW DS1 WN1 WP1 DY S1D WX WF}
 set upper {S1 S1B S3 S3B S4 S2 S2B BON WX WF DY S1D}
 set pitch_track 1.0
 
@@ -133,7 +142,7 @@ foreach {name kind w l nf d g s b} $devices {
         set net [expr {$k % 2 ? $d : $s}]
         via12 $sx $y0
         m2v $sx $y0 $track_low($net)
-        via23 $sx $track_low($net)
+        tap low $net $sx
     }
 
     # gate fingers joined on their upper contacts, one via up
@@ -145,7 +154,7 @@ foreach {name kind w l nf d g s b} $devices {
     set gvx [expr {$xc + ($nf / 2 + 0.5 - $nf / 2.0) * $pitch}]
     via12 $gvx [expr {$yg + 0.1}]
     m2v $gvx [expr {$yg + 0.1}] $track_up($g)
-    via23 $gvx $track_up($g)
+    tap up $g $gvx
 
     # body: the guard ring's lower left corner
     set rx [expr {$xc + $bx1 + 0.265}]
@@ -153,7 +162,7 @@ foreach {name kind w l nf d g s b} $devices {
     square mcon $rx $ry 0.085
     via12 $rx $ry
     m2v $rx $ry $track_low($b)
-    via23 $rx $track_low($b)
+    tap low $b $rx
 }
 
 # S2 NMOS WELLS: its p-well PW in a deep n-well on VDD, ringed by n-well with an n-tap
@@ -180,7 +189,7 @@ rect metal1 $tx1 [expr {$ty - 0.16}] $tx2 [expr {$ty + 0.16}]
 set vx [expr {$tx1 + 0.3}]
 via12 $vx $ty
 m2v $vx $ty $track_low(VDD)
-via23 $vx $track_low(VDD)
+tap low VDD $vx
 
 # NETS IN BOTH CHANNELS: joined by m2 columns left of the row
 set x0 -1.0
@@ -188,17 +197,12 @@ set column 0
 foreach net $upper {
     if {[lsearch $lower $net] < 0} continue
     set cx [expr {$x0 - $column * 0.8}]
-    via23 $cx $track_up($net)
+    tap up $net $cx
     m2v $cx $track_up($net) $track_low($net)
-    via23 $cx $track_low($net)
+    tap low $net $cx
     incr column
 }
 set left [expr {$x0 - $column * 0.8 - 0.5}]
-
-# TRACKS
-# 0.4 um wide, as the via pads, to leave no notches between neighbouring vias
-foreach net $lower { rect metal3 $left [expr {$track_low($net) - 0.2}] $row_end [expr {$track_low($net) + 0.2}] }
-foreach net $upper { rect metal3 $left [expr {$track_up($net) - 0.2}] $row_end [expr {$track_up($net) + 0.2}] }
 
 # HOLD CAPACITOR: four 25 x 25 um cap_mim_m3_1 units, top plates on HOLD, bottom plates on VSS
 load tsw_CH -quiet
@@ -217,9 +221,10 @@ for {set c 0} {$c < 4} {incr c} {
     rect metal4 $px [expr {$my + 12.3}] [expr {$px + 24.61}] [expr {$my + 13.5}]
 }
 rect metal4 [expr {$mx - 55.125}] [expr {$my + 13.0}] [expr {$mx + 53.665}] [expr {$my + 13.5}]
-set hx [expr {$mx - 40.0}]
+set hx $center(M3)
 rect metal4 [expr {$hx - 0.25}] [expr {$my + 13.0}] [expr {$hx + 0.25}] $track_low(HOLD)
 via34 $hx $track_low(HOLD)
+lappend reach(low,HOLD) $hx
 
 # bottom plates: each column's m4 strip down into one bar below the array, then round to the VSS track
 for {set c 0} {$c < 4} {incr c} {
@@ -230,8 +235,18 @@ rect metal4 [expr {$mx - 29.16}] [expr {$my - 13.5}] [expr {$mx + 57.0}] [expr {
 set vx [expr {$mx + 56.5}]
 rect metal4 [expr {$vx - 0.5}] [expr {$my - 13.5}] [expr {$vx + 0.5}] $track_low(VSS)
 via34 $vx $track_low(VSS)
-if {$vx + 0.5 > $row_end} {
-    rect metal3 $row_end [expr {$track_low(VSS) - 0.2}] [expr {$vx + 0.5}] [expr {$track_low(VSS) + 0.2}]
+lappend reach(low,VSS) $vx
+
+# TRACKS: 0.4 um wide, as the via pads, to leave no notches between neighbouring vias.
+# Each runs only as far as its vias, which keeps HOLD's coupling to MID and FB small.
+foreach side {low up} {
+    foreach net [expr {$side eq "low" ? $lower : $upper}] {
+        set y [expr {$side eq "low" ? $track_low($net) : $track_up($net)}]
+        set x1 [expr {[tcl::mathfunc::min {*}$reach($side,$net)] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$reach($side,$net)] + 0.3}]
+        rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        set start($side,$net) $x1
+    }
 }
 
 # PORTS on the tracks' left ends; BONB is unused inside and gets a stub of its own
@@ -239,8 +254,8 @@ proc port_label {name x y layer} {
     box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
     label $name c $layer
 }
-foreach net {IN MID HOLD FB VDD VSS} { port_label $net [expr {$left + 0.3}] $track_low($net) metal3 }
-foreach net {S1 S1B S2 S2B S3 S3B S4 BON} { port_label $net [expr {$left + 0.3}] $track_up($net) metal3 }
+foreach net {IN MID HOLD FB VDD VSS} { port_label $net [expr {$start(low,$net) + 0.3}] $track_low($net) metal3 }
+foreach net {S1 S1B S2 S2B S3 S3B S4 BON} { port_label $net [expr {$start(up,$net) + 0.3}] $track_up($net) metal3 }
 set by [expr {$upper_top + $pitch_track}]
 rect metal3 $left [expr {$by - 0.2}] [expr {$left + 2.0}] [expr {$by + 0.2}]
 port_label BONB [expr {$left + 0.3}] $by metal3

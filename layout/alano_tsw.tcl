@@ -114,7 +114,6 @@ foreach {name kind w l nf d g s b} $devices {
     set x [expr {$xc + $hx + ($name eq "M3" ? $dnw_room : $gap)}]
     set tallest [expr {max($tallest, $by2, -$by1)}]
 }
-set row_end $x
 
 set lower_top [expr {-$tallest - 1.5}]
 set upper_bottom [expr {$tallest + 1.5}]
@@ -214,6 +213,9 @@ set mx [expr {$left + 56.0}]
 set my [expr {$lower_bottom - 2.0 - 13.5}]
 box position 0 0
 getcell tsw_CH child 0 0 parent [grid $mx]um [grid $my]um
+
+# The kit's array puts each unit on a 28.06 um pitch: its top plate's m4 at 0.395 to 25.005 um
+# into the unit, its bottom plate's m4 strip at 26.36 to 26.84 um, both over 24.6 um of height.
 
 # top plates: each column's m4 up into one bar above the array, then up to the HOLD track
 for {set c 0} {$c < 4} {incr c} {

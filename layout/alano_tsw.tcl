@@ -215,7 +215,7 @@ box position 0 0
 getcell tsw_CH child 0 0 parent [grid $mx]um [grid $my]um
 
 # The kit's array puts each unit on a 28.06 um pitch: its top plate's m4 at 0.395 to 25.005 um
-# into the unit, its bottom plate's m4 strip at 26.36 to 26.84 um, both over 24.6 um of height.
+# into the unit and 24.61 um tall, its bottom plate's m4 strip at 26.36 to 26.84 um and 25.28 um tall.
 
 # top plates: each column's m4 up into one bar above the array, then up to the HOLD track
 for {set c 0} {$c < 4} {incr c} {

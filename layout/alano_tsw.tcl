@@ -203,10 +203,14 @@ foreach net $upper {
 }
 set left [expr {$x0 - $column * 0.8 - 0.5}]
 
-# HOLD CAPACITOR: four 25 x 25 um cap_mim_m3_1 units, top plates on HOLD, bottom plates on VSS
+# HOLD CAPACITOR: four 25 x 25 um cap_mim_m3_1 units, top plates on HOLD, bottom plates on VSS.
+# Top plates are contacted over 10% of their width: m4 over a whole plate adds 0.24 pF of m4 to
+# m3 overlap on HOLD that Magic extracts, although in silicon the top plate shields it.
+set cover 10
 load tsw_CH -quiet
 box values 0 0 0 0
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 25 l 25 nx 4 ny 1}]
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+    [list w 25 l 25 nx 4 ny 1 ccov $cover]]
 save tsw_CH
 load alano_tsw
 set mx [expr {$left + 56.0}]
@@ -214,15 +218,17 @@ set my [expr {$lower_bottom - 2.0 - 13.5}]
 box position 0 0
 getcell tsw_CH child 0 0 parent [grid $mx]um [grid $my]um
 
-# The kit's array puts each unit on a 28.06 um pitch: its top plate's m4 at 0.395 to 25.005 um
-# into the unit and 24.61 um tall, its bottom plate's m4 strip at 26.36 to 26.84 um and 25.28 um tall.
+# The kit's array puts each unit on a 28.06 um pitch: its top plate's m4 is centred 12.7 um into
+# the unit, 24.61 um tall and ccov percent of 24.61 um wide; its bottom plate's m4 strip lies at
+# 26.36 to 26.84 um into the unit and is 25.28 um tall.
 
 # top plates: each column's m4 up into one bar above the array, then up to the HOLD track
+set half [expr {24.61 * $cover / 200.0}]
 for {set c 0} {$c < 4} {incr c} {
-    set px [expr {$mx - 55.125 + $c * 28.06}]
-    rect metal4 $px [expr {$my + 12.3}] [expr {$px + 24.61}] [expr {$my + 13.5}]
+    set px [expr {$mx - 42.82 + $c * 28.06}]
+    rect metal4 [expr {$px - $half}] [expr {$my + 12.3}] [expr {$px + $half}] [expr {$my + 13.5}]
 }
-rect metal4 [expr {$mx - 55.125}] [expr {$my + 13.0}] [expr {$mx + 53.665}] [expr {$my + 13.5}]
+rect metal4 [expr {$mx - 42.82 - $half}] [expr {$my + 13.0}] [expr {$mx - 42.82 + 3 * 28.06 + $half}] [expr {$my + 13.5}]
 set hx $center(M3)
 rect metal4 [expr {$hx - 0.25}] [expr {$my + 13.0}] [expr {$hx + 0.25}] $track_low(HOLD)
 via34 $hx $track_low(HOLD)

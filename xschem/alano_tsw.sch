@@ -80,7 +80,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=5
 C {lab_pin.sym} 900 -30 0 1 {name=l29 lab=HOLD}
 C {lab_pin.sym} 900 30 0 1 {name=l30 lab=VSS}
 T {CH: 50 x 50 um at 2 fF/um2 = 5 pF (4.45 pF cap-low with the kit's spread); top plate on HOLD,
-bottom plate (M3, the one with substrate capacitance) on VSS} 940 -20 0 0 0.2 0.2 {}
+bottom plate (M3, the one with substrate capacitance) on VSS. Drawn as four 25 x 25 um units in parallel
+(the kit's MIM cell is at most 30 x 30 um); LVS compares their summed area} 940 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 900 200 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=18.6 perim=17.3 spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 900 230 0 1 {name=l31 lab=PW}
 C {lab_pin.sym} 900 170 0 1 {name=l32 lab=VDD}
@@ -89,7 +90,7 @@ leaks into PW, which a switch drives. Magic extracts no deep n-well diode, so LV
 C {sky130_fd_pr/diode.sym} 900 400 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=40.6 perim=25.5 spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 900 430 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 900 370 0 1 {name=l34 lab=VDD}
-T {deep n-well to substrate, on VDD: drawn 6.45 x 6.3 um (M3's ring and the n-well ring's inner 1.03 um);
+T {deep n-well to substrate, on VDD: drawn 6.45 x 6.3 um, 1.6 um around M3's guard ring;
 not extracted by Magic, so left out of LVS as D1} 940 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 570 0 1 {name=l35 lab=PW}

@@ -18,16 +18,17 @@ C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=GU}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=GU}
 T {J4, rail side: 40 um of drain edge for the clamp path; L=2 is enough,
 its leakage lands on GU, which is driven. Drains 2 um (ballast): ad/pd drawn.} 60 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MJ3 L=8 W=40 nf=4 mult=1
-ad=120 pd=64 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MJ3 L=4 W=40 nf=2 mult=1
+ad=120 pd=52 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 1 {name=l5 lab=GU}
 C {lab_pin.sym} -20 -250 0 0 {name=l6 lab=PIN}
 C {lab_pin.sym} 20 -220 0 1 {name=l7 lab=PIN}
 C {lab_pin.sym} 20 -250 0 1 {name=l8 lab=PIN}
-T {J3, pin side, p-well on PIN: two 10x6 um N+ drains (ad=120, pd=64) so this side
-outweighs J2 by >= 4x at vdd-0.1 V, ff, 125 C (review R5). L=8 keeps its
-Vgs=0 channel near 10% of its junction leakage.} 60 -280 0 0 0.2 0.2 {}
+T {J3, pin side, p-well on PIN: one shared 20x6 um N+ drain (ad=120, pd=52), 40 um of drain edge,
+so this side outweighs J2 by >= 4x at vdd-0.1 V, ff, 125 C (review R5). Two 20 um fingers and L=4
+keep its p-well small (vertical PNP, review F3); its Vgs=0 channel is 0.40 nA against 2.6 nA
+of junction at ff, 125 C (15%, under the 20% rule; L=8 gave 9% on a 700 um^2 p-well).} 60 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MJ2 L=20 W=20 nf=2 mult=1
 ad=20 pd=24 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -53,13 +54,16 @@ C {sky130_fd_pr/diode.sym} 660 -400 0 0 {name=DS4 model=model__parasitic__diode_
 C {lab_pin.sym} 660 -370 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 660 -430 0 0 {name=l20 lab=VDD}
 T {J4 wells: 18x14 um p-well, 24x20 um DNW on VDD} 700 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 560 -250 0 0 {name=DW3 model=model__parasitic__diode_pw2dn area=700 perim=128 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 560 -250 0 0 {name=DW3 model=model__parasitic__diode_pw2dn area=446 perim=85 spiceprefix=X}
 C {lab_pin.sym} 560 -220 0 0 {name=l21 lab=PIN}
 C {lab_pin.sym} 560 -280 0 0 {name=l22 lab=GU}
-C {sky130_fd_pr/diode.sym} 660 -250 0 0 {name=DS3 model=model__parasitic__diode_ps2dn area=1120 perim=152 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 660 -250 0 0 {name=DS3 model=model__parasitic__diode_ps2dn area=738 perim=109 spiceprefix=X}
 C {lab_pin.sym} 660 -220 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 660 -280 0 0 {name=l24 lab=GU}
-T {J3 wells: 50x14 um p-well on PIN (counts with J3), 56x20 um DNW on GU} 700 -260 0 0 0.2 0.2 {}
+T {J3 wells: 18.6x24 um p-well on PIN (counts with J3), 24.6x30 um DNW on GU.
+The p-well, DNW and substrate form a vertical PNP that bootstrapping does not null.
+Its estimate (kit pnp_05v5_W3p40L3p40 by emitter area, 39 devices, about 32 pA at ff, 125 C)
+is in the channel's top level, not here, so this cell stays LVS-clean.} 700 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 660 -100 0 0 {name=DS2 model=model__parasitic__diode_ps2dn area=1060 perim=146 spiceprefix=X}
 C {lab_pin.sym} 660 -70 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 660 -130 0 0 {name=l28 lab=GL}

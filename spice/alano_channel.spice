@@ -10,19 +10,20 @@ Xcore PIN OUT TRACK BOOT VDD VSS GUARD GUARD OUT alano_channel_core
 .subckt alano_channel_core PIN OUT TRACK BOOT VDD VSS GDRV GUARD ODRV
 
 * ESD STACKS AND GUARDS
-Xesd PIN GUARD GL GU BON BONB VDD VSS alano_esd
+Xesd PIN GUARD GL GU BON BONB TIE TIEB VDD VSS alano_esd
 
 * PIN BUFFER
 XBP PIN GUARD GDRV IB_PIN VDD VSS alano_buf
 
 * T-SWITCH AND HOLD CAPACITOR
-Xtsw GUARD MID HOLD OUT S1 S1B S2 S2B S3 S3B S4 BON BONB VDD VSS alano_tsw
+* S2's well control takes the drivers' digital pair WON/WONB, not the slow guard gate ramp.
+Xtsw GUARD MID HOLD OUT S1 S1B S2 S2B S3 S3B S4 WON WONB VDD VSS alano_tsw
 
 * OUTPUT BUFFER
 XBO HOLD OUT ODRV IB_OUT VDD VSS alano_buf
 
 * DRIVERS AND BIAS
-Xdrv TRACK BOOT START S1 S1B S2 S2B S3 S3B S4 BON BONB VDD VSS alano_drv
+Xdrv TRACK BOOT START S1 S1B S2 S2B S3 S3B S4 BON BONB TIE TIEB WON WONB VDD VSS alano_drv
 Xbias IB_PIN IB_OUT START VDD VSS alano_bias
 
 * VERTICAL PNP UNDER J3 (estimate, not a drawn device)
@@ -46,4 +47,8 @@ Cw_mid MID VSS 5f
 Cw_hold HOLD VSS 5f
 Cw_ib_pin IB_PIN VSS 10f
 Cw_ib_out IB_OUT VSS 10f
+Cw_tie TIE VSS 10f
+Cw_tieb TIEB VSS 10f
+Cw_won WON VSS 10f
+Cw_wonb WONB VSS 10f
 .ends alano_channel_core

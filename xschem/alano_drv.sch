@@ -10,8 +10,11 @@ S2 = T and TB; S1 = TA; H = not(T or TB); S3 = H and BL; S4 = H and not BL.
 Into hold: S2 off at 0, S1 off at d, S3/S4 on at 2d. Into track: S3/S4 off at 0, S1 on at d, S2 on at 2d.
 BL: BOOT latched by a transparent latch open while TA = 1 (track only; it closes d after TRACK falls,
 before S3/S4 can turn on, and opens d after TRACK rises, after S3/S4 are off).
-R = BL and START. BON: slow rise (starved, ~1 us ramp) from R, fast fall; BONB: slow fall from R delayed by d,
-fast rise d after BON has fallen (guard TGs break before the rail ties make).
+R = BL and START. The guard TGs and the rail ties have their own signals, break-before-make on both edges:
+G = R and RD (guards on), TIE = not(R or RD) (ties on), RD = R delayed by d. R rising: ties break at once, guards
+make d later. R falling: guards break at once (BON fast fall, BONB fast rise), ties make d later.
+BON: slow rise from G (starved, ~1 us ramp), fast fall; BONB: slow fall from G, fast rise.
+WON/WONB = G/GB: clean digital well control for S2's wells in alano_tsw (its BON/BONB ports).
 Junction areas: the symbol's ad/as/pd/ps from W and nf on every MOS. Wire loads: all nets local to the cell
 (< 50 um, < 5 fF, well under the 0.14 pF delay caps and the gate loads): none drawn; long output nets
 (S1..S4, BON, BONB) are loaded in alano_tsw / alano_esd or at the top level.
@@ -28,6 +31,10 @@ C {opin.sym} -200 -10 0 0 {name=p9 lab=S3B}
 C {opin.sym} -200 20 0 0 {name=p10 lab=S4}
 C {opin.sym} -200 50 0 0 {name=p11 lab=BON}
 C {opin.sym} -200 80 0 0 {name=p12 lab=BONB}
+C {opin.sym} -200 200 0 0 {name=p15 lab=TIE}
+C {opin.sym} -200 230 0 0 {name=p16 lab=TIEB}
+C {opin.sym} -200 260 0 0 {name=p17 lab=WON}
+C {opin.sym} -200 290 0 0 {name=p18 lab=WONB}
 C {iopin.sym} -300 110 0 0 {name=p13 lab=VDD}
 C {iopin.sym} -300 140 0 0 {name=p14 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -356,10 +363,10 @@ C {lab_pin.sym} 2520 2300 0 1 {name=l216 lab=VSS}
 T {minimum logic} 2560 2280 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2550 0 0 {name=MP27 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2520 0 1 {name=l217 lab=X5}
-C {lab_pin.sym} -20 2550 0 0 {name=l218 lab=RB}
+C {lab_pin.sym} -20 2550 0 0 {name=l218 lab=GB}
 C {lab_pin.sym} 20 2580 0 1 {name=l219 lab=BON}
 C {lab_pin.sym} 20 2550 0 1 {name=l220 lab=VDD}
-T {BON pull-up switch: small beside the starving MP28} 60 2530 0 0 0.15 0.15 {}
+T {BON pull-up switch, on while G = 1: small beside the starving MP28} 60 2530 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 2550 0 0 {name=MP28 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 2520 0 1 {name=l221 lab=VDD}
 C {lab_pin.sym} 480 2550 0 0 {name=l222 lab=VSS}
@@ -368,10 +375,10 @@ C {lab_pin.sym} 520 2550 0 1 {name=l224 lab=VDD}
 T {BON starving source: 0.42/8, ~1.5 uA saturated into CB1: BON rises in ~1 us (guard TGs on slowly)} 560 2530 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2550 0 0 {name=MN27 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2520 0 1 {name=l225 lab=BON}
-C {lab_pin.sym} 980 2550 0 0 {name=l226 lab=RB}
+C {lab_pin.sym} 980 2550 0 0 {name=l226 lab=GB}
 C {lab_pin.sym} 1020 2580 0 1 {name=l227 lab=VSS}
 C {lab_pin.sym} 1020 2550 0 1 {name=l228 lab=VSS}
-T {BON fast fall (guard TGs break first): empties CB1 in ~10 ns} 1060 2530 0 0 0.15 0.15 {}
+T {BON fast fall as G falls with R (guard TGs break first): empties CB1 in ~10 ns} 1060 2530 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2550 0 0 {name=CB1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 2520 0 1 {name=l229 lab=BON}
 C {lab_pin.sym} 1500 2580 0 1 {name=l230 lab=VSS}
@@ -381,7 +388,7 @@ C {lab_pin.sym} 2020 2520 0 1 {name=l231 lab=VDD}
 C {lab_pin.sym} 1980 2550 0 0 {name=l232 lab=R}
 C {lab_pin.sym} 2020 2580 0 1 {name=l233 lab=RD1}
 C {lab_pin.sym} 2020 2550 0 1 {name=l234 lab=VDD}
-T {delay d, R to RD (BONB makes d after BON breaks): as MP3} 2060 2530 0 0 0.15 0.15 {}
+T {delay d, R to RD: the rail ties break at R and the guards make at RD, and back: as MP3} 2060 2530 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 2550 0 0 {name=MN28 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 2520 0 1 {name=l235 lab=RD1}
 C {lab_pin.sym} 2480 2550 0 0 {name=l236 lab=R}
@@ -408,10 +415,10 @@ C {lab_pin.sym} 1020 2800 0 1 {name=l250 lab=VSS}
 T {as MN4} 1060 2780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 2800 0 0 {name=MN30 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 2770 0 1 {name=l251 lab=BONB}
-C {lab_pin.sym} 1480 2800 0 0 {name=l252 lab=RD}
+C {lab_pin.sym} 1480 2800 0 0 {name=l252 lab=G}
 C {lab_pin.sym} 1520 2830 0 1 {name=l253 lab=X6}
 C {lab_pin.sym} 1520 2800 0 1 {name=l254 lab=VSS}
-T {BONB pull-down switch: small beside the starving MN31} 1560 2780 0 0 0.15 0.15 {}
+T {BONB pull-down switch, on while G = 1: small beside the starving MN31} 1560 2780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 2800 0 0 {name=MN31 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 2770 0 1 {name=l255 lab=X6}
 C {lab_pin.sym} 1980 2800 0 0 {name=l256 lab=VDD}
@@ -426,11 +433,107 @@ C {lab_pin.sym} 520 3050 0 1 {name=l268 lab=VSS}
 T {as MN31} 560 3030 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 2800 0 0 {name=MP31 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 2770 0 1 {name=l259 lab=VDD}
-C {lab_pin.sym} 2480 2800 0 0 {name=l260 lab=RD}
+C {lab_pin.sym} 2480 2800 0 0 {name=l260 lab=G}
 C {lab_pin.sym} 2520 2830 0 1 {name=l261 lab=BONB}
 C {lab_pin.sym} 2520 2800 0 1 {name=l262 lab=VDD}
-T {BONB fast rise (rail ties make d after the TGs break): fills CB2 in ~10 ns} 2560 2780 0 0 0.15 0.15 {}
+T {BONB fast rise as G falls, with BON: fills CB2 in ~10 ns, well before the ties make at RD} 2560 2780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3050 0 0 {name=CB2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 3020 0 1 {name=l263 lab=BONB}
 C {lab_pin.sym} 0 3080 0 1 {name=l264 lab=VSS}
 T {CB2 0.8 pF: as CB1} 40 3030 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3300 0 0 {name=MP32 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3270 0 1 {name=l300 lab=VDD}
+C {lab_pin.sym} -20 3300 0 0 {name=l301 lab=R}
+C {lab_pin.sym} 20 3330 0 1 {name=l302 lab=GB}
+C {lab_pin.sym} 20 3300 0 1 {name=l303 lab=VDD}
+T {GB = nand(R, RD): minimum} 60 3280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 3300 0 0 {name=MP33 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 3270 0 1 {name=l304 lab=VDD}
+C {lab_pin.sym} 480 3300 0 0 {name=l305 lab=RD}
+C {lab_pin.sym} 520 3330 0 1 {name=l306 lab=GB}
+C {lab_pin.sym} 520 3300 0 1 {name=l307 lab=VDD}
+T {as MP32} 560 3280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3300 0 0 {name=MN33 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 3270 0 1 {name=l308 lab=GB}
+C {lab_pin.sym} 980 3300 0 0 {name=l309 lab=R}
+C {lab_pin.sym} 1020 3330 0 1 {name=l310 lab=X8}
+C {lab_pin.sym} 1020 3300 0 1 {name=l311 lab=VSS}
+T {series pair: 2x minimum} 1060 3280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3300 0 0 {name=MN34 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 3270 0 1 {name=l312 lab=X8}
+C {lab_pin.sym} 1480 3300 0 0 {name=l313 lab=RD}
+C {lab_pin.sym} 1520 3330 0 1 {name=l314 lab=VSS}
+C {lab_pin.sym} 1520 3300 0 1 {name=l315 lab=VSS}
+T {as MN33} 1560 3280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3300 0 0 {name=MP34 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 3270 0 1 {name=l316 lab=VDD}
+C {lab_pin.sym} 1980 3300 0 0 {name=l317 lab=GB}
+C {lab_pin.sym} 2020 3330 0 1 {name=l318 lab=G}
+C {lab_pin.sym} 2020 3300 0 1 {name=l319 lab=VDD}
+T {G inverter: the BON and BONB switches, the S2 well logic and its route, ~30 fF} 2060 3280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 3300 0 0 {name=MN35 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 3270 0 1 {name=l320 lab=G}
+C {lab_pin.sym} 2480 3300 0 0 {name=l321 lab=GB}
+C {lab_pin.sym} 2520 3330 0 1 {name=l322 lab=VSS}
+C {lab_pin.sym} 2520 3300 0 1 {name=l323 lab=VSS}
+T {as MP34, n half width} 2560 3280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3550 0 0 {name=MP35 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3520 0 1 {name=l324 lab=VDD}
+C {lab_pin.sym} -20 3550 0 0 {name=l325 lab=R}
+C {lab_pin.sym} 20 3580 0 1 {name=l326 lab=X9}
+C {lab_pin.sym} 20 3550 0 1 {name=l327 lab=VDD}
+T {TIE = nor(R, RD): series p pair 4x minimum} 60 3530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 3550 0 0 {name=MP36 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 3520 0 1 {name=l328 lab=X9}
+C {lab_pin.sym} 480 3550 0 0 {name=l329 lab=RD}
+C {lab_pin.sym} 520 3580 0 1 {name=l330 lab=TIE}
+C {lab_pin.sym} 520 3550 0 1 {name=l331 lab=VDD}
+T {as MP35} 560 3530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3550 0 0 {name=MN36 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 3520 0 1 {name=l332 lab=TIE}
+C {lab_pin.sym} 980 3550 0 0 {name=l333 lab=R}
+C {lab_pin.sym} 1020 3580 0 1 {name=l334 lab=VSS}
+C {lab_pin.sym} 1020 3550 0 1 {name=l335 lab=VSS}
+T {minimum: TIE falls at once when R rises (ties break first)} 1060 3530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3550 0 0 {name=MN37 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 3520 0 1 {name=l336 lab=TIE}
+C {lab_pin.sym} 1480 3550 0 0 {name=l337 lab=RD}
+C {lab_pin.sym} 1520 3580 0 1 {name=l338 lab=VSS}
+C {lab_pin.sym} 1520 3550 0 1 {name=l339 lab=VSS}
+T {minimum logic} 1560 3530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3550 0 0 {name=MP37 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 3520 0 1 {name=l340 lab=VDD}
+C {lab_pin.sym} 1980 3550 0 0 {name=l341 lab=TIE}
+C {lab_pin.sym} 2020 3580 0 1 {name=l342 lab=TIEB}
+C {lab_pin.sym} 2020 3550 0 1 {name=l343 lab=VDD}
+T {TIEB inverter: gate of the GU tie (2/4, ~25 fF) and its route} 2060 3530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 3550 0 0 {name=MN38 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 3520 0 1 {name=l344 lab=TIEB}
+C {lab_pin.sym} 2480 3550 0 0 {name=l345 lab=TIE}
+C {lab_pin.sym} 2520 3580 0 1 {name=l346 lab=VSS}
+C {lab_pin.sym} 2520 3550 0 1 {name=l347 lab=VSS}
+T {minimum logic} 2560 3530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3800 0 0 {name=MP38 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3770 0 1 {name=l400 lab=VDD}
+C {lab_pin.sym} -20 3800 0 0 {name=l401 lab=GB}
+C {lab_pin.sym} 20 3830 0 1 {name=l402 lab=WON}
+C {lab_pin.sym} 20 3800 0 1 {name=l403 lab=VDD}
+T {WON = not GB, its own driver so the route to alano_tsw does not load BON and BONB} 60 3780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3800 0 0 {name=MN39 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 3770 0 1 {name=l404 lab=WON}
+C {lab_pin.sym} 480 3800 0 0 {name=l405 lab=GB}
+C {lab_pin.sym} 520 3830 0 1 {name=l406 lab=VSS}
+C {lab_pin.sym} 520 3800 0 1 {name=l407 lab=VSS}
+T {as MP38, n half width} 560 3780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3800 0 0 {name=MP39 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 3770 0 1 {name=l408 lab=VDD}
+C {lab_pin.sym} 980 3800 0 0 {name=l409 lab=G}
+C {lab_pin.sym} 1020 3830 0 1 {name=l410 lab=WONB}
+C {lab_pin.sym} 1020 3800 0 1 {name=l411 lab=VDD}
+T {WONB = not G: no load in alano_tsw today, minimum} 1060 3780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3800 0 0 {name=MN40 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 3770 0 1 {name=l412 lab=WONB}
+C {lab_pin.sym} 1480 3800 0 0 {name=l413 lab=G}
+C {lab_pin.sym} 1520 3830 0 1 {name=l414 lab=VSS}
+C {lab_pin.sym} 1520 3800 0 1 {name=l415 lab=VSS}
+T {minimum logic} 1560 3780 0 0 0.15 0.15 {}

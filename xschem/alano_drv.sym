@@ -23,6 +23,10 @@ L 4 60 -20 80 -20 {}
 L 4 60 0 80 0 {}
 L 4 60 20 80 20 {}
 L 4 60 40 80 40 {}
+L 4 60 60 80 60 {}
+L 4 60 80 80 80 {}
+L 4 60 100 80 100 {}
+L 4 60 120 80 120 {}
 L 4 -80 110 -60 110 {}
 L 4 -80 130 -60 130 {}
 B 5 -82.5 -122.5 -77.5 -117.5 {name=TRACK dir=in}
@@ -37,6 +41,10 @@ B 5 77.5 -22.5 82.5 -17.5 {name=S3B dir=out}
 B 5 77.5 -2.5 82.5 2.5 {name=S4 dir=out}
 B 5 77.5 17.5 82.5 22.5 {name=BON dir=out}
 B 5 77.5 37.5 82.5 42.5 {name=BONB dir=out}
+B 5 77.5 57.5 82.5 62.5 {name=TIE dir=out}
+B 5 77.5 77.5 82.5 82.5 {name=TIEB dir=out}
+B 5 77.5 97.5 82.5 102.5 {name=WON dir=out}
+B 5 77.5 117.5 82.5 122.5 {name=WONB dir=out}
 B 5 -82.5 107.5 -77.5 112.5 {name=VDD dir=inout}
 B 5 -82.5 127.5 -77.5 132.5 {name=VSS dir=inout}
 T {@symname} -40 -170 0 0 0.2 0.2 {}
@@ -53,5 +61,9 @@ T {S3B} 35 -25 0 0 0.12 0.12 {}
 T {S4} 35 -5 0 0 0.12 0.12 {}
 T {BON} 35 15 0 0 0.12 0.12 {}
 T {BONB} 35 35 0 0 0.12 0.12 {}
+T {TIE} 35 55 0 0 0.12 0.12 {}
+T {TIEB} 35 75 0 0 0.12 0.12 {}
+T {WON} 35 95 0 0 0.12 0.12 {}
+T {WONB} 35 115 0 0 0.12 0.12 {}
 T {VDD} -55 105 0 0 0.12 0.12 {}
 T {VSS} -55 125 0 0 0.12 0.12 {}

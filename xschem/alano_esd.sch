@@ -116,17 +116,18 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 520 0 1 {name=l49 lab=GL}
-C {lab_pin.sym} -20 550 0 0 {name=l50 lab=BONB}
+C {lab_pin.sym} -20 550 0 0 {name=l50 lab=TIE}
 C {lab_pin.sym} 20 580 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 550 0 1 {name=l52 lab=VSS}
-T {GL tie: holds nA of leakage only. Weak on purpose (L=4, about 20 kOhm): ties and TGs share
-BON/BONB, so on a slow edge they overlap briefly and XBP must win that crowbar (review R6).} 60 520 0 0 0.2 0.2 {}
+T {GL tie, on while TIE = 1: holds nA of leakage only (L=4, about 20 kOhm). TIE comes from the drivers,
+break-before-make against BON/BONB on both BOOT edges (review F5); kept weak so that a slip in that
+order costs XBP microamperes, not a crowbar.} 60 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 550 0 0 {name=MPT L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 520 0 1 {name=l53 lab=VDD}
-C {lab_pin.sym} 180 550 0 0 {name=l54 lab=BON}
+C {lab_pin.sym} 180 550 0 0 {name=l54 lab=TIEB}
 C {lab_pin.sym} 220 580 0 1 {name=l55 lab=GU}
 C {lab_pin.sym} 220 550 0 1 {name=l56 lab=VDD}
 T {GU tie: as the GL tie, W doubled for PMOS mobility.} 260 580 0 0 0.2 0.2 {}
@@ -149,5 +150,7 @@ C {iopin.sym} -300 -320 0 0 {name=p3 lab=GL}
 C {iopin.sym} -300 -280 0 0 {name=p4 lab=GU}
 C {ipin.sym} -300 -240 0 0 {name=p5 lab=BON}
 C {ipin.sym} -300 -200 0 0 {name=p6 lab=BONB}
+C {ipin.sym} -300 -60 0 0 {name=p9 lab=TIE}
+C {ipin.sym} -300 -20 0 0 {name=p10 lab=TIEB}
 C {iopin.sym} -300 -160 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -300 -120 0 0 {name=p8 lab=VSS}

@@ -26,7 +26,7 @@ Cadc out 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pin) v(vdd) v(xdut.xcore.gl) v(xdut.xcore.gu) v(xdut.xcore.mid) v(xdut.xcore.hold) v(xdut.xcore.xtsw.pw) v(xdut.xcore.xtsw.nw)
+save v(pin) v(vdd) v(xdut.xcore.gl) v(xdut.xcore.gu) v(xdut.xcore.mid) v(xdut.xcore.hold) v(xdut.xcore.xtsw.pw) v(xdut.xcore.xtsw.nw) v(xdut.guard) v(out) v(boot)
 tran 2n 70u 0 10n
 
 * FORWARD BIAS, anode minus cathode
@@ -37,6 +37,12 @@ let s2n_hold = v(xdut.xcore.xtsw.pw) - v(xdut.xcore.hold)
 let s2n_dnw = v(xdut.xcore.xtsw.pw) - v(vdd)
 let s2p_mid = v(xdut.xcore.mid) - v(xdut.xcore.xtsw.nw)
 let s2p_hold = v(xdut.xcore.hold) - v(xdut.xcore.xtsw.nw)
-wrdata mode.dat j2 j3 s2n_mid s2n_hold s2n_dnw s2p_mid s2p_hold
+
+* DISTURBANCE ON BOOT EDGES: GUARD and OUT against their values just before each edge
+let guard = v(xdut.guard)
+let out = v(out)
+let boot = v(boot)
+let supply = v(vdd)
+wrdata mode.dat j2 j3 s2n_mid s2n_hold s2n_dnw s2p_mid s2p_hold guard out boot supply
 .endc
 .end

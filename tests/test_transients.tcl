@@ -74,14 +74,35 @@ set dir [test::folder seq_not_done]
 seq_record $dir {1.8 1.8 0} {0 0 1.8} -0.5e-12 6e-12 0
 test::expect seq_not_done seq.tcl $dir {passes 1}
 
-# MODE: the worst forward bias over all junctions, never below zero
-proc mode_record {dir peaks} {
-    set t {0 10e-6 20e-6 30e-6 65e-6}
+# MODE: the worst forward bias over all junctions, never below zero; GUARD and OUT
+# disturbance on the BOOT edges at full supply (the power-up edges do not count)
+proc mode_record {dir peaks {guard_bumps {0 0 0 0}} {out_bumps {0 0 0 0}}} {
+    # power-up at 0-1 us, BOOT off 12 us, on 17 us, off 44 us, on 48 us, down at 52-53 us
+    set t {0 1e-6 5e-6 11.9e-6 12e-6 12.5e-6 13e-6 16.9e-6 17e-6 17.5e-6 18e-6 30e-6
+           43.9e-6 44e-6 44.5e-6 45e-6 47.9e-6 48e-6 48.5e-6 49e-6 52e-6 53e-6 65e-6}
+    set n [llength $t]
     set cols [list $t]
     foreach peak $peaks {
-        lappend cols [list -0.5 -0.2 $peak -0.3 -0.1]
+        set column [lrepeat $n -0.3]
+        lset column 11 $peak
+        lappend cols $column
     }
-    test::wrdata $dir mode.dat {time j2 j3 s2n_mid s2n_hold s2n_dnw s2p_mid s2p_hold} $cols
+    set supply [lrepeat $n 1.8]
+    lset supply 0 0.0
+    lset supply 21 0.0
+    set boot {0 1.8 1.8 1.8 0 0 0 0 1.8 1.8 1.8 1.8 1.8 0 0 0 0 1.8 1.8 1.8 1.8 0 0}
+    foreach bumps [list $guard_bumps $out_bumps] {
+        set column [lrepeat $n 0.9]
+        lset column 0 0.0
+        lset column 21 0.0
+        # power-up and power-down edges swing far more; they must not count
+        foreach k {5 9 14 18} bump $bumps {
+            lset column $k [expr {0.9 + $bump}]
+        }
+        lappend cols $column
+    }
+    lappend cols $boot $supply
+    test::wrdata $dir mode.dat {time j2 j3 s2n_mid s2n_hold s2n_dnw s2p_mid s2p_hold guard out boot supply} $cols
 }
 set dir [test::folder mode_j3_worst]
 mode_record $dir {0.05 0.42 -0.1 0.2 -0.3 0.1 0.0}
@@ -93,6 +114,23 @@ set dir [test::folder mode_all_reverse]
 mode_record $dir {-0.05 -0.1 -0.1 -0.2 -0.3 -0.1 -0.01}
 test::expect mode_never_forward mode.tcl $dir {fwd_max_mv 0.0 fwd_s2p_hold_mv -10}
 set dir [test::folder mode_short]
-test::wrdata $dir mode.dat {time j2 j3 s2n_mid s2n_hold s2n_dnw s2p_mid s2p_hold} \
-    {{0 1e-6} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0}}
+test::wrdata $dir mode.dat {time j2 j3 s2n_mid s2n_hold s2n_dnw s2p_mid s2p_hold guard out boot supply} \
+    {{0 1e-6} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0}}
 test::expect_fail mode_short_record mode.tcl $dir
+
+# bumps after BOOT off at 12 us, on at 17 us, off at 44 us, on at 48 us
+set dir [test::folder mode_dist_off_worst]
+mode_record $dir {0 0 0 0 0 0 0} {0.020 -0.005 0.002 0.001} {0.001 0.003 -0.004 0.0005}
+test::expect mode_dist_off_worst mode.tcl $dir {guard_dist_mv 20 guard_dist_off_mv 20
+    guard_dist_on_mv 5 out_dist_mv 4 out_dist_off_mv 4 out_dist_on_mv 3}
+set dir [test::folder mode_dist_on_worst]
+mode_record $dir {0 0 0 0 0 0 0} {0.002 0.001 -0.003 -0.030} {0.001 0.012 0.0 0.0}
+test::expect mode_dist_on_worst mode.tcl $dir {guard_dist_mv 30 guard_dist_off_mv 3
+    guard_dist_on_mv 30 out_dist_mv 12 out_dist_on_mv 12 out_dist_off_mv 1}
+set dir [test::folder mode_no_boot_column]
+mode_record $dir {0 0 0 0 0 0 0}
+set f [open [file join $dir mode.dat] r]
+set text [read $f]
+close $f
+test::write $dir mode.dat [string map {" boot " " bout "} $text]
+test::expect_fail mode_no_boot_column mode.tcl $dir

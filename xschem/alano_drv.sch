@@ -14,7 +14,8 @@ R = BL and START. The guard TGs and the rail ties have their own signals, break-
 G = R and RD (guards on), TIE = not(R or RD) (ties on), RD = R delayed by d. R rising: ties break at once, guards
 make d later. R falling: guards break at once (BON fast fall, BONB fast rise), ties make d later.
 BON: slow rise from G (starved, ~1 us ramp), fast fall; BONB: slow fall from G, fast rise.
-WON/WONB = G/GB: clean digital well control for S2's wells in alano_tsw (its BON/BONB ports).
+WON = G and BON past 70% of VDD (sensed, sharpened): digital well control for S2's wells in alano_tsw (its BON/BONB
+ports). It rises once most of the guard ramp is done, so FB has settled, and falls at once with G.
 Junction areas: the symbol's ad/as/pd/ps from W and nf on every MOS. Wire loads: all nets local to the cell
 (< 50 um, < 5 fF, well under the 0.14 pF delay caps and the gate loads): none drawn; long output nets
 (S1..S4, BON, BONB) are loaded in alano_tsw / alano_esd or at the top level.
@@ -513,27 +514,76 @@ C {lab_pin.sym} 2480 3550 0 0 {name=l345 lab=TIE}
 C {lab_pin.sym} 2520 3580 0 1 {name=l346 lab=VSS}
 C {lab_pin.sym} 2520 3550 0 1 {name=l347 lab=VSS}
 T {minimum logic} 2560 3530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3800 0 0 {name=MP38 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3770 0 1 {name=l400 lab=VDD}
-C {lab_pin.sym} -20 3800 0 0 {name=l401 lab=GB}
-C {lab_pin.sym} 20 3830 0 1 {name=l402 lab=WON}
-C {lab_pin.sym} 20 3800 0 1 {name=l403 lab=VDD}
-T {WON = not GB, its own driver so the route to alano_tsw does not load BON and BONB} 60 3780 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 3800 0 0 {name=MN39 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 3770 0 1 {name=l404 lab=WON}
-C {lab_pin.sym} 480 3800 0 0 {name=l405 lab=GB}
-C {lab_pin.sym} 520 3830 0 1 {name=l406 lab=VSS}
-C {lab_pin.sym} 520 3800 0 1 {name=l407 lab=VSS}
-T {as MP38, n half width} 560 3780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 3800 0 0 {name=MP39 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 3770 0 1 {name=l408 lab=VDD}
-C {lab_pin.sym} 980 3800 0 0 {name=l409 lab=G}
+C {lab_pin.sym} 980 3800 0 0 {name=l409 lab=WON}
 C {lab_pin.sym} 1020 3830 0 1 {name=l410 lab=WONB}
 C {lab_pin.sym} 1020 3800 0 1 {name=l411 lab=VDD}
-T {WONB = not G: no load in alano_tsw today, minimum} 1060 3780 0 0 0.15 0.15 {}
+T {WONB = not WON: no load in alano_tsw today, minimum} 1060 3780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 3800 0 0 {name=MN40 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 3770 0 1 {name=l412 lab=WONB}
-C {lab_pin.sym} 1480 3800 0 0 {name=l413 lab=G}
+C {lab_pin.sym} 1480 3800 0 0 {name=l413 lab=WON}
 C {lab_pin.sym} 1520 3830 0 1 {name=l414 lab=VSS}
 C {lab_pin.sym} 1520 3800 0 1 {name=l415 lab=VSS}
 T {minimum logic} 1560 3780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4050 0 0 {name=MP40 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4020 0 1 {name=l500 lab=VDD}
+C {lab_pin.sym} -20 4050 0 0 {name=l501 lab=BON}
+C {lab_pin.sym} 20 4080 0 1 {name=l502 lab=BN1}
+C {lab_pin.sym} 20 4050 0 1 {name=l503 lab=VDD}
+T {BON sense, skewed high (n 0.42/2 against p 0.84/0.15, about 70% of VDD): during a fast supply ramp,
+with START already high, BON trails VDD at about 55% and must not pass; the long n also limits the crowbar} 60 4030 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 4050 0 0 {name=MN41 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 4020 0 1 {name=l504 lab=BN1}
+C {lab_pin.sym} 480 4050 0 0 {name=l505 lab=BON}
+C {lab_pin.sym} 520 4080 0 1 {name=l506 lab=VSS}
+C {lab_pin.sym} 520 4050 0 1 {name=l507 lab=VSS}
+T {as MP40, weak n} 560 4030 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 4050 0 0 {name=MP41 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 4020 0 1 {name=l508 lab=VDD}
+C {lab_pin.sym} 980 4050 0 0 {name=l509 lab=BN1}
+C {lab_pin.sym} 1020 4080 0 1 {name=l510 lab=BN2}
+C {lab_pin.sym} 1020 4050 0 1 {name=l511 lab=VDD}
+T {sharpening inverter, minimum} 1060 4030 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 4050 0 0 {name=MN42 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 4020 0 1 {name=l512 lab=BN2}
+C {lab_pin.sym} 1480 4050 0 0 {name=l513 lab=BN1}
+C {lab_pin.sym} 1520 4080 0 1 {name=l514 lab=VSS}
+C {lab_pin.sym} 1520 4050 0 1 {name=l515 lab=VSS}
+T {minimum logic} 1560 4030 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 4050 0 0 {name=MP42 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 4020 0 1 {name=l516 lab=VDD}
+C {lab_pin.sym} 1980 4050 0 0 {name=l517 lab=BN2}
+C {lab_pin.sym} 2020 4080 0 1 {name=l518 lab=BN}
+C {lab_pin.sym} 2020 4050 0 1 {name=l519 lab=VDD}
+T {sharpening inverter, minimum} 2060 4030 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 4050 0 0 {name=MN43 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 4020 0 1 {name=l520 lab=BN}
+C {lab_pin.sym} 2480 4050 0 0 {name=l521 lab=BN2}
+C {lab_pin.sym} 2520 4080 0 1 {name=l522 lab=VSS}
+C {lab_pin.sym} 2520 4050 0 1 {name=l523 lab=VSS}
+T {minimum logic} 2560 4030 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4300 0 0 {name=MP43 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4270 0 1 {name=l524 lab=VDD}
+C {lab_pin.sym} -20 4300 0 0 {name=l525 lab=BN}
+C {lab_pin.sym} 20 4330 0 1 {name=l526 lab=X10}
+C {lab_pin.sym} 20 4300 0 1 {name=l527 lab=VDD}
+T {WON = nor(BN, GB): S2 wells on FB once BON is past 70% of VDD (FB has settled), off at once with G} 60 4280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 4300 0 0 {name=MP44 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 4270 0 1 {name=l528 lab=X10}
+C {lab_pin.sym} 480 4300 0 0 {name=l529 lab=GB}
+C {lab_pin.sym} 520 4330 0 1 {name=l530 lab=WON}
+C {lab_pin.sym} 520 4300 0 1 {name=l531 lab=VDD}
+T {as MP43; drives the S2 well logic of alano_tsw and its route, ~20 fF} 560 4280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 4300 0 0 {name=MN44 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 4270 0 1 {name=l532 lab=WON}
+C {lab_pin.sym} 980 4300 0 0 {name=l533 lab=BN}
+C {lab_pin.sym} 1020 4330 0 1 {name=l534 lab=VSS}
+C {lab_pin.sym} 1020 4300 0 1 {name=l535 lab=VSS}
+T {minimum logic} 1060 4280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 4300 0 0 {name=MN45 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 4270 0 1 {name=l536 lab=WON}
+C {lab_pin.sym} 1480 4300 0 0 {name=l537 lab=GB}
+C {lab_pin.sym} 1520 4330 0 1 {name=l538 lab=VSS}
+C {lab_pin.sym} 1520 4300 0 1 {name=l539 lab=VSS}
+T {minimum: WON falls at once with G (wells leave FB first)} 1560 4280 0 0 0.15 0.15 {}

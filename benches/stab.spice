@@ -21,8 +21,13 @@ Xcore PIN OUT TRACK BOOT VDD VSS GDRV GUARD ODRV alano_channel_core
 Xdut pin out track boot vdd 0 gdrv guard odrv stab_channel
 Cadc out 0 2p
 
-* In hold the drivers' BOOT latch is bistable, and the operating point always powers it up
-* low (source stepping), so the hold cases are the rails-tied hold: S4 on, S3 off.
+* BOOT LATCH: in hold it is bistable, and an operating point alone powers it up low (rails-tied);
+* a .nodeset on it does not survive ngspice's gmin stepping here. So the latch node LQ is held
+* at the case's BOOT level through 1 kOhm, which carries no current once the latch agrees: the
+* hold cases are the bootstrapped hold (S3 on, XBO drives MID), and the rails-tied hold cases
+* (extra prints) have the latch low. Each case records BL, and the post script checks it.
+Vlatch latch_set 0 DC {vdd}
+Rlatch latch_set xdut.xcore.xdrv.lq 1k
 
 * TIAN PROBES: voltage in series, current into the loop side
 Vig guard gdrv DC 0 AC 0
@@ -51,17 +56,36 @@ setplot new
 set counter = "$curplot"
 let n = 0
 
-* TRACK at vdd, then hold with TRACK at 0
-foreach trk $lvdd 0
-  alter vtrack dc = $trk
+* TRACK at vdd, bootstrapped; then the bootstrapped hold; then the rails-tied hold (extra prints)
+* mode 1: track, 2: bootstrapped hold, 3: rails-tied hold
+foreach mode 1 2 3
+  if $mode = 1
+    alter vtrack dc = $lvdd
+    set trk = $lvdd
+  else
+    alter vtrack dc = 0
+    set trk = 0
+  end
+  if $mode = 3
+    alter vboot dc = 0
+    alter vlatch dc = 0
+    set bt = 0
+  else
+    alter vboot dc = $lvdd
+    alter vlatch dc = $lvdd
+    set bt = $lvdd
+  end
   foreach lev 0.1 $lmid $lhigh
     alter vsrc dc = $lev
+    op
+    let tmp = v(xdut.xcore.xdrv.bl)
+    set bl = "$&tmp"
 
     * PIN BUFFER
     setplot $counter
     let n = n + 1
     set nn = "$&n"
-    echo "case $nn pin $trk $lev" >> stab.idx
+    echo "case $nn pin $trk $lev $bt $bl" >> stab.idx
     alter vig ac = 1
     alter iig ac = 0
     ac dec 20 1 1g
@@ -76,7 +100,7 @@ foreach trk $lvdd 0
     setplot $counter
     let n = n + 1
     set nn = "$&n"
-    echo "case $nn out $trk $lev" >> stab.idx
+    echo "case $nn out $trk $lev $bt $bl" >> stab.idx
     alter vio ac = 1
     alter iio ac = 0
     ac dec 20 1 1g

@@ -52,17 +52,18 @@ if {[run_known $dir_a 15.9p] || [run_known $dir_b 47.7p]} {
     test::record stab_runs_swapped [catch {loop::margins [loop::tian $run2 $run1]}] \
         "swapped runs gave a margin"
 
-    # twelve cases, one with the slower load: the worst is picked whatever its place
+    # eighteen cases (track, bootstrapped hold, rails-tied hold), one with the slower load:
+    # the worst is picked whatever its place, and lands in its own mode
     lassign [analytic 47.7e-12] fc_b pm_b
-    foreach slow_case {1 9} name {stab_worst_first stab_worst_later} {
-        set dir [test::folder $name]
+    proc stab_cases {dir slow_case dir_a dir_b {bad_latch 0}} {
         set idx ""
         set n 0
-        foreach trk {1.8 0} {
+        foreach {trk boot} {1.8 1.8 0 1.8 0 0} {
             foreach lev {0.1 0.9 1.7} {
                 foreach buffer {pin out} {
                     incr n
-                    append idx "case $n $buffer $trk $lev\n"
+                    set latch [expr {$n == $bad_latch ? 1.8 - $boot : $boot}]
+                    append idx "case $n $buffer $trk $lev $boot $latch\n"
                     set src [expr {$n == $slow_case ? $dir_b : $dir_a}]
                     file copy [file join $src run1.dat] [file join $dir stab_v_$n]
                     file copy [file join $src run2.dat] [file join $dir stab_i_$n]
@@ -70,12 +71,28 @@ if {[run_known $dir_a 15.9p] || [run_known $dir_b 47.7p]} {
             }
         }
         test::write $dir stab.idx $idx
-        set buffer_b [expr {$slow_case == 1 ? "pm_pin_track" : "pm_pin_hold"}]
-        set other [expr {$slow_case == 1 ? "pm_pin_hold" : "pm_pin_track"}]
-        test::expect $name stab.tcl $dir [list $buffer_b $pm_b $other $pm_ref pm_out_track $pm_ref gain_mid_db 60.0] 0.01
+    }
+    foreach slow_case {1 9 15} name {stab_worst_first stab_worst_later stab_worst_rails_tied} \
+            slow {pm_pin_track pm_pin_hold pm_pin_hold_ref} {
+        set dir [test::folder $name]
+        stab_cases $dir $slow_case $dir_a $dir_b
+        set expected [list $slow $pm_b pm_out_track $pm_ref pm_out_hold $pm_ref gain_mid_db 60.0]
+        foreach other {pm_pin_track pm_pin_hold pm_pin_hold_ref} {
+            if {$other ne $slow} {
+                lappend expected $other $pm_ref
+            }
+        }
+        test::expect $name stab.tcl $dir $expected 0.01
+    }
+
+    # a bootstrapped hold case whose latch sits low, and a rails-tied one whose latch sits high
+    foreach bad {7 14} name {stab_boot_hold_latch_low stab_ref_hold_latch_high} {
+        set dir [test::folder $name]
+        stab_cases $dir 0 $dir_a $dir_b $bad
+        test::expect_fail $name stab.tcl $dir
     }
 
     set dir [test::folder stab_missing_case]
-    test::write $dir stab.idx "case 1 pin 1.8 0.1\n"
+    test::write $dir stab.idx "case 1 pin 1.8 0.1 1.8 1.8\n"
     test::expect_fail stab_too_few_cases stab.tcl $dir
 }

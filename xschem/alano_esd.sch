@@ -131,6 +131,15 @@ C {lab_pin.sym} 180 550 0 0 {name=l54 lab=TIEB}
 C {lab_pin.sym} 220 580 0 1 {name=l55 lab=GU}
 C {lab_pin.sym} 220 550 0 1 {name=l56 lab=VDD}
 T {GU tie: as the GL tie, W doubled for PMOS mobility.} 260 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -250 0 0 {name=CPIN model=cap_mim_m3_1 W=65 L=65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -280 0 1 {name=l65 lab=PIN}
+C {lab_pin.sym} 1100 -220 0 1 {name=l66 lab=VSS}
+T {CPIN, pin to VSS, 8.5 pF at tt (65x65 um, top plate on PIN). The pin's own capacitance is mostly
+to the guards (0.61 pF, J3 and J2 drains and J3's p-well) against about 0.06 pF to VSS, so a step through
+10 kOhm moved the pin in ns, ahead of the guards, and the guards' motion fed back onto PIN inside the pin
+buffer's loop. With CPIN the pin's time constant is 90 ns and the feedback 7% of the guards' motion:
+full-scale steps forward-bias J2 by 291 mV at slow_cold (758 without; 565 with 4.1 pF; 433 with 6.1 pF),
+pm_pin_track 53.9 deg at fast_hot (29.5 without), settle 0.0023 mV at slow_cold.} 1140 -330 0 0 0.2 0.2 {}
 C {devices/capa.sym} 560 250 0 0 {name=CWP value=30f}
 C {lab_pin.sym} 560 220 0 0 {name=l57 lab=PIN}
 C {lab_pin.sym} 560 280 0 0 {name=l58 lab=VSS}

@@ -41,8 +41,11 @@ altermod xesd.xds2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 altermod xesd.xds3:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 altermod xesd.xds4:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 altermod xtsw.xd2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-save v(vdd) v(track) v(boot) v(s1) v(s1b) v(s2) v(s2b) v(s3) v(s3b) v(s4) v(bon) v(bonb) v(tie) v(tieb) v(won) v(wonb)
+save v(vdd) v(track) v(boot) v(s1) v(s1b) v(s2) v(s2b) v(s3) v(s3b) v(s4) v(bon) v(bonb) v(tie) v(tieb) v(won) v(wonb) v(xtsw.wx) v(xtsw.wf)
 tran 0.1n 14u 0 0.5n
-wrdata drv.dat v(vdd) v(track) v(boot) v(s1) v(s1b) v(s2) v(s2b) v(s3) v(s3b) v(s4) v(bon) v(bonb) v(tie) v(tieb) v(won) v(wonb)
+* WX and WF: the S2 well-control nodes inside alano_tsw
+let wx = v(xtsw.wx)
+let wf = v(xtsw.wf)
+wrdata drv.dat v(vdd) v(track) v(boot) v(s1) v(s1b) v(s2) v(s2b) v(s3) v(s3b) v(s4) v(bon) v(bonb) v(tie) v(tieb) v(won) v(wonb) wx wf
 .endc
 .end

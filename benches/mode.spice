@@ -1,4 +1,4 @@
-alano mode bench: forward bias of the pin-side and S2 junctions on power-up, BOOT edges and full-scale pin steps
+alano mode bench: forward bias of the pin-side and S2 junctions on power-up, BOOT edges and full-scale pin steps; GUARD and OUT disturbance on BOOT edges
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
 .include $ROOT/benches/kit_pnp.spice

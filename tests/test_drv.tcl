@@ -30,7 +30,9 @@ proc drv_record {dir edges {names {}}} {
         }
         lappend cols $column
     }
-    test::wrdata $dir drv.dat [concat time [lmap n $names {string cat v( $n )}]] $cols
+    # the bench writes the two nodes inside alano_tsw as plain vectors
+    set header [lmap n $names {expr {$n in {wx wf} ? $n : "v($n)"}}]
+    test::wrdata $dir drv.dat [concat time $header] $cols
 }
 
 proc drv_edges {args} {
@@ -44,6 +46,8 @@ proc drv_edges {args} {
         bonb  {1 2040 0 9006 1} \
         won   {0 2030 1 9005 0} \
         wonb  {1 2030 0 9005 1} \
+        wx    {1 2500 0 9010 1} \
+        wf    {0 2500 1 9010 0} \
         s2    {1 5001 0 7021 1 11001 0 13031 1} \
         s2b   {0 5001 1 7021 0 11001 1 13031 0} \
         s1    {1 5011 0 7011 1 11006 0 13011 1} \
@@ -57,7 +61,7 @@ proc drv_edges {args} {
     return $edges
 }
 
-set expected {gap_boot_rise_ns 17.2 gap_boot_fall_ns 13.2 won_edge_ns 0.8
+set expected {gap_boot_rise_ns 17.2 gap_boot_fall_ns 13.2 won_edge_ns 0.8 well_edge_ns 0.8
     gap_hold_boot_s2_s1_ns 9.2 gap_hold_boot_s1_s3_ns 9.2 gap_track_boot_s3_s1_ns 9.2
     gap_track_boot_s1_s2_ns 9.2 gap_hold_ref_s2_s1_ns 4.2 gap_hold_ref_s1_s4_ns 9.2
     gap_track_ref_s4_s1_ns 9.2 gap_track_ref_s1_s2_ns 19.2 gap_min_ns 4.2 overlap_max_ns -4.2}
@@ -87,7 +91,7 @@ test::expect_fail drv_s4_in_boot_hold drv.tcl $dir
 
 # no well control in the record
 set dir [test::folder drv_no_won]
-drv_record $dir [drv_edges] {vdd track boot tie tieb bon bonb wonb s2 s2b s1 s1b s3 s3b s4}
+drv_record $dir [drv_edges] {vdd track boot tie tieb bon bonb wonb wx wf s2 s2b s1 s1b s3 s3b s4}
 test::expect_fail drv_no_won drv.tcl $dir
 
 # BOOT never falls
@@ -103,3 +107,8 @@ set text [read $f]
 close $f
 test::write $dir drv.dat [regsub {\n(\S+) } $text "\nx1e-9 "]
 test::expect_fail drv_garbled drv.tcl $dir
+
+# a well-control node that ramps with the guard gates (300 ns) instead of switching
+set dir [test::folder drv_slow_well]
+drv_record $dir [drv_edges wx {1 2500 0.9 2800 0 9010 1}]
+test::expect drv_slow_well drv.tcl $dir {well_edge_ns 299.89 won_edge_ns 0.8} 0.01

@@ -74,6 +74,9 @@ wave::guard {
     foreach name {vdd track boot s1 s1b s2 s2b s3 s3b s4 bon bonb tie tieb won wonb} {
         set drv::col($name) [wave::column $data v($name)]
     }
+    foreach name {wx wf} {
+        set drv::col($name) [wave::column $data $name]
+    }
     set vdd [lindex $drv::col(vdd) end]
     if {$vdd < 1.0} {
         error "supply at [format %.3g $vdd] V"
@@ -110,18 +113,20 @@ wave::guard {
     wave::figure gap_boot_fall_ns $gap
     lappend gaps $gap
 
-    # S2 WELL CONTROL: a logic edge, not the guard ramp
-    set edges {}
-    foreach {dir t0 t1} [list rise $boot_rise [lindex $holds 0 0] fall $boot_fall [lindex $holds 1 0]] {
-        set other [expr {$dir eq "rise" ? "fall" : "rise"}]
-        set a [drv::first $::t $drv::col(won) $drv::lo $dir $t0 $t1 "won"]
-        set b [drv::first $::t $drv::col(won) $drv::hi $dir $t0 $t1 "won"]
-        lappend edges [expr {1e9 * abs($b - $a)}]
-        set a [drv::first $::t $drv::col(wonb) $drv::lo $other $t0 $t1 "wonb"]
-        set b [drv::first $::t $drv::col(wonb) $drv::hi $other $t0 $t1 "wonb"]
-        lappend edges [expr {1e9 * abs($b - $a)}]
+    # S2 WELL CONTROL: logic edges, not the guard ramp, at the drivers' outputs (WON, WONB)
+    # and at the well switches' gates inside alano_tsw (WX falls and WF rises as WON rises)
+    foreach {figure pairs} {won_edge_ns {won 1 wonb 0} well_edge_ns {wx 0 wf 1}} {
+        set edges {}
+        foreach {dir t0 t1} [list rise $boot_rise [lindex $holds 0 0] fall $boot_fall [lindex $holds 1 0]] {
+            foreach {name same} $pairs {
+                set way [expr {$same == ($dir eq "rise") ? "rise" : "fall"}]
+                set a [drv::first $::t $drv::col($name) $drv::lo $way $t0 $t1 $name]
+                set b [drv::first $::t $drv::col($name) $drv::hi $way $t0 $t1 $name]
+                lappend edges [expr {1e9 * abs($b - $a)}]
+            }
+        }
+        wave::figure $figure [tcl::mathfunc::max {*}$edges]
     }
-    wave::figure won_edge_ns [tcl::mathfunc::max {*}$edges]
 
     # INTO HOLD AND BACK: S2 off, S1 off, S3 (bootstrapped) or S4 (rails-tied) on;
     # then S3 or S4 off, S1 on, S2 on

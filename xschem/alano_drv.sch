@@ -19,7 +19,9 @@ ports). It rises once most of the guard ramp is done, so FB has settled, and fal
 Junction areas: the symbol's ad/as/pd/ps from W and nf on every MOS. Wire loads: all nets local to the cell
 (< 50 um, < 5 fF, well under the 0.14 pF delay caps and the gate loads): none drawn; long output nets
 (S1..S4, BON, BONB) are loaded in alano_tsw / alano_esd or at the top level.
-Measured (scratch, with alano_tsw): gaps 11-27 ns over tt, slow_cold, fast_hot; BON 10-90 % 0.76-1.52 us.} -300 -700 0 0 0.3 0.3 {}
+Driver bench (benches/drv.spice, with alano_tsw and alano_esd as loads), smallest gap from a finished break
+to the start of its make: 6.1 ns at fast_hot (ties after the guards on BOOT falling), 6.8 at tt, 11.7 at slow_cold;
+switch order gaps 10.6-25.9 ns; WON and the S2 well gates switch in under 0.6 ns. BON 10-90 % 0.76-1.52 us.} -300 -700 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -250 0 0 {name=p1 lab=TRACK}
 C {ipin.sym} -300 -220 0 0 {name=p2 lab=BOOT}
 C {ipin.sym} -300 -190 0 0 {name=p3 lab=START}

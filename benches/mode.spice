@@ -1,6 +1,7 @@
-alano mode bench: forward bias of the pin-side and S2 junctions on power-up, BOOT edges and full-scale pin steps
+alano mode bench: forward bias of the pin-side and S2 junctions on power-up, BOOT edges and full-scale pin steps; GUARD and OUT disturbance on BOOT edges
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
+.include $ROOT/benches/kit_pnp.spice
 
 * SUPPLY: power-up with the pin at vdd-0.1 V, then down and up again with the pin at 0.1 V
 VDD vdd 0 PWL(0 0 1u {vdd} 52u {vdd} 53u 0 56u 0 57u {vdd})
@@ -25,7 +26,7 @@ Cadc out 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pin) v(vdd) v(xdut.xcore.gl) v(xdut.xcore.gu) v(xdut.xcore.mid) v(xdut.xcore.hold) v(xdut.xcore.xtsw.pw) v(xdut.xcore.xtsw.nw)
+save v(pin) v(vdd) v(xdut.xcore.gl) v(xdut.xcore.gu) v(xdut.xcore.mid) v(xdut.xcore.hold) v(xdut.xcore.xtsw.pw) v(xdut.xcore.xtsw.nw) v(xdut.guard) v(out) v(boot)
 tran 2n 70u 0 10n
 
 * FORWARD BIAS, anode minus cathode
@@ -36,6 +37,12 @@ let s2n_hold = v(xdut.xcore.xtsw.pw) - v(xdut.xcore.hold)
 let s2n_dnw = v(xdut.xcore.xtsw.pw) - v(vdd)
 let s2p_mid = v(xdut.xcore.mid) - v(xdut.xcore.xtsw.nw)
 let s2p_hold = v(xdut.xcore.hold) - v(xdut.xcore.xtsw.nw)
-wrdata mode.dat j2 j3 s2n_mid s2n_hold s2n_dnw s2p_mid s2p_hold
+
+* DISTURBANCE ON BOOT EDGES: GUARD and OUT against their values just before each edge
+let guard = v(xdut.guard)
+let out = v(out)
+let boot = v(boot)
+let supply = v(vdd)
+wrdata mode.dat j2 j3 s2n_mid s2n_hold s2n_dnw s2p_mid s2p_hold guard out boot supply
 .endc
 .end

@@ -1,7 +1,6 @@
 alano function bench: held value against the pin over nine levels, up then down
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
-.include $ROOT/benches/kit_pnp.spice
 
 * SUPPLY AND POWER-UP
 VDD vdd 0 PWL(0 0 1u {vdd})

@@ -1,7 +1,6 @@
 alano mode bench: forward bias of the pin-side and S2 junctions on power-up, BOOT edges and full-scale pin steps; GUARD and OUT disturbance on BOOT edges
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
-.include $ROOT/benches/kit_pnp.spice
 
 * SUPPLY: power-up with the pin at vdd-0.1 V, then down and up again with the pin at 0.1 V
 VDD vdd 0 PWL(0 0 1u {vdd} 52u {vdd} 53u 0 56u 0 57u {vdd})

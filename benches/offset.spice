@@ -1,7 +1,6 @@
 alano offset bench: both buffers' offset in track with their loads, over a fine sweep of the pin
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
-.include $ROOT/benches/kit_pnp.spice
 
 VDD vdd 0 {vdd}
 Vhigh lhigh 0 {vdd-0.1}

@@ -1,7 +1,6 @@
 alano pin bench: pin current in track, bootstrapped and rails-tied, three levels up then down in one transient and at DC
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
-.include $ROOT/benches/kit_pnp.spice
 .option gmin=1e-15 abstol=1e-15 reltol=1e-5
 
 * 1e-12 S of gmin across each junction would add about 1 pA at 1 V: see the leakage notes.

@@ -1,7 +1,6 @@
 alano seq bench: the test sequencer in Icarus runs both passes on the channel, hold leakage per pass at mid-supply
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
-.include $ROOT/benches/kit_pnp.spice
 .option gmin=1e-15 abstol=1e-15 reltol=1e-5
 
 * gknown is the known-answer case of the tests (a conductance from HOLD to VSS); it is 0 here.

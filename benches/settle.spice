@@ -1,7 +1,6 @@
 alano settle bench: full-scale pin steps through 10 kOhm, held after 2 us of track against the final held value
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
-.include $ROOT/benches/kit_pnp.spice
 
 VDD vdd 0 PWL(0 0 1u {vdd})
 

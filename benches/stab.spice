@@ -1,7 +1,6 @@
 alano stab bench: loop gain of both buffers in the channel by Tian's method, track and hold, three levels
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
-.include $ROOT/benches/kit_pnp.spice
 
 VDD vdd 0 {vdd}
 Vmid lmid 0 {vdd/2}

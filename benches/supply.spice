@@ -1,7 +1,6 @@
 alano supply bench: supply current in track and in hold, pin at mid-supply
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
-.include $ROOT/benches/kit_pnp.spice
 
 VDD vdd 0 PWL(0 0 1u {vdd})
 Vsrc src 0 {vdd/2}

@@ -132,3 +132,33 @@ Fix: the bench reads leakage 25 to 27 us into 30 us holds, which is enough at tt
 Seen: the pin bench's five levels, up then down, were separate operating points, so both orders gave equal figures and nothing showed the effect of the previous level.
 Cause: the bench was built on DC points only, with one transient check at one level.
 Fix: one transient steps through the five levels in order, bootstrapped for 30 us and then rails-tied for 5 us at each; the ratio is the worst of the transient and the DC points. At fast_hot, 125 C, the hold at 0.1 V after the step down reads 1.1 pA in the transient against 81 pA at DC (worst ratio unchanged, 29.5). At tt, 27 C the reading windows still carry settling currents of a few pA against femtoampere leakage (rails-tied -9.0 pA against -1.29 pA at DC after the step down), so the stretch row reads 1.41 where the DC points give 133; longer holds would be needed to read 27 C leakage in a transient.
+
+## Deep n-well diodes fail LVS on the drawn T-switch
+Seen: alano_tsw, first LVS: "0 in the layout, 1 in the schematic" for XD1 and XD2.
+Cause: Magic's SKY130 extraction has no device for the p-well/deep n-well and substrate/deep n-well junctions.
+Fix: the diodes carry lvs_ignore in the schematic (the LVS netlist is built without them), and `make extracted` adds them, with the drawn areas, to the extracted netlist that the channel simulates.
+
+## First DRC run of the T-switch failed
+Seen: metal1/metal2 spacing at 0.32 um via pads on 0.44 um stripes, metal1 area at the kit's bottom gate contacts on small devices, metal3 notches at 0.4 um pads on 0.3 um tracks.
+Cause: pads and tracks sized by hand without the rules' minimum area and notch widths.
+Fix: 0.26 x 0.32 um via pads, gate contacts on top only, 0.4 um tracks.
+
+## T-switch devices drawn too wide on a second run
+Seen: W = 12.62 um against 12 in LVS after a rerun of the layout script.
+Cause: the script drew over the device cells saved by the first run.
+Fix: it deletes its saved cells first.
+
+## Mode bench stopped on the drawn T-switch
+Seen: "timestep too small" on PIN at 0.55 us of the power-up, only with the drawn wiring in.
+Cause: not found; tracks running the whole 165 um row coupled HOLD to MID (16 fF) and FB (13 fF).
+Fix: tracks end at their last via and HOLD's track runs between VSS and VDD (3.9 fF to MID, under 0.1 fF to FB); the mode bench runs.
+
+## Extraction added 0.24 pF to HOLD
+Seen: extracted hold node 0.24 pF above the MIM's own capacitance.
+Cause: Magic counts the metal4 over metal3 overlap across the capacitor, which the top plate shields in silicon.
+Fix: top plates contacted over a tenth of their width; the extra capacitance is 49 fF.
+
+## PNP estimate with no junction charge stopped the settle bench
+Seen: settle bench at slow_cold with the revision 3 buffer: "timestep too small" on GU at the pin step (10.004 us).
+Cause: the vertical PNP estimate under J3 had its cje and cjc set to zero (to avoid counting DW3's and DS3's charge twice), which left its base node without charge of its own.
+Fix: the estimate keeps the kit's junction charge, tens of fF against the pin's 8.5 pF; settle runs (0.07 uV at slow_cold).

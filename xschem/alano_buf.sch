@@ -7,7 +7,7 @@ E {}
 T {alano_buf: rail-to-rail unity-gain buffer (XBP pin buffer, XBO output buffer). Ports INP INN OUT IBIAS VDD VSS; unity gain by INN=OUT above.
 nfet/pfet_01v8_lvt input pairs with current spill-over (switch MSW, hand-over vref from the PMOS replica MR1 + RR: VDD - Vsg,p - Vdsat - margin),
 folded-cascode summing stage with floating current source (MFP, MFN), Monticelli class-AB output (MAP, MAN floating control), cascoded Miller CC1, CC2.
-IBIAS: the bias block sinks 10 uA (tt) out of the diode MB0; every current here is a mirror of it (tail 30, fold tops 8 + I_sw/2 each, stacks 2.5 each).
+IBIAS: the bias block sinks 10 uA (tt) out of the diode MB0; every current here is a mirror of it (tail 25, fold tops 12 + I_sw/2 each, stacks 2.5 each, bleed 0.6).
 Class-AB loop, floating sources and cascodes are lvt. Current sources and mirrors are standard Vt (pfet Avt 5.9, nfet 3.4 mV.um against lvt pfet 13.9).
 Junction areas: every MOS keeps the symbol's ad/as/pd/ps (0.29 um diffusion per finger side, from W and nf).} -1400 -2000 0 0 0.3 0.3 {}
 T {Stack table (rev 2), ss, 1.62 V, -40 C, IBIAS 8.0 uA (headroom left = Vds - Vdsat, from a block operating point of the buffer alone):
@@ -42,31 +42,31 @@ C {lab_pin.sym} 420 -800 0 1 {name=l8 lab=VDD}
 T {2.5 uA (1 unit) into the NMOS
 reference MB2} 340 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 800 -800 0 0 {name=MPT L=4 W=120 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -800 0 0 {name=MPT L=4 W=100 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -830 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 780 -800 0 0 {name=l10 lab=IBIAS}
 C {lab_pin.sym} 820 -770 0 1 {name=l11 lab=ptail}
 C {lab_pin.sym} 820 -800 0 1 {name=l12 lab=VDD}
-T {input tail 30 uA (12 units): slew
-I_tail/(CC1+CC2), 18 uA at slow_cold;
-Vsd 0.26 V at 0.81 V, slow_cold (stack table)} 740 -740 0 0 0.2 0.2 {}
+T {input tail 25 uA (10 units, rev 3, was 30):
+less pair gm against 1.17 pF of Miller for PM,
+and 12 uA less in MN3/MN4 at fast_hot, 0.1 V} 740 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -800 0 0 {name=MPF1 L=4 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -800 0 0 {name=MPF1 L=4 W=48 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -830 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 1180 -800 0 0 {name=l14 lab=IBIAS}
 C {lab_pin.sym} 1220 -770 0 1 {name=l15 lab=fl}
 C {lab_pin.sym} 1220 -800 0 1 {name=l16 lab=VDD}
-T {fold top fixed part I0 = 8 uA (3.2 units):
-the summing current; MPS1 adds I_sw/2, so the
-fold top is 8 uA in the PMOS-pair region (rev 2)} 1140 -740 0 0 0.2 0.2 {}
+T {fold top fixed part I0 = 12 uA (4.8 units, rev 3,
+was 8): the summing current; it must exceed the Miller
+current CC*SR, or the cascodes starve while slewing} 1140 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -800 0 0 {name=MPF2 L=4 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -800 0 0 {name=MPF2 L=4 W=48 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -830 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 1580 -800 0 0 {name=l18 lab=IBIAS}
 C {lab_pin.sym} 1620 -770 0 1 {name=l19 lab=fr}
 C {lab_pin.sym} 1620 -800 0 1 {name=l20 lab=VDD}
 T {matched to MPF1 (own device,
-no m=); 8 uA as MPF1} 1540 -740 0 0 0.2 0.2 {}
+no m=); 12 uA as MPF1} 1540 -740 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -800 0 0 {name=MPAB L=4 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -830 0 1 {name=l21 lab=VDD}
@@ -109,13 +109,14 @@ C {lab_pin.sym} 3620 -800 0 1 {name=l39 lab=VDD}
 T {replica of MPO (1:12, same L):
 sets Iq 30 uA with MBP2/MAP} 3540 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -800 0 0 {name=MBPC L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4020 -830 0 1 {name=l40 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -800 0 0 {name=MBPC L=0.5 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4020 -830 0 1 {name=l40 lab=sbpc}
 C {lab_pin.sym} 3980 -800 0 0 {name=l41 lab=vbpc}
 C {lab_pin.sym} 4020 -770 0 1 {name=l42 lab=vbpc}
 C {lab_pin.sym} 4020 -800 0 1 {name=l43 lab=VDD}
-T {W/L 0.5 at 2.5 uA: Vsg 0.2-0.3 V above the
-cascodes' Vsg, which is the fold tops' Vsd} 3940 -740 0 0 0.2 0.2 {}
+T {rev 3: MP5/MP6 at near their density (2.5 uA in
+6 um against 12 uA in 28 um) under RBPC's 0.22 V, so
+the fold tops keep 0.16-0.3 V at every corner} 3940 -740 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 -800 0 0 {name=MPO L=1 W=18 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4420 -830 0 1 {name=l44 lab=VDD}
@@ -152,15 +153,15 @@ T {spill-over switch: W/L 40 takes the whole
 tail within ~0.1 V above vref; well on ptail
 like the pair so the hand-over is at vref} 740 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -450 0 0 {name=MP5 L=0.5 W=14 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -450 0 0 {name=MP5 L=0.5 W=28 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -480 0 1 {name=l60 lab=fl}
 C {lab_pin.sym} 1180 -450 0 0 {name=l61 lab=vbpc}
 C {lab_pin.sym} 1220 -420 0 1 {name=l62 lab=xl}
 C {lab_pin.sym} 1220 -450 0 1 {name=l63 lab=VDD}
-T {top cascode: small W for a high
-fold-node pole (bigger W cost PM)} 1140 -390 0 0 0.2 0.2 {}
+T {top cascode: W 28 for Vdsat 0.17 V at 18 uA
+in the 0.2-0.26 V left above gp at fast_hot} 1140 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -450 0 0 {name=MP6 L=0.5 W=14 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -450 0 0 {name=MP6 L=0.5 W=28 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -480 0 1 {name=l64 lab=fr}
 C {lab_pin.sym} 1580 -450 0 0 {name=l65 lab=vbpc}
 C {lab_pin.sym} 1620 -420 0 1 {name=l66 lab=gp}
@@ -176,7 +177,7 @@ C {lab_pin.sym} 2020 -450 0 1 {name=l71 lab=ap}
 T {replica of MAP (1:2): low density and well
 on source so 2 Vsg fit in 1.62 V at -40 C} 1940 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -450 0 0 {name=MFP L=0.5 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -450 0 0 {name=MFP L=0.5 W=18 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -480 0 1 {name=l72 lab=xl}
 C {lab_pin.sym} 2380 -450 0 0 {name=l73 lab=vabp}
 C {lab_pin.sym} 2420 -420 0 1 {name=l74 lab=yl}
@@ -184,22 +185,23 @@ C {lab_pin.sym} 2420 -450 0 1 {name=l75 lab=xl}
 T {floating current source, P half:
 copy of MAP so xl, yl track gp, gn} 2340 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -450 0 0 {name=MAP L=0.5 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -450 0 0 {name=MAP L=0.5 W=18 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 -480 0 1 {name=l76 lab=gp}
 C {lab_pin.sym} 2780 -450 0 0 {name=l77 lab=vabp}
 C {lab_pin.sym} 2820 -420 0 1 {name=l78 lab=gn}
 C {lab_pin.sym} 2820 -450 0 1 {name=l79 lab=gp}
-T {class-AB control P: 2x MBP2 for a
-5 uA share of the 10 uA summing current} 2740 -390 0 0 0.2 0.2 {}
+T {class-AB control P: 3x MBP2 in W for a
+6 uA share of the 12 uA summing current} 2740 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 -480 0 1 {name=l80 lab=fr}
 C {lab_pin.sym} 3200 -420 0 1 {name=l81 lab=OUT}
-T {cascoded Miller, 0.66 pF: f_u 11-13 MHz
-at slow_cold, PM >= 55 at fast_hot;
+T {cascoded Miller, 1.17 pF (rev 3, was 0.66):
+f_u 11 MHz at fast_hot mid-supply where both
+pairs conduct; slew 7.6 V/us at slow_cold;
 bottom plate on OUT (driven)} 3140 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -480 0 1 {name=l82 lab=br}
 C {lab_pin.sym} 3600 -420 0 1 {name=l83 lab=OUT}
 T {as CC1, into the bottom fold node} 3540 -390 0 0 0.2 0.2 {}
@@ -220,7 +222,7 @@ C {lab_pin.sym} 420 -70 0 1 {name=l90 lab=ntail}
 C {lab_pin.sym} 420 -100 0 1 {name=l91 lab=VSS}
 T {matched half} 340 -40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=MFN L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=MFN L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l92 lab=xl}
 C {lab_pin.sym} 780 -100 0 0 {name=l93 lab=vabn}
 C {lab_pin.sym} 820 -70 0 1 {name=l94 lab=yl}
@@ -228,12 +230,12 @@ C {lab_pin.sym} 820 -100 0 1 {name=l95 lab=VSS}
 T {floating current source, N half:
 copy of MAN} 740 -40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -100 0 0 {name=MAN L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -100 0 0 {name=MAN L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 1 {name=l96 lab=gp}
 C {lab_pin.sym} 1180 -100 0 0 {name=l97 lab=vabn}
 C {lab_pin.sym} 1220 -70 0 1 {name=l98 lab=gn}
 C {lab_pin.sym} 1220 -100 0 1 {name=l99 lab=VSS}
-T {class-AB control N: 2x MBN2} 1140 -40 0 0 0.2 0.2 {}
+T {class-AB control N: 3x MBN2 (rev 3)} 1140 -40 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -100 0 0 {name=MN5 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 1 {name=l100 lab=yl}
@@ -265,21 +267,23 @@ C {lab_pin.sym} 20 250 0 1 {name=l115 lab=VSS}
 T {NMOS reference, 2.5 uA; L=4 as its
 mirrors MNR, MNAB, MNBC} -60 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=MNSW L=4 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=MNSW L=1 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l116 lab=nsw}
 C {lab_pin.sym} 380 250 0 0 {name=l117 lab=nsw}
 C {lab_pin.sym} 420 280 0 1 {name=l118 lab=VSS}
 C {lab_pin.sym} 420 250 0 1 {name=l119 lab=VSS}
-T {takes the steered tail current;
-W/L 7.5: Vov ~0.15 V} 340 310 0 0 0.2 0.2 {}
+T {takes the steered tail current; rev 3:
+L=1 (was 4), 14 um^2 of gate, so nsw follows
+the hand-over in nanoseconds} 340 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MNT L=4 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MNT L=1 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 220 0 1 {name=l120 lab=ntail}
 C {lab_pin.sym} 780 250 0 0 {name=l121 lab=nsw}
 C {lab_pin.sym} 820 280 0 1 {name=l122 lab=VSS}
 C {lab_pin.sym} 820 250 0 1 {name=l123 lab=VSS}
-T {NMOS tail 1:1: Vds 0.13 V (+0.02 over
-Vdsat) at 0.81 V, slow_cold: tightest} 740 310 0 0 0.2 0.2 {}
+T {NMOS tail 1:1; with MPBL's bleed it pins
+ntail to VSS while the pair is off (no drift
+into HOLD through the pair's gates)} 740 310 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=MNR L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 220 0 1 {name=l124 lab=vref}
@@ -288,21 +292,21 @@ C {lab_pin.sym} 1220 280 0 1 {name=l126 lab=VSS}
 C {lab_pin.sym} 1220 250 0 1 {name=l127 lab=VSS}
 T {2.5 uA through MR1 and RR} 1140 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MN3 L=1.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MN3 L=1.5 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 220 0 1 {name=l128 lab=bl}
 C {lab_pin.sym} 1580 250 0 0 {name=l129 lab=yl}
-C {lab_pin.sym} 1620 280 0 1 {name=l130 lab=VSS}
+C {lab_pin.sym} 1620 280 0 1 {name=l130 lab=sm3}
 C {lab_pin.sym} 1620 250 0 1 {name=l131 lab=VSS}
-T {bottom mirror, 8-23 uA: L=1.5 W=12: L=1 gave
-sigma(Vos) 4.5 mV at 0.1 V (short-L mismatch), L=2 W=32
-cost 10 deg at fast_hot mid (yl pole); this is between} 1540 310 0 0 0.2 0.2 {}
+T {bottom mirror, 12-37 uA: rev 3 degenerated by RM3
+(0.1 V at 37 uA) so less of its Vt mismatch reaches the
+input; W 20 keeps Vdsat 0.18 V at fast_hot, 0.1 V} 1540 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=MN4 L=1.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=MN4 L=1.5 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 220 0 1 {name=l132 lab=br}
 C {lab_pin.sym} 1980 250 0 0 {name=l133 lab=yl}
-C {lab_pin.sym} 2020 280 0 1 {name=l134 lab=VSS}
+C {lab_pin.sym} 2020 280 0 1 {name=l134 lab=sm4}
 C {lab_pin.sym} 2020 250 0 1 {name=l135 lab=VSS}
-T {matched to MN3 (own device)} 1940 310 0 0 0.2 0.2 {}
+T {matched to MN3 (own device), RM4 as RM3} 1940 310 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=MNAB L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 220 0 1 {name=l136 lab=vabp}
@@ -326,14 +330,15 @@ C {lab_pin.sym} 3220 280 0 1 {name=l146 lab=VSS}
 C {lab_pin.sym} 3220 250 0 1 {name=l147 lab=VSS}
 T {2.5 uA for MBPC} 3140 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 3600 250 0 0 {name=MBNC L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 250 0 0 {name=MBNC L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 220 0 1 {name=l148 lab=vbnc}
 C {lab_pin.sym} 3580 250 0 0 {name=l149 lab=vbnc}
-C {lab_pin.sym} 3620 280 0 1 {name=l150 lab=VSS}
+C {lab_pin.sym} 3620 280 0 1 {name=l150 lab=sbnc}
 C {lab_pin.sym} 3620 250 0 1 {name=l151 lab=VSS}
-T {standard Vt diode against lvt cascodes:
-bl, br at 0.2-0.35 V keep MN3/MN4 saturated
-and the PMOS pair drains below gate + Vt} 3540 310 0 0 0.2 0.2 {}
+T {rev 3: lvt replica of MN5/MN6 on RBNC's
+0.25 V: bl, br at 0.25-0.39 V hold MN3/MN4 and
+their 0.14 V of degeneration, and leave the PMOS
+pair 0.3 V at fast_hot, 0.1 V input} 3540 310 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 250 0 0 {name=MNO L=0.5 W=30 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4020 220 0 1 {name=l152 lab=OUT}
@@ -375,36 +380,94 @@ C {lab_pin.sym} 2700 620 0 1 {name=l174 lab=bl}
 C {lab_pin.sym} 2700 680 0 1 {name=l175 lab=VSS}
 T {wire loads, rule above: OUT 80 um, INP 50, INN 50, ptail 50, fr 40, br 40, gp 30, gn 30, fl 30, bl 30} -60 720 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 4400 250 0 0 {name=MNF L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 250 0 0 {name=MNF L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 220 0 1 {name=l176 lab=fd}
 C {lab_pin.sym} 4380 250 0 0 {name=l177 lab=nsw}
 C {lab_pin.sym} 4420 280 0 1 {name=l178 lab=VSS}
 C {lab_pin.sym} 4420 250 0 1 {name=l179 lab=VSS}
-T {rev 2 feed: copies the switched tail current
-I_sw/6 (W 5 against MNSW 30) into MPFD; its ratio
+T {feed: copies the switched tail current
+I_sw/6 (W 2 against MNSW 12) into MPFD; its ratio
 error is common to both fold tops (no offset)} 4340 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 4800 -800 0 0 {name=MPFD L=4 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4820 -830 0 1 {name=l180 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -800 0 0 {name=MPFD L=2 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 -830 0 1 {name=l180 lab=sfd}
 C {lab_pin.sym} 4780 -800 0 0 {name=l181 lab=fd}
 C {lab_pin.sym} 4820 -770 0 1 {name=l182 lab=fd}
 C {lab_pin.sym} 4820 -800 0 1 {name=l183 lab=VDD}
-T {feed diode, I_sw/6 (5 uA at tt, NMOS
-region); 10 um fingers as MPS1/MPS2} 4740 -740 0 0 0.2 0.2 {}
+T {feed diode, I_sw/6 (4 uA at tt); rev 3:
+L=2 (was 4), 168 um^2 on fd in all (was 560):
+fd follows the hand-over within tens of ns} 4740 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 5200 -800 0 0 {name=MPS1 L=4 W=60 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5220 -830 0 1 {name=l184 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -800 0 0 {name=MPS1 L=2 W=36 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 -830 0 1 {name=l184 lab=ss1}
 C {lab_pin.sym} 5180 -800 0 0 {name=l185 lab=fd}
 C {lab_pin.sym} 5220 -770 0 1 {name=l186 lab=fl}
 C {lab_pin.sym} 5220 -800 0 1 {name=l187 lab=VDD}
 T {I_sw/2 into the fold top (x3 MPFD): what the
 NMOS pair draws, so the summing current stays
-I0 in both regions (mirror 8-23 uA, was 8-38)} 5140 -740 0 0 0.2 0.2 {}
+I0 in both regions; RS1 takes 0.13 V of its Vsg} 5140 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 5600 -800 0 0 {name=MPS2 L=4 W=60 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5620 -830 0 1 {name=l188 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 -800 0 0 {name=MPS2 L=2 W=36 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5620 -830 0 1 {name=l188 lab=ss2}
 C {lab_pin.sym} 5580 -800 0 0 {name=l189 lab=fd}
 C {lab_pin.sym} 5620 -770 0 1 {name=l190 lab=fr}
 C {lab_pin.sym} 5620 -800 0 1 {name=l191 lab=VDD}
-T {matched to MPS1 (own device, WL 240:
-its mismatch acts in the NMOS region only)} 5540 -740 0 0 0.2 0.2 {}
+T {matched to MPS1 (own device); with RS2 its
+mismatch, NMOS region only, is 0.5 mV at the input} 5540 -740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPBL L=4 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l192 lab=VDD}
+C {lab_pin.sym} -20 1000 0 0 {name=l193 lab=IBIAS}
+C {lab_pin.sym} 20 1030 0 1 {name=l194 lab=nsw}
+C {lab_pin.sym} 20 1000 0 1 {name=l195 lab=VDD}
+T {bleed, 0.6 uA (1/4 unit) into nsw: the
+tail mirror and feed never fall to zero
+current, so the off pair's tail cannot drift} -60 1060 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 400 1000 0 0 {name=RBPC W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 970 0 1 {name=l196 lab=VDD}
+C {lab_pin.sym} 400 1030 0 1 {name=l197 lab=sbpc}
+C {lab_pin.sym} 380 1000 0 0 {name=l198 lab=VSS}
+T {0.22 V at 2.5 uA: the fold tops' Vsd less
+their Vsg difference; L 120 left MP5 in
+triode at fast_hot (-2.6 mV at 0.1 V)} 340 1060 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=RBNC W=0.35 L=95 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 970 0 1 {name=l199 lab=sbnc}
+C {lab_pin.sym} 800 1030 0 1 {name=l200 lab=VSS}
+C {lab_pin.sym} 780 1000 0 0 {name=l201 lab=VSS}
+T {0.25 V at 2.5 uA: L 95 between the
+PMOS pair's drain room (L 140: -22 mV
+at fast_hot, 0.1 V) and MN3's (L 65: -3.4)} 740 1060 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 1200 1000 0 0 {name=RM3 W=2 L=16 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 970 0 1 {name=l202 lab=sm3}
+C {lab_pin.sym} 1200 1030 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 1180 1000 0 0 {name=l204 lab=VSS}
+T {2.7 kOhm: 0.1 V at 37 uA (fast_hot, PMOS
+region); W 2 for 0.4% matching} 1140 1060 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RM4 W=2 L=16 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 970 0 1 {name=l205 lab=sm4}
+C {lab_pin.sym} 1600 1030 0 1 {name=l206 lab=VSS}
+C {lab_pin.sym} 1580 1000 0 0 {name=l207 lab=VSS}
+T {matched to RM3} 1540 1060 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 2000 1000 0 0 {name=RFD W=1 L=48 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 970 0 1 {name=l208 lab=VDD}
+C {lab_pin.sym} 2000 1030 0 1 {name=l209 lab=sfd}
+C {lab_pin.sym} 1980 1000 0 0 {name=l210 lab=VSS}
+T {3 x RS1 for MPFD's 1/3 current} 1940 1060 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 2400 1000 0 0 {name=RS1 W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 970 0 1 {name=l211 lab=VDD}
+C {lab_pin.sym} 2400 1030 0 1 {name=l212 lab=ss1}
+C {lab_pin.sym} 2380 1000 0 0 {name=l213 lab=VSS}
+T {5.3 kOhm: 0.09 V at 17 uA (fast_hot), what
+MPS1 can spare above its Vdsat at vdd-0.1 V} 2340 1060 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 2800 1000 0 0 {name=RS2 W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 970 0 1 {name=l214 lab=VDD}
+C {lab_pin.sym} 2800 1030 0 1 {name=l215 lab=ss2}
+C {lab_pin.sym} 2780 1000 0 0 {name=l216 lab=VSS}
+T {matched to RS1} 2740 1060 0 0 0.2 0.2 {}

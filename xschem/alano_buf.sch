@@ -7,7 +7,7 @@ E {}
 T {alano_buf: rail-to-rail unity-gain buffer (XBP pin buffer, XBO output buffer). Ports INP INN OUT IBIAS VDD VSS; unity gain by INN=OUT above.
 nfet/pfet_01v8_lvt input pairs with current spill-over (switch MSW, hand-over vref from the PMOS replica MR1 + RR: VDD - Vsg,p - Vdsat - margin),
 folded-cascode summing stage with floating current source (MFP, MFN), Monticelli class-AB output (MAP, MAN floating control), cascoded Miller CC1, CC2.
-IBIAS: the bias block sinks 10 uA (tt) out of the diode MB0; every current here is a mirror of it (tail 25, fold tops 12 + I_sw/2 each, stacks 2.5 each, bleed 0.6).
+IBIAS: the bias block sinks 10 uA (tt) out of the diode MB0; every current here is a mirror of it (tail 25, fold tops 15 + I_sw/2 each, stacks 2.5 each, bleed 0.6).
 Class-AB loop, floating sources and cascodes are lvt. Current sources and mirrors are standard Vt (pfet Avt 5.9, nfet 3.4 mV.um against lvt pfet 13.9).
 Junction areas: every MOS keeps the symbol's ad/as/pd/ps (0.29 um diffusion per finger side, from W and nf).} -1400 -2000 0 0 0.3 0.3 {}
 T {Stack table (rev 2), ss, 1.62 V, -40 C, IBIAS 8.0 uA (headroom left = Vds - Vdsat, from a block operating point of the buffer alone):
@@ -51,22 +51,22 @@ T {input tail 25 uA (10 units, rev 3, was 30):
 less pair gm against 1.17 pF of Miller for PM,
 and 12 uA less in MN3/MN4 at fast_hot, 0.1 V} 740 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -800 0 0 {name=MPF1 L=4 W=48 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -800 0 0 {name=MPF1 L=8 W=120 nf=15 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -830 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 1180 -800 0 0 {name=l14 lab=IBIAS}
 C {lab_pin.sym} 1220 -770 0 1 {name=l15 lab=fl}
 C {lab_pin.sym} 1220 -800 0 1 {name=l16 lab=VDD}
-T {fold top fixed part I0 = 12 uA (4.8 units, rev 3,
-was 8): the summing current; it must exceed the Miller
-current CC*SR, or the cascodes starve while slewing} 1140 -740 0 0 0.2 0.2 {}
+T {fold top fixed part I0 = 15 uA (rev 3, was 8): the
+summing current must exceed the Miller current CC*SR, or
+the cascodes starve while slewing; L 8 for 0.25 mV sigma} 1140 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -800 0 0 {name=MPF2 L=4 W=48 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -800 0 0 {name=MPF2 L=8 W=120 nf=15 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -830 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 1580 -800 0 0 {name=l18 lab=IBIAS}
 C {lab_pin.sym} 1620 -770 0 1 {name=l19 lab=fr}
 C {lab_pin.sym} 1620 -800 0 1 {name=l20 lab=VDD}
 T {matched to MPF1 (own device,
-no m=); 12 uA as MPF1} 1540 -740 0 0 0.2 0.2 {}
+no m=); 15 uA as MPF1} 1540 -740 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -800 0 0 {name=MPAB L=4 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -830 0 1 {name=l21 lab=VDD}
@@ -127,16 +127,16 @@ T {output PMOS, Iq 30 uA (tt, mid): gm for the
 2.3 pF pole; L=1 keeps Vsg above Vsd(MPF2)
 + Vdsat(MP6) at fast_hot} 4340 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=MP1 L=5 W=48 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=MP1 L=5 W=96 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -480 0 1 {name=l48 lab=ptail}
 C {lab_pin.sym} -20 -450 0 0 {name=l49 lab=INP}
 C {lab_pin.sym} 20 -420 0 1 {name=l50 lab=br}
 C {lab_pin.sym} 20 -450 0 1 {name=l51 lab=ptail}
-T {PMOS pair half: WL 240, sigma(Vos) 1.27 mV
-(Avt 13.9 mV.um); larger WL loads OUT through
-Cgs and costs PM (0.75 mV needs WL 690)} -60 -390 0 0 0.2 0.2 {}
+T {PMOS pair half: WL 480 (rev 3, was 240): 0.56 mV
+sigma of Vt difference at fast_hot; W/L 19 lowers its
+Vdsat to 0.25 V and raises gm against the mirrors} -60 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -450 0 0 {name=MP2 L=5 W=48 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -450 0 0 {name=MP2 L=5 W=96 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -480 0 1 {name=l52 lab=ptail}
 C {lab_pin.sym} 380 -450 0 0 {name=l53 lab=INN}
 C {lab_pin.sym} 420 -420 0 1 {name=l54 lab=bl}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 2020 -450 0 1 {name=l71 lab=ap}
 T {replica of MAP (1:2): low density and well
 on source so 2 Vsg fit in 1.62 V at -40 C} 1940 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -450 0 0 {name=MFP L=0.5 W=18 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -450 0 0 {name=MFP L=0.5 W=22 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -480 0 1 {name=l72 lab=xl}
 C {lab_pin.sym} 2380 -450 0 0 {name=l73 lab=vabp}
 C {lab_pin.sym} 2420 -420 0 1 {name=l74 lab=yl}
@@ -185,44 +185,44 @@ C {lab_pin.sym} 2420 -450 0 1 {name=l75 lab=xl}
 T {floating current source, P half:
 copy of MAP so xl, yl track gp, gn} 2340 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -450 0 0 {name=MAP L=0.5 W=18 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -450 0 0 {name=MAP L=0.5 W=22 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 -480 0 1 {name=l76 lab=gp}
 C {lab_pin.sym} 2780 -450 0 0 {name=l77 lab=vabp}
 C {lab_pin.sym} 2820 -420 0 1 {name=l78 lab=gn}
 C {lab_pin.sym} 2820 -450 0 1 {name=l79 lab=gp}
-T {class-AB control P: 3x MBP2 in W for a
-6 uA share of the 12 uA summing current} 2740 -390 0 0 0.2 0.2 {}
+T {class-AB control P: 3.7x MBP2 in W for a
+7.5 uA share of the 15 uA summing current} 2740 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 -480 0 1 {name=l80 lab=fr}
 C {lab_pin.sym} 3200 -420 0 1 {name=l81 lab=OUT}
-T {cascoded Miller, 1.17 pF (rev 3, was 0.66):
-f_u 11 MHz at fast_hot mid-supply where both
-pairs conduct; slew 7.6 V/us at slow_cold;
+T {cascoded Miller, 1.8 pF (rev 3, was 0.66):
+f_u 7 MHz at fast_hot mid-supply where both
+pairs conduct; slew 5.5 V/us at slow_cold;
 bottom plate on OUT (driven)} 3140 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -480 0 1 {name=l82 lab=br}
 C {lab_pin.sym} 3600 -420 0 1 {name=l83 lab=OUT}
 T {as CC1, into the bottom fold node} 3540 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=MN1 L=6.5 W=12 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=MN1 L=9 W=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l84 lab=fr}
 C {lab_pin.sym} -20 -100 0 0 {name=l85 lab=INP}
 C {lab_pin.sym} 20 -70 0 1 {name=l86 lab=ntail}
 C {lab_pin.sym} 20 -100 0 1 {name=l87 lab=VSS}
-T {NMOS pair half: WL 78, sigma(Vos) 0.87 mV
-(Avt 5.5 mV.um); W/L 1.8 lowers gm/Id so
-f_u with the NMOS pair matches the PMOS one} -60 -40 0 0 0.2 0.2 {}
+T {NMOS pair half: WL 144 (rev 3, was 78): 0.6 mV
+sigma of Vt difference; W/L 1.8 lowers gm/Id so
+f_u with the NMOS pair is near the PMOS one} -60 -40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=MN2 L=6.5 W=12 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=MN2 L=9 W=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l88 lab=fl}
 C {lab_pin.sym} 380 -100 0 0 {name=l89 lab=INN}
 C {lab_pin.sym} 420 -70 0 1 {name=l90 lab=ntail}
 C {lab_pin.sym} 420 -100 0 1 {name=l91 lab=VSS}
 T {matched half} 340 -40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=MFN L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=MFN L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l92 lab=xl}
 C {lab_pin.sym} 780 -100 0 0 {name=l93 lab=vabn}
 C {lab_pin.sym} 820 -70 0 1 {name=l94 lab=yl}
@@ -230,12 +230,12 @@ C {lab_pin.sym} 820 -100 0 1 {name=l95 lab=VSS}
 T {floating current source, N half:
 copy of MAN} 740 -40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -100 0 0 {name=MAN L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -100 0 0 {name=MAN L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 1 {name=l96 lab=gp}
 C {lab_pin.sym} 1180 -100 0 0 {name=l97 lab=vabn}
 C {lab_pin.sym} 1220 -70 0 1 {name=l98 lab=gn}
 C {lab_pin.sym} 1220 -100 0 1 {name=l99 lab=VSS}
-T {class-AB control N: 3x MBN2 (rev 3)} 1140 -40 0 0 0.2 0.2 {}
+T {class-AB control N: 4x MBN2 (rev 3)} 1140 -40 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -100 0 0 {name=MN5 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 1 {name=l100 lab=yl}
@@ -292,16 +292,17 @@ C {lab_pin.sym} 1220 280 0 1 {name=l126 lab=VSS}
 C {lab_pin.sym} 1220 250 0 1 {name=l127 lab=VSS}
 T {2.5 uA through MR1 and RR} 1140 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MN3 L=1.5 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MN3 L=3 W=40 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 220 0 1 {name=l128 lab=bl}
 C {lab_pin.sym} 1580 250 0 0 {name=l129 lab=yl}
 C {lab_pin.sym} 1620 280 0 1 {name=l130 lab=sm3}
 C {lab_pin.sym} 1620 250 0 1 {name=l131 lab=VSS}
-T {bottom mirror, 12-37 uA: rev 3 degenerated by RM3
-(0.1 V at 37 uA) so less of its Vt mismatch reaches the
-input; W 20 keeps Vdsat 0.18 V at fast_hot, 0.1 V} 1540 310 0 0 0.2 0.2 {}
+T {bottom mirror, 15-40 uA: rev 3 L=3 (was 1.5) and
+degenerated by RM3 (0.1 V at 40 uA): its share of the
+offset sigma halves; the yl pole costs 10 deg, bought
+back with CC; W 40 keeps Vdsat 0.18 V at fast_hot} 1540 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=MN4 L=1.5 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=MN4 L=3 W=40 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 220 0 1 {name=l132 lab=br}
 C {lab_pin.sym} 1980 250 0 0 {name=l133 lab=yl}
 C {lab_pin.sym} 2020 280 0 1 {name=l134 lab=sm4}
@@ -440,14 +441,15 @@ T {0.25 V at 2.5 uA: L 95 between the
 PMOS pair's drain room (L 140: -22 mV
 at fast_hot, 0.1 V) and MN3's (L 65: -3.4)} 740 1060 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 1200 1000 0 0 {name=RM3 W=2 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 1000 0 0 {name=RM3 W=6 L=48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 970 0 1 {name=l202 lab=sm3}
 C {lab_pin.sym} 1200 1030 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} 1180 1000 0 0 {name=l204 lab=VSS}
-T {2.7 kOhm: 0.1 V at 37 uA (fast_hot, PMOS
-region); W 2 for 0.4% matching} 1140 1060 0 0 0.2 0.2 {}
+T {2.7 kOhm: 0.1 V at 40 uA (fast_hot, PMOS
+region); W 6 for 0.12% matching: at W 2 the
+resistors gave 1 mV of offset sigma} 1140 1060 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RM4 W=2 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RM4 W=6 L=48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 970 0 1 {name=l205 lab=sm4}
 C {lab_pin.sym} 1600 1030 0 1 {name=l206 lab=VSS}
 C {lab_pin.sym} 1580 1000 0 0 {name=l207 lab=VSS}
@@ -459,14 +461,15 @@ C {lab_pin.sym} 2000 1030 0 1 {name=l209 lab=sfd}
 C {lab_pin.sym} 1980 1000 0 0 {name=l210 lab=VSS}
 T {3 x RS1 for MPFD's 1/3 current} 1940 1060 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 2400 1000 0 0 {name=RS1 W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 1000 0 0 {name=RS1 W=4 L=64 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 970 0 1 {name=l211 lab=VDD}
 C {lab_pin.sym} 2400 1030 0 1 {name=l212 lab=ss1}
 C {lab_pin.sym} 2380 1000 0 0 {name=l213 lab=VSS}
 T {5.3 kOhm: 0.09 V at 17 uA (fast_hot), what
-MPS1 can spare above its Vdsat at vdd-0.1 V} 2340 1060 0 0 0.2 0.2 {}
+MPS1 can spare above its Vdsat at vdd-0.1 V;
+W 4 for matching, as RM3} 2340 1060 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 2800 1000 0 0 {name=RS2 W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 1000 0 0 {name=RS2 W=4 L=64 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 970 0 1 {name=l214 lab=VDD}
 C {lab_pin.sym} 2800 1030 0 1 {name=l215 lab=ss2}
 C {lab_pin.sym} 2780 1000 0 0 {name=l216 lab=VSS}

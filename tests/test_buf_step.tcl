@@ -1,0 +1,71 @@
+# buf_step.tcl on follower records with known excursions
+
+# A record of the bench's input (steps at 2 and 6 us, ramp at 10 us) and an output that
+# follows it 50 ns late with a bump of the given height (V, signed) 200 ns after each event.
+proc buf_step_record {dir up down ramp {events {up down ramp}}} {
+    set vdd 1.8
+    set t {}
+    set src {}
+    set out {}
+    for {set i 0} {$i <= 1400} {incr i} {
+        set x [expr {$i * 10e-9}]
+        lappend t $x
+        lappend src [buf_step_input $x $vdd $events]
+        set y [buf_step_input [expr {max($x - 50e-9, 0.0)}] $vdd $events]
+        foreach {event start height} [list up 2e-6 $up down 6e-6 $down ramp 10e-6 $ramp] {
+            if {$event in $events && abs($x - $start - 200e-9) < 1e-12} {
+                set y [expr {$y + $height}]
+            }
+        }
+        lappend out $y
+    }
+    set vdds [lrepeat [llength $t] $vdd]
+    test::wrdata $dir buf_step.dat {time v(vdd) v(src) v(out)} [list $t $vdds $src $out]
+}
+
+proc buf_step_input {x vdd events} {
+    set low 0.1
+    set high [expr {$vdd - 0.1}]
+    set v $low
+    if {"up" in $events && $x >= 2e-6} {
+        set v [expr {$x < 2.002e-6 ? $low + ($high - $low) * ($x - 2e-6) / 2e-9 : $high}]
+    }
+    if {"down" in $events && $x >= 6e-6} {
+        set v [expr {$x < 6.002e-6 ? $high - ($high - $low) * ($x - 6e-6) / 2e-9 : $low}]
+    }
+    if {"ramp" in $events && $x >= 10e-6} {
+        set v [expr {$x < 10.1e-6 ? $low + ($vdd / 2 - $low) * ($x - 10e-6) / 100e-9 : $vdd / 2}]
+    }
+    return $v
+}
+
+# known answers, the worst in each case in turn
+set dir [test::folder buf_step_up_worst]
+buf_step_record $dir 0.040 -0.015 0.025
+test::expect buf_step_up_worst buf_step.tcl $dir \
+    {excursion_up_mv 40 excursion_down_mv 15 excursion_ramp_mv 25 excursion_mv 40 final_ramp_v 0.9}
+set dir [test::folder buf_step_down_worst]
+buf_step_record $dir 0.010 -0.030 0.020
+test::expect buf_step_down_worst buf_step.tcl $dir {excursion_up_mv 10 excursion_down_mv 30 excursion_mv 30}
+set dir [test::folder buf_step_ramp_worst]
+buf_step_record $dir 0.020 -0.005 0.060
+test::expect buf_step_ramp_worst buf_step.tcl $dir {excursion_down_mv 5 excursion_ramp_mv 60 excursion_mv 60}
+
+# a bump the wrong way is no excursion past the final value
+set dir [test::folder buf_step_wrong_sign]
+buf_step_record $dir -0.040 0.030 -0.020
+test::expect buf_step_wrong_sign buf_step.tcl $dir \
+    {excursion_up_mv 0 excursion_down_mv 0 excursion_ramp_mv 0 excursion_mv 0}
+
+# missing and garbled records fail
+set dir [test::folder buf_step_missing]
+test::expect_fail buf_step_missing buf_step.tcl $dir
+set dir [test::folder buf_step_no_ramp]
+buf_step_record $dir 0.040 -0.015 0.025 {up down}
+test::expect_fail buf_step_no_ramp buf_step.tcl $dir
+set dir [test::folder buf_step_garbled]
+test::write $dir buf_step.dat "time v(vdd) v(src) v(out)\n0 1.8 0.1 0.1\n1e-9 1.8 nan 0.1\n2e-9 1.8 0.1\n"
+test::expect_fail buf_step_garbled buf_step.tcl $dir
+set dir [test::folder buf_step_no_output]
+test::write $dir buf_step.dat "time v(vdd) v(src)\n0 1.8 0.1\n1e-9 1.8 0.1\n2e-9 1.8 0.1\n"
+test::expect_fail buf_step_no_output buf_step.tcl $dir

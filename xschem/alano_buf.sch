@@ -10,12 +10,11 @@ folded-cascode summing stage with floating current source (MFP, MFN), Monticelli
 IBIAS: the bias block sinks 10 uA (tt) out of the diode MB0; every current here is a mirror of it (tail 25, fold tops 15 + I_sw/2 each, stacks 2.5 each, bleed 0.6).
 Class-AB loop, floating sources and cascodes are lvt. Current sources and mirrors are standard Vt (pfet Avt 5.9, nfet 3.4 mV.um against lvt pfet 13.9).
 Junction areas: every MOS keeps the symbol's ad/as/pd/ps (0.29 um diffusion per finger side, from W and nf).} -1400 -2000 0 0 0.3 0.3 {}
-T {Stack table (rev 2), ss, 1.62 V, -40 C, IBIAS 8.0 uA (headroom left = Vds - Vdsat, from a block operating point of the buffer alone):
-input 0.81 V  NMOS pair only: MNT +0.00 (tightest) | MN1 +1.10 | MPF2 +0.13 | MPS2 +0.14 | MP6 +0.52 | MN6 +0.30 | MN4 +0.15 | MAP +0.13, MAN +0.10
-              AB stacks: MNAB +0.006 (tight, unchanged from rev 1) | MPAB +0.15 | MFP +0.08
-input 0.10 V  PMOS pair only: MPT +0.53 | MP1 +0.58 | MN4, MN3 +0.12 (23 uA) | MPF2 +0.13 | MPS2 off | MNO +0.045 | MNT -0.03 (off, no current)
-input 1.52 V  MN1 +0.47 | MAN +0.02 | MAP +0.07 | MPO -0.11 (output in triode at the rail, as rev 1)
-rev 2: the fold tops carry I0 + I_sw/2 (MPF + MPS), the summing current stays I0 in both pair regions.} -1400 -1620 0 0 0.25 0.25 {}
+T {Stack table (rev 3), ss, 1.62 V, -40 C, IBIAS 6.8 uA (headroom left = Vds - Vdsat in mV, from a block operating point of the buffer alone, biased by alano_bias):
+input 0.10 V  PMOS pair only: MPT +624 | MP1 +613 | MPF2 +37 (tightest) | MPS2 +112 | MP6 +613 | MFP +26 | MN4 +21 | MN6 +364 | MNO +46 | MNT off, in triode (ntail on VSS)
+input 0.81 V  NMOS pair only: MPT +187 | MSW +489 | MN1 +1190 | MNT +51 | MPF2 +46 | MPS2 +29 | MP6 +646 | MN4 +80 | MN6 +361 | MAP +118, MAN +83
+input 1.52 V  MN1 +564 | MNT +654 | MPF2 +53 | MPS2 +36 | MAN +8 | MAP +54 | MPO -131 (output in triode at the rail, as rev 1 and 2)
+AB stacks: MNAB +35 | MPAB +177. Rev 3: the summing current is 15 uA in both pair regions; MN3/MN4 carry 15 + I_p/2 (18.6 uA here).} -1400 -1620 0 0 0.25 0.25 {}
 T {Estimated wire loads (CW*): 0.1 fF per um of estimated route, route from the core floor plan (pairs common-centroid in the middle,
 CC1/CC2 at the output side): OUT 80 um, INP/INN 50 um, ptail 50 um, fr/br 40 um, gp/gn 30 um, fl/bl 30 um.} -1400 -1100 0 0 0.25 0.25 {}
 C {ipin.sym} -1300 -800 0 0 {name=p1 lab=INP}

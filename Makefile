@@ -1,7 +1,7 @@
 # ALANO: netlists, co-simulation build, benches and tests
 
 CELLS   := alano_esd alano_buf alano_tsw alano_drv alano_bias
-BENCHES := function pin droop settle offset stab seq supply startup mode drv
+BENCHES := function pin droop settle offset stab seq supply startup mode drv buf_step
 CONFIG  := signoff/alano.toml
 DRAWN   := alano_tsw
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -86,7 +86,7 @@ sim: all
 # crossings: each block's shortest bench at the four crossings of the specification's ranges.
 RECORDS       := benches/records.toml
 CROSSINGS     := ss_hv_cold ff_lv_hot ff_hv_cold_rc_high ss_lv_hot_rc_low
-CROSS_BENCHES := startup drv tsw_leak function pin
+CROSS_BENCHES := startup buf_step drv tsw_leak function pin
 
 droopcheck: all
 	@mkdir -p build/sim

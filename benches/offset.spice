@@ -2,6 +2,10 @@ alano offset bench: both buffers' offset in track with their loads, over a fine 
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
 
+* 1 TOhm from every node to ground lets the DC sweep converge at every point (without it one
+* slow_cold mismatch sample stopped at 1.48 V on GU); it moves the offsets by under 0.3%.
+.option rshunt=1e12
+
 VDD vdd 0 {vdd}
 Vhigh lhigh 0 {vdd-0.1}
 Vstep lstep 0 {(vdd-0.2)/32}

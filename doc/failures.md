@@ -162,3 +162,8 @@ Fix: top plates contacted over a tenth of their width; the extra capacitance is 
 Seen: settle bench at slow_cold with the revision 3 buffer: "timestep too small" on GU at the pin step (10.004 us).
 Cause: the vertical PNP estimate under J3 had its cje and cjc set to zero (to avoid counting DW3's and DS3's charge twice), which left its base node without charge of its own.
 Fix: the estimate keeps the kit's junction charge, tens of fF against the pin's 8.5 pF; settle runs (0.07 uV at slow_cold).
+
+## Offset sweep stopped on one mismatch sample
+Seen: offset bench, slow_cold, mismatch sample 5 with the revision 3 buffer: every DC point needed gmin stepping, and the sweep stopped at 1.48 V with "trouble with node GU".
+Cause: high-impedance nodes in the DC sweep (GU at -40 C, the drivers' latch, the bias start-up node), not a fault of the circuit: the same sample converges with a shunt.
+Fix: the offset bench sets rshunt = 1e12 (1 TOhm to ground at every node); offsets move by under 0.3% on the samples that converged before.

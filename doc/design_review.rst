@@ -106,3 +106,64 @@ All four cases held for the plan as it stood.
      - stability measured in the channel with PIN through 10 kOhm and the loop broken at the
        pin buffer's own output.
      - stab bench (pm_pin_track, pm_pin_hold)
+
+Third round
+-----------
+
+A review of the first landing: the netlists, benches and records were read, the channel and
+the buffer alone were run at the three corners, and other mismatch draws than CI's were tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The buffer's summing currents lag the input hand-over (a slow feed mirror): a 100 ns
+       ramp into vdd/2 overshoots by up to 0.34 V at slow_cold, and the guards overshoot the
+       pin in the channel.
+     - binding rows (droop, mode) and reliability
+     - buffer revision 3: short-L tail and feed mirrors, a bleed that holds the off pair's
+       tail, degenerated feed.
+     - buf_step bench and row (excursion past the final value at most 50 mV); mode bench
+   * - F2
+     - pin_ratio_mc passes CI's draw by luck: another draw gives 3.6 at fast_hot.
+     - binding row (pin_ratio_mc)
+     - pin buffer offset sigma at most 1.5 mV at every level.
+     - offset_mc, pin_ratio_mc; two more draws recorded in doc/review.md
+   * - F3
+     - J3's p-well on PIN is the emitter of a vertical PNP to the substrate that the kit's
+       diode does not show; it carries its transport current at zero bias.
+     - binding rows (pin_ratio, pin_ratio_mc)
+     - the PNP estimated in the top level from the kit's pnp_05v5 by emitter area; J3 on a
+       smaller p-well.
+     - pin bench and pin_ratio_mc with the estimate in
+   * - F4
+     - The stab bench's hold cases are the rails-tied hold.
+     - binding rows (pm_pin_hold, pm_out_hold)
+     - hold cases with the BOOT latch held in its bootstrapped state, and checked.
+     - stab bench
+   * - F5
+     - The drivers make before they break on BOOT edges: the rail tie and the guard TG
+       overlap, and S2's well logic reads the slow guard ramp.
+     - reliability, supply spikes
+     - separate tie and well-control signals from alano_drv, each break-before-make.
+     - drv bench and its row (drv_order); mode bench prints GUARD and OUT disturbance
+   * - F6
+     - The crossings of the specification's ranges were never run.
+     - unknown failures at corners no row names
+     - `make crossings`: each block's shortest bench at four crossing corners.
+     - the crossings record in doc/review.md
+   * - F7
+     - A track shorter than S2's well delay kicks HOLD.
+     - function at short tracks
+     - a stated minimum track time of 1.5 us.
+     - function bench, last level tracked for 1.5 us
+   * - F8
+     - The forced-HOLD ammeter of the droop bench was never checked against a floating hold.
+     - binding row (droop) read on a wrong figure
+     - one floating-hold run at fast_hot.
+     - `make droopcheck` and its record in doc/review.md

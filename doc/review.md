@@ -121,7 +121,7 @@ pin and offset at fast_hot with seeds other than CI's (signoff sim --seed):
 |---|---|---|
 | CI's (seed 1, mc) | 5.85 | 4.41 mV |
 | seed 2 | 6.37 | 4.49 mV |
-| seed 3 | SEED3_PIN | SEED3_OFF |
+| seed 3 | 6.50 | 4.34 mV |
 
 With the revision 2 buffer another draw gave 3.59, and adding the pin MIM alone (one more
 device drawing mismatch before the pin buffer) moved CI's draw from 6.27 to 4.52.

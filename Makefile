@@ -3,7 +3,7 @@
 CELLS   := alano_esd alano_buf alano_tsw alano_drv alano_bias
 BENCHES := function pin droop settle offset stab seq supply startup mode
 CONFIG  := signoff/alano.toml
-DRAWN   := alano_tsw
+DRAWN   := alano_tsw alano_buf
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -15,8 +15,6 @@ input 0.10 V  PMOS pair only: MPT +624 | MP1 +613 | MPF2 +37 (tightest) | MPS2 +
 input 0.81 V  NMOS pair only: MPT +187 | MSW +489 | MN1 +1190 | MNT +51 | MPF2 +46 | MPS2 +29 | MP6 +646 | MN4 +80 | MN6 +361 | MAP +118, MAN +83
 input 1.52 V  MN1 +564 | MNT +654 | MPF2 +53 | MPS2 +36 | MAN +8 | MAP +54 | MPO -131 (output in triode at the rail, as rev 1 and 2)
 AB stacks: MNAB +35 | MPAB +177. Rev 3: the summing current is 15 uA in both pair regions; MN3/MN4 carry 15 + I_p/2 (18.6 uA here).} -1400 -1620 0 0 0.25 0.25 {}
-T {Estimated wire loads (CW*): 0.1 fF per um of estimated route, route from the core floor plan (pairs common-centroid in the middle,
-CC1/CC2 at the output side): OUT 80 um, INP/INN 50 um, ptail 50 um, fr/br 40 um, gp/gn 30 um, fl/bl 30 um.} -1400 -1100 0 0 0.25 0.25 {}
 C {ipin.sym} -1300 -800 0 0 {name=p1 lab=INP}
 C {ipin.sym} -1300 -750 0 0 {name=p2 lab=INN}
 C {opin.sym} -1150 -800 0 0 {name=p3 lab=OUT}
@@ -348,37 +346,6 @@ C {lab_pin.sym} 4020 250 0 1 {name=l155 lab=VSS}
 T {output NMOS, Iq 30 uA; weak inversion,
 sinks the 2 pF load edges} 3940 310 0 0 0.2 0.2 {}
 
-C {devices/capa.sym} 0 650 0 0 {name=CW1 m=1 value=8f}
-C {lab_pin.sym} 0 620 0 1 {name=l156 lab=OUT}
-C {lab_pin.sym} 0 680 0 1 {name=l157 lab=VSS}
-C {devices/capa.sym} 300 650 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 300 620 0 1 {name=l158 lab=INP}
-C {lab_pin.sym} 300 680 0 1 {name=l159 lab=VSS}
-C {devices/capa.sym} 600 650 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} 600 620 0 1 {name=l160 lab=INN}
-C {lab_pin.sym} 600 680 0 1 {name=l161 lab=VSS}
-C {devices/capa.sym} 900 650 0 0 {name=CW4 m=1 value=5f}
-C {lab_pin.sym} 900 620 0 1 {name=l162 lab=ptail}
-C {lab_pin.sym} 900 680 0 1 {name=l163 lab=VSS}
-C {devices/capa.sym} 1200 650 0 0 {name=CW5 m=1 value=4f}
-C {lab_pin.sym} 1200 620 0 1 {name=l164 lab=fr}
-C {lab_pin.sym} 1200 680 0 1 {name=l165 lab=VSS}
-C {devices/capa.sym} 1500 650 0 0 {name=CW6 m=1 value=4f}
-C {lab_pin.sym} 1500 620 0 1 {name=l166 lab=br}
-C {lab_pin.sym} 1500 680 0 1 {name=l167 lab=VSS}
-C {devices/capa.sym} 1800 650 0 0 {name=CW7 m=1 value=3f}
-C {lab_pin.sym} 1800 620 0 1 {name=l168 lab=gp}
-C {lab_pin.sym} 1800 680 0 1 {name=l169 lab=VSS}
-C {devices/capa.sym} 2100 650 0 0 {name=CW8 m=1 value=3f}
-C {lab_pin.sym} 2100 620 0 1 {name=l170 lab=gn}
-C {lab_pin.sym} 2100 680 0 1 {name=l171 lab=VSS}
-C {devices/capa.sym} 2400 650 0 0 {name=CW9 m=1 value=3f}
-C {lab_pin.sym} 2400 620 0 1 {name=l172 lab=fl}
-C {lab_pin.sym} 2400 680 0 1 {name=l173 lab=VSS}
-C {devices/capa.sym} 2700 650 0 0 {name=CW10 m=1 value=3f}
-C {lab_pin.sym} 2700 620 0 1 {name=l174 lab=bl}
-C {lab_pin.sym} 2700 680 0 1 {name=l175 lab=VSS}
-T {wire loads, rule above: OUT 80 um, INP 50, INN 50, ptail 50, fr 40, br 40, gp 30, gn 30, fl 30, bl 30} -60 720 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 4400 250 0 0 {name=MNF L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 220 0 1 {name=l176 lab=fd}
@@ -440,7 +407,7 @@ T {0.25 V at 2.5 uA: L 95 between the
 PMOS pair's drain room (L 140: -22 mV
 at fast_hot, 0.1 V) and MN3's (L 65: -3.4)} 740 1060 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 1200 1000 0 0 {name=RM3 W=6 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 1000 0 0 {name=RM3 W=5.73 L=45.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 970 0 1 {name=l202 lab=sm3}
 C {lab_pin.sym} 1200 1030 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} 1180 1000 0 0 {name=l204 lab=VSS}
@@ -448,19 +415,22 @@ T {2.7 kOhm: 0.1 V at 40 uA (fast_hot, PMOS
 region); W 6 for 0.12% matching: at W 2 the
 resistors gave 1 mV of offset sigma} 1140 1060 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RM4 W=6 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RM4 W=5.73 L=45.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 970 0 1 {name=l205 lab=sm4}
 C {lab_pin.sym} 1600 1030 0 1 {name=l206 lab=VSS}
 C {lab_pin.sym} 1580 1000 0 0 {name=l207 lab=VSS}
 T {matched to RM3} 1540 1060 0 0 0.2 0.2 {}
+T {Resistor widths: the kit draws res_high_po only 0.35, 0.69, 1.41, 2.85 or 5.73 um wide. RM3/RM4 (were W 6 L 48),
+RS1/RS2 (W 4 L 64) and RFD (W 1 L 48) take the next kit width up, and the L that gives the same resistance in the
+kit's model at tt (2.67, 5.30 and 16.0 kOhm): no narrower than before, so their matching is no worse.} 1140 1200 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 2000 1000 0 0 {name=RFD W=1 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 1000 0 0 {name=RFD W=1.41 L=68.14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 970 0 1 {name=l208 lab=VDD}
 C {lab_pin.sym} 2000 1030 0 1 {name=l209 lab=sfd}
 C {lab_pin.sym} 1980 1000 0 0 {name=l210 lab=VSS}
 T {3 x RS1 for MPFD's 1/3 current} 1940 1060 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 2400 1000 0 0 {name=RS1 W=4 L=64 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 1000 0 0 {name=RS1 W=5.73 L=92.22 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 970 0 1 {name=l211 lab=VDD}
 C {lab_pin.sym} 2400 1030 0 1 {name=l212 lab=ss1}
 C {lab_pin.sym} 2380 1000 0 0 {name=l213 lab=VSS}
@@ -468,8 +438,84 @@ T {5.3 kOhm: 0.09 V at 17 uA (fast_hot), what
 MPS1 can spare above its Vdsat at vdd-0.1 V;
 W 4 for matching, as RM3} 2340 1060 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 2800 1000 0 0 {name=RS2 W=4 L=64 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 1000 0 0 {name=RS2 W=5.73 L=92.22 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 970 0 1 {name=l214 lab=VDD}
 C {lab_pin.sym} 2800 1030 0 1 {name=l215 lab=ss2}
 C {lab_pin.sym} 2780 1000 0 0 {name=l216 lab=VSS}
 T {matched to RS1} 2740 1060 0 0 0.2 0.2 {}
+
+T {Dummies of the drawn layout (layout/alano_buf.tcl), as drawn: real devices with gate, source, drain and body on a rail,
+so that LVS matches; they carry no current.} -1400 1250 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MDPP1 L=5 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l217 lab=VDD}
+C {lab_pin.sym} -20 1400 0 0 {name=l218 lab=VDD}
+C {lab_pin.sym} 20 1430 0 1 {name=l219 lab=VDD}
+C {lab_pin.sym} 20 1400 0 1 {name=l220 lab=VDD}
+T {dummy fingers at both ends of the PMOS pair's
+common-centroid row (d A B B A A B B A d):
+the end units see the same neighbours; all on VDD} -60 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1400 0 0 {name=MDPP2 L=5 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 1 {name=l221 lab=VDD}
+C {lab_pin.sym} 380 1400 0 0 {name=l222 lab=VDD}
+C {lab_pin.sym} 420 1430 0 1 {name=l223 lab=VDD}
+C {lab_pin.sym} 420 1400 0 1 {name=l224 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1400 0 0 {name=MDPN1 L=9 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 1370 0 1 {name=l225 lab=VSS}
+C {lab_pin.sym} 780 1400 0 0 {name=l226 lab=VSS}
+C {lab_pin.sym} 820 1430 0 1 {name=l227 lab=VSS}
+C {lab_pin.sym} 820 1400 0 1 {name=l228 lab=VSS}
+T {dummy fingers at both ends of the NMOS pair's
+row (d A B B A d); all on VSS} 740 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1400 0 0 {name=MDPN2 L=9 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 1 {name=l229 lab=VSS}
+C {lab_pin.sym} 1180 1400 0 0 {name=l230 lab=VSS}
+C {lab_pin.sym} 1220 1430 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 1220 1400 0 1 {name=l232 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1400 0 0 {name=MDM1 L=3 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1370 0 1 {name=l233 lab=VSS}
+C {lab_pin.sym} 1580 1400 0 0 {name=l234 lab=VSS}
+C {lab_pin.sym} 1620 1430 0 1 {name=l235 lab=VSS}
+C {lab_pin.sym} 1620 1400 0 1 {name=l236 lab=VSS}
+T {dummy fingers at both ends of the bottom
+mirror MN3/MN4 (d A B B A d); all on VSS} 1540 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=MDM2 L=3 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1370 0 1 {name=l237 lab=VSS}
+C {lab_pin.sym} 1980 1400 0 0 {name=l238 lab=VSS}
+C {lab_pin.sym} 2020 1430 0 1 {name=l239 lab=VSS}
+C {lab_pin.sym} 2020 1400 0 1 {name=l240 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1400 0 0 {name=MDF1 L=8 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1370 0 1 {name=l241 lab=VDD}
+C {lab_pin.sym} 2380 1400 0 0 {name=l242 lab=VDD}
+C {lab_pin.sym} 2420 1430 0 1 {name=l243 lab=VDD}
+C {lab_pin.sym} 2420 1400 0 1 {name=l244 lab=VDD}
+T {fold sources MPF1/MPF2, 3 units of 5 fingers each
+(d A B B D A A B d): end fingers, and a 5-finger
+unit in the middle so the odd unit counts share
+one centroid; all on VDD} 2340 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1400 0 0 {name=MDF2 L=8 W=40 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1370 0 1 {name=l245 lab=VDD}
+C {lab_pin.sym} 2780 1400 0 0 {name=l246 lab=VDD}
+C {lab_pin.sym} 2820 1430 0 1 {name=l247 lab=VDD}
+C {lab_pin.sym} 2820 1400 0 1 {name=l248 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1400 0 0 {name=MDF3 L=8 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 1370 0 1 {name=l249 lab=VDD}
+C {lab_pin.sym} 3180 1400 0 0 {name=l250 lab=VDD}
+C {lab_pin.sym} 3220 1430 0 1 {name=l251 lab=VDD}
+C {lab_pin.sym} 3220 1400 0 1 {name=l252 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1400 0 0 {name=MDS1 L=2 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 1370 0 1 {name=l253 lab=VDD}
+C {lab_pin.sym} 3580 1400 0 0 {name=l254 lab=VDD}
+C {lab_pin.sym} 3620 1430 0 1 {name=l255 lab=VDD}
+C {lab_pin.sym} 3620 1400 0 1 {name=l256 lab=VDD}
+T {spill sources MPS1/MPS2, one finger a unit
+(d A B B D A A B d): ends and middle; all on VDD} 3540 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1400 0 0 {name=MDS2 L=2 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 1370 0 1 {name=l257 lab=VDD}
+C {lab_pin.sym} 3980 1400 0 0 {name=l258 lab=VDD}
+C {lab_pin.sym} 4020 1430 0 1 {name=l259 lab=VDD}
+C {lab_pin.sym} 4020 1400 0 1 {name=l260 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 1400 0 0 {name=MDS3 L=2 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 1370 0 1 {name=l261 lab=VDD}
+C {lab_pin.sym} 4380 1400 0 0 {name=l262 lab=VDD}
+C {lab_pin.sym} 4420 1430 0 1 {name=l263 lab=VDD}
+C {lab_pin.sym} 4420 1400 0 1 {name=l264 lab=VDD}

@@ -49,10 +49,13 @@ build/extracted/alano_tsw_dnw.spice: build/gds/alano_tsw.gds build/netlist/lvs/a
 	tclsh layout/with_dnw.tcl build/extracted/alano_tsw.spice build/netlist/alano_tsw.spice $@
 
 # LAYOUT PLOT for the documentation
-png: doc/alano_tsw_layout.png
+png: doc/alano_tsw_layout.png doc/alano_buf_layout.png
 
 doc/alano_tsw_layout.png: build/gds/alano_tsw.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< alano_tsw $@
+
+doc/alano_buf_layout.png: build/gds/alano_buf.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< alano_buf $@ 800 600
 
 # SEQUENCER for the seq bench's co-simulation
 cosim: $(COSIM)

@@ -4,6 +4,7 @@ import sys
 import klayout.lay as lay
 
 gds, cell, png = sys.argv[1:4]
+width, height = (int(v) for v in (sys.argv[4:6] or (1200, 560)))
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
@@ -14,4 +15,4 @@ view.load_layer_props(properties)
 view.select_cell(view.active_cellview().layout().cell(cell).cell_index(), 0)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1200, 560)
+view.save_image(png, width, height)

@@ -55,7 +55,7 @@ doc/alano_tsw_layout.png: build/gds/alano_tsw.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< alano_tsw $@
 
 doc/alano_buf_layout.png: build/gds/alano_buf.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py $< alano_buf $@ 800 600
+	$(PYTHON_EXE) layout/png.py $< alano_buf $@ 800 440
 
 # SEQUENCER for the seq bench's co-simulation
 cosim: $(COSIM)

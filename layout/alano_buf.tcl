@@ -90,10 +90,8 @@ set groups {
 # ROWS, bottom first: groups, devices and resistors in order from the left. The matched
 # resistors lie side by side next to their transistors; CC1 and CC2 lie under the first row.
 set rows {
-    {mirror MN5 MN6 MAN MFN MNO pair_n}
-    {RM3 RM4 RBNC MBNC MNT MNSW MNF MB2 MNR MNAB MNBC MBN1 MBN2 RR}
-    {pair_p MSW MP5 MP6 MFP MAP MPO MBP2 MBP1 MR1 MBPC RBPC}
-    {spill RS1 RS2 RFD MPFD MB0 MB1 MPAB MPBC MPBL MPT}
+    {mirror RM3 RM4 MN5 MN6 MAN MFN MNO pair_n RBNC MBNC MNT MNSW MNF MB2 MNR MNAB MNBC MBN1 MBN2 RR RFD MB0 MB1 MPAB MPBC MPBL MPT}
+    {pair_p MSW MP5 MP6 MFP MAP MPO MBP2 MBP1 MR1 MBPC RBPC spill RS1 RS2 MPFD}
     {fold}
 }
 

@@ -15,6 +15,7 @@ input 0.10 V  PMOS pair only: MPT +624 | MP1 +613 | MPF2 +37 (tightest) | MPS2 +
 input 0.81 V  NMOS pair only: MPT +187 | MSW +489 | MN1 +1190 | MNT +51 | MPF2 +46 | MPS2 +29 | MP6 +646 | MN4 +80 | MN6 +361 | MAP +118, MAN +83
 input 1.52 V  MN1 +564 | MNT +654 | MPF2 +53 | MPS2 +36 | MAN +8 | MAP +54 | MPO -131 (output in triode at the rail, as rev 1 and 2)
 AB stacks: MNAB +35 | MPAB +177. Rev 3: the summing current is 15 uA in both pair regions; MN3/MN4 carry 15 + I_p/2 (18.6 uA here).} -1400 -1620 0 0 0.25 0.25 {}
+T {Wire loads: drawn (layout/alano_buf.tcl); the channel simulates the layout's extraction, so no estimated wire load is left here.} -1400 -1100 0 0 0.25 0.25 {}
 C {ipin.sym} -1300 -800 0 0 {name=p1 lab=INP}
 C {ipin.sym} -1300 -750 0 0 {name=p2 lab=INN}
 C {opin.sym} -1150 -800 0 0 {name=p3 lab=OUT}

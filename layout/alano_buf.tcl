@@ -87,8 +87,10 @@ set groups {
     spill   MPS1  MPS2  1   {d A B B D A A B d}
 }
 
-# ROWS, bottom first: groups, devices and resistors in order from the left. The matched
-# resistors lie side by side next to their transistors; CC1 and CC2 lie under the first row.
+# ROWS, bottom first, each from the left: the NMOS row with the bottom mirror's resistors beside
+# it and the bias mirrors, over CC1 and CC2; the PMOS row with the input pair and the spill
+# sources beside RS1 and RS2; the fold sources alone on top, the widest group. Matched
+# resistors lie side by side next to their transistors.
 set rows {
     {mirror RM3 RM4 MN5 MN6 MAN MFN MNO pair_n RBNC MBNC MNT MNSW MNF MB2 MNR MNAB MNBC MBN1 MBN2 RR RFD MB0 MB1 MPAB MPBC MPBL MPT}
     {pair_p MSW MP5 MP6 MFP MAP MPO MBP2 MBP1 MR1 MBPC RBPC spill RS1 RS2 MPFD}

@@ -97,10 +97,17 @@ set rows {
     {fold}
 }
 
-# TRACK ORDER in every channel, top of the channel first: rails nearest the devices, OUT
-# away from the fold nodes, the inputs (gate channels) apart from everything that swings
-set order {VSS VDD IBIAS vbn vbnc vbpc vabn vabp an ap rp vref sbpc sbnc sfd ss1 ss2 sm3 sm4
-    fd nsw ntail ptail fl bl xl yl fr br gp gn OUT INN INP}
+# TRACK ORDER in every channel, nearest the row first. The buffer's inputs are gate nets:
+# INP nearest its gates, then the rails (the dummies' gates), then INN, and the output
+# stage's gates gp and gn, the high-gain nodes, farthest away. In hold the output buffer's
+# INP is the hold node, whose only drive is its leakage: coupling from gp, gn or OUT into it
+# closes a slow loop round the buffer.
+set order {INP VSS VDD INN IBIAS vbn vbnc vbpc vabn vabp an ap rp vref sbpc sbnc sfd ss1 ss2
+    sm3 sm4 fd nsw ntail ptail fl bl xl yl fr br gp gn OUT}
+
+# the inputs' m4 columns keep this far (um) from every other column
+set quiet {INP INN}
+set quiet_space 2.5
 
 # GRID AND PAINT HELPERS (um), as layout/alano_tsw.tcl
 proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -388,12 +395,12 @@ foreach {name top bottom w l} $capacitors {
     rect metal4 [expr {$tx - 0.5}] [expr {$cy + $by2 - 1.0}] [expr {$tx + 0.5}] $track(low,0,$top)
     via34 $tx $track(low,0,$top)
     lappend reach(low,0,$top) $tx
-    lappend risers [list $tx 0.5 [expr {$cy + $by1}] $track(low,0,$top)]
+    lappend risers [list $tx 0.5 [expr {$cy + $by1}] $track(low,0,$top) $top]
     set bx [expr {$cx + 15.67}]
     rect metal4 [expr {$bx - 0.24}] [expr {$cy + $by2 - 1.0}] [expr {$bx + 0.24}] $track(low,0,$bottom)
     via34 $bx $track(low,0,$bottom)
     lappend reach(low,0,$bottom) $bx
-    lappend risers [list $bx 0.24 [expr {$cy + $by1}] $track(low,0,$bottom)]
+    lappend risers [list $bx 0.24 [expr {$cy + $by1}] $track(low,0,$bottom) $bottom]
     set cap_x [expr {$cx + $bx2 + 2.0}]
     set y_bottom [expr {$cy + $by1}]
 }
@@ -423,7 +430,8 @@ foreach net $order {
         set clear 1
         foreach col $columns {
             lassign $col ox ohw oy1 oy2
-            if {abs($cx - $ox) < $ohw + 0.25 + 0.3 && $oy1 < $y2 + 0.3 && $oy2 > $y1 - 0.3} { set clear 0; break }
+            set space [expr {[lsearch $quiet $net] >= 0 || [lsearch $quiet [lindex $col 4]] >= 0 ? $quiet_space : 0.3}]
+            if {abs($cx - $ox) < $ohw + 0.25 + $space && $oy1 < $y2 + 0.3 && $oy2 > $y1 - 0.3} { set clear 0; break }
         }
         if {$clear} break
     }
@@ -433,7 +441,7 @@ foreach net $order {
         via34 $cx $y
         lappend reach([lindex $ch 0],[lindex $ch 1],$net) $cx
     }
-    lappend columns [list $cx 0.25 $y1 $y2]
+    lappend columns [list $cx 0.25 $y1 $y2 $net]
 }
 
 # TRACKS: 0.4 um wide, as the via pads; each runs only as far as its vias

@@ -3,7 +3,7 @@
 CELLS   := alano_esd alano_buf alano_tsw alano_drv alano_bias
 BENCHES := function pin droop settle offset stab seq supply startup mode drv buf_step
 CONFIG  := signoff/alano.toml
-DRAWN   := alano_tsw
+DRAWN   := alano_tsw alano_buf
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -49,10 +49,13 @@ build/extracted/alano_tsw_dnw.spice: build/gds/alano_tsw.gds build/netlist/lvs/a
 	tclsh layout/with_dnw.tcl build/extracted/alano_tsw.spice build/netlist/alano_tsw.spice $@
 
 # LAYOUT PLOT for the documentation
-png: doc/alano_tsw_layout.png
+png: doc/alano_tsw_layout.png doc/alano_buf_layout.png
 
 doc/alano_tsw_layout.png: build/gds/alano_tsw.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< alano_tsw $@
+
+doc/alano_buf_layout.png: build/gds/alano_buf.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< alano_buf $@ 800 440
 
 # SEQUENCER for the seq bench's co-simulation
 cosim: $(COSIM)

@@ -96,3 +96,34 @@ if {[run_known $dir_a 15.9p] || [run_known $dir_b 47.7p]} {
     test::write $dir stab.idx "case 1 pin 1.8 0.1 1.8 1.8\n"
     test::expect_fail stab_too_few_cases stab.tcl $dir
 }
+
+# A loop whose phase turns by a whole 360 deg below crossover (two all-pass sections at 100 Hz,
+# either way round): the margin is that of the same loop without them, not 360 deg more or less.
+proc turned_loop {dir} {
+    set pi [expr {acos(-1)}]
+    set tf {}
+    for {set k 0} {$k <= 180} {incr k} {
+        set f [expr {pow(10, $k / 20.0)}]
+        # 1000 / ((1 + jf/1e4)(1 + jf/1e7)) times ((1 - jf/100)/(1 + jf/100))^2, or its mirror
+        set phase [expr {-atan($f / 1e4) - atan($f / 1e7) + $dir * 4 * atan($f / 100.0)}]
+        set mag [expr {1000 / hypot(1, $f / 1e4) / hypot(1, $f / 1e7)}]
+        lappend tf [list $f [list [expr {$mag * cos($phase)}] [expr {$mag * sin($phase)}]]]
+    }
+    return $tf
+}
+set lo 1e3
+set hi 1e9
+for {set i 0} {$i < 200} {incr i} {
+    set fc_turn [expr {sqrt($lo * $hi)}]
+    if {1000 / hypot(1, $fc_turn / 1e4) / hypot(1, $fc_turn / 1e7) > 1} {
+        set lo $fc_turn
+    } else {
+        set hi $fc_turn
+    }
+}
+set pm_turn [expr {180 - (atan($fc_turn / 1e4) + atan($fc_turn / 1e7)) * 180 / acos(-1)}]
+foreach dir {1 -1} name {stab_turn_up stab_turn_down} {
+    lassign [loop::margins [turned_loop $dir]] fc pm gain
+    test::record $name [expr {abs($pm - $pm_turn) < 0.5 && abs($fc / $fc_turn - 1) < 0.02}] \
+        "pm $pm at $fc Hz, expected $pm_turn at $fc_turn Hz"
+}

@@ -122,7 +122,10 @@ proc loop::margins {tf} {
             set x [expr {log($ma) / (log($ma) - log($mb))}]
             set fc [expr {exp(log($fa) + $x * (log($fb) - log($fa)))}]
             set pc [expr {$pa + $x * ($pb - $pa)}]
-            return [list $fc [expr {180 + $pc}] [expr {20 * log10($mag0)}]]
+            # a doublet below crossover can turn the unwrapped phase by a whole 360 deg
+            set pm [expr {180 + $pc}]
+            set pm [expr {$pm - 360.0 * floor(($pm + 180.0) / 360.0)}]
+            return [list $fc $pm [expr {20 * log10($mag0)}]]
         }
         set prev $p
     }

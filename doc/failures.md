@@ -167,3 +167,73 @@ Fix: the estimate keeps the kit's junction charge, tens of fF against the pin's 
 Seen: offset bench, slow_cold, mismatch sample 5 with the revision 3 buffer: every DC point needed gmin stepping, and the sweep stopped at 1.48 V with "trouble with node GU".
 Cause: high-impedance nodes in the DC sweep (GU at -40 C, the drivers' latch, the bias start-up node), not a fault of the circuit: the same sample converges with a shunt.
 Fix: the offset bench sets rshunt = 1e12 (1 TOhm to ground at every node); offsets move by under 0.3% on the samples that converged before.
+
+## Stab bench's hold cases stayed rails-tied under a nodeset
+Seen: stab bench with a .nodeset on the drivers' BOOT latch: BL at 1e-6 V in every hold case.
+Cause: ngspice's gmin stepping discards the nodeset, and the operating point powers the latch up low.
+Fix: the latch node is held at the case's BOOT level through 1 kOhm, which carries no current once the latch agrees, and the post script checks each case's latch state.
+
+## Well control from the guard gate forward-biased S2 at power-up
+Seen: first break-before-make drivers, WON taken from the guard gate drive: S2's PMOS junctions forward-biased by 806 mV at power-up (tt).
+Cause: START is high during a 1 us supply ramp, so the well control switched before the supply was up.
+Fix: WON needs BON sensed above about 70% of VDD; 458 mV at power-up, as before the change.
+
+## A larger pin capacitor stopped the mode transient
+Seen: a 70 x 70 um pin MIM (9.8 pF): "timestep too small" on GU at 0.57 us of the slow_cold power-up.
+Cause: not found.
+Fix: the pin MIM is 65 x 65 um (8.5 pF), which meets settle and pm_pin_track with margin.
+
+## pin_ratio_mc moved by a new device
+Seen: CI's mismatch draw gave 6.27 before the pin MIM was added and 4.52 after, with the revision 2 buffer; nominal figures were unchanged to five digits.
+Cause: the MIM is one more device drawing mismatch ahead of the pin buffer, so every later draw moved (the same capacitor placed last in the netlist gives 6.38). The row's margin is the pin buffer's offset sigma (F2), not the pin node.
+Fix: the revision 3 buffer's lower offset spread: 5.85 worst on CI's draw, 6.37 and 6.50 on two more draws.
+
+## Fold cascodes starved while the buffer slewed
+Seen: buffer revision 3 at 1.17 pF Miller and 8 uA summing current: 92.6 mV undershoot after a step down at slow_cold.
+Cause: the Miller current (Cc times the slew rate) exceeded the fold current, so MP6 cut off and gp collapsed.
+Fix: 15 uA summing current.
+
+## Buffer offset -22 mV at fast_hot, 0.1 V
+Seen: revision 3 draft with RBNC L = 140 um.
+Cause: bl raised too far, leaving the PMOS pair in triode.
+Fix: RBNC L = 95 um.
+
+## Buffer offset -2.6 mV at fast_hot, 0.1 V
+Seen: revision 3 draft with RBPC L = 120 um.
+Cause: the fold node placed too low, putting MP5 in triode.
+Fix: RBPC L = 90 um and MP5/MP6 W = 28 um.
+
+## Offset sigma 1.6 to 1.8 mV from the degeneration resistors
+Seen: revision 3 draft with 2 um wide res_high_po degeneration.
+Cause: res_high_po mismatch (2.06 %/sqrt(WL)); narrow resistors added as much spread as the mirrors they degenerate.
+Fix: wider resistors (5.73 um for the bottom mirror and the feed, drawn widths of the kit); widening from 2 to 4 um alone took sigma at 0.1 V from 1.58 to 1.23 mV.
+
+## Longer mirror and larger PMOS pair cost phase margin
+Seen: revision 3 drafts: the L = 3 um bottom mirror cost about 10 deg and the doubled PMOS pair about 7 deg at mid-supply, fast_hot.
+Cause: the mirror pole and the fold node's capacitance moved toward crossover.
+Fix: 1.8 pF Miller capacitors (0.66 pF in revision 2).
+
+## Revision 3 made the mode row worse
+Seen: mode bench at slow_cold: 889 mV against 757 with revision 2 (and 881 mV in the merged channel).
+Cause: the 1.8 pF Miller capacitors halve the slew rate (about 5.5 V/us at slow_cold against 10.5), so the guards and OUT lag the pin.
+Fix: none yet; a variant at 1.17 pF reached 869 mV. Listed with the mode row.
+
+## Input coupling closed a slow loop in the drawn buffer
+Seen: first floor plan of alano_buf: the output buffer's loop phase in hold turned a whole 360 deg below 1 kHz (stab cases in hold, fast_hot).
+Cause: in hold INP is the hold node, driven only by leakage, and its track lay next to INN and two tracks from the output stage's gates (0.72 fF to gn, 1.6 fF to OUT, 7.3 fF to INN).
+Fix: the inputs' tracks run nearest their gates with the rails between them and the output-stage gates farthest away (0.09 fF to gn, 0.08 fF to OUT, 0.63 fF to INN).
+
+## Stab post script read a margin 360 deg too high
+Seen: the drawn buffer's phase turn above: pm_out_hold printed as 421.2 deg for a true 61.2 deg, so the worst-of-levels picked another level.
+Cause: loop::margins unwrapped the phase from 1 Hz and added 180 deg without wrapping the result.
+Fix: the margin is wrapped into one turn; a test loop turns its phase by 360 deg both ways below crossover.
+
+## res_high_po widths the kit cannot draw
+Seen: LVS of the drawn buffer: schematic resistors 6, 4 and 1 um wide.
+Cause: the kit draws res_high_po only 0.35, 0.69, 1.41, 2.85 and 5.73 um wide, and LVS compares W and L within 1%.
+Fix: RM3/RM4 5.73 x 45.78 um, RS1/RS2 5.73 x 92.22 um, RFD 1.41 x 68.14 um, each keeping its resistance at tt and no smaller in area.
+
+## Drawn resistors read 2.7 to 5.2% high
+Seen: extraction of alano_buf: RR +4.0%, RBPC +3.2%, RBNC +3.0%, RM3/RM4 +2.7%, RS1/RS2 +4.1%, RFD +5.2%.
+Cause: each resistor is drawn as series segments, and each extra head adds resistance in the kit's model.
+Fix: not yet; the channel benches simulate the extraction with it. Shortening L to allow for the heads, or the kit's bent resistor with a matched length, would remove it.

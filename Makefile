@@ -34,7 +34,7 @@ build/netlist/lvs/%.spice: xschem/%.sch xschem/%.sym
 # LAYOUT: Magic Tcl scripts of the drawn cells, GDS under build/gds
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p build/gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 </dev/null

@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] paint.tcl]
 set gds_out [file normalize build/gds/alano_buf.gds]
 file mkdir build/gds build/layout/alano_buf
 cd build/layout/alano_buf
@@ -109,35 +110,6 @@ set order {INP VSS VDD INN IBIAS vbn vbnc vbpc vabn vabp an ap rp vref sbpc sbnc
 set quiet {INP INN}
 set quiet_space 2.5
 
-# GRID AND PAINT HELPERS (um), as layout/alano_tsw.tcl
-proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
-
-proc via12 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    square via1 $x $y 0.13
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
-proc via23 {x y} {
-    square metal2 $x $y 0.2
-    square via2 $x $y 0.14
-    square metal3 $x $y 0.2
-}
-
-proc via34 {x y} {
-    square metal3 $x $y 0.25
-    square via3 $x $y 0.16
-    square metal4 $x $y 0.25
-}
-
-proc m2v {x y1 y2} { rect metal2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}] }
 
 # UNITS: every cell of a row, with its kit device, finger width, L, fingers and nets
 set dummies {}
@@ -455,10 +427,6 @@ foreach key [array names reach] {
 }
 
 # PORTS on a track's left end
-proc port_label {name x y layer} {
-    box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-    label $name c $layer
-}
 foreach net {INP INN OUT IBIAS VDD VSS} {
     lassign $start($net) x1 y
     port_label $net [expr {$x1 + 0.3}] $y metal3

@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] paint.tcl]
 set gds_out [file normalize build/gds/alano_tsw.gds]
 file mkdir build/gds build/layout
 cd build/layout
@@ -5,37 +6,6 @@ file delete {*}[glob -nocomplain *.mag]
 drc off
 snap internal
 
-# GRID AND PAINT HELPERS (um)
-proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
-
-# via pads 0.26 wide and 0.32 tall, so pads on neighbouring 0.44 um stripes keep 0.18 um apart
-proc via12 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    square via1 $x $y 0.13
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
-proc via23 {x y} {
-    square metal2 $x $y 0.2
-    square via2 $x $y 0.14
-    square metal3 $x $y 0.2
-}
-
-proc via34 {x y} {
-    square metal3 $x $y 0.25
-    square via3 $x $y 0.16
-    square metal4 $x $y 0.25
-}
-
-# m2 from (x, y1) to (x, y2), 0.2 wide
-proc m2v {x y1 y2} { rect metal2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}] }
 
 # a via onto a net's track; each track later runs only between its outermost vias
 proc tap {side net x} {
@@ -258,10 +228,6 @@ foreach side {low up} {
 }
 
 # PORTS on the tracks' left ends; BONB is unused inside and gets a stub of its own
-proc port_label {name x y layer} {
-    box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-    label $name c $layer
-}
 foreach net {IN MID HOLD FB VDD VSS} { port_label $net [expr {$start(low,$net) + 0.3}] $track_low($net) metal3 }
 foreach net {S1 S1B S2 S2B S3 S3B S4 BON} { port_label $net [expr {$start(up,$net) + 0.3}] $track_up($net) metal3 }
 set by [expr {$upper_top + $pitch_track}]

@@ -9,24 +9,27 @@ channel runs from 1.62 to 1.98 V and -40 to 125 C.
 
 ```
           VDD ──J4── GU ──J3── PIN ──J2── GL ──J1── VSS            alano_esd
-                     │   guard TGs (BON) │
-                     └───────┬───────────┘   rail ties when BOOT = 0
+                     │   guard TGs (BON) │  8.5 pF MIM to VSS
+                     └───────┬───────────┘   rail ties (TIE) when BOOT = 0
                              │ GUARD
  PIN ─10k─► [alano_buf XBP] ─┴─ S1 ── MID ── S2 ── HOLD ─► [alano_buf XBO] ─► OUT ─► ADC
                                       │ S3 to OUT  │ 5 pF MIM                 │
                                       │ S4 to VSS  └── S2 wells on FB = OUT ◄─┘
- TRACK, BOOT ─► [alano_drv] ─► switch gates, BON      [alano_bias] ─► IB_PIN, IB_OUT, START
+ TRACK, BOOT ─► [alano_drv] ─► switch gates, BON, TIE, WON    [alano_bias] ─► IB_PIN, IB_OUT, START
 ```
 
 | block | file | content |
 |---|---|---|
-| alano_esd | xschem/alano_esd.sch | J1..J4 as nfet_01v8 drain junctions in deep n-well, DNW diodes, guard TGs, rail ties |
-| alano_buf | xschem/alano_buf.sch | rail-to-rail buffer: lvt pairs with spill-over, folded cascode, class-AB output, cascoded Miller |
-| alano_tsw | xschem/alano_tsw.sch | S1, S3 lvt TGs, S2 with bootstrapped wells, S4, 5 pF cap_mim_m3_1 |
-| alano_drv | xschem/alano_drv.sch | break-before-make switch drivers, BOOT latch, slow guard TG drive held until START |
+| alano_esd | xschem/alano_esd.sch | J1..J4 as nfet_01v8 drain junctions in deep n-well, DNW diodes, guard TGs, rail ties on their own signals, 8.5 pF pin MIM |
+| alano_buf | xschem/alano_buf.sch, layout/alano_buf.tcl | rail-to-rail buffer (revision 3): lvt pairs with spill-over, folded cascode, class-AB output, cascoded Miller; drawn |
+| alano_tsw | xschem/alano_tsw.sch, layout/alano_tsw.tcl | S1, S3 lvt TGs, S2 with bootstrapped wells, S4, 5 pF cap_mim_m3_1; drawn |
+| alano_drv | xschem/alano_drv.sch | switch drivers, BOOT latch, slow guard TG drive held until START, break-before-make rail-tie and well-control signals |
 | alano_bias | xschem/alano_bias.sch | constant-gm bias on res_high_po with start-up and START |
-| alano_channel | spice/alano_channel.spice | the top level, hand-written |
+| alano_channel | spice/alano_channel.spice | the top level, hand-written, with the estimate of the vertical PNP under J3 |
 | alano_seq | rtl/alano_seq.sv | production test sequencer: a bootstrapped pass, then a rails-tied pass |
+
+The minimum track time is 1.5 us: S2's wells reach FB about 1.05 us after TRACK rises at
+slow_cold. The pin is specified for a source of 10 kOhm.
 
 ## Results
 
@@ -73,8 +76,11 @@ The sign-off command `signoff` is needed (it is installed on the design machines
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending.
 
-Other targets: `make s2size` (the S2 feasibility deck at slow_cold and fast_hot),
-`make tighten` (the leakage benches again with tolerances ten times tighter).
+Other targets: `make layout` (the two drawn blocks' GDS under build/gds), `make png` (the
+layout plots in doc/), `make droopcheck` (a floating hold against the droop bench's forced
+figure), `make crossings` (each block's bench at four crossings of the specification's
+ranges), `make s2size` (the S2 feasibility deck), `make tighten` (the leakage benches with
+tolerances ten times tighter). Their records are in doc/review.md.
 
 Simulated gate current is zero because the kit has gate tunnelling off (igcmod = igbmod = 0);
 every input and pin current in this project excludes it.

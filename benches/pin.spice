@@ -27,6 +27,16 @@ Vboot boot 0 DC {vdd} PWL(0 0 1u 0 1.002u {vdd} 31u {vdd} 31.002u 0 37u 0 37.002
 + 145u 0 145.002u {vdd} 175u {vdd} 175.002u 0)
 
 Xdut pin out track boot vdd 0 alano_channel
+
+* VERTICAL PNP UNDER J3 (estimate, not a drawn device)
+* J3's p-well on PIN, its deep n-well on GU and the substrate form a PNP that carries its
+* transport current from PIN to VSS at zero emitter-base bias, so bootstrapping does not null
+* it. The kit has no such device: its pnp_05v5_W3p40L3p40 (11.56 um^2 emitter) scaled by
+* J3's 446 um^2 p-well gives 39 devices, about 32 pA at ff, 125 C. It stands in this bench,
+* the one that reads pin current, and not in the top level: at -40 C it stops transients on
+* GU ("timestep too small" in the mode bench). Its junction charge repeats alano_esd's DW3
+* and DS3, tens of fF against the pin's 8.5 pF.
+Xpnp3 0 xdut.xcore.gu pin sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=39 m=39
 Cadc out 0 2p
 
 .control

@@ -26,16 +26,6 @@ XBO HOLD OUT ODRV IB_OUT VDD VSS alano_buf
 Xdrv TRACK BOOT START S1 S1B S2 S2B S3 S3B S4 BON BONB TIE TIEB WON WONB VDD VSS alano_drv
 Xbias IB_PIN IB_OUT START VDD VSS alano_bias
 
-* VERTICAL PNP UNDER J3 (estimate, not a drawn device)
-* J3's p-well on PIN, its deep n-well on GU and the substrate form a PNP that carries its
-* transport current from PIN to VSS at zero emitter-base bias, so bootstrapping does not null
-* it. The kit has no such device: its pnp_05v5_W3p40L3p40 (11.56 um^2 emitter) scaled by
-* J3's 446 um^2 p-well gives 39 devices, about 32 pA at ff, 125 C. Its junction charge
-* repeats alano_esd's DW3 and DS3 (tens of fF against the pin's 8.5 pF); it is kept, because
-* with it set to zero the base node GU has no charge of its own there and the settle bench
-* stops with "timestep too small" at slow_cold.
-Xpnp3 VSS GU PIN sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=39 m=39
-
 * ESTIMATED WIRE LOADS
 * Routes between the blocks (each cell carries its own inner wires). Rule: 0.1 fF per um
 * of route on metal 2/3 over field, from a floorplan with the pad

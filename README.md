@@ -33,36 +33,51 @@ slow_cold. The pin is specified for a source of 10 kOhm.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from one `signoff run` of
-.ci/run on a clean clone (13 minutes on 8 cores). Each row holds at tt, slow_cold (ss,
-1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C) unless the row names fewer; the table gives
-the worst corner. Every missed row stands in signoff/pending with its reason, and the design
-review and its status are in doc/review.md.
+All figures come from one `signoff run` of .ci/run on a clean clone (about 26 minutes on 8
+cores). They are from the schematic with alano_buf and alano_tsw drawn and extracted
+(capacitance only); alano_esd, alano_drv and alano_bias are schematics with estimated wire
+loads. Each row holds at tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C)
+unless the row names fewer, and the table gives the worst corner. Every missed row stands in
+signoff/pending with its reason. The design review and its status, and the records outside
+CI, are in doc/review.md.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt, held error over 9 levels up and down | <= 15 mV | 4.66 mV | tt | met |
-| function | <= 15 mV | 6.08 mV | fast_hot | met |
-| pin_ratio, rails-tied over bootstrapped pin current, levels up then down in one transient and at DC | >= 5 | 29.5 | fast_hot, 125 C | met |
-| pin_ratio_mc, 20 samples | >= 5 | 6.87 | fast_hot, 125 C | met |
-| pin_ratio_stretch (gates nothing) | >= 20 | 1.41 (133 at DC) | tt, 27 C | missed: the transient's reading windows hold settling currents of a few pA against fA leakage |
-| droop, held values up then down | <= 2 mV/ms | 18.3 mV/ms | fast_hot, 125 C, 0.1 V after a step down | missed |
-| droop_mc, 20 samples | <= 2 mV/ms | 19.9 mV/ms | fast_hot, 125 C | missed |
-| settle, full-scale steps after 2 us of track | <= 1 mV | 0.029 mV | fast_hot | met |
-| offset, both buffers | <= 5 mV | 0.92 mV | fast_hot | met |
-| offset_mc, 30 samples | <= 5 mV | 9.51 mV | fast_hot | missed |
-| pm_pin_track, PIN through 10 kOhm | >= 55 deg | 29.5 deg | fast_hot | missed |
-| pm_pin_hold | >= 55 deg | 35.4 deg | fast_hot | missed |
-| pm_out_track | >= 55 deg | 48.5 deg | fast_hot | missed |
-| pm_out_hold (rails-tied hold) | >= 55 deg | 54.3 deg | fast_hot | missed |
-| headroom, loop gain at vdd/2 | >= 60 dB | 86.1 dB | fast_hot | met |
+| function_tt, held error over 9 levels up and down | <= 15 mV | 3.00 mV | tt | met |
+| function | <= 15 mV | 4.26 mV | fast_hot | met |
+| pin_ratio, rails-tied over bootstrapped pin current, with the PNP estimate under J3 | >= 5 | 15.8 | fast_hot, 125 C | met |
+| pin_ratio_mc, 20 samples | >= 5 | 6.51 | fast_hot, 125 C | met |
+| pin_ratio_stretch (gates nothing) | >= 20 | 28.0 | tt, 27 C | met |
+| droop, held values up then down | <= 2 mV/ms | 0.278 mV/ms | fast_hot, 125 C | met |
+| droop_mc, 20 samples | <= 2 mV/ms | 0.658 mV/ms | fast_hot, 125 C | met |
+| settle, full-scale steps after 2 us of track | <= 1 mV | 0.0049 mV | fast_hot | met |
+| offset, both buffers | <= 5 mV | 1.59 mV | fast_hot | met |
+| offset_mc, 30 samples | <= 5 mV | 5.28 mV | fast_hot, sample 26 (1 of 90 outside) | missed |
+| pm_pin_track, PIN through 10 kOhm | >= 55 deg | 59.8 deg | fast_hot | met |
+| pm_pin_hold, bootstrapped hold | >= 55 deg | 61.8 deg | fast_hot | met |
+| pm_out_track | >= 55 deg | 59.5 deg | fast_hot | met |
+| pm_out_hold, bootstrapped hold | >= 55 deg | 61.2 deg | fast_hot | met |
+| headroom, loop gain at vdd/2 | >= 60 dB | 61.8 dB | slow_cold | met |
 | seq_passes | >= 2 | 2 | tt, 125 C | met |
-| seq_leak_ratio | >= 5 | 2394 | tt, 125 C | met |
-| supply | <= 350 uA | 277 uA | tt | met |
-| startup_time | <= 50 us | 0.35 us | slow_cold | met |
+| seq_leak_ratio | >= 5 | 3907 | tt, 125 C | met |
+| supply | <= 350 uA | 289 uA | tt | met |
+| startup_time | <= 50 us | 0.31 us | slow_cold | met |
 | startup_current | >= 0.1 uA | 6.84 uA | slow_cold | met |
-| mode, forward bias of pin-side and S2 junctions (project row) | <= 300 mV | 757 mV | slow_cold | missed |
+| mode, forward bias of pin-side and S2 junctions (project row) | <= 300 mV | MODE_FIG | slow_cold | missed |
+| drv_order, break-before-make gap (project row) | >= 2 ns | 6.16 ns | fast_hot | met |
+| buf_step, follower excursion past its final value (project row) | <= 50 mV | 13.0 mV | fast_hot | met |
+| tsw_leak, drawn T-switch hold leakage (signoff/alano_tsw.toml) | <= 8.9 pA | 3.04 pA | fast_hot, 125 C | met |
 | model_held, logic_bench, flow_* | | not built | | pending |
+
+alano_buf and alano_tsw are DRC-clean (KLayout and Magic) and match their schematics under
+netgen; their configurations end with SIGNOFF PASS. Two planted faults are caught: a
+start-up device's drain labelled on the wrong net in alano_bias (startup rows), and S2's body
+on VSS in the T-switch's layout script (LVS, and the tsw_leak row).
+
+| drawn block | area | plot |
+|---|---|---|
+| alano_buf | 62,052 um^2 (341.5 x 182.7 um) | doc/alano_buf_layout.png |
+| alano_tsw | 11,458 um^2 (163.7 x 70.0 um) | doc/alano_tsw_layout.png |
 
 ## Use
 

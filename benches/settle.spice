@@ -4,8 +4,8 @@ alano settle bench: full-scale pin steps through 10 kOhm, held after 2 us of tra
 
 VDD vdd 0 PWL(0 0 1u {vdd})
 
-* PIN: 0.1 V, a full-scale step up at 10 us, down at 20 us, to mid-supply at 30 us
-Vsrc src 0 PWL(0 0.1 10u 0.1 10.002u {vdd-0.1} 20u {vdd-0.1} 20.002u 0.1 30u 0.1 30.002u {vdd/2})
+* PIN: 0.1 V, a full-scale step up at 10 us, down at 20 us, to mid-supply at 30 us; 20 ns edges
+Vsrc src 0 PWL(0 0.1 10u 0.1 10.02u {vdd-0.1} 20u {vdd-0.1} 20.02u 0.1 30u 0.1 30.02u {vdd/2})
 Rsrc src pin 10k
 
 * TRACK: each step starts a 2 us track, then a 6 us track gives the final held value

@@ -63,7 +63,7 @@ CI, are in doc/review.md.
 | supply | <= 350 uA | 289 uA | tt | met |
 | startup_time | <= 50 us | 0.31 us | slow_cold | met |
 | startup_current | >= 0.1 uA | 6.84 uA | slow_cold | met |
-| mode, forward bias of pin-side and S2 junctions (project row) | <= 300 mV | MODE_FIG | slow_cold | missed |
+| mode, forward bias of pin-side and S2 junctions (project row) | <= 300 mV | 679 mV | slow_cold | missed |
 | drv_order, break-before-make gap (project row) | >= 2 ns | 6.16 ns | fast_hot | met |
 | buf_step, follower excursion past its final value (project row) | <= 50 mV | 13.0 mV | fast_hot | met |
 | tsw_leak, drawn T-switch hold leakage (signoff/alano_tsw.toml) | <= 8.9 pA | 3.04 pA | fast_hot, 125 C | met |

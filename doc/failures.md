@@ -237,3 +237,8 @@ Fix: RM3/RM4 5.73 x 45.78 um, RS1/RS2 5.73 x 92.22 um, RFD 1.41 x 68.14 um, each
 Seen: extraction of alano_buf: RR +4.0%, RBPC +3.2%, RBNC +3.0%, RM3/RM4 +2.7%, RS1/RS2 +4.1%, RFD +5.2%.
 Cause: each resistor is drawn as series segments, and each extra head adds resistance in the kit's model.
 Fix: not yet; the channel benches simulate the extraction with it. Shortening L to allow for the heads, or the kit's bent resistor with a matched length, would remove it.
+
+## Settle bench stopped at slow_cold on the drawn buffer
+Seen: clean-clone CI with the drawn buffer and the PNP estimate out of the top level: "timestep too small" on GU 3.8 ns after the 2 ns source step (slow_cold). Runs with rshunt, a 5 ns step limit or reltol 1e-4 stopped in the same place.
+Cause: not found; the pin itself moves on an 85 ns time constant, so the 2 ns edge at the source only stresses the step control.
+Fix: the source steps have 20 ns edges, as in the function and droop benches: 9.3 uV at slow_cold, 33 uV at tt, 22 uV at fast_hot.

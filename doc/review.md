@@ -18,12 +18,12 @@ signoff/pending with its figure.
 | R3 | buffer headroom and spill-over hand-over at slow_cold | stab.gain_mid_db (headroom row); offset bench fine sweep at every corner; stack table in alano_buf's notes | headroom met: 61.8 dB worst (slow_cold, CI; 71.9 dB on the schematic buffer, sweep). The slow_cold operating points of the stab bench converge only through ngspice's transient fallback (CI note), so the figure depends on capacitance and is not robust; tightest device MN4 with 21 mV to spare at 0.1 V, slow_cold (stack table) |
 | R4 | settling and slew at slow_cold | settle bench at every corner; stab prints each buffer's f_u | settle met: 4.9 uV worst (fast_hot, CI). The revision 3 buffer slews at about 5.5 V/us at slow_cold (1.8 pF Miller), which the pin's 85 ns time constant outruns: see the mode row |
 | R5 | pin ratio has no margin at the mismatch tail | pin bench: ratio and signed currents per level, the levels up then down in one transient and again at DC, worst of both; pin_ratio_mc | pin_ratio met: 15.8 worst with the PNP estimate in (fast_hot, 125 C, CI); pin_ratio_mc met: 6.51 worst of 60 samples (CI), 5.85 in the mc run |
-| R6 | guard hand-over and power-up forward-bias pin-side junctions | mode bench (project row, at most 300 mV): BOOT edges both ways at 0.1 and vdd-0.1 V, two power-ups, full-scale pin steps | missed: 881 mV at slow_cold (S2's PMOS junction on MID), J2 670 mV (sweep). See "Mode row" below |
+| R6 | guard hand-over and power-up forward-bias pin-side junctions | mode bench (project row, at most 300 mV): BOOT edges both ways at 0.1 and vdd-0.1 V, two power-ups, full-scale pin steps | missed: 679 mV at slow_cold, 521 mV at best corner (CI, drawn buffer), J2 on the pin steps; 881 mV in the sweep. See "Mode row" below |
 | R7 | seq_leak_ratio: signs can cancel, resolution | seq bench: hold-node current balance in each pass's hold at mid-supply, signed; known-answer cases of pin, droop and seq in `make test`; F8's floating-hold run | seq_leak_ratio met: 3907 (tt, 125 C, CI). The floating-hold slope check is F8 |
 | R8 | CI time | .ci/run prints its run time; `make tighten` reruns pin, droop and seq with tolerances ten times tighter | see the records below |
 | R9 | sequencer counts and BOOT timing | alano_seq: count 0 taken as 1, boot changes one clock after track rises; seq bench | seq_passes met (2). Logic bench with counts 0, 1 and 65535 not built (pending) |
 | C1 | S2's wells on FB while MID jumps at the start of track | alano_tsw keeps S2's wells on the rails from S3 off until about 0.55 us after S1 closes (1.04 us at slow_cold); mode bench watches S2's junctions | fixed for the start of track. Full-scale steps during track still forward-bias S2, because the wells follow OUT while MID runs ahead by S2's RC (mode row) |
-| C2 | full-scale pin step forward-biases J3 | mode bench applies full-scale steps in track and in hold; 8.5 pF MIM from PIN to VSS | J2 291 mV and J3 264 mV on the steps at slow_cold with the revision 2 buffer; with revision 3 (slower slew) J2 670 mV (sweep). Open |
+| C2 | full-scale pin step forward-biases J3 | mode bench applies full-scale steps in track and in hold; 8.5 pF MIM from PIN to VSS | J2 291 mV and J3 264 mV on the steps at slow_cold with the revision 2 buffer; with revision 3 (slower slew) J2 679 mV (CI). Open |
 | C3 | sequencer counts of 0 or 1 hold in swapped modes | alano_seq waits SETTLE_CYCLES (16) after boot changes before counting n_track | fixed in the RTL; the check of the latched mode in hold at counts 0 and 1 belongs to the logic bench (pending) |
 | C4 | pin buffer phase margin ignores the guards' feedback to PIN | stab bench opens XBP's loop at its own output inside the channel, PIN fed through 10 kOhm | met: pm_pin_track 59.8 deg worst (fast_hot, CI), after the pin MIM and the revision 3 buffer (29.5 deg before) |
 | F1 | buffer's large-signal response through its hand-over | buf_step bench and project row (excursion past the final value, at most 50 mV); mode bench | met: 13.0 mV worst (fast_hot, CI, drawn buffer), 0.06 mV at tt; revision 2 gave 132, 339 and 219 mV at tt, slow_cold and fast_hot |
@@ -66,9 +66,10 @@ The row (project row, at most 300 mV) is missed, with three recorded attempts:
 1. First landing, revision 2 buffer, no pin capacitor: 757 mV at slow_cold (CI), J2 on pin steps.
 2. 8.5 pF pin MIM, break-before-make drivers and well control, revision 2 buffer: 623 mV at
    slow_cold, set by S2's NMOS junction at power-up; pin steps give J2 291 mV and J3 264 mV.
-3. Revision 3 buffer with the same pin node: 881 mV at slow_cold, 626 at tt (sweep). The
-   revision 3 buffer slews at about 5.5 V/us at slow_cold against 10.5 for revision 2, so the
-   guards and OUT lag the pin again.
+3. Revision 3 buffer with the same pin node: 881 mV at slow_cold, 626 at tt (sweep), and
+   679 mV at slow_cold once the buffer is drawn (CI, J2 on the pin steps). The revision 3
+   buffer slews at about 5.5 V/us at slow_cold against 10.5 for revision 2, so the guards and
+   OUT lag the pin again.
 
 What remains has three causes, none in the pin node. S2's junctions forward-bias on steps in
 track because the wells follow OUT while MID runs ahead by S2's RC (tens of kOhm into 5 pF);

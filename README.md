@@ -33,8 +33,8 @@ slow_cold. The pin is specified for a source of 10 kOhm.
 
 ## Results
 
-All figures come from one `signoff run` of .ci/run on a clean clone (about 26 minutes on 8
-cores). They are from the schematic with alano_buf and alano_tsw drawn and extracted
+All figures come from one `signoff run` of .ci/run on a clean clone (the whole .ci/run takes
+about 27 minutes on 8 cores). They are from the schematic with alano_buf and alano_tsw drawn and extracted
 (capacitance only); alano_esd, alano_drv and alano_bias are schematics with estimated wire
 loads. Each row holds at tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C)
 unless the row names fewer, and the table gives the worst corner. Every missed row stands in
@@ -50,14 +50,14 @@ CI, are in doc/review.md.
 | pin_ratio_stretch (gates nothing) | >= 20 | 28.0 | tt, 27 C | met |
 | droop, held values up then down | <= 2 mV/ms | 0.278 mV/ms | fast_hot, 125 C | met |
 | droop_mc, 20 samples | <= 2 mV/ms | 0.658 mV/ms | fast_hot, 125 C | met |
-| settle, full-scale steps after 2 us of track | <= 1 mV | 0.0049 mV | fast_hot | met |
+| settle, full-scale steps after 2 us of track | <= 1 mV | 0.0093 mV | slow_cold | met |
 | offset, both buffers | <= 5 mV | 1.59 mV | fast_hot | met |
 | offset_mc, 30 samples | <= 5 mV | 5.28 mV | fast_hot, sample 26 (1 of 90 outside) | missed |
-| pm_pin_track, PIN through 10 kOhm | >= 55 deg | 59.8 deg | fast_hot | met |
-| pm_pin_hold, bootstrapped hold | >= 55 deg | 61.8 deg | fast_hot | met |
+| pm_pin_track, PIN through 10 kOhm | >= 55 deg | 59.6 deg | fast_hot | met |
+| pm_pin_hold, bootstrapped hold | >= 55 deg | 61.7 deg | fast_hot | met |
 | pm_out_track | >= 55 deg | 59.5 deg | fast_hot | met |
 | pm_out_hold, bootstrapped hold | >= 55 deg | 61.2 deg | fast_hot | met |
-| headroom, loop gain at vdd/2 | >= 60 dB | 61.8 dB | slow_cold | met |
+| headroom, loop gain at vdd/2 | >= 60 dB | 81.0 dB | slow_cold | met (61.8 dB in an earlier run: see doc/review.md, R3) |
 | seq_passes | >= 2 | 2 | tt, 125 C | met |
 | seq_leak_ratio | >= 5 | 3907 | tt, 125 C | met |
 | supply | <= 350 uA | 289 uA | tt | met |

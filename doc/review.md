@@ -15,21 +15,21 @@ signoff/pending with its figure.
 |---|---|---|---|
 | R1 | S2's HOLD-side junctions not bootstrapped | droop bench: one transient through the held values up then down, signed leakage per level from the forced-HOLD current balance 25 to 27 us into each hold; wells of S2 on FB in hold | droop met: 0.278 mV/ms worst (fast_hot, CI), 0.26 mV/ms in the sweep (-1.36 pA at 0.1 V); droop_mc 0.658 mV/ms worst of 60 samples (CI). The hold after the step down no longer drifts (F1) |
 | R2 | T-switch dead band at slow_cold | `make s2size` (R_on of S1+S2 at slow_cold, leakage at fast_hot); function bench, 9 levels up and down, every corner | S2 feasibility still fails: no TG size meets both ends (24.5 kOhm worst at 1.04 V against 12 kOhm; 2.9 pA of S2 leakage at fast_hot). function met at every corner, 4.26 mV worst (fast_hot, CI). A gate-bootstrapped NMOS S2 is proposed below |
-| R3 | buffer headroom and spill-over hand-over at slow_cold | stab.gain_mid_db (headroom row); offset bench fine sweep at every corner; stack table in alano_buf's notes | headroom met: 61.8 dB worst (slow_cold, CI; 71.9 dB on the schematic buffer, sweep). The slow_cold operating points of the stab bench converge only through ngspice's transient fallback (CI note), so the figure depends on capacitance and is not robust; tightest device MN4 with 21 mV to spare at 0.1 V, slow_cold (stack table) |
-| R4 | settling and slew at slow_cold | settle bench at every corner; stab prints each buffer's f_u | settle met: 4.9 uV worst (fast_hot, CI). The revision 3 buffer slews at about 5.5 V/us at slow_cold (1.8 pF Miller), which the pin's 85 ns time constant outruns: see the mode row |
+| R3 | buffer headroom and spill-over hand-over at slow_cold | stab.gain_mid_db (headroom row); offset bench fine sweep at every corner; stack table in alano_buf's notes | headroom met: 81.0 dB worst (slow_cold, CI), but an earlier clean-clone run of the same circuit with the PNP estimate in the top level read 61.8 dB. The slow_cold operating points of the stab bench converge only through ngspice's transient fallback (CI note), so the hold-mode figure depends on capacitance and is not robust; tightest device MN4 with 21 mV to spare at 0.1 V, slow_cold (stack table) |
+| R4 | settling and slew at slow_cold | settle bench at every corner; stab prints each buffer's f_u | settle met: 9.3 uV worst (slow_cold, CI), with 20 ns source edges. The revision 3 buffer slews at about 5.5 V/us at slow_cold (1.8 pF Miller), which the pin's 85 ns time constant outruns: see the mode row |
 | R5 | pin ratio has no margin at the mismatch tail | pin bench: ratio and signed currents per level, the levels up then down in one transient and again at DC, worst of both; pin_ratio_mc | pin_ratio met: 15.8 worst with the PNP estimate in (fast_hot, 125 C, CI); pin_ratio_mc met: 6.51 worst of 60 samples (CI), 5.85 in the mc run |
-| R6 | guard hand-over and power-up forward-bias pin-side junctions | mode bench (project row, at most 300 mV): BOOT edges both ways at 0.1 and vdd-0.1 V, two power-ups, full-scale pin steps | missed: 679 mV at slow_cold, 521 mV at best corner (CI, drawn buffer), J2 on the pin steps; 881 mV in the sweep. See "Mode row" below |
+| R6 | guard hand-over and power-up forward-bias pin-side junctions | mode bench (project row, at most 300 mV): BOOT edges both ways at 0.1 and vdd-0.1 V, two power-ups, full-scale pin steps | missed: 679 mV at slow_cold and at least 521 mV at every corner (CI, drawn buffer), J2 on the pin steps; 881 mV in the sweep. See "Mode row" below |
 | R7 | seq_leak_ratio: signs can cancel, resolution | seq bench: hold-node current balance in each pass's hold at mid-supply, signed; known-answer cases of pin, droop and seq in `make test`; F8's floating-hold run | seq_leak_ratio met: 3907 (tt, 125 C, CI). The floating-hold slope check is F8 |
 | R8 | CI time | .ci/run prints its run time; `make tighten` reruns pin, droop and seq with tolerances ten times tighter | see the records below |
 | R9 | sequencer counts and BOOT timing | alano_seq: count 0 taken as 1, boot changes one clock after track rises; seq bench | seq_passes met (2). Logic bench with counts 0, 1 and 65535 not built (pending) |
 | C1 | S2's wells on FB while MID jumps at the start of track | alano_tsw keeps S2's wells on the rails from S3 off until about 0.55 us after S1 closes (1.04 us at slow_cold); mode bench watches S2's junctions | fixed for the start of track. Full-scale steps during track still forward-bias S2, because the wells follow OUT while MID runs ahead by S2's RC (mode row) |
 | C2 | full-scale pin step forward-biases J3 | mode bench applies full-scale steps in track and in hold; 8.5 pF MIM from PIN to VSS | J2 291 mV and J3 264 mV on the steps at slow_cold with the revision 2 buffer; with revision 3 (slower slew) J2 679 mV (CI). Open |
 | C3 | sequencer counts of 0 or 1 hold in swapped modes | alano_seq waits SETTLE_CYCLES (16) after boot changes before counting n_track | fixed in the RTL; the check of the latched mode in hold at counts 0 and 1 belongs to the logic bench (pending) |
-| C4 | pin buffer phase margin ignores the guards' feedback to PIN | stab bench opens XBP's loop at its own output inside the channel, PIN fed through 10 kOhm | met: pm_pin_track 59.8 deg worst (fast_hot, CI), after the pin MIM and the revision 3 buffer (29.5 deg before) |
+| C4 | pin buffer phase margin ignores the guards' feedback to PIN | stab bench opens XBP's loop at its own output inside the channel, PIN fed through 10 kOhm | met: pm_pin_track 59.6 deg worst (fast_hot, CI), after the pin MIM and the revision 3 buffer (29.5 deg before) |
 | F1 | buffer's large-signal response through its hand-over | buf_step bench and project row (excursion past the final value, at most 50 mV); mode bench | met: 13.0 mV worst (fast_hot, CI, drawn buffer), 0.06 mV at tt; revision 2 gave 132, 339 and 219 mV at tt, slow_cold and fast_hot |
 | F2 | pin_ratio_mc passed CI's draw by luck | offset_mc, pin_ratio_mc; two more draws (record below) | output buffer sigma 1.63 mV at 0.1 V, fast_hot, over the 1.5 mV aim (pin buffer 1.24). On the schematic buffer offset_mc reads 4.41 mV and pin_ratio_mc 5.85 on CI's draw (mc), and both hold on two more draws; on the drawn buffer offset_mc misses at 5.28 mV (1 of 90 samples, CI) while pin_ratio_mc holds at 6.51 |
 | F3 | vertical PNP under J3 | PNP estimate in the top level (39 kit pnp_05v5 devices by J3's 446 um^2 p-well, about 32 pA at ff, 125 C); pin bench and pin_ratio_mc | met with it in: pin_ratio 15.8, pin_ratio_mc 6.51 (CI). The estimate stands in the pin bench, the one that reads pin current: in the top level it stopped the mode transient at -40 C. J3 moved to L = 4 um on one shared drain, p-well 700 to 446 um^2 |
-| F4 | stab bench's hold cases rails-tied | stab bench: the BOOT latch held at the case's level through 1 kOhm, and each case's latch state checked by the post script; rails-tied holds printed as pm_*_hold_ref | met: pm_pin_hold 61.8 deg, pm_out_hold 61.2 deg worst (fast_hot, CI), bootstrapped hold |
+| F4 | stab bench's hold cases rails-tied | stab bench: the BOOT latch held at the case's level through 1 kOhm, and each case's latch state checked by the post script; rails-tied holds printed as pm_*_hold_ref | met: pm_pin_hold 61.7 deg, pm_out_hold 61.2 deg worst (fast_hot, CI), bootstrapped hold |
 | F5 | drivers make before they break on BOOT edges | drv bench and project row drv_order (smallest gap between a finished break and its make, at least 2 ns); mode bench's GUARD and OUT disturbance | met: 6.16 ns worst (fast_hot, CI), BOOT rising 72 to 109 ns; on BOOT edges GUARD moves by 39 to 62 mV and OUT by 36 to 58 mV (sweep), mostly charge shared between GUARD and GL, GU |
 | F6 | crossings never run | `make crossings` (record below) | every block's bench meets its rows at all four crossings |
 | F7 | a track shorter than S2's well delay kicks HOLD | minimum track time 1.5 us; the function bench's last level is tracked for 1.5 us | function met with it: 4.26 mV worst (fast_hot, CI). In the sweep the short-tracked level reads the same error as the 2 us tracks at 0.1 V before it (-3.46 mV at fast_hot) |

@@ -69,3 +69,20 @@ test::expect_fail buf_step_garbled buf_step.tcl $dir
 set dir [test::folder buf_step_no_output]
 test::write $dir buf_step.dat "time v(vdd) v(src)\n0 1.8 0.1\n1e-9 1.8 0.1\n2e-9 1.8 0.1\n"
 test::expect_fail buf_step_no_output buf_step.tcl $dir
+
+# an output stuck at 0.1 V through the step up reads its shortfall, not zero
+set dir [test::folder buf_step_stuck]
+buf_step_record $dir 0 0 0
+set f [open [file join $dir buf_step.dat]]
+set lines [split [string trim [read $f]] \n]
+close $f
+set text "[lindex $lines 0]\n"
+foreach line [lrange $lines 1 end] {
+    lassign $line x v s o
+    if {$x >= 2e-6 && $x < 6e-6} {
+        set o 0.1
+    }
+    append text "$x $v $s $o\n"
+}
+test::write $dir buf_step.dat $text
+test::expect buf_step_stuck_up buf_step.tcl $dir {excursion_up_mv 1600 excursion_mv 1600} 0.05

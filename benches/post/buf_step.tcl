@@ -37,9 +37,15 @@ wave::guard {
         } else {
             set excursion [expr {$final - [tcl::mathfunc::min {*}$values]}]
         }
+        # An output that never reaches its input would show no excursion past its own final
+        # value: a shortfall of more than 10 mV (twice the offset row) counts as excursion.
+        set error [expr {$final - [wave::at $t $src $t1]}]
+        if {abs($error) > 10e-3} {
+            set excursion [expr {max($excursion, abs($error))}]
+        }
         wave::figure excursion_${name}_mv [expr {1e3 * $excursion}]
         wave::figure final_${name}_v $final
-        wave::figure error_${name}_mv [expr {1e3 * ($final - [wave::at $t $src $t1])}]
+        wave::figure error_${name}_mv [expr {1e3 * $error}]
         set worst [expr {max($worst, $excursion)}]
     }
     wave::figure excursion_mv [expr {1e3 * $worst}]

@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/seq/alano_seq_cosim.vvp
 
-.PHONY: all netlist cosim layout extracted png sim droopcheck crossings test tighten s2size signoff clean
+.PHONY: all netlist cosim layout extracted png plots sim droopcheck crossings test tighten s2size signoff clean
 
 all: netlist cosim layout extracted
 
@@ -56,6 +56,43 @@ doc/alano_tsw_layout.png: build/gds/alano_tsw.gds layout/png.py
 
 doc/alano_buf_layout.png: build/gds/alano_buf.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< alano_buf $@ 800 440
+
+# DATASHEET PLOTS in doc/: the plot decks (benches/plots.toml) at fast_hot, tt and slow_cold,
+# the stab bench at tt and the offset bench's mismatch run at tt, then tables and drawings.
+# Two simulations at a time, one core each; matplotlib comes from PyPI into build/venv.
+PLOTS        := build/plots
+PLOT_SAMPLES := 30
+PLOT_CONFIG  := benches/plots.toml
+VENV         := build/venv
+SETTLE_CORNERS := tt,slow_cold
+
+# signoff sim exits non-zero on a missed row too: only a run that gave no figure fails here
+define plot_sim
+signoff sim $(1) $(2) --corner $(3) --out $(PLOTS)/$(4) $(5) > $(PLOTS)/$(4).log 2>&1; rc=$$?; \
+if [ $$rc -ne 0 ] && { grep -q 'not measured' $(PLOTS)/$(4).log || \
+   ! grep -q ', missed on the ' $(PLOTS)/$(4).log; }; then \
+  echo "plot run $(4) failed ($(PLOTS)/$(4).log)"; exit 1; \
+fi
+endef
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib
+
+plots: all png $(VENV)/bin/python
+	@mkdir -p $(PLOTS)
+	@echo "offset bench, $(PLOT_SAMPLES) mismatch samples at tt"
+	@$(call plot_sim,$(CONFIG),offset,tt,offset,--samples $(PLOT_SAMPLES) -j 2)
+	@echo "pin and droop curves at fast_hot"
+	@( $(call plot_sim,$(PLOT_CONFIG),pin_curve,fast_hot,pin,-j 1) ) & job=$$!; \
+	( $(call plot_sim,$(PLOT_CONFIG),droop_curve,fast_hot,droop,-j 1) ); rc=$$?; \
+	wait $$job && [ $$rc -eq 0 ]
+	@echo "stab bench at tt, settling waves at tt and slow_cold"
+	@( $(call plot_sim,$(CONFIG),stab,tt,stab,-j 1) ) & job=$$!; \
+	( $(call plot_sim,$(PLOT_CONFIG),settle_wave,$(SETTLE_CORNERS),settle,-j 1) ); rc=$$?; \
+	wait $$job && [ $$rc -eq 0 ]
+	tclsh benches/plots/tables.tcl $(PLOTS) $(PLOT_SAMPLES)
+	$(VENV)/bin/python benches/plots/draw.py $(PLOTS) doc
 
 # SEQUENCER for the seq bench's co-simulation
 cosim: $(COSIM)

@@ -75,12 +75,13 @@ about 1 us so that the pin buffer, not charge sharing, sets the guards.
 | pin source impedance | | 10 | | kOhm |
 | ADC load on OUT | | 2 | | pF |
 | track time | 1.5 | | | us |
-| TRACK and BOOT levels | CMOS, VSS and VDD | | | |
 
-The minimum track time is 1.5 us. S2's wells move from the rails to OUT about 0.55 us after S1
-closes at tt and about 1.05 us after TRACK rises at slow_cold, so a shorter track leaves S2's
-wells on the rails when S3 closes and kicks the hold node by about -1.9 mV at 0.1 V. The function bench tracks
-its last level for exactly 1.5 us.
+TRACK and BOOT are CMOS inputs that swing between VSS and VDD.
+
+The minimum track time is 1.5 us. S2's wells move from the rails to OUT about 0.55 us after
+S1 closes at tt and about 1.05 us after TRACK rises at slow_cold, so a shorter track leaves
+S2's wells on the rails when S3 closes and kicks the hold node by about -1.9 mV at 0.1 V. The
+function bench tracks its last level for exactly 1.5 us.
 
 The process corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and
 capacitors high) and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low). Rows at 125 C
@@ -93,7 +94,10 @@ signoff/alano.toml` for the channel rows, and `signoff run signoff/alano_buf.tom
 `signoff run signoff/alano_tsw.toml` for the block rows. The channel benches simulate the
 schematic of alano_esd, alano_drv and alano_bias with estimated wire loads, and the extracted
 layout (capacitance only) of alano_buf and alano_tsw; this is "channel" in the last column.
-"extracted" is a drawn block simulated alone from its extraction.
+"block" is a block bench of a schematic block (alano_bias with both buffers as loads,
+alano_drv with the T-switch and the ESD cell as loads), its drawn neighbours extracted.
+"extracted" is a drawn block simulated from its extraction (alano_buf biased by the
+alano_bias schematic, alano_tsw alone).
 
 Min and max are the least and greatest figure over the corners (over every sample for a
 mismatch row), and typ is the figure at tt without mismatch. The limit is the specification's,
@@ -108,9 +112,9 @@ or the project's where the row says so.
 | pin_ratio_stretch | pin current ratio (stretch, gates nothing) | tt, 27 C, no mismatch | | 28.0 | | >= 20 | | met | channel |
 | droop | hold droop, leakage over capacitance, worst held value | bootstrapped hold, 3 levels up then down, 125 C | 0.0301 | 0.0656 | 0.278 | <= 2 | mV/ms | met | channel |
 | droop_mc | hold droop with mismatch, every sample | as above, 20 samples a corner | 0.0213 | 0.0656 | 0.658 | <= 2 | mV/ms | met | channel |
-| settle | held value after 2 us of track against the final held value | full-scale pin step through 10 kOhm, both edges | 0.0000217 | 0.0000333 | 0.00927 | <= 1 | mV | met | channel |
+| settle | held value after 2 us of track against the final held value | full-scale pin step through 10 kOhm, both edges | 2.17e-5 | 3.33e-5 | 9.27e-3 | <= 1 | mV | met | channel |
 | offset | untrimmed buffer offset, worst of both buffers and levels | track, no mismatch | 0.442 | 0.633 | 1.59 | <= 5 | mV | met | channel |
-| offset_mc | untrimmed buffer offset with mismatch, every sample | 30 samples a corner | 0.415 | 0.633 | 5.28 | <= 5 | mV | missed (fast_hot, 1 of 90 samples) | channel |
+| offset_mc | untrimmed buffer offset with mismatch, every sample | 30 samples a corner | 0.415 | 0.633 | 5.28 | <= 5 | mV | missed at fast_hot, 1 of 90 samples (best 4.41 on the schematic buffer) | channel |
 | pm_pin_track | pin buffer phase margin | track, PIN through 10 kOhm, worst level | 59.6 | 68.1 | 69.2 | >= 55 | deg | met | channel |
 | pm_pin_hold | pin buffer phase margin | bootstrapped hold, worst level | 61.7 | 69.5 | 71.8 | >= 55 | deg | met | channel |
 | pm_out_track | output buffer phase margin | track, 2 pF, worst level | 59.5 | 68.6 | 71.8 | >= 55 | deg | met | channel |
@@ -119,15 +123,15 @@ or the project's where the row says so.
 | seq_passes | passes completed by the sequencer transient | tt, 1.8 V, 125 C, VDD/2 | | 2 | | >= 2 | passes | met | channel with the RTL |
 | seq_leak_ratio | hold leakage rails-tied over bootstrapped | each pass's hold, tt, 125 C, VDD/2 | | 3907 | | >= 5 | | met | channel with the RTL |
 | supply | supply current, worst of track and hold | tt, 1.8 V, 27 C, transient | | 289 | | <= 350 | uA | met | channel |
-| startup_time | bias within 10% of settled after the supply ramp | 1 us and 100 us ramps | 0.0503 | 0.134 | 0.313 | <= 50 | us | met | channel |
-| startup_current | settled bias current | after the ramps | 6.84 | 9.78 | 14.7 | >= 0.1 | uA | met | channel |
+| startup_time | bias within 10% of settled after the supply ramp | 1 us and 100 us ramps | 0.0503 | 0.134 | 0.313 | <= 50 | us | met | block |
+| startup_current | settled bias current | after the ramps | 6.84 | 9.78 | 14.7 | >= 0.1 | uA | met | block |
 | model_held | model's held value against the transistors, worst level | every corner | | (to be filled from the final CI run) | | <= 1 | mV | | model |
 | logic_bench | sequencer bench failures and reset test | Icarus, counts 0, 1, 65535 | | (to be filled from the final CI run) | | <= 0 | failures | | logic |
 | flow_violations | routing and DRC violations | stock OpenROAD flow, sky130_fd_sc_hd | | (to be filled from the final CI run) | | <= 0 | violations | | layout of the logic |
 | flow_setup_slack | worst setup slack | slow and fast corners, 5% derate | | (to be filled from the final CI run) | | >= 0 | ns | | layout of the logic |
 | flow_hold_slack | worst hold slack | slow and fast corners, 5% derate | | (to be filled from the final CI run) | | >= 0 | ns | | layout of the logic |
-| mode (project) | worst forward bias of a pin-side or S2 junction | BOOT edges, power-up, full-scale pin steps, 0.1 V and VDD-0.1 V | 521 | 632 | 679 | <= 300 | mV | missed (slow_cold) | channel |
-| drv_order (project) | smallest gap between a finished break and its make | BOOT edges, into hold and into track | 6.16 | 6.83 | 11.7 | >= 2 | ns | met | channel |
+| mode (project) | worst forward bias of a pin-side or S2 junction | BOOT edges, power-up, full-scale pin steps, 0.1 V and VDD-0.1 V | 521 | 632 | 679 | <= 300 | mV | missed at slow_cold (best 623) | channel |
+| drv_order (project) | smallest gap between a finished break and its make | BOOT edges, into hold and into track | 6.16 | 6.83 | 11.7 | >= 2 | ns | met | block |
 | buf_step (project) | follower excursion past its final value | alano_buf into 2 pF, input through 1 kOhm, steps and a ramp | 0.0601 | 0.0601 | 13.0 | <= 50 | mV | met | extracted |
 | tsw_leak (project) | hold-node leakage of the T-switch | bootstrapped hold, FB 3 mV either side, 125 C | 1.44 | 1.96 | 3.04 | <= 8.9 | pA | met | extracted |
 

@@ -75,11 +75,12 @@ if [ $$rc -ne 0 ] && { grep -q 'not measured' $(PLOTS)/$(4).log || \
 fi
 endef
 
-$(VENV)/bin/python:
+$(VENV)/matplotlib.stamp:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet matplotlib
+	touch $@
 
-plots: all png $(VENV)/bin/python
+plots: all png $(VENV)/matplotlib.stamp
 	@mkdir -p $(PLOTS)
 	@echo "offset bench, $(PLOT_SAMPLES) mismatch samples at tt"
 	@$(call plot_sim,$(CONFIG),offset,tt,offset,--samples $(PLOT_SAMPLES) -j 2)

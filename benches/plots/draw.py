@@ -48,11 +48,13 @@ def pin(plots, doc):
     axis.plot(level, [abs(i) / 5 for i in ref], "--", color=REF, lw=0.8,
               label="rails-tied / 5 (limit)")
     axis.set_yscale("log")
+    axis.set_ylim(10, 1e4)
     axis.set_xlabel("pin level (V)")
     axis.set_ylabel("|pin current| (pA)")
     axis.set_title("Pin current in track, fast_hot (ff, 1.98 V, 125 C)", fontsize=10)
     axis.grid(True, which="both", lw=0.3)
-    axis.legend(fontsize=8, title="filled: into the pin, open: out", title_fontsize=8)
+    axis.legend(fontsize=8, ncol=2, loc="lower center",
+                title="filled: into the pin, open: out", title_fontsize=8)
     save(fig, doc / "pin_current.png")
 
 

@@ -220,7 +220,8 @@ ammeter and the BOOT latch held, capacitance from a 1 kHz AC run. The bootstrapp
 ![Settling of a full-scale step](settle.png)
 
 Full-scale pin steps through 10 kOhm with 20 ns source edges, 2 us of track each, at tt and
-slow_cold. `signoff sim benches/plots.toml settle_wave --corner tt,slow_cold`. Schematic, with alano_buf and alano_tsw extracted.
+slow_cold. `signoff sim benches/plots.toml settle_wave --corner tt,slow_cold`. The marks on OUT at the
+switch edges are kicks of a few mV as the switches open and close. Schematic, with alano_buf and alano_tsw extracted.
 
 ![Loop gain of both buffers](loop_gain.png)
 

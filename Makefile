@@ -1,7 +1,9 @@
 # ALANO: netlists, co-simulation build, benches and tests
 
 CELLS   := alano_esd alano_buf alano_tsw alano_drv alano_bias
-BENCHES := function pin droop settle offset stab seq supply startup mode drv buf_step
+# The flow bench is not in make sim: the stock flow takes about 1.5 minutes, and `make flow`
+# runs it alone.
+BENCHES := function pin droop settle offset stab seq supply startup mode drv buf_step logic
 CONFIG  := signoff/alano.toml
 DRAWN   := alano_tsw alano_buf
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -11,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/seq/alano_seq_cosim.vvp
 
-.PHONY: all netlist cosim layout extracted png sim droopcheck crossings test tighten s2size signoff clean
+.PHONY: all netlist cosim layout extracted png sim flow droopcheck crossings test tighten s2size signoff clean
 
 all: netlist cosim layout extracted
 
@@ -83,6 +85,10 @@ sim: all
 	echo; echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"; \
 	for b in $(BENCHES); do tail -n +3 build/signoff/alano.sim.$$b/spec/table.md 2>/dev/null; done; \
 	exit $$status
+
+# THE SEQUENCER THROUGH THE STOCK FLOW, into build/flow, as the flow bench runs it
+flow:
+	tclsh flow/alano_seq.tcl
 
 # RECORDS OUTSIDE CI, kept in doc/review.md
 # droopcheck: the floating hold's slope of OUT against the droop bench's forced figures.

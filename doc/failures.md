@@ -242,3 +242,18 @@ Fix: not yet; the channel benches simulate the extraction with it. Shortening L 
 Seen: clean-clone CI with the drawn buffer and the PNP estimate out of the top level: "timestep too small" on GU 3.8 ns after the 2 ns source step (slow_cold). Runs with rshunt, a 5 ns step limit or reltol 1e-4 stopped in the same place.
 Cause: not found; the pin itself moves on an 85 ns time constant, so the 2 ns edge at the source only stresses the step control.
 Fix: the source steps have 20 ns edges, as in the function and droop benches: 9.3 uV at slow_cold, 33 uV at tt, 22 uV at fast_hot.
+
+## Reset test flagged every clock edge
+Seen: first run of the logic bench: no_unknown_outputs failed on every edge with all outputs at 0 or 1.
+Cause: Icarus 13's $isunknown returns 1 for a concatenation of known bits (`$isunknown({a, b})` with a = 0, b = 1).
+Fix: the bench tests the XOR reduction of the outputs against 1'bx, which is x when any bit is x or z; a sequencer without boot in its reset branch fails the reset cases with it.
+
+## Stock flow stopped in synthesis
+Seen: first run of flow/alano_seq.tcl: Yosys's own Verilog front end gave a syntax error at the sequencer's count function.
+Cause: that front end reads little of SystemVerilog.
+Fix: SYNTH_HDL_FRONTEND = slang in flow/config.mk.
+
+## Hold repair ran out of buffers after clock tree synthesis
+Seen: first routed run: 56 hold endpoints, worst -1.22 ns (removal at boot's reset pin), and RSZ-0060 after 102 buffers.
+Cause: the 0.5 ns clock uncertainty applied to hold as well as setup, and the inputs (rst_n too) had a minimum delay of 0 ns, so a reset released on the clock edge missed removal.
+Fix: hold uncertainty 0.1 ns, and the tester's inputs are constrained to hold 5 ns after its edge; 4 hold buffers, worst hold slack 0.19 ns at the fast corner.

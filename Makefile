@@ -1,7 +1,7 @@
 # ALANO: netlists, co-simulation build, benches and tests
 
 CELLS   := alano_esd alano_buf alano_tsw alano_drv alano_bias
-BENCHES := function pin droop settle offset stab seq supply startup mode drv buf_step
+BENCHES := function pin droop settle offset stab seq supply startup mode drv buf_step model
 CONFIG  := signoff/alano.toml
 DRAWN   := alano_tsw alano_buf
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

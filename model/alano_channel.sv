@@ -23,9 +23,9 @@ module alano_channel #(
 
     // T-SWITCH AND HOLD CAPACITOR (model bench, hold block transients and DC points)
     parameter real C_HOLD      = 5.0e-12,  // F, hold node capacitance
-    parameter real TAU_TRK_LO  = 0.1e-6,   // s, S1+S2 on-resistance times C_HOLD in track
-    parameter real TAU_TRK_MID = 0.1e-6,   // s
-    parameter real TAU_TRK_HI  = 0.1e-6,   // s
+    parameter real R_ON_LO     = 2.0e3,    // Ohm, S1+S2 in track
+    parameter real R_ON_MID    = 2.0e3,    // Ohm
+    parameter real R_ON_HI     = 2.0e3,    // Ohm
     parameter real PED_BOOT_LO = 0.0,      // V, HOLD step as S2 opens, bootstrapped hold
     parameter real PED_BOOT_MID= 0.0,      // V
     parameter real PED_BOOT_HI = 0.0,      // V
@@ -126,7 +126,7 @@ module alano_channel #(
   endfunction
 
   function automatic real tau_track(input real v);
-    return level3(v, TAU_TRK_LO, TAU_TRK_MID, TAU_TRK_HI);
+    return level3(v, R_ON_LO, R_ON_MID, R_ON_HI) * C_HOLD;
   endfunction
 
   function automatic real pedestal(input real v, input logic bootstrapped, input logic short_track);

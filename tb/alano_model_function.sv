@@ -44,16 +44,19 @@ module alano_model_function;
     end
   end
 
-  // TRACK: high 2 us from 1 us every 3 us; the level change at T0 + 17*TP gets 1.5 us
-  initial begin
+  // TRACK: high 2 us in every 3 us from 1 us; the track at T0 + 17*TP is cut to 1.5 us and its
+  // hold runs to the end of the period
+  initial begin : track_k
+    real start;
     track = 1'b0;
-    #1000;
+    start = 1.0e-6;
     forever begin
+      #(start * 1.0e9 - $realtime);
       track = 1'b1;
-      if ($realtime >= (T0 + 17.0 * TP) * 1.0e9 - 1.0) #1500;
+      if (start >= T0 + 17.0 * TP - 1.0e-9) #1500;
       else #2000;
       track = 1'b0;
-      #1000;
+      start = start + TP;
     end
   end
 

@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/seq/alano_seq_cosim.vvp
 
-.PHONY: all netlist cosim layout extracted png sim droopcheck crossings test tighten s2size signoff clean
+.PHONY: all netlist cosim layout extracted png sim droopcheck crossings test tighten s2size signoff clean params records
 
 all: netlist cosim layout extracted
 
@@ -103,6 +103,34 @@ crossings: all
 	@status=0; \
 	for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do $(call run_bench,$(RECORDS),$$b,$$c,--samples 0); done; done; \
 	exit $$status
+
+# MODEL PARAMETER SETS from the model bench at each corner, into model/alano_params.svh
+MODEL_CORNERS := tt slow_cold fast_hot
+
+params: all
+	@mkdir -p build/params
+	@for c in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$c > build/params/model.$$c.log 2>&1; \
+	  cp build/signoff/alano.sim.model/spec/model/$$c/alano_params.svh build/params/$$c.svh || \
+	    { echo "the model bench gave no parameter set at $$c (build/params/model.$$c.log)"; exit 1; }; \
+	  tail -n 2 build/params/model.$$c.log | head -n 1; \
+	done
+	tclsh benches/model/params.tcl model/alano_params.svh $(MODEL_CORNERS:%=build/params/%.svh)
+
+# RECORDS ON THE MODEL: a 256-level sweep of held value at 1.8 V and 100 ms holds at 125 C in
+# both modes, with the tt and fast_hot parameter sets; the record goes to doc/records_model.md by hand
+RECORD_SETS := TT FAST_HOT
+
+records: model/alano_params.svh model/alano_channel.sv tb/alano_model_records.sv benches/model/records.tcl
+	@mkdir -p build/records
+	@for s in $(RECORD_SETS); do \
+	  iverilog -g2012 -I model '-DALANO_PARAMS=`ALANO_PARAMS_'$$s -o build/records/$$s.vvp \
+	    tb/alano_model_records.sv model/alano_channel.sv || exit 1; \
+	  (cd build/records && vvp -n $$s.vvp > $$s.log 2>&1 && \
+	    mv records_sweep.dat $$s.sweep.dat && mv records_hold.dat $$s.hold.dat) || exit 1; \
+	  echo "parameter set $$s"; \
+	  tclsh benches/model/records.tcl build/records/$$s.sweep.dat build/records/$$s.hold.dat || exit 1; \
+	done
 
 # WHAT CI RUNS after signoff: measurement tests and the leakage known-answer cases
 test: all

@@ -214,3 +214,32 @@ test::record model_log_error [catch {model::check_log "Reference value :  1.0e+0
     "an error accepted"
 test::record model_log_timestep [catch {model::check_log "doAnalyses: TRAN:  Timestep too small; time = 1e-5\n" log}] \
     "a stopped transient accepted"
+
+# RECORDS: a sweep with a known bow and one missing code step, and long holds
+source [file join $test::root benches model records.tcl]
+set dir [test::folder model_records]
+set text ""
+for {set k 0} {$k < 64} {incr k} {
+    set x [expr {0.1 + $k * 1.6 / 63}]
+    # held = 1.001 pin + 2 mV, plus a 0.5 mV step from level 40 on
+    set y [expr {1.001 * $x + 0.002 + ($k >= 40 ? 0.0005 : 0.0)}]
+    append text "sweep $x $y\n"
+}
+test::write $dir sweep.dat $text
+set lin [model::linearity [file join $dir sweep.dat]]
+test::record model_sweep_gain [near [dict get $lin gain] 1.001 1e-3] $lin
+test::record model_sweep_dnl [near [dict get $lin dnl] [expr {0.0005 + 0.001 * 1.6 / 63}] 1e-3] $lin
+test::record model_sweep_inl [expr {[dict get $lin inl] > 0.0002 && [dict get $lin inl] < 0.0004}] $lin
+test::record model_sweep_error [near [dict get $lin error] [expr {0.001 * 1.7 + 0.0025}] 1e-6] $lin
+set falling [join [lreverse [split [string trim $text] \n]] \n]
+test::write $dir falling.dat $falling
+test::record model_sweep_falling [catch {model::linearity [file join $dir falling.dat]}] "a falling sweep accepted"
+set holds_text "hold 1 0.1 0.1 0.0999 0.099 0.09\nhold 1 0.9 0.9 0.9 0.9 0.9\nhold 1 1.7 1.7 1.7 1.7 1.7\nhold 0 0.1 0.1 0.05 0.0 0.0\nhold 0 0.9 0.9 0.8 0.5 0.0\nhold 0 1.7 1.7 1.6 1.0 0.0\n"
+test::write $dir holds.dat $holds_text
+set holds [model::long_holds [file join $dir holds.dat]]
+lassign [lindex $holds 0] mode level droop fall10 fallend
+test::record model_long_hold_boot [expr {$mode == 1 && [near $droop 0.1 1e-6] && [near $fall10 0.001 1e-6] && [near $fallend 0.01 1e-6]}] [lindex $holds 0]
+lassign [lindex $holds 4] mode level droop
+test::record model_long_hold_ref [expr {$mode == 0 && [near $droop 100 1e-6]}] [lindex $holds 4]
+test::write $dir five.dat [join [lrange [split [string trim $holds_text] \n] 0 4] \n]
+test::record model_long_hold_missing [catch {model::long_holds [file join $dir five.dat]}] "five holds accepted"

@@ -11,25 +11,38 @@ module alano_channel #(
     parameter real V_MID       = 0.9,      // V
     parameter real V_HI        = 1.7,      // V
 
-    // PIN NODE (model bench, pin block transient: PIN's time constant through R_SOURCE)
+    // PIN NODE (model bench, pin block AC: PIN at 100 kHz in track)
     parameter real C_PIN       = 9.1e-12,  // F
 
-    // PIN BUFFER XBP (model bench, offset block DC points: GUARD - PIN)
-    parameter real VOS_PIN_LO  = 0.0,      // V
-    parameter real VOS_PIN_MID = 0.0,      // V
-    parameter real VOS_PIN_HI  = 0.0,      // V
-    parameter real SLEW_PIN    = 5.0e6,    // V/s (model bench, pin block transient: full-scale step)
-    parameter real TAU_PIN     = 20.0e-9,  // s, closed-loop time constant
+    // PIN BUFFER XBP (model bench, offset block DC points: GUARD - PIN on the grid of seven levels
+    // V_LO + j (V_HI - V_LO)/6)
+    parameter real VOS_PIN_0   = 0.0,      // V
+    parameter real VOS_PIN_1   = 0.0,      // V
+    parameter real VOS_PIN_2   = 0.0,      // V
+    parameter real VOS_PIN_3   = 0.0,      // V
+    parameter real VOS_PIN_4   = 0.0,      // V
+    parameter real VOS_PIN_5   = 0.0,      // V
+    parameter real VOS_PIN_6   = 0.0,      // V
+    parameter real SLEW_PIN    = 5.0e6,    // V/s, as SLEW_OUT (one buffer cell)
+    parameter real TAU_PIN     = 20.0e-9,  // s, model bench, offset block AC: GUARD over PIN, 3 dB
 
-    // T-SWITCH AND HOLD CAPACITOR (model bench, hold block transients and DC points)
-    parameter real C_HOLD      = 5.0e-12,  // F, hold node capacitance
-    parameter real R_ON_LO     = 2.0e3,    // Ohm, S1+S2 in track
-    parameter real R_ON_MID    = 2.0e3,    // Ohm
-    parameter real R_ON_HI     = 2.0e3,    // Ohm
-    parameter real PED_BOOT_LO = 0.0,      // V, HOLD step as S2 opens, bootstrapped hold
-    parameter real PED_BOOT_MID= 0.0,      // V
-    parameter real PED_BOOT_HI = 0.0,      // V
-    parameter real PED_REF_LO  = 0.0,      // V, the same, rails-tied hold
+    // T-SWITCH AND HOLD CAPACITOR (model bench, hold block DC points and transient)
+    parameter real C_HOLD      = 5.0e-12,  // F, hold node at 100 kHz in a bootstrapped hold
+    parameter real R_ON_0      = 2.0e3,    // Ohm, S1+S2 in track, on the grid
+    parameter real R_ON_1      = 2.0e3,    // Ohm
+    parameter real R_ON_2      = 2.0e3,    // Ohm
+    parameter real R_ON_3      = 2.0e3,    // Ohm
+    parameter real R_ON_4      = 2.0e3,    // Ohm
+    parameter real R_ON_5      = 2.0e3,    // Ohm
+    parameter real R_ON_6      = 2.0e3,    // Ohm
+    parameter real PED_BOOT_0  = 0.0,      // V, HOLD step as S2 opens, bootstrapped hold, on the grid
+    parameter real PED_BOOT_1  = 0.0,      // V
+    parameter real PED_BOOT_2  = 0.0,      // V
+    parameter real PED_BOOT_3  = 0.0,      // V
+    parameter real PED_BOOT_4  = 0.0,      // V
+    parameter real PED_BOOT_5  = 0.0,      // V
+    parameter real PED_BOOT_6  = 0.0,      // V
+    parameter real PED_REF_LO  = 0.0,      // V, the same, rails-tied hold, at the three levels
     parameter real PED_REF_MID = 0.0,      // V
     parameter real PED_REF_HI  = 0.0,      // V
     parameter real T_WELL      = 0.6e-6,   // s, TRACK rising to S2's wells on FB (minimum track time)
@@ -68,11 +81,15 @@ module alano_channel #(
     parameter real IPIN_REF_B_HI   = 0.0,  // A
 
     // OUTPUT BUFFER XBO into the 2 pF ADC load (model bench, offset block DC points: OUT - HOLD)
-    parameter real VOS_OUT_LO  = 0.0,      // V
-    parameter real VOS_OUT_MID = 0.0,      // V
-    parameter real VOS_OUT_HI  = 0.0,      // V
-    parameter real SLEW_OUT    = 5.0e6,    // V/s
-    parameter real TAU_OUT     = 20.0e-9,  // s
+    parameter real VOS_OUT_0   = 0.0,      // V
+    parameter real VOS_OUT_1   = 0.0,      // V
+    parameter real VOS_OUT_2   = 0.0,      // V
+    parameter real VOS_OUT_3   = 0.0,      // V
+    parameter real VOS_OUT_4   = 0.0,      // V
+    parameter real VOS_OUT_5   = 0.0,      // V
+    parameter real VOS_OUT_6   = 0.0,      // V
+    parameter real SLEW_OUT    = 5.0e6,    // V/s, hold block transient: full-scale step down, 80 to 20%
+    parameter real TAU_OUT     = 20.0e-9,  // s, offset block AC: OUT over HOLD, 3 dB
 
     // TIME STEPS
     parameter real DT_FINE     = 2.0e-9,   // s, after an input event
@@ -117,22 +134,44 @@ module alano_channel #(
     return ia + (ib - ia) * x;
   endfunction
 
+  // INTERPOLATION over the grid of seven levels, piecewise linear, flat outside
+  function automatic real level7(input real v, input real y0, input real y1, input real y2,
+                                 input real y3, input real y4, input real y5, input real y6);
+    real x, a, b;
+    integer j;
+    x = 6.0 * (v - V_LO) / (V_HI - V_LO);
+    if (x <= 0.0) return y0;
+    if (x >= 6.0) return y6;
+    j = $rtoi(x);
+    case (j)
+      0: begin a = y0; b = y1; end
+      1: begin a = y1; b = y2; end
+      2: begin a = y2; b = y3; end
+      3: begin a = y3; b = y4; end
+      4: begin a = y4; b = y5; end
+      default: begin a = y5; b = y6; end
+    endcase
+    return a + (b - a) * (x - j);
+  endfunction
+
   function automatic real vos_pin(input real v);
-    return level3(v, VOS_PIN_LO, VOS_PIN_MID, VOS_PIN_HI);
+    return level7(v, VOS_PIN_0, VOS_PIN_1, VOS_PIN_2, VOS_PIN_3, VOS_PIN_4, VOS_PIN_5, VOS_PIN_6);
   endfunction
 
   function automatic real vos_out(input real v);
-    return level3(v, VOS_OUT_LO, VOS_OUT_MID, VOS_OUT_HI);
+    return level7(v, VOS_OUT_0, VOS_OUT_1, VOS_OUT_2, VOS_OUT_3, VOS_OUT_4, VOS_OUT_5, VOS_OUT_6);
   endfunction
 
+  // S1+S2 into the hold node
   function automatic real tau_track(input real v);
-    return level3(v, R_ON_LO, R_ON_MID, R_ON_HI) * C_HOLD;
+    return level7(v, R_ON_0, R_ON_1, R_ON_2, R_ON_3, R_ON_4, R_ON_5, R_ON_6) * C_HOLD;
   endfunction
 
   function automatic real pedestal(input real v, input logic bootstrapped, input logic short_track);
     if (!bootstrapped) return level3(v, PED_REF_LO, PED_REF_MID, PED_REF_HI);
     if (short_track) return level3(v, PED_SHORT_LO, PED_SHORT_MID, PED_SHORT_HI);
-    return level3(v, PED_BOOT_LO, PED_BOOT_MID, PED_BOOT_HI);
+    return level7(v, PED_BOOT_0, PED_BOOT_1, PED_BOOT_2, PED_BOOT_3, PED_BOOT_4, PED_BOOT_5,
+                  PED_BOOT_6);
   endfunction
 
   // current out of HOLD

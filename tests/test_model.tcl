@@ -5,20 +5,31 @@ proc near {got want tol} {
     return [expr {abs($got - $want) <= $tol * max(abs($want), 1e-15)}]
 }
 
-# OFFSETS AND ON-RESISTANCE at vdd = 1.8 V
+# OFFSETS AND ON-RESISTANCE at vdd = 1.8 V, on the grid of seven levels
+proc offset_text {levels} {
+    set text ""
+    set j 0
+    foreach level $levels {
+        append text "offset $level [expr {-0.0015 + 0.0001 * $j}] [expr {0.0007 - 0.0002 * $j}] [expr {1300 + 50 * $j}]\n"
+        incr j
+    }
+    return $text
+}
+set grid {0.1 0.3666666667 0.6333333333 0.9 1.1666666667 1.4333333333 1.7}
 set dir [test::folder model_offsets]
-test::write $dir good.dat "offset 0.1 -0.0015 0.0007 1300\noffset 0.9 -0.0003 -0.0004 1600\noffset 1.7 0.0012 -0.0013 750\n"
+test::write $dir good.dat [offset_text $grid]
 set f [model::offsets [file join $dir good.dat] 1.8]
-test::record model_offsets_known [expr {[near [dict get $f VOS_PIN_LO] -0.0015 1e-9] &&
-    [near [dict get $f VOS_OUT_LO] 0.0007 1e-9] && [near [dict get $f VOS_PIN_HI] 0.0012 1e-9] &&
-    [near [dict get $f VOS_OUT_HI] -0.0013 1e-9] && [near [dict get $f R_ON_MID] 1600 1e-9]}] $f
-test::write $dir swapped.dat "offset 1.7 0.0012 -0.0013 750\noffset 0.9 -0.0003 -0.0004 1600\noffset 0.1 -0.0015 0.0007 1300\n"
+test::record model_offsets_known [expr {[near [dict get $f VOS_PIN_0] -0.0015 1e-9] &&
+    [near [dict get $f VOS_OUT_0] 0.0007 1e-9] && [near [dict get $f VOS_PIN_6] -0.0009 1e-9] &&
+    [near [dict get $f VOS_OUT_6] -0.0005 1e-9] && [near [dict get $f R_ON_3] 1450 1e-9] &&
+    [dict size $f] == 21}] $f
+test::write $dir swapped.dat [offset_text [lreverse $grid]]
 test::record model_offsets_out_of_order [catch {model::offsets [file join $dir swapped.dat] 1.8}] "levels out of order accepted"
-test::write $dir short.dat "offset 0.1 -0.0015 0.0007 1300\noffset 0.9 -0.0003 -0.0004 1600\n"
-test::record model_offsets_missing_level [catch {model::offsets [file join $dir short.dat] 1.8}] "two levels accepted"
-test::write $dir garbled.dat "offset 0.1 -0.0015 0.0007 1300\noffset 0.9 -0.0003 nan 1600\noffset 1.7 0.0012 -0.0013 750\n"
+test::write $dir short.dat [offset_text [lrange $grid 0 5]]
+test::record model_offsets_missing_level [catch {model::offsets [file join $dir short.dat] 1.8}] "six levels accepted"
+test::write $dir garbled.dat [string map {"offset 0.9 " "offset 0.9 nan "} [offset_text $grid]]
 test::record model_offsets_garbled [catch {model::offsets [file join $dir garbled.dat] 1.8}] "nan accepted"
-test::write $dir volts.dat "offset 0.1 -0.0015 0.0007 1300\noffset 0.9 -0.3 -0.0004 1600\noffset 1.7 0.0012 -0.0013 750\n"
+test::write $dir volts.dat [string map {"offset 0.9 " "offset 0.9 -0.3 1 "} [offset_text $grid]]
 test::record model_offsets_not_an_offset [catch {model::offsets [file join $dir volts.dat] 1.8}] "0.3 V offset accepted"
 test::record model_offsets_no_file [catch {model::offsets [file join $dir none.dat] 1.8}] "missing file accepted"
 
@@ -86,22 +97,24 @@ test::record model_leaks_level [catch {model::leaks [file join $dir level.dat] 1
 # a known output step (1.6 V down in 0.2 us, 8 V/us from 80% to 20% left)
 proc tran_record {dir peds wells {short_len 0.25e-6}} {
     set vdd 1.8
-    set levels {0.1 1.7 1.7 0.1 0.1 0.9 0.9 0.9 1.7 0.1}
-    set shorts {0 0 1 0 1 0 1 0 0 0}
+    set grid {0.1 0.3666666667 0.6333333333 0.9 1.1666666667 1.4333333333 1.7}
+    set steps {0 6 6 0 0 3 3 1 2 4 5 3 6 0}
+    set shorts {0 0 1 0 1 0 1 0 0 0 0 0 0 0}
     set rows {}
     set now 1e-6
     set hold 0.1
     set out 0.1
-    # power-up hold, then ten track and hold cycles
+    # power-up hold, then the track and hold cycles of the plan
     lappend rows [list 0 0 0.1 0.1 0.1 0]
     set k 0
-    foreach level $levels short $shorts {
+    foreach j $steps short $shorts {
+        set level [lindex $grid $j]
         set len [expr {$short ? $short_len : 2e-6}]
         set from $hold
         lappend rows [list $now 0 $level $hold $out 0]
         lappend rows [list [expr {$now + 2e-9}] $vdd $level $hold $out $vdd]
         if {$k == 3} {
-            # the output buffer slews 1.6 V down over 0.2 us
+            # the output buffer slews from hi to lo over 0.2 us
             foreach x {0.0 0.25 0.5 0.75 1.0} {
                 lappend rows [list [expr {$now + 0.01e-6 + $x * 0.2e-6}] $vdd $level $level \
                     [expr {$from + ($level - $from) * $x}] $vdd]
@@ -131,13 +144,14 @@ proc tran_record {dir peds wells {short_len 0.25e-6}} {
     test::wrdata $dir tran.dat {time v(track) v(in) v(hold) v(out) wx} $cols
     return [wave::read [file join $dir tran.dat]]
 }
-set peds {0 0.0066 0.0067 -0.0006 -0.0018 0.0015 0.0002 0.0001 0.0052 -0.0007}
-set wells {"" 0.63e-6 "" 0.61e-6 "" 0.65e-6 "" "" "" ""}
+set peds {0 0.0066 0.0067 -0.0006 -0.0018 0.0015 0.0002 -0.0003 0.0001 0.0025 0.0041 0.0001 0.0052 -0.0007}
+set wells {"" 0.63e-6 "" 0.61e-6 "" 0.65e-6 "" 0.62e-6 0.62e-6 0.62e-6 0.62e-6 "" "" ""}
 set dir [test::folder model_transient]
 set f [model::transient [tran_record $dir $peds $wells] 1.8]
 set ok 1
-foreach {name k} {PED_BOOT_HI 1 PED_SHORT_HI 2 PED_BOOT_LO 3 PED_SHORT_LO 4 PED_BOOT_MID 5 PED_SHORT_MID 6
-                  PED_REF_MID 7 PED_REF_HI 8 PED_REF_LO 9} {
+foreach {name k} {PED_BOOT_6 1 PED_SHORT_HI 2 PED_BOOT_0 3 PED_SHORT_LO 4 PED_BOOT_3 5 PED_SHORT_MID 6
+                  PED_BOOT_1 7 PED_BOOT_2 8 PED_BOOT_4 9 PED_BOOT_5 10 PED_REF_MID 11 PED_REF_HI 12
+                  PED_REF_LO 13} {
     if {![near [dict get $f $name] [lindex $peds $k] 1e-6]} {
         set ok 0
     }
@@ -146,10 +160,10 @@ test::record model_transient_pedestals $ok $f
 test::record model_transient_well_worst [near [dict get $f T_WELL] 0.65e-6 1e-3] "T_WELL [dict get $f T_WELL]"
 # the step starts from the short hold at hi: 1.6067 V in 0.2 us
 test::record model_transient_slew [near [dict get $f SLEW_OUT] [expr {1.6067 / 0.2e-6}] 1e-3] "SLEW_OUT [dict get $f SLEW_OUT]"
-set f [model::transient [tran_record $dir $peds {"" 0.66e-6 "" 0.61e-6 "" 0.62e-6 "" "" "" ""}] 1.8]
+set f [model::transient [tran_record $dir $peds [lreplace $wells 1 1 0.66e-6]] 1.8]
 test::record model_transient_well_first [near [dict get $f T_WELL] 0.66e-6 1e-3] "T_WELL [dict get $f T_WELL]"
 test::record model_transient_no_well \
-    [catch {model::transient [tran_record $dir $peds {"" 0.63e-6 "" "" "" 0.65e-6 "" "" "" ""}] 1.8}] \
+    [catch {model::transient [tran_record $dir $peds [lreplace $wells 3 3 ""]] 1.8}] \
     "a track whose wells never reach FB accepted"
 test::record model_transient_short_length \
     [catch {model::transient [tran_record $dir $peds $wells 0.5e-6] 1.8}] "a 0.5 us short track accepted"

@@ -7,6 +7,12 @@ VDD vdd 0 {vdd}
 Vlmid lmid 0 {vdd/2}
 Vlhigh lhigh 0 {vdd-0.1}
 
+* the offset grid: 0.1 V + j (vdd - 0.2 V)/6, j = 0 .. 6, which holds the three levels
+Vg1 lg1 0 {0.1+(vdd-0.2)/6}
+Vg2 lg2 0 {0.1+2*(vdd-0.2)/6}
+Vg4 lg4 0 {0.1+4*(vdd-0.2)/6}
+Vg5 lg5 0 {0.1+5*(vdd-0.2)/6}
+
 * PIN BLOCK: the pin through 10 kOhm, the ESD stacks with their guards on the pin buffer
 Vsrc src 0 DC 0.1 AC 0
 Rsrc src pin 10k
@@ -65,11 +71,19 @@ let tmp = v(lhigh)
 set lhigh = "$&tmp"
 let tmp = v(vdd)
 set lvdd = "$&tmp"
+let tmp = v(lg1)
+set lg1 = "$&tmp"
+let tmp = v(lg2)
+set lg2 = "$&tmp"
+let tmp = v(lg4)
+set lg4 = "$&tmp"
+let tmp = v(lg5)
+set lg5 = "$&tmp"
 shell rm -f model_offset.dat model_leak.dat model_cap.dat model_ac.dat
 
-* OFFSETS IN TRACK, bootstrapped, at the corner's temperature: GUARD - PIN and OUT - HOLD;
-* then S1+S2's on-resistance from 1 mV across them
-foreach lev 0.1 $lmid $lhigh
+* OFFSETS IN TRACK over the grid, bootstrapped, at the corner's temperature: GUARD - PIN and
+* OUT - HOLD; then S1+S2's on-resistance from 1 mV across them
+foreach lev 0.1 $lg1 $lg2 $lmid $lg4 $lg5 $lhigh
   alter vsrc dc = $lev
   alter vin dc = $lev
   alter vhold dc = $lev

@@ -48,34 +48,44 @@ proc model::level_values {vdd} {
     return [list 0.1 [expr {$vdd / 2.0}] [expr {$vdd - 0.1}]]
 }
 
+# The grid of seven levels, 0.1 V + j (vdd - 0.2 V)/6, which holds the three levels (j = 0, 3, 6).
+proc model::grid_values {vdd} {
+    set grid {}
+    for {set j 0} {$j <= 6} {incr j} {
+        lappend grid [expr {0.1 + $j * ($vdd - 0.2) / 6.0}]
+    }
+    return $grid
+}
+
 proc model::check_level {what got want} {
     if {abs($got - $want) > 1e-4} {
         error "$what at $got V, expected $want V"
     }
 }
 
-# OFFSETS AND ON-RESISTANCE: "offset level guard-pin out-hold ron", the three levels in order
+# OFFSETS AND ON-RESISTANCE: "offset level guard-pin out-hold ron", the seven grid levels in order
 proc model::offsets {path vdd} {
-    variable levels
     set rows [table::read $path {offset} 5]
-    if {[llength $rows] != 3} {
-        error "expected 3 offset points, found [llength $rows]"
+    if {[llength $rows] != 7} {
+        error "expected 7 offset points, found [llength $rows]"
     }
     set figures {}
-    foreach row $rows name $levels want [model::level_values $vdd] {
+    set j 0
+    foreach row $rows want [model::grid_values $vdd] {
         lassign $row - level pin out ron
-        model::check_level "offset point $name" $level $want
+        model::check_level "offset point $j" $level $want
         if {$ron < 10 || $ron > 1e6} {
-            error "offset point $name: $ron Ohm is not a switch's on-resistance"
+            error "offset point $j: $ron Ohm is not a switch's on-resistance"
         }
-        dict set figures R_ON_[string toupper $name] $ron
         foreach value [list $pin $out] {
             if {abs($value) > 0.1} {
-                error "offset point $name: $value V is not a buffer offset"
+                error "offset point $j: $value V is not a buffer offset"
             }
         }
-        dict set figures VOS_PIN_[string toupper $name] $pin
-        dict set figures VOS_OUT_[string toupper $name] $out
+        dict set figures VOS_PIN_$j $pin
+        dict set figures VOS_OUT_$j $out
+        dict set figures R_ON_$j $ron
+        incr j
     }
     return $figures
 }
@@ -168,8 +178,8 @@ proc model::leaks {path vdd} {
 }
 
 # HOLD BLOCK TRANSIENT
-# Holds in order: warm-up; bootstrapped hi, short hi, lo, short lo, mid, short mid; rails-tied
-# mid, hi, lo. Tracks are 2 us, short ones 0.25 us. Returns the pedestals (HOLD 0.9 us into
+# Holds in order: warm-up; bootstrapped hi, short hi, lo, short lo, mid, short mid, g1, g2, g4,
+# g5 (grid levels j); rails-tied mid, hi, lo. Tracks are 2 us, short ones 0.25 us. Returns the pedestals (HOLD 0.9 us into
 # the hold less HOLD as TRACK falls), the well delay (TRACK rising to WX falling, worst of the
 # bootstrapped tracks) and the output buffer's slew on the full-scale step down.
 proc model::transient {data vdd} {
@@ -180,24 +190,28 @@ proc model::transient {data vdd} {
     set out [wave::column $data v(out)]
     set wx [wave::column $data wx]
     set half [expr {$vdd / 2.0}]
-    lassign [model::level_values $vdd] lo mid hi
-    set value [dict create lo $lo mid $mid hi $hi]
+    set value {}
+    foreach j {0 1 2 3 4 5 6} level [model::grid_values $vdd] {
+        dict set value $j $level
+    }
 
     set holds [wave::low_phases $t $track $half]
     set tracks [wave::high_phases $t $track $half]
-    if {[llength $holds] != 10} {
-        error "expected 10 holds in the hold block transient, found [llength $holds]"
-    }
-    if {[llength $tracks] < 10} {
-        error "expected 10 tracks in the hold block transient, found [llength $tracks]"
-    }
     set plan {
-        {- -} {hi BOOT} {hi SHORT} {lo BOOT} {lo SHORT} {mid BOOT} {mid SHORT}
-        {mid REF} {hi REF} {lo REF}
+        {- -} {6 BOOT} {6 SHORT} {0 BOOT} {0 SHORT} {3 BOOT} {3 SHORT} {1 BOOT} {2 BOOT} {4 BOOT}
+        {5 BOOT} {3 REF} {6 REF} {0 REF}
     }
+    set n [llength $plan]
+    if {[llength $holds] != $n} {
+        error "expected $n holds in the hold block transient, found [llength $holds]"
+    }
+    if {[llength $tracks] < $n} {
+        error "expected $n tracks in the hold block transient, found [llength $tracks]"
+    }
+    set names {0 LO 3 MID 6 HI}
     set figures {}
     set t_well 0.0
-    for {set k 1} {$k < 10} {incr k} {
+    for {set k 1} {$k < $n} {incr k} {
         lassign [lindex $plan $k] name kind
         lassign [lindex $holds $k] h0 h1
         lassign [lindex $tracks $k] t0 t1
@@ -215,9 +229,11 @@ proc model::transient {data vdd} {
         }
         set before [wave::at $t $hold $h0]
         set after [wave::at $t $hold [expr {$h0 + 0.9e-6}]]
-        dict set figures PED_${kind}_[string toupper $name] [expr {$after - $before}]
+        if {$kind ne "BOOT"} {
+            dict set figures PED_${kind}_[dict get $names $name] [expr {$after - $before}]
+        } else {
+            dict set figures PED_BOOT_$name [expr {$after - $before}]
 
-        if {$kind eq "BOOT"} {
             # WELL DELAY: S2's wells reach FB as WX falls
             set falls {}
             foreach x [wave::crossings $t $wx $half fall] {
@@ -230,7 +246,7 @@ proc model::transient {data vdd} {
             }
             set t_well [expr {max($t_well, [lindex $falls 0] - $t0)}]
 
-            if {$name eq "lo"} {
+            if {$name == 0} {
                 # OUTPUT BUFFER's slew on the step down, from 80% to 20% of it left
                 set from [wave::at $t $out [expr {$t0 - 0.01e-6}]]
                 set to [wave::at $t $out $h0]

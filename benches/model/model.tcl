@@ -73,12 +73,12 @@ wave::guard {
     model::figure_mv function_err_model_mv [model::function_error $held_model]
     model::figure_mv function_err_transistors_mv [model::function_error $held_transistors]
 
-    # a few of the model's figures
-    foreach name {lo mid hi} {
+    # a few of the model's figures, at the three levels
+    foreach name {lo mid hi} j {0 3 6} {
         set key [string toupper $name]
-        model::figure_mv vos_pin_${name}_mv [dict get $figures VOS_PIN_$key]
-        model::figure_mv vos_out_${name}_mv [dict get $figures VOS_OUT_$key]
-        model::figure_mv ped_boot_${name}_mv [dict get $figures PED_BOOT_$key]
+        model::figure_mv vos_pin_${name}_mv [dict get $figures VOS_PIN_$j]
+        model::figure_mv vos_out_${name}_mv [dict get $figures VOS_OUT_$j]
+        model::figure_mv ped_boot_${name}_mv [dict get $figures PED_BOOT_$j]
         model::figure_mv ped_ref_${name}_mv [dict get $figures PED_REF_$key]
     }
     wave::figure t_well_us [expr {1e6 * [dict get $figures T_WELL]}]

@@ -1,15 +1,19 @@
 alano model bench, hold block transient: pedestal per level and mode, track time constant, minimum track time, output buffer's step
 .param lo=0.1 mid={vdd/2} hi={vdd-0.1} tr=20n
+.param g1={lo+(hi-lo)/6} g2={lo+2*(hi-lo)/6} g4={lo+4*(hi-lo)/6} g5={lo+5*(hi-lo)/6}
 
 * SUPPLY AND POWER-UP
 VDD vdd 0 PWL(0 0 1u {vdd})
 
 * LEVEL AT THE T-SWITCH'S INPUT, where the pin buffer holds GUARD; 20 ns edges at the starts of
 * track. Bootstrapped: a full-scale step up to hi at 5 us, a short track at hi, a full-scale step
-* down to lo, a short track at lo, a half-scale step up to mid, a short track at mid. Rails-tied
-* (BOOT falls in the track at 17.75 us): mid, then hi, then lo.
+* down to lo, a short track at lo, a half-scale step up to mid, a short track at mid, then the
+* other grid levels g1, g2, g4, g5 (lo + j (hi - lo)/6). Rails-tied (BOOT falls in the track at
+* 29.75 us): mid, then hi, then lo.
 Vin in 0 PWL(0 {lo} 5u {lo} {5u+tr} {hi} 9.25u {hi} {9.25u+tr} {lo} 13.5u {lo} {13.5u+tr} {mid}
-+ 20.75u {mid} {20.75u+tr} {hi} 23.75u {hi} {23.75u+tr} {lo})
++ 17.75u {mid} {17.75u+tr} {g1} 20.75u {g1} {20.75u+tr} {g2} 23.75u {g2} {23.75u+tr} {g4}
++ 26.75u {g4} {26.75u+tr} {g5} 29.75u {g5} {29.75u+tr} {mid}
++ 32.75u {mid} {32.75u+tr} {hi} 35.75u {hi} {35.75u+tr} {lo})
 
 * TRACK through 1 kOhm with 2 ns edges: 2 us tracks, 0.25 us short tracks, 1 us holds
 .param e=2n
@@ -22,9 +26,13 @@ Vtrack track_src 0 PWL(0 0 1u 0 {1u+e} {vdd} 4u {vdd} {4u+e} 0
 + 16.5u 0 {16.5u+e} {vdd} 16.75u {vdd} {16.75u+e} 0
 + 17.75u 0 {17.75u+e} {vdd} 19.75u {vdd} {19.75u+e} 0
 + 20.75u 0 {20.75u+e} {vdd} 22.75u {vdd} {22.75u+e} 0
-+ 23.75u 0 {23.75u+e} {vdd} 25.75u {vdd} {25.75u+e} 0 26.75u 0 {26.75u+e} {vdd})
++ 23.75u 0 {23.75u+e} {vdd} 25.75u {vdd} {25.75u+e} 0
++ 26.75u 0 {26.75u+e} {vdd} 28.75u {vdd} {28.75u+e} 0
++ 29.75u 0 {29.75u+e} {vdd} 31.75u {vdd} {31.75u+e} 0
++ 32.75u 0 {32.75u+e} {vdd} 34.75u {vdd} {34.75u+e} 0
++ 35.75u 0 {35.75u+e} {vdd} 37.75u {vdd} {37.75u+e} 0 38.75u 0 {38.75u+e} {vdd})
 Rtrack track_src track 1k
-Vboot boot_src 0 PWL(0 0 2u 0 {2u+e} {vdd} 17.85u {vdd} {17.85u+e} 0)
+Vboot boot_src 0 PWL(0 0 2u 0 {2u+e} {vdd} 29.85u {vdd} {29.85u+e} 0)
 Rboot boot_src boot 1k
 
 * HOLD BLOCK WITH ITS DRIVERS: T-switch, output buffer into the ADC load, drivers, bias
@@ -55,7 +63,7 @@ set wr_vecnames
 altermod xtsw.xd1:diodeint rs=0
 altermod xtsw.xd2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 save v(vdd) v(track) v(in) v(hold) v(out) v(xtsw.wx)
-tran 5n 27u 0 10n
+tran 5n 39u 0 10n
 let wx = v(xtsw.wx)
 wrdata model_tran.dat v(vdd) v(track) v(in) v(hold) v(out) wx
 .endc

@@ -242,3 +242,13 @@ Fix: not yet; the channel benches simulate the extraction with it. Shortening L 
 Seen: clean-clone CI with the drawn buffer and the PNP estimate out of the top level: "timestep too small" on GU 3.8 ns after the 2 ns source step (slow_cold). Runs with rshunt, a 5 ns step limit or reltol 1e-4 stopped in the same place.
 Cause: not found; the pin itself moves on an 85 ns time constant, so the 2 ns edge at the source only stresses the step control.
 Fix: the source steps have 20 ns edges, as in the function and droop benches: 9.3 uV at slow_cold, 33 uV at tt, 22 uV at fast_hot.
+
+## Model held value 0.92 mV from the transistors at fast_hot
+Seen: model bench, first model with every figure at the three levels (piecewise linear): held_err_mv 0.32 at tt, 0.37 at slow_cold and 0.92 at fast_hot, worst at pin levels 0.32 V and 1.66 V.
+Cause: both buffers' offsets rise steeply within about 0.2 V of either end of the range (-1.57 mV at 0.1 V, -0.68 mV at 0.32 V, -0.34 mV at vdd/2 at fast_hot), and the pedestal bends upward toward vdd-0.1 V; a line between three levels misses both by up to 0.6 mV.
+Fix: offsets, S1+S2's on-resistance and the bootstrapped pedestal on a grid of seven levels (0.1 V + j (vdd - 0.2 V)/6, which holds the three levels); 0.39 mV at fast_hot.
+
+## Model bench lost its own figures
+Seen: first DC deck of the model bench: the pin capacitance printed empty, and "bad type given for option temp" on the leakage points.
+Cause: ngspice drops vectors made by let when the next analysis makes a new plot, and a loop variable named temp collides with the temperature option.
+Fix: each figure is kept in a control variable (set) before the next analysis, and the loop variable is named celsius; the log check fails the bench on any ngspice error line.

@@ -1,0 +1,54 @@
+# Records on the channel model
+
+These records are too long for CI, so they run on the real-number model (model/alano_channel.sv)
+and not on transistors. The model takes its figures from the model bench's block simulations;
+model/alano_params.svh holds the sets made by `make params` (schematic of alano_esd, alano_drv
+and alano_bias, extracted alano_buf and alano_tsw, capacitance only). Against the transistors on
+the function bench's sequence the model agrees within 0.18 mV at tt, 0.087 mV at slow_cold and
+0.39 mV at fast_hot (model_held, `make params`).
+
+`make records` runs tb/alano_model_records.sv in Icarus once with the tt set and once with the
+fast_hot set, and benches/model/records.tcl reads the results. Every figure below is from the
+model.
+
+## Linearity of the held value
+
+The sweep has 256 pin levels from 0.1 V to 1.7 V at vdd = 1.8 V, bootstrapped, 2 us of track
+each, with the held value read 0.9 us into a 1 us hold, at the set's own temperature. We fit a
+least-squares line of held value against pin. INL is the largest departure of a held value from
+that line, and DNL the largest departure of a step of held value from its step of pin.
+
+| parameter set | gain | offset | INL | DNL | worst held - pin |
+|---|---|---|---|---|---|
+| tt (27 C) | 1.00264 | -1.96 mV | 0.56 mV | 0.030 mV | 2.91 mV |
+| fast_hot (125 C) | 1.00447 | -3.65 mV | 0.50 mV | 0.047 mV | 3.80 mV |
+
+The gain error comes from the pedestal, which grows from about -0.5 mV at 0.1 V to 4 to 7 mV at
+vdd - 0.1 V. The INL is the bend of the two buffers' offsets near the ends of the range. The
+fast_hot set was characterised at 1.98 V, so at 1.8 V its figures are read at the same pin levels
+on its own grid and the record is an estimate for that supply.
+
+## Long holds at 125 C
+
+Each hold follows 5 us of track and lasts 100 ms, at 0.1 V, 0.9 V and 1.7 V, first bootstrapped
+and then rails-tied (guards on the rails, the middle node on VSS). The model runs at 125 C with
+both sets. Droop is the fall over the first millisecond.
+
+| parameter set | mode | droop at 0.1 V | at 0.9 V | at 1.7 V | fall after 100 ms (0.1, 0.9, 1.7 V) |
+|---|---|---|---|---|---|
+| tt | bootstrapped | 0.058 mV/ms | 0.012 mV/ms | 0.040 mV/ms | 5.8, 1.2, 4.0 mV |
+| tt | rails-tied | 15.9 mV/ms | 20.5 mV/ms | 23.7 mV/ms | to 0 V within the hold |
+| fast_hot | bootstrapped | 0.24 mV/ms | 0.035 mV/ms | 0.052 mV/ms | 23.9, 3.6, 5.2 mV |
+| fast_hot | rails-tied | 31.9 mV/ms | 41.2 mV/ms | 46.7 mV/ms | to 0 V within the hold |
+
+Bootstrapped, the worst droop is 0.24 mV/ms at 0.1 V with the fast_hot set, within the
+specification's 2 mV/ms (the droop bench's CI figure on transistors at fast_hot is 0.278 mV/ms). The
+rails-tied holds fall to 0 V. That part of the record is not trusted below 0.1 V, because the
+model's leakage is characterised from 0.1 V to vdd - 0.1 V and held flat outside it, so the fall
+toward VSS is an extrapolation.
+
+## Not covered
+
+The model keeps the offsets and pedestal of the characterising temperature when TEMP_C is
+changed. Only the leakage and the pin current follow temperature, interpolated between their
+27 C and 125 C points. The 125 C long holds with the tt set therefore use tt offsets from 27 C.

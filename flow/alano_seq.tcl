@@ -19,7 +19,8 @@ if {[catch {exec {*}$make >& $log} message]} {
 
 set reports [file join $work reports sky130hd alano_seq base]
 set route_log [file join $work logs sky130hd alano_seq base 5_2_route.log]
-if {[catch {flow::figures $reports $route_log} figures]} {
+set sdc [file join $work results sky130hd alano_seq base 6_1_fill.sdc]
+if {[catch {flow::figures $reports $route_log $sdc} figures]} {
     puts stderr $figures
     exit 1
 }

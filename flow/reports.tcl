@@ -73,8 +73,30 @@ proc flow::corner_slacks {text corners} {
     return $worst
 }
 
-# The bench's figures from a reports folder and its route log.
-proc flow::figures {reports log {corners {slow fast}}} {
+# The early and late derates of the SDC that the final report read: 5% at least.
+proc flow::derate {text} {
+    set early ""
+    set late ""
+    foreach line [split $text \n] {
+        if {[regexp {^\s*set_timing_derate\M(.*)$} $line -> arguments]} {
+            if {![regexp {^\s+-(early|late)\s+(\d+(\.\d+)?)\s*$} $arguments -> side value]} {
+                error "unread derate: $line"
+            }
+            set $side $value
+        }
+    }
+    if {$early eq "" || $late eq ""} {
+        error "no early and late derate in the final SDC"
+    }
+    if {$early > 0.95 || $late < 1.05} {
+        error "derate under 5%: early $early, late $late"
+    }
+    return [list $early $late]
+}
+
+# The bench's figures from a reports folder, the route log and the final SDC.
+proc flow::figures {reports log sdc {corners {slow fast}}} {
+    flow::derate [flow::text $sdc]
     set markers [flow::drc_markers [flow::text [file join $reports 5_route_drc.rpt]]]
     set counts [flow::route_counts [flow::text $log]]
     set drc [expr {max($markers, [dict get $counts drc])}]

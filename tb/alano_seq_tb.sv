@@ -217,6 +217,8 @@ module alano_seq_tb;
     run(1, 0, 1'b0);
     run(2, 3, 1'b0);
     run(65535, 65535, 1'b0);
+    run(0, 65535, 1'b0);
+    run(65535, 0, 1'b0);
     run(1, DROOP_HOLD, 1'b1);
     report("no_unknown_outputs", unknowns == 0, $sformatf("%0d edges, first %s", unknowns, first_unknown));
     $display("END");

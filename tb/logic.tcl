@@ -12,7 +12,7 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
 file mkdir $work
 
 set counts {}
-foreach tag {0_0 1_1 0_1 1_0 2_3 65535_65535 1_10000} {
+foreach tag {0_0 1_1 0_1 1_0 2_3 65535_65535 0_65535 65535_0 1_10000} {
     foreach check {passes lengths boot mode} {
         lappend counts ${check}_$tag
     }

@@ -38,6 +38,18 @@ test::record flow_drc_markers [expr {[flow::drc_markers [flow_case flow_route_dr
     [flow::drc_markers [flow_case flow_route_drc.rpt]]
 test::record flow_drc_clean [expr {[flow::drc_markers [flow_case flow_route_drc_clean.rpt]] == 0}] ""
 
+# the final SDC's derate: 5% each way, read exactly
+set code [catch {flow::derate [flow_case flow_final.sdc]} got]
+test::record flow_derate [expr {!$code && $got eq {0.9500 1.0500}}] $got
+foreach {name file} {
+    flow_derate_no_late flow_final_no_late.sdc
+    flow_derate_small flow_final_small_derate.sdc
+    flow_derate_garbled flow_final_garbled_derate.sdc
+} {
+    set code [catch {flow::derate [flow_case $file]} got]
+    test::record $name $code "read $got"
+}
+
 # a whole reports folder, and one with a report missing
 proc flow_folder {name drc corners} {
     set dir [test::folder $name]
@@ -49,17 +61,21 @@ proc flow_folder {name drc corners} {
     return $dir
 }
 set log [file join $test::root tests cases flow_route.log]
+set sdc [file join $test::root tests cases flow_final.sdc]
 set dir [flow_folder flow_figures flow_route_drc.rpt flow_corners_swapped.rpt]
-set code [catch {flow::figures $dir $log} got]
+set code [catch {flow::figures $dir $log $sdc} got]
 test::record flow_figures [expr {!$code && $got eq {violations 3 setup_slack_ns 60.61 hold_slack_ns 0.19}}] $got
 foreach {name drc corners} {
     flow_figures_no_drc_report "" flow_corners.rpt
     flow_figures_no_corner_report flow_route_drc.rpt ""
 } {
     set dir [flow_folder $name $drc $corners]
-    set code [catch {flow::figures $dir $log} got]
+    set code [catch {flow::figures $dir $log $sdc} got]
     test::record $name $code "read $got"
 }
 set dir [flow_folder flow_figures_no_log flow_route_drc.rpt flow_corners.rpt]
-set code [catch {flow::figures $dir [file join $dir 5_2_route.log]} got]
+set code [catch {flow::figures $dir [file join $dir 5_2_route.log] $sdc} got]
 test::record flow_figures_no_log $code "read $got"
+set dir [flow_folder flow_figures_small_derate flow_route_drc.rpt flow_corners.rpt]
+set code [catch {flow::figures $dir $log [file join $test::root tests cases flow_final_small_derate.sdc]} got]
+test::record flow_figures_small_derate $code "read $got"

@@ -1,7 +1,7 @@
 // Every case of the sequencer bench, three of them failing.
 `timescale 1ns / 1ps
 module logic_known_tb;
-  string tags[7] = '{"0_0", "1_1", "0_1", "1_0", "2_3", "65535_65535", "1_10000"};
+  string tags[9] = '{"0_0", "1_1", "0_1", "1_0", "2_3", "65535_65535", "0_65535", "65535_0", "1_10000"};
   string checks[4] = '{"passes", "lengths", "boot", "mode"};
   initial begin
     $display("PASS reset_unknown_inputs");

@@ -93,6 +93,30 @@ module alano_seq_tb;
     repeat (3) @(posedge clk);
   endtask
 
+  // RESET IN TRACK: the outputs clear at once, without a clock, and stay clear
+  task automatic reset_mid_run;
+    int bad;
+    bad = 0;
+    n_track = 16'd40;
+    n_hold = 16'd5;
+    @(negedge clk) start = 1'b1;
+    repeat (30) @(posedge clk);
+    #1 if ({track, boot} !== 2'b11) bad++;
+    #20 rst_n = 1'b0;
+    #1 if ({track, boot, pass, done} !== 4'b0000) bad++;
+    repeat (4) begin
+      @(clk) #1;
+      if ({track, boot, pass, done} !== 4'b0000) bad++;
+    end
+    start = 1'b0;
+    @(negedge clk) rst_n = 1'b1;
+    repeat (3) begin
+      @(posedge clk) #1;
+      if ({track, boot, pass, done} !== 4'b0000) bad++;
+    end
+    report("reset_mid_run", bad == 0, $sformatf("%0d samples not idle around the reset", bad));
+  endtask
+
   // ONE RUN with the given counts: both passes, measured after each rising edge
   task automatic run(input int nt, input int nh, input bit droop_case);
     string tag, detail;
@@ -216,6 +240,7 @@ module alano_seq_tb;
     run(0, 1, 1'b0);
     run(1, 0, 1'b0);
     run(2, 3, 1'b0);
+    reset_mid_run();
     run(65535, 65535, 1'b0);
     run(0, 65535, 1'b0);
     run(65535, 0, 1'b0);

@@ -17,7 +17,8 @@ foreach tag {0_0 1_1 0_1 1_0 2_3 65535_65535 0_65535 65535_0 1_10000} {
         lappend counts ${check}_$tag
     }
 }
-set expected [concat reset_unknown_inputs reset_holds_start $counts droop_ratio no_unknown_outputs]
+set expected [concat reset_unknown_inputs reset_holds_start reset_mid_run $counts droop_ratio \
+    no_unknown_outputs]
 
 set image [file join $work alano_seq_tb.vvp]
 set log [file join $work logic.log]

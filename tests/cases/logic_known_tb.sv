@@ -6,6 +6,7 @@ module logic_known_tb;
   initial begin
     $display("PASS reset_unknown_inputs");
     $display("FAIL reset_holds_start: track 1 on 2 edges");
+    $display("PASS reset_mid_run");
     foreach (tags[t])
       foreach (checks[c])
         if (tags[t] == "1_1" && checks[c] == "mode") $display("FAIL %s_%s: swapped", checks[c], tags[t]);

@@ -52,7 +52,7 @@ module alano_seq_tb;
       #1;
       if ((^{track, boot, pass, done, held_tt, held_hot}) === 1'bx) begin
         if (unknowns == 0)
-          $sformat(first_unknown, "at %0t ns: track %b boot %b pass %b done %b held %b %b",
+          $sformat(first_unknown, "at %0.1f ns: track %b boot %b pass %b done %b held %b %b",
                    $realtime, track, boot, pass, done, held_tt, held_hot);
         unknowns++;
       end

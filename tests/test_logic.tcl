@@ -31,7 +31,8 @@ foreach {name file} {
 set code [catch {logic::failures "" $logic_expected} got]
 test::record logic_empty_log $code "counted $got"
 
-# the runner on whole benches: three failures; a compile error and a short log print no count
+# the runner on whole benches: three failures; a compile error, a short log and an empty one
+# print no count
 proc logic_run {name bench} {
     set ::env(SIGNOFF_DIR) [test::folder $name]
     set code [catch {exec tclsh [file join $test::root tb logic.tcl] \
@@ -41,7 +42,11 @@ proc logic_run {name bench} {
 
 lassign [logic_run logic_run_known logic_known_tb.sv] code output
 test::record logic_run_known [expr {!$code && [regexp -line {^failures = 3$} $output]}] $output
-foreach {name bench} {logic_run_compile_error logic_broken_tb.sv logic_run_short logic_short_tb.sv} {
+foreach {name bench} {
+    logic_run_compile_error logic_broken_tb.sv
+    logic_run_short logic_short_tb.sv
+    logic_run_silent logic_silent_tb.sv
+} {
     lassign [logic_run $name $bench] code output
     test::record $name [expr {$code && ![string match "*failures =*" $output]}] $output
 }

@@ -80,6 +80,8 @@ wave::guard {
         model::figure_mv vos_out_${name}_mv [dict get $figures VOS_OUT_$j]
         model::figure_mv ped_boot_${name}_mv [dict get $figures PED_BOOT_$j]
         model::figure_mv ped_ref_${name}_mv [dict get $figures PED_REF_$key]
+        # a bootstrapped track shorter than t_well: S2 opens with its wells still on the rails
+        model::figure_mv ped_short_${name}_mv [dict get $figures PED_SHORT_$key]
     }
     wave::figure t_well_us [expr {1e6 * [dict get $figures T_WELL]}]
     wave::figure c_hold_pf [expr {1e12 * [dict get $figures C_HOLD]}]

@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/seq/alano_seq_cosim.vvp
 
-.PHONY: all netlist cosim layout extracted png sim droopcheck crossings test tighten s2size signoff clean params records
+.PHONY: all netlist cosim layout extracted png sim droopcheck crossings test tighten s2size signoff clean params records modelshort
 
 all: netlist cosim layout extracted
 
@@ -131,6 +131,13 @@ records: model/alano_params.svh model/alano_channel.sv tb/alano_model_records.sv
 	  echo "parameter set $$s"; \
 	  tclsh benches/model/records.tcl build/records/$$s.sweep.dat build/records/$$s.hold.dat || exit 1; \
 	done
+
+# MODEL AGAINST TRANSISTORS with the last level tracked for 0.3 us, under the minimum track time
+modelshort: all
+	@mkdir -p build/sim
+	@status=0; \
+	for c in tt fast_hot; do $(call run_bench,$(RECORDS),model_short,$$c,--samples 0); done; \
+	exit $$status
 
 # WHAT CI RUNS after signoff: measurement tests and the leakage known-answer cases
 test: all

@@ -11,6 +11,7 @@ module alano_model_function;
   parameter real TP = 3.0e-6;
   parameter real TR = 20.0e-9;
   parameter real T_END = 64.5e-6;
+  parameter real T_LAST = 1.5e-6;          // s, track of the last level
   parameter string DATA = "model.dat";
 
   real  vdd, pin, out, hold, guard, ipin;
@@ -44,7 +45,7 @@ module alano_model_function;
     end
   end
 
-  // TRACK: high 2 us in every 3 us from 1 us; the track at T0 + 17*TP is cut to 1.5 us and its
+  // TRACK: high 2 us in every 3 us from 1 us; the track at T0 + 17*TP is cut to T_LAST and its
   // hold runs to the end of the period
   initial begin : track_k
     real start;
@@ -53,7 +54,7 @@ module alano_model_function;
     forever begin
       #(start * 1.0e9 - $realtime);
       track = 1'b1;
-      if (start >= T0 + 17.0 * TP - 1.0e-9) #1500;
+      if (start >= T0 + 17.0 * TP - 1.0e-9) #(T_LAST * 1.0e9);
       else #2000;
       track = 1'b0;
       start = start + TP;

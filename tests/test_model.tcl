@@ -257,3 +257,18 @@ lassign [lindex $holds 4] mode level droop
 test::record model_long_hold_ref [expr {$mode == 0 && [near $droop 100 1e-6]}] [lindex $holds 4]
 test::write $dir five.dat [join [lrange [split [string trim $holds_text] \n] 0 4] \n]
 test::record model_long_hold_missing [catch {model::long_holds [file join $dir five.dat]}] "five holds accepted"
+
+# DECKS: title line first, then the corner's files; an edit found other than its count fails
+set dir [test::folder model_deck]
+test::write $dir t.spice "title of a deck\n.include \$ROOT/x.spice\nV1 a 0 PWL(0 0 {t0+1.5u} 1 {t0+1.5u+2n} 0)\n.end\n"
+model::deck [file join $dir t.spice] [file join $dir out.sp] H.spice N.spice /root {{t0+1.5u t0+0.3u 2}}
+set f [open [file join $dir out.sp] r]
+set text [read $f]
+close $f
+test::record model_deck_edit [expr {$text eq "title of a deck\n.include H.spice\n.include N.spice\n.include /root/x.spice\nV1 a 0 PWL(0 0 {t0+0.3u} 1 {t0+0.3u+2n} 0)\n.end\n"}] $text
+test::record model_deck_edit_missing \
+    [catch {model::deck [file join $dir t.spice] [file join $dir out.sp] H.spice N.spice /root {{t0+2.5u t0+0.3u 2}}}] \
+    "an edit that is not in the deck accepted"
+test::record model_deck_edit_count \
+    [catch {model::deck [file join $dir t.spice] [file join $dir out.sp] H.spice N.spice /root {{t0+1.5u t0+0.3u 1}}}] \
+    "an edit found twice for once accepted"

@@ -10,13 +10,26 @@ namespace eval model {
 }
 
 # A deck from a template: its title line, the corner's header and cells, then the rest, with
-# $ROOT replaced by the project's root.
-proc model::deck {template path header netlist root} {
+# $ROOT replaced by the project's root and each {from to count} of edits made exactly count times.
+proc model::deck {template path header netlist root {edits {}}} {
     set f [open $template r]
     set lines [split [::read $f] \n]
     close $f
-    set text "[lindex $lines 0]\n.include $header\n.include $netlist\n"
-    append text [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
+    set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
+    foreach edit $edits {
+        lassign $edit from to count
+        set found 0
+        set at 0
+        while {[set at [string first $from $body $at]] >= 0} {
+            incr found
+            incr at [string length $from]
+        }
+        if {$found != $count} {
+            error "deck $template: '$from' found $found times, expected $count"
+        }
+        set body [string map [list $from $to] $body]
+    }
+    set text "[lindex $lines 0]\n.include $header\n.include $netlist\n$body"
     set f [open $path w]
     puts -nonewline $f $text
     close $f

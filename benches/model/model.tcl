@@ -1,6 +1,7 @@
 # Model bench: block simulations at this corner set the channel model's figures; the model (in
 # Icarus) and the transistors (in ngspice) then run the function bench's sequence, and the
-# worst difference of their held values is printed.
+# worst difference of their held values is printed. An argument, in seconds, replaces the last
+# level's 1.5 us track (a record of tracks shorter than the minimum).
 
 set root [pwd]
 source [file join $root benches model figures.tcl]
@@ -23,6 +24,15 @@ wave::guard {
     set corner [model::env SIGNOFF_CORNER]
     set vdd [model::env SIGNOFF_VDD]
     set temp [model::env SIGNOFF_TEMP]
+    set t_last 1.5e-6
+    set edits {}
+    if {[llength $argv] > 0} {
+        set t_last [lindex $argv 0]
+        if {![wave::number $t_last] || $t_last <= 0 || $t_last > 2e-6} {
+            error "last track of $t_last s: expected a time up to 2 us"
+        }
+        lappend edits [list "t0+17*tp+1.5u" "t0+17*tp+$t_last" 2]
+    }
     cd $dir
 
     # BLOCK SIMULATIONS
@@ -55,7 +65,8 @@ wave::guard {
     # THE MODEL on the function sequence
     set tb [file join $root tb alano_model_function.sv]
     set rtl [file join $root model alano_channel.sv]
-    if {[catch {exec iverilog -g2012 -I $dir -Palano_model_function.VDD=$vdd -o model.vvp $tb $rtl 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -I $dir -Palano_model_function.VDD=$vdd \
+            -Palano_model_function.T_LAST=$t_last -o model.vvp $tb $rtl 2>@1} message]} {
         error "iverilog: $message"
     }
     if {[catch {exec vvp -n model.vvp > model_run.log 2>@1} message]} {
@@ -63,7 +74,7 @@ wave::guard {
     }
 
     # THE TRANSISTORS on the same sequence
-    model::deck [file join $root benches function.spice] function.sp $header $netlist $root
+    model::deck [file join $root benches function.spice] function.sp $header $netlist $root $edits
     model::ngspice $dir function
 
     # HELD VALUES

@@ -15,7 +15,7 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.2
 export SETUP_SLACK_MARGIN = 0.5
 
-# FLOORPLAN: about 60 cells and 37 pins
+# FLOORPLAN: about 270 cells and 39 pins, a third of the core filled
 export DIE_AREA  = 0 0 110 110
 export CORE_AREA = 10 10 100 100
 export PLACE_DENSITY = 0.5

@@ -1,7 +1,9 @@
 # ALANO: netlists, co-simulation build, benches and tests
 
 CELLS   := alano_esd alano_buf alano_tsw alano_drv alano_bias
-BENCHES := function pin droop settle offset stab seq supply startup mode drv buf_step
+# The flow bench is not in make sim: the stock flow takes about 1.5 minutes, and `make flow`
+# runs it alone.
+BENCHES := function pin droop settle offset stab seq supply startup mode drv buf_step model logic
 CONFIG  := signoff/alano.toml
 DRAWN   := alano_tsw alano_buf
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -11,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/seq/alano_seq_cosim.vvp
 
-.PHONY: all netlist cosim layout extracted png plots sim droopcheck crossings test tighten s2size signoff clean
+.PHONY: all netlist cosim layout extracted png plots sim flow droopcheck crossings test tighten s2size signoff clean params records modelshort
 
 all: netlist cosim layout extracted
 
@@ -122,6 +124,10 @@ sim: all
 	for b in $(BENCHES); do tail -n +3 build/signoff/alano.sim.$$b/spec/table.md 2>/dev/null; done; \
 	exit $$status
 
+# THE SEQUENCER THROUGH THE STOCK FLOW, into build/flow, as the flow bench runs it
+flow:
+	tclsh flow/alano_seq.tcl
+
 # RECORDS OUTSIDE CI, kept in doc/review.md
 # droopcheck: the floating hold's slope of OUT against the droop bench's forced figures.
 # crossings: each block's shortest bench at the four crossings of the specification's ranges.
@@ -140,6 +146,41 @@ crossings: all
 	@mkdir -p build/sim
 	@status=0; \
 	for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do $(call run_bench,$(RECORDS),$$b,$$c,--samples 0); done; done; \
+	exit $$status
+
+# MODEL PARAMETER SETS from the model bench at each corner, into model/alano_params.svh
+MODEL_CORNERS := tt slow_cold fast_hot
+
+params: all
+	@mkdir -p build/params
+	@for c in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$c > build/params/model.$$c.log 2>&1; \
+	  cp build/signoff/alano.sim.model/spec/model/$$c/alano_params.svh build/params/$$c.svh || \
+	    { echo "the model bench gave no parameter set at $$c (build/params/model.$$c.log)"; exit 1; }; \
+	  tail -n 2 build/params/model.$$c.log | head -n 1; \
+	done
+	tclsh benches/model/params.tcl model/alano_params.svh $(MODEL_CORNERS:%=build/params/%.svh)
+
+# RECORDS ON THE MODEL: a 256-level sweep of held value at 1.8 V and 100 ms holds at 125 C in
+# both modes, with the tt and fast_hot parameter sets; the record goes to doc/records_model.md by hand
+RECORD_SETS := TT FAST_HOT
+
+records: model/alano_params.svh model/alano_channel.sv tb/alano_model_records.sv benches/model/records.tcl
+	@mkdir -p build/records
+	@for s in $(RECORD_SETS); do \
+	  iverilog -g2012 -I model '-DALANO_PARAMS=`ALANO_PARAMS_'$$s -o build/records/$$s.vvp \
+	    tb/alano_model_records.sv model/alano_channel.sv || exit 1; \
+	  (cd build/records && vvp -n $$s.vvp > $$s.log 2>&1 && \
+	    mv records_sweep.dat $$s.sweep.dat && mv records_hold.dat $$s.hold.dat) || exit 1; \
+	  echo "parameter set $$s"; \
+	  tclsh benches/model/records.tcl build/records/$$s.sweep.dat build/records/$$s.hold.dat || exit 1; \
+	done
+
+# MODEL AGAINST TRANSISTORS with the last level tracked for 0.3 us, under the minimum track time
+modelshort: all
+	@mkdir -p build/sim
+	@status=0; \
+	for c in tt fast_hot; do $(call run_bench,$(RECORDS),model_short,$$c,--samples 0); done; \
 	exit $$status
 
 # WHAT CI RUNS after signoff: measurement tests and the leakage known-answer cases

@@ -21,10 +21,10 @@ signoff/pending with its figure.
 | R6 | guard hand-over and power-up forward-bias pin-side junctions | mode bench (project row, at most 300 mV): BOOT edges both ways at 0.1 and vdd-0.1 V, two power-ups, full-scale pin steps | missed: 679 mV at slow_cold and at least 521 mV at every corner (CI, drawn buffer), J2 on the pin steps; 881 mV in the sweep. See "Mode row" below |
 | R7 | seq_leak_ratio: signs can cancel, resolution | seq bench: hold-node current balance in each pass's hold at mid-supply, signed; known-answer cases of pin, droop and seq in `make test`; F8's floating-hold run | seq_leak_ratio met: 3907 (tt, 125 C, CI). The floating-hold slope check is F8 |
 | R8 | CI time | .ci/run prints its run time; `make tighten` reruns pin, droop and seq with tolerances ten times tighter | see the records below |
-| R9 | sequencer counts and BOOT timing | alano_seq: count 0 taken as 1, boot changes one clock after track rises; seq bench | seq_passes met (2). Logic bench with counts 0, 1 and 65535 not built (pending) |
+| R9 | sequencer counts and BOOT timing | alano_seq: count 0 taken as 1, boot changes one clock after track rises; seq bench | seq_passes met (2). Logic bench (tb/alano_seq_tb.sv): failures = 0 (`signoff sim ... logic`, RTL with the model); counts 0, 1 and 65535 crossed for n_track and n_hold, and boot moves only one clock after track rises. Stock flow: 0 violations, setup slack 60.61 ns (slow), hold slack 0.19 ns (fast) (`signoff sim ... flow`) |
 | C1 | S2's wells on FB while MID jumps at the start of track | alano_tsw keeps S2's wells on the rails from S3 off until about 0.55 us after S1 closes (1.04 us at slow_cold); mode bench watches S2's junctions | fixed for the start of track. Full-scale steps during track still forward-bias S2, because the wells follow OUT while MID runs ahead by S2's RC (mode row) |
 | C2 | full-scale pin step forward-biases J3 | mode bench applies full-scale steps in track and in hold; 8.5 pF MIM from PIN to VSS | J2 291 mV and J3 264 mV on the steps at slow_cold with the revision 2 buffer; with revision 3 (slower slew) J2 679 mV (CI). Open |
-| C3 | sequencer counts of 0 or 1 hold in swapped modes | alano_seq waits SETTLE_CYCLES (16) after boot changes before counting n_track | fixed in the RTL; the check of the latched mode in hold at counts 0 and 1 belongs to the logic bench (pending) |
+| C3 | sequencer counts of 0 or 1 hold in swapped modes | alano_seq waits SETTLE_CYCLES (16) after boot changes before counting n_track | fixed in the RTL, and met in the logic bench: in every hold clock the model's latched mode is the pass's own (pass 1 bootstrapped, pass 2 rails-tied), at counts 0 and 1 too, with the tt and fast_hot model figures. The planted fault seq_boot_on_hold (boot set where track falls) swaps the modes and fails 15 cases |
 | C4 | pin buffer phase margin ignores the guards' feedback to PIN | stab bench opens XBP's loop at its own output inside the channel, PIN fed through 10 kOhm | met: pm_pin_track 59.6 deg worst (fast_hot, CI), after the pin MIM and the revision 3 buffer (29.5 deg before) |
 | F1 | buffer's large-signal response through its hand-over | buf_step bench and project row (excursion past the final value, at most 50 mV); mode bench | met: 13.0 mV worst (fast_hot, CI, drawn buffer), 0.06 mV at tt; revision 2 gave 132, 339 and 219 mV at tt, slow_cold and fast_hot |
 | F2 | pin_ratio_mc passed CI's draw by luck | offset_mc, pin_ratio_mc; two more draws (record below) | output buffer sigma 1.63 mV at 0.1 V, fast_hot, over the 1.5 mV aim (pin buffer 1.24). On the schematic buffer offset_mc reads 4.41 mV and pin_ratio_mc 5.85 on CI's draw (mc), and both hold on two more draws; on the drawn buffer offset_mc misses at 5.28 mV (1 of 90 samples, CI) while pin_ratio_mc holds at 6.51 |

@@ -11,11 +11,17 @@ module alano_channel #(
     parameter real V_MID       = 0.9,      // V
     parameter real V_HI        = 1.7,      // V
 
-    // PIN NODE (model bench, pin block AC: PIN at 100 kHz in track)
-    parameter real C_PIN       = 9.1e-12,  // F
-
-    // PIN BUFFER XBP (model bench, offset block DC points: GUARD - PIN on the grid of seven levels
+    // PIN NODE (model bench, pin block AC: PIN at 100 kHz in track, on the grid of seven levels
     // V_LO + j (V_HI - V_LO)/6)
+    parameter real C_PIN_0     = 9.0e-12,  // F
+    parameter real C_PIN_1     = 9.0e-12,  // F
+    parameter real C_PIN_2     = 9.0e-12,  // F
+    parameter real C_PIN_3     = 9.0e-12,  // F
+    parameter real C_PIN_4     = 9.0e-12,  // F
+    parameter real C_PIN_5     = 9.0e-12,  // F
+    parameter real C_PIN_6     = 9.0e-12,  // F
+
+    // PIN BUFFER XBP (model bench, offset block DC points: GUARD - PIN on the grid)
     parameter real VOS_PIN_0   = 0.0,      // V
     parameter real VOS_PIN_1   = 0.0,      // V
     parameter real VOS_PIN_2   = 0.0,      // V
@@ -162,6 +168,10 @@ module alano_channel #(
     return level7(v, VOS_OUT_0, VOS_OUT_1, VOS_OUT_2, VOS_OUT_3, VOS_OUT_4, VOS_OUT_5, VOS_OUT_6);
   endfunction
 
+  function automatic real c_pin(input real v);
+    return level7(v, C_PIN_0, C_PIN_1, C_PIN_2, C_PIN_3, C_PIN_4, C_PIN_5, C_PIN_6);
+  endfunction
+
   // S1+S2 into the hold node
   function automatic real tau_track(input real v);
     return level7(v, R_ON_0, R_ON_1, R_ON_2, R_ON_3, R_ON_4, R_ON_5, R_ON_6) * C_HOLD;
@@ -212,9 +222,9 @@ module alano_channel #(
     now = $realtime * 1.0e-9;
     dt  = now - t_last;
     if (dt > 0.0) begin
-      // pin node: C_PIN dV/dt = (pin - V)/R_SOURCE - I_leak(V)
+      // pin node: C_PIN(V) dV/dt = (pin - V)/R_SOURCE - I_leak(V)
       target = pin_q - R_SOURCE * leak_pin(vpin, boot_held);
-      vpin   = target + (vpin - target) * $exp(-dt / (R_SOURCE * C_PIN));
+      vpin   = target + (vpin - target) * $exp(-dt / (R_SOURCE * c_pin(vpin)));
       ipin   = (pin_q - vpin) / R_SOURCE;
 
       // pin buffer onto GUARD

@@ -3,7 +3,13 @@
 
 `define ALANO_PARAMS_TT #( \
     .C_HOLD(6.50469e-12), \
-    .C_PIN(9.91106e-12), \
+    .C_PIN_0(8.92688e-12), \
+    .C_PIN_1(9.10195e-12), \
+    .C_PIN_2(9.55494e-12), \
+    .C_PIN_3(9.91106e-12), \
+    .C_PIN_4(9.71992e-12), \
+    .C_PIN_5(9.80864e-12), \
+    .C_PIN_6(9.99998e-12), \
     .IPIN_BOOT_A_HI(5.15182e-14), \
     .IPIN_BOOT_A_LO(2.79633e-14), \
     .IPIN_BOOT_A_MID(2.16483e-14), \
@@ -74,7 +80,13 @@
 
 `define ALANO_PARAMS_SLOW_COLD #( \
     .C_HOLD(6.94789e-12), \
-    .C_PIN(1.07328e-11), \
+    .C_PIN_0(9.8683e-12), \
+    .C_PIN_1(1.0134e-11), \
+    .C_PIN_2(1.09889e-11), \
+    .C_PIN_3(1.07328e-11), \
+    .C_PIN_4(1.0768e-11), \
+    .C_PIN_5(1.08909e-11), \
+    .C_PIN_6(1.10965e-11), \
     .IPIN_BOOT_A_HI(2.75991e-14), \
     .IPIN_BOOT_A_LO(1.89407e-14), \
     .IPIN_BOOT_A_MID(1.94189e-14), \
@@ -145,7 +157,13 @@
 
 `define ALANO_PARAMS_FAST_HOT #( \
     .C_HOLD(6.19093e-12), \
-    .C_PIN(9.2335e-12), \
+    .C_PIN_0(8.36069e-12), \
+    .C_PIN_1(7.96408e-12), \
+    .C_PIN_2(8.41141e-12), \
+    .C_PIN_3(9.2335e-12), \
+    .C_PIN_4(8.90354e-12), \
+    .C_PIN_5(8.81535e-12), \
+    .C_PIN_6(8.9888e-12), \
     .IPIN_BOOT_A_HI(9.3888e-14), \
     .IPIN_BOOT_A_LO(4.66247e-14), \
     .IPIN_BOOT_A_MID(2.32562e-14), \

@@ -10,7 +10,7 @@ proc offset_text {levels} {
     set text ""
     set j 0
     foreach level $levels {
-        append text "offset $level [expr {-0.0015 + 0.0001 * $j}] [expr {0.0007 - 0.0002 * $j}] [expr {1300 + 50 * $j}]\n"
+        append text "offset $level [expr {-0.0015 + 0.0001 * $j}] [expr {0.0007 - 0.0002 * $j}] [expr {1300 + 50 * $j}] [expr {8e-12 + 1e-13 * $j}]\n"
         incr j
     }
     return $text
@@ -22,7 +22,7 @@ set f [model::offsets [file join $dir good.dat] 1.8]
 test::record model_offsets_known [expr {[near [dict get $f VOS_PIN_0] -0.0015 1e-9] &&
     [near [dict get $f VOS_OUT_0] 0.0007 1e-9] && [near [dict get $f VOS_PIN_6] -0.0009 1e-9] &&
     [near [dict get $f VOS_OUT_6] -0.0005 1e-9] && [near [dict get $f R_ON_3] 1450 1e-9] &&
-    [dict size $f] == 21}] $f
+    [near [dict get $f C_PIN_5] 8.5e-12 1e-9] && [dict size $f] == 28}] $f
 test::write $dir swapped.dat [offset_text [lreverse $grid]]
 test::record model_offsets_out_of_order [catch {model::offsets [file join $dir swapped.dat] 1.8}] "levels out of order accepted"
 test::write $dir short.dat [offset_text [lrange $grid 0 5]]
@@ -30,16 +30,18 @@ test::record model_offsets_missing_level [catch {model::offsets [file join $dir 
 test::write $dir garbled.dat [string map {"offset 0.9 " "offset 0.9 nan "} [offset_text $grid]]
 test::record model_offsets_garbled [catch {model::offsets [file join $dir garbled.dat] 1.8}] "nan accepted"
 test::write $dir volts.dat [string map {"offset 0.9 " "offset 0.9 -0.3 1 "} [offset_text $grid]]
+test::write $dir farads.dat [string map {"e-12\n" "\n"} [offset_text $grid]]
+test::record model_offsets_cpin_unit [catch {model::offsets [file join $dir farads.dat] 1.8}] "8 F of pin capacitance accepted"
 test::record model_offsets_not_an_offset [catch {model::offsets [file join $dir volts.dat] 1.8}] "0.3 V offset accepted"
 test::record model_offsets_no_file [catch {model::offsets [file join $dir none.dat] 1.8}] "missing file accepted"
 
 # CAPACITANCE
 set dir [test::folder model_caps]
-test::write $dir good.dat "cap 9.2e-12 6.2e-12\n"
+test::write $dir good.dat "cap 6.2e-12\n"
 set f [model::caps [file join $dir good.dat]]
-test::record model_caps_known [expr {[near [dict get $f C_PIN] 9.2e-12 1e-9] && [near [dict get $f C_HOLD] 6.2e-12 1e-9]}] $f
-test::write $dir farads.dat "cap 9.2 6.2e-12\n"
-test::record model_caps_unit [catch {model::caps [file join $dir farads.dat]}] "9.2 F accepted"
+test::record model_caps_known [near [dict get $f C_HOLD] 6.2e-12 1e-9] $f
+test::write $dir farads.dat "cap 6.2\n"
+test::record model_caps_unit [catch {model::caps [file join $dir farads.dat]}] "6.2 F accepted"
 test::write $dir empty.dat "\n"
 test::record model_caps_empty [catch {model::caps [file join $dir empty.dat]}] "empty file accepted"
 

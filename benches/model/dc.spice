@@ -1,4 +1,4 @@
-alano model bench, DC block points: buffer offsets, pin current and hold leakage at three levels, pin and hold capacitance
+alano model bench, DC block points: buffer offsets, on-resistance and pin capacitance over a grid, pin current and hold leakage at three levels, hold capacitance
 .option gmin=1e-15 abstol=1e-15 reltol=1e-5
 
 * 1e-12 S of gmin across each junction would add about 1 pA at 1 V: see the leakage notes.
@@ -82,7 +82,8 @@ set lg5 = "$&tmp"
 shell rm -f model_offset.dat model_leak.dat model_cap.dat model_ac.dat
 
 * OFFSETS IN TRACK over the grid, bootstrapped, at the corner's temperature: GUARD - PIN and
-* OUT - HOLD; then S1+S2's on-resistance from 1 mV across them
+* OUT - HOLD; then S1+S2's on-resistance from 1 mV across them, and the pin node's capacitance
+* at 100 kHz
 foreach lev 0.1 $lg1 $lg2 $lmid $lg4 $lg5 $lhigh
   alter vsrc dc = $lev
   alter vin dc = $lev
@@ -97,20 +98,23 @@ foreach lev 0.1 $lg1 $lg2 $lmid $lg4 $lg5 $lhigh
   let vplus = $lev + 1e-3
   alter vhold dc = $&vplus
   op
-  let ron = 1e-3 / (-i(vhold) - $ion)
-  echo "offset $lev $vosp $voso $&ron" >> model_offset.dat
+  let tmp = 1e-3 / (-i(vhold) - $ion)
+  set ron = "$&tmp"
+  alter vhold dc = $lev
+  alter vsrc ac = 1
+  ac lin 1 100k 100k
+  let cpin = real(imag(-i(vsrc) / v(pin)) / (2 * pi * 1e5))
+  alter vsrc ac = 0
+  echo "offset $lev $vosp $voso $ron $&cpin" >> model_offset.dat
 end
 
-* SMALL SIGNAL at vdd/2 in track: the pin node's capacitance at 100 kHz, and each buffer's
-* closed-loop response with its load (GUARD over PIN, OUT over HOLD)
+* BUFFERS' CLOSED-LOOP RESPONSE at vdd/2 in track, each with its load: GUARD over PIN, OUT over HOLD
 alter vsrc dc = $lmid
 alter vin dc = $lmid
 alter vhold dc = $lmid
 alter vsrc ac = 1
 alter vhold ac = 1
 ac dec 20 100k 1g
-let tmp = real(imag(-i(vsrc)[0] / v(pin)[0]) / (2 * pi * frequency[0]))
-set cpin = "$&tmp"
 let gain_pin = mag(v(guard) / v(pin))
 let gain_out = mag(v(out) / v(hold))
 wrdata model_ac.dat gain_pin gain_out
@@ -123,7 +127,7 @@ ac lin 1 100k 100k
 let tmp = real(imag(-i(vhold) / v(hold)) / (2 * pi * 1e5))
 set chold = "$&tmp"
 alter vhold ac = 0
-echo "cap $cpin $chold" >> model_cap.dat
+echo "cap $chold" >> model_cap.dat
 
 * LEAKAGE at 27 C and 125 C: current into the pin and out of HOLD, bootstrapped hold (mode 1)
 * and rails-tied hold (mode 0)

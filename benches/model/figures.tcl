@@ -76,20 +76,24 @@ proc model::check_level {what got want} {
     }
 }
 
-# OFFSETS AND ON-RESISTANCE: "offset level guard-pin out-hold ron", the seven grid levels in order
+# GRID POINTS: "offset level guard-pin out-hold ron cpin", the seven grid levels in order
 proc model::offsets {path vdd} {
-    set rows [table::read $path {offset} 5]
+    set rows [table::read $path {offset} 6]
     if {[llength $rows] != 7} {
         error "expected 7 offset points, found [llength $rows]"
     }
     set figures {}
     set j 0
     foreach row $rows want [model::grid_values $vdd] {
-        lassign $row - level pin out ron
+        lassign $row - level pin out ron cpin
         model::check_level "offset point $j" $level $want
         if {$ron < 10 || $ron > 1e6} {
             error "offset point $j: $ron Ohm is not a switch's on-resistance"
         }
+        if {$cpin < 1e-12 || $cpin > 1e-10} {
+            error "offset point $j: $cpin F is not the pin's capacitance"
+        }
+        dict set figures C_PIN_$j $cpin
         foreach value [list $pin $out] {
             if {abs($value) > 0.1} {
                 error "offset point $j: $value V is not a buffer offset"
@@ -103,19 +107,17 @@ proc model::offsets {path vdd} {
     return $figures
 }
 
-# CAPACITANCE: "cap pin hold", in F
+# HOLD CAPACITANCE: "cap hold", in F
 proc model::caps {path} {
-    set rows [table::read $path {cap} 3]
+    set rows [table::read $path {cap} 2]
     if {[llength $rows] != 1} {
         error "expected 1 capacitance row, found [llength $rows]"
     }
-    lassign [lindex $rows 0] - cpin chold
-    foreach {name value} [list pin $cpin hold $chold] {
-        if {$value < 1e-12 || $value > 1e-10} {
-            error "$name capacitance $value F is not the channel's"
-        }
+    lassign [lindex $rows 0] - chold
+    if {$chold < 1e-12 || $chold > 1e-10} {
+        error "hold capacitance $chold F is not the channel's"
     }
-    return [dict create C_PIN $cpin C_HOLD $chold]
+    return [dict create C_HOLD $chold]
 }
 
 # BUFFERS' CLOSED-LOOP RESPONSE: frequency, gain_pin, gain_out (magnitudes). The time constant

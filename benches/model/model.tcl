@@ -96,5 +96,5 @@ wave::guard {
     }
     wave::figure t_well_us [expr {1e6 * [dict get $figures T_WELL]}]
     wave::figure c_hold_pf [expr {1e12 * [dict get $figures C_HOLD]}]
-    wave::figure c_pin_pf [expr {1e12 * [dict get $figures C_PIN]}]
+    wave::figure c_pin_mid_pf [expr {1e12 * [dict get $figures C_PIN_3]}]
 }

@@ -252,3 +252,8 @@ Fix: offsets, S1+S2's on-resistance and the bootstrapped pedestal on a grid of s
 Seen: first DC deck of the model bench: the pin capacitance printed empty, and "bad type given for option temp" on the leakage points.
 Cause: ngspice drops vectors made by let when the next analysis makes a new plot, and a loop variable named temp collides with the temperature option.
 Fix: each figure is kept in a control variable (set) before the next analysis, and the loop variable is named celsius; the log check fails the bench on any ngspice error line.
+
+## Model settled too slowly on short tracks
+Seen: model bench with the last level tracked for 0.3 us (`make modelshort`): held values 5.02 mV (tt) and 4.10 mV (fast_hot) from the transistors.
+Cause: the model took one pin capacitance, measured at vdd/2, but the pin's capacitance falls from 9.23 pF at vdd/2 to 7.96 pF at 0.4 V (fast_hot), so near 0.1 V its time constant was 15% long.
+Fix: the pin capacitance is measured on the grid of seven levels and the model's pin node follows it; 1.61 mV (tt) and 0.71 mV (fast_hot) on 0.3 us tracks, unchanged on tracks of 1.5 us or more.

@@ -47,6 +47,41 @@ rails-tied holds fall to 0 V. That part of the record is not trusted below 0.1 V
 model's leakage is characterised from 0.1 V to vdd - 0.1 V and held flat outside it, so the fall
 toward VSS is an extrapolation.
 
+## Agreement at the crossings
+
+The model bench also ran once at the four crossings of the specification's ranges that
+`make crossings` uses (`signoff sim benches/records.toml model --corner NAME --samples 0`, the
+model's figures made at each crossing). model_held, worst held-value difference between model
+and transistors:
+
+| crossing | held_err_mv |
+|---|---|
+| ss, 1.98 V, -40 C | 0.155 |
+| ff, 1.62 V, 125 C | 0.293 |
+| ff, 1.98 V, -40 C, res and cap high | 0.187 |
+| ss, 1.62 V, 125 C, res and cap low | 0.206 |
+
+## Tracks shorter than the minimum
+
+A bootstrapped track shorter than T_WELL (S2's wells reach FB 0.62 us after TRACK rises at tt,
+0.75 us at slow_cold, 0.64 us at fast_hot) ends with S2's wells still on the rails, and the model
+then applies the short-track pedestal of its hold block transient (-1.58 mV at 0.1 V at tt,
+-1.79 mV at fast_hot) in place of the ordinary one. `make modelshort` runs the model bench's
+comparison with the last level (a 0.22 V step down to 0.1 V) tracked for 0.3 us instead of 1.5 us,
+so that level is both under-settled and kicked:
+
+| run | held_err_mv, model against transistors | transistors' worst held - pin |
+|---|---|---|
+| tt, 0.3 us | 1.61 | 6.96 mV |
+| fast_hot, 0.3 us | 0.71 | 4.26 mV |
+
+A first model with one pin capacitance, taken at vdd/2, gave 5.02 and 4.10 mV here. The
+pin's capacitance runs from 7.96 pF at 0.4 V to 9.23 pF at vdd/2 (fast_hot), so its time
+constant near 0.1 V was 15% long, which after 3.5 time constants is a few millivolts. The model
+now carries the pin capacitance on its grid of levels. The 1.6 mV left at tt is in the settling
+of a sample that is still 7 mV from its level; the 1 mV row applies to tracks of at least the
+minimum, where both agree within 0.4 mV.
+
 ## Not covered
 
 The model keeps the offsets and pedestal of the characterising temperature when TEMP_C is

@@ -267,3 +267,8 @@ Fix: SYNTH_HDL_FRONTEND = slang in flow/config.mk.
 Seen: first routed run: 56 hold endpoints, worst -1.22 ns (removal at boot's reset pin), and RSZ-0060 after 102 buffers.
 Cause: the 0.5 ns clock uncertainty applied to hold as well as setup, and the inputs (rst_n too) had a minimum delay of 0 ns, so a reset released on the clock edge missed removal.
 Fix: hold uncertainty 0.1 ns, and the tester's inputs are constrained to hold 5 ns after its edge; 4 hold buffers, worst hold slack 0.19 ns at the fast corner.
+
+## Model settled too slowly on short tracks
+Seen: model bench with the last level tracked for 0.3 us (`make modelshort`): held values 5.02 mV (tt) and 4.10 mV (fast_hot) from the transistors.
+Cause: the model took one pin capacitance, measured at vdd/2, but the pin's capacitance falls from 9.23 pF at vdd/2 to 7.96 pF at 0.4 V (fast_hot), so near 0.1 V its time constant was 15% long.
+Fix: the pin capacitance is measured on the grid of seven levels and the model's pin node follows it; 1.61 mV (tt) and 0.71 mV (fast_hot) on 0.3 us tracks, unchanged on tracks of 1.5 us or more.

@@ -33,8 +33,9 @@ Rtrack track_src track 1k
 
 * MINIMUM TRACK: the last level (the step down to 0.1 V) gets 1.5 us of track, the stated
 * minimum; S2's wells reach FB about 1.05 us after TRACK rises at slow_cold.
-Vshort track_src track_pulse PWL(0 0 {t0+17*tp+1.5u} 0 {t0+17*tp+1.5u+2n} {-vdd} {t0+17*tp+2u+10n} {-vdd}
-+ {t0+17*tp+2u+12n} 0)
+* It returns to 0 on the pulse's own falling edge, so that TRACK never goes below VSS.
+Vshort track_src track_pulse PWL(0 0 {t0+17*tp+1.5u} 0 {t0+17*tp+1.5u+2n} {-vdd} {t0+17*tp+2u} {-vdd}
++ {t0+17*tp+2u+2n} 0)
 Vboot boot_src 0 PWL(0 0 2u 0 2.002u {vdd})
 Rboot boot_src boot 1k
 

@@ -26,7 +26,11 @@ channel runs from 1.62 to 1.98 V and -40 to 125 C.
 | alano_drv | xschem/alano_drv.sch | switch drivers, BOOT latch, slow guard TG drive held until START, break-before-make rail-tie and well-control signals |
 | alano_bias | xschem/alano_bias.sch | constant-gm bias on res_high_po with start-up and START |
 | alano_channel | spice/alano_channel.spice | the top level, hand-written, with the estimate of the vertical PNP under J3 |
-| alano_seq | rtl/alano_seq.sv | production test sequencer: a bootstrapped pass, then a rails-tied pass |
+| alano_seq | rtl/alano_seq.sv, flow/alano_seq.tcl | production test sequencer: a bootstrapped pass, then a rails-tied pass; through the stock OpenROAD flow on sky130_fd_sc_hd |
+| alano_channel (model) | model/alano_channel.sv, model/alano_params.svh | real-number SystemVerilog model of the channel for chip simulations, with parameter sets at tt, slow_cold and fast_hot |
+
+The datasheet is doc/datasheet.md: pins, modes, operating conditions, the electrical table
+over the corners, the sequencer's timing, what the simulation leaves out, and the curves.
 
 The minimum track time is 1.5 us: S2's wells reach FB about 1.05 us after TRACK rises at
 slow_cold. The pin is specified for a source of 10 kOhm.
@@ -67,12 +71,19 @@ CI, are in doc/review.md.
 | drv_order, break-before-make gap (project row) | >= 2 ns | 6.16 ns | fast_hot | met |
 | buf_step, follower excursion past its final value (project row) | <= 50 mV | 13.0 mV | fast_hot | met |
 | tsw_leak, drawn T-switch hold leakage (signoff/alano_tsw.toml) | <= 8.9 pA | 3.04 pA | fast_hot, 125 C | met |
-| model_held, logic_bench, flow_* | | not built | | pending |
+| model_held, the model's held value against the transistors | <= 1 mV | 0.393 mV | fast_hot | met |
+| logic_bench, sequencer bench and reset test | 0 failures | 0 | Icarus | met |
+| flow_violations, stock OpenROAD flow | 0 | 0 | routed | met |
+| flow_setup_slack, slow and fast Liberty, 5% derate | >= 0 ns | 60.61 ns | slow | met |
+| flow_hold_slack | >= 0 ns | 0.19 ns | fast | met |
 
 alano_buf and alano_tsw are DRC-clean (KLayout and Magic) and match their schematics under
-netgen; their configurations end with SIGNOFF PASS. Two planted faults are caught: a
-start-up device's drain labelled on the wrong net in alano_bias (startup rows), and S2's body
-on VSS in the T-switch's layout script (LVS, and the tsw_leak row).
+netgen; their configurations end with SIGNOFF PASS. Four planted faults are caught: a
+start-up device's drain labelled on the wrong net in alano_bias (startup rows); S2's body
+on VSS in the T-switch's layout script (LVS, and the tsw_leak row); the hold node's route
+load typed as 5 pF instead of 5 fF in the top level, which the model's block simulations do
+not see (model_held); and the sequencer setting boot where track falls, so that each pass
+holds in the mode of the pass before it (logic_bench).
 
 | drawn block | area | plot |
 |---|---|---|
@@ -92,10 +103,20 @@ Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everythi
 failed is listed in signoff/pending.
 
 Other targets: `make layout` (the two drawn blocks' GDS under build/gds), `make png` (the
-layout plots in doc/), `make droopcheck` (a floating hold against the droop bench's forced
+layout plots in doc/), `make plots` (the datasheet's curves), `make flow` (the sequencer
+through the stock flow, into build/flow), `make params` (the model's parameter sets from the
+model bench at three corners), `make records` (a 256-level linearity sweep and 100 ms holds
+on the model, recorded in doc/records_model.md), `make modelshort` (model against transistors
+on a track shorter than the minimum), `make droopcheck` (a floating hold against the droop bench's forced
 figure), `make crossings` (each block's bench at four crossings of the specification's
 ranges), `make s2size` (the S2 feasibility deck), `make tighten` (the leakage benches with
 tolerances ten times tighter). Their records are in doc/review.md.
+
+`make plots` runs the plot decks in benches/plots/ and the stab and offset benches (30
+mismatch samples at tt), two simulations at a time, in about 12 minutes. It draws with
+matplotlib from PyPI, which it installs into a virtual environment under build/venv
+(`python3 -m venv`, then `pip install matplotlib`); nothing else is installed. The stock
+flow needs OpenROAD-flow-scripts under $FLOW_HOME, as installed on the design machines.
 
 Simulated gate current is zero because the kit has gate tunnelling off (igcmod = igbmod = 0);
 every input and pin current in this project excludes it.

@@ -14,8 +14,8 @@ model.
 ## Linearity of the held value
 
 The sweep has 256 pin levels from 0.1 V to 1.7 V at vdd = 1.8 V, bootstrapped, 2 us of track
-each, with the held value read 0.9 us into a 1 us hold, at the set's own temperature. We fit a
-least-squares line of held value against pin. INL is the largest departure of a held value from
+each, with the held value read 0.9 us into a 1 us hold, at the set's own temperature. A
+least-squares line of held value against pin is fitted. INL is the largest departure of a held value from
 that line, and DNL the largest departure of a step of held value from its step of pin.
 
 | parameter set | gain | offset | INL | DNL | worst held - pin |

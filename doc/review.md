@@ -55,7 +55,7 @@ Runs with the revision 2 buffer:
 | 65 x 65 um (8.5 pF) | 291 mV | 53.9 deg |
 | 70 x 70 um (9.8 pF) | mode transient stopped at slow_cold ("timestep too small" on GU) | not run |
 
-We chose 65 x 65 um. Settle stays far inside its row (0.074 uV at slow_cold after 2 us). A
+65 x 65 um was chosen. Settle stays far inside its row (0.074 uV at slow_cold after 2 us). A
 larger capacitor would need about 30 pF to keep the pin under the revision 3 buffer's slew,
 which costs settle (a 300 ns time constant leaves about 1.7 mV after 2 us).
 

@@ -89,9 +89,12 @@ run every corner's process and supply at that temperature.
 
 ## Electrical characteristics
 
-All figures come from the CI run of commit cc4b7ce on a clean clone: `signoff run
+The transistor figures come from the CI run of commit cc4b7ce on a clean clone: `signoff run
 signoff/alano.toml` for the channel rows, and `signoff run signoff/alano_buf.toml` and
-`signoff run signoff/alano_tsw.toml` for the block rows. The channel benches simulate the
+`signoff run signoff/alano_tsw.toml` for the block rows. The circuits have not changed since.
+The model_held, logic_bench and flow rows come from `signoff sim signoff/alano.toml model
+--corner tt,slow_cold,fast_hot`, `signoff sim signoff/alano.toml logic` and `signoff sim
+signoff/alano.toml flow`; model_held compares the model with the channel netlist below. The channel benches simulate the
 schematic of alano_esd, alano_drv and alano_bias with estimated wire loads, and the extracted
 layout (capacitance only) of alano_buf and alano_tsw; this is "channel" in the last column.
 "block" is a block bench of a schematic block (alano_bias with both buffers as loads,
@@ -125,11 +128,11 @@ or the project's where the row says so.
 | supply | supply current, worst of track and hold | tt, 1.8 V, 27 C, transient | | 289 | | <= 350 | uA | met | channel |
 | startup_time | bias within 10% of settled after the supply ramp | 1 us and 100 us ramps | 0.0503 | 0.134 | 0.313 | <= 50 | us | met | block |
 | startup_current | settled bias current | after the ramps | 6.84 | 9.78 | 14.7 | >= 0.1 | uA | met | block |
-| model_held | model's held value against the transistors, worst level | every corner | | (to be filled from the final CI run) | | <= 1 | mV | | model |
-| logic_bench | sequencer bench failures and reset test | Icarus, counts 0, 1, 65535 | | (to be filled from the final CI run) | | <= 0 | failures | | logic |
-| flow_violations | routing and DRC violations | stock OpenROAD flow, sky130_fd_sc_hd | | (to be filled from the final CI run) | | <= 0 | violations | | layout of the logic |
-| flow_setup_slack | worst setup slack | slow and fast corners, 5% derate | | (to be filled from the final CI run) | | >= 0 | ns | | layout of the logic |
-| flow_hold_slack | worst hold slack | slow and fast corners, 5% derate | | (to be filled from the final CI run) | | >= 0 | ns | | layout of the logic |
+| model_held | model's held value against the transistors, worst level | function sequence, every corner | 0.087 | 0.177 | 0.393 | <= 1 | mV | met | model against channel |
+| logic_bench | sequencer bench failures and reset test | Icarus, counts 0, 1, 65535 crossed, with the model | | 0 | | <= 0 | failures | met | RTL with the model |
+| flow_violations | routing DRC and antenna violations | stock OpenROAD flow, sky130_fd_sc_hd | | 0 | | <= 0 | violations | met | routed logic |
+| flow_setup_slack | worst setup slack | slow and fast Liberty, 5% derate, 10 MHz | | 60.61 (slow) | | >= 0 | ns | met | routed logic |
+| flow_hold_slack | worst hold slack | slow and fast Liberty, 5% derate | | 0.19 (fast) | | >= 0 | ns | met | routed logic |
 | mode (project) | worst forward bias of a pin-side or S2 junction | BOOT edges, power-up, full-scale pin steps, 0.1 V and VDD-0.1 V | 521 | 632 | 679 | <= 300 | mV | missed at slow_cold (best 623) | channel |
 | drv_order (project) | smallest gap between a finished break and its make | BOOT edges, into hold and into track | 6.16 | 6.83 | 11.7 | >= 2 | ns | met | block |
 | buf_step (project) | follower excursion past its final value | alano_buf into 2 pF, input through 1 kOhm, steps and a ramp | 0.0601 | 0.0601 | 13.0 | <= 50 | mV | met | extracted |

@@ -38,7 +38,7 @@ slow_cold. The pin is specified for a source of 10 kOhm.
 ## Results
 
 All figures come from one `signoff run` of .ci/run on a clean clone (the whole .ci/run takes
-about 25 minutes on 8 cores). They are from the schematic with alano_buf and alano_tsw drawn and extracted
+about 28 minutes on 8 cores). They are from the schematic with alano_buf and alano_tsw drawn and extracted
 (capacitance only); alano_esd, alano_drv and alano_bias are schematics with estimated wire
 loads. Each row holds at tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C)
 unless the row names fewer, and the table gives the worst corner. Every missed row stands in
@@ -67,7 +67,7 @@ CI, are in doc/review.md.
 | supply | <= 350 uA | 289 uA | tt | met |
 | startup_time | <= 50 us | 0.31 us | slow_cold | met |
 | startup_current | >= 0.1 uA | 6.84 uA | slow_cold | met |
-| mode, forward bias of pin-side and S2 junctions (project row) | <= 300 mV | 679 mV | slow_cold | missed |
+| mode, forward bias of pin-side and S2 junctions (project row) | <= 300 mV | 679 mV | slow_cold | missed; three attempts recorded as out of reach (doc/attempts/) |
 | drv_order, break-before-make gap (project row) | >= 2 ns | 6.16 ns | fast_hot | met |
 | buf_step, follower excursion past its final value (project row) | <= 50 mV | 13.0 mV | fast_hot | met |
 | tsw_leak, drawn T-switch hold leakage (signoff/alano_tsw.toml) | <= 8.9 pA | 3.04 pA | fast_hot, 125 C | met |

@@ -305,25 +305,10 @@ proc model::svh_set {macro figures} {
     return "`define $macro #( \\\n[join $items ", \\\n"])\n"
 }
 
-# HELD VALUES on the function bench's sequence: OUT 0.1 us before each of the last 18 holds
-# ends, as benches/post/function.tcl samples them. Returns a list of {time out pin}.
+# HELD VALUES on the function bench's sequence, sampled as benches/post/function.tcl samples
+# them (wave::held_samples). Returns a list of {time out pin}.
 proc model::held {data} {
-    set t [wave::column $data time]
-    set vdd [lindex [wave::column $data v(vdd)] end]
-    set track [wave::column $data v(track)]
-    set pin [wave::column $data v(pin)]
-    set out [wave::column $data v(out)]
-    set holds [wave::low_phases $t $track [expr {$vdd / 2}]]
-    if {[llength $holds] < 18} {
-        error "expected 18 hold phases, found [llength $holds]"
-    }
-    set held {}
-    foreach phase [lrange $holds end-17 end] {
-        lassign $phase t0 t1
-        set ts [expr {$t1 - 0.1e-6}]
-        lappend held [list $ts [wave::at $t $out $ts] [wave::at $t $pin $ts]]
-    }
-    return $held
+    return [wave::held_samples $data]
 }
 
 # Worst |model - transistors| of the held values, the two records' holds matched in order

@@ -194,6 +194,28 @@ proc wave::high_phases {xs ys level} {
     return [wave::phases $xs $ys $level rise]
 }
 
+# HELD VALUES of the function bench's sequence: OUT and PIN 0.1 us before each of the last
+# 18 holds ends (the power-up hold ahead of the first level is not a sample). Returns a list
+# of {time out pin}.
+proc wave::held_samples {data} {
+    set t [wave::column $data time]
+    set vdd [lindex [wave::column $data v(vdd)] end]
+    set track [wave::column $data v(track)]
+    set pin [wave::column $data v(pin)]
+    set out [wave::column $data v(out)]
+    set holds [wave::low_phases $t $track [expr {$vdd / 2}]]
+    if {[llength $holds] < 18} {
+        error "expected 18 hold phases, found [llength $holds]"
+    }
+    set held {}
+    foreach phase [lrange $holds end-17 end] {
+        lassign $phase t0 t1
+        set ts [expr {$t1 - 0.1e-6}]
+        lappend held [list $ts [wave::at $t $out $ts] [wave::at $t $pin $ts]]
+    }
+    return $held
+}
+
 # REPORT
 proc wave::figure {name value} {
     if {![wave::number $value]} {

@@ -4,17 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {alano_buf: rail-to-rail unity-gain buffer (XBP pin buffer, XBO output buffer). Ports INP INN OUT IBIAS VDD VSS; unity gain by INN=OUT above.
+T {alano_buf (revision 4): rail-to-rail unity-gain buffer (XBP pin buffer, XBO output buffer). Ports INP INN OUT IBIAS VDD VSS; unity gain by INN=OUT above.
 nfet/pfet_01v8_lvt input pairs with current spill-over (switch MSW, hand-over vref from the PMOS replica MR1 + RR: VDD - Vsg,p - Vdsat - margin),
-folded-cascode summing stage with floating current source (MFP, MFN), Monticelli class-AB output (MAP, MAN floating control), cascoded Miller CC1, CC2.
+folded-cascode summing stage with floating current source (MFP, MFN), Monticelli class-AB output (MAP, MAN floating control) with standard-Vt devices MPO2, MNO2 beside the outputs for the range ends, cascoded Miller CC1, CC2.
 IBIAS: the bias block sinks 10 uA (tt) out of the diode MB0; every current here is a mirror of it (tail 25, fold tops 15 + I_sw/2 each, stacks 2.5 each, bleed 0.6).
 Class-AB loop, floating sources and cascodes are lvt. Current sources and mirrors are standard Vt (pfet Avt 5.9, nfet 3.4 mV.um against lvt pfet 13.9).
 Junction areas: every MOS keeps the symbol's ad/as/pd/ps (0.29 um diffusion per finger side, from W and nf).} -1400 -2000 0 0 0.3 0.3 {}
-T {Stack table (rev 3), ss, 1.62 V, -40 C, IBIAS 6.8 uA (headroom left = Vds - Vdsat in mV, from a block operating point of the buffer alone, biased by alano_bias):
-input 0.10 V  PMOS pair only: MPT +624 | MP1 +613 | MPF2 +37 (tightest) | MPS2 +112 | MP6 +613 | MFP +26 | MN4 +21 | MN6 +364 | MNO +46 | MNT off, in triode (ntail on VSS)
-input 0.81 V  NMOS pair only: MPT +187 | MSW +489 | MN1 +1190 | MNT +51 | MPF2 +46 | MPS2 +29 | MP6 +646 | MN4 +80 | MN6 +361 | MAP +118, MAN +83
-input 1.52 V  MN1 +564 | MNT +654 | MPF2 +53 | MPS2 +36 | MAN +8 | MAP +54 | MPO -131 (output in triode at the rail, as rev 1 and 2)
-AB stacks: MNAB +35 | MPAB +177. Rev 3: the summing current is 15 uA in both pair regions; MN3/MN4 carry 15 + I_p/2 (18.6 uA here).} -1400 -1620 0 0 0.25 0.25 {}
+T {Stack table (rev 4), headroom left = Vds - Vdsat in mV, from a block operating point of the buffer alone as a follower into 2 pF, biased by alano_bias (schematic):
+ss, 1.62 V, -40 C  input 0.10 V  PMOS pair only: MP1 +629 | MPF1 +38 | MN3 +18 (tightest) | MN4 +17 | MFP +56 | MNAB +48 | MNO +50 | MNT off, in triode (ntail on VSS)
+                   input 0.81 V  NMOS pair only: MNT +52 | MPF1 +44 | MPS1 +45 | MN3 +70 | MAN +102 | MPO +646
+                   input 1.52 V  MN1 +567 | MPF1 +48 | MPS1 +49 | MAN +30 | MN3 +78 | MPO -120 (in triode at the rail: MPO2 carries the output, see beside it)
+ff, 1.98 V, 125 C  input 0.10 V  MP2 +30 | MP1 +34 | MN4 +24 | MN3 +28 | MP5 +26 | MN6 +61 | MPF1 +91 | MNO -8 (4 kT/q exceeds 0.1 V: MNO2 takes over)
+                   input 1.88 V  MN6 +34 | MP5 +43 | MPS1 +71 | MPF1 +98 | MN3 +116 | MPO -382, MPO2 +19
+Rev 4: the summing current is 15 uA in both pair regions; MN3/MN4 carry 15 + I_p/2 (39 uA at fast_hot, 0.1 V).} -1400 -1620 0 0 0.25 0.25 {}
 T {Wire loads: drawn (layout/alano_buf.tcl); the channel simulates the layout's extraction, so no estimated wire load is left here.} -1400 -1100 0 0 0.25 0.25 {}
 C {ipin.sym} -1300 -800 0 0 {name=p1 lab=INP}
 C {ipin.sym} -1300 -750 0 0 {name=p2 lab=INN}
@@ -99,29 +101,30 @@ T {Vdsat + margin ~0.3 V at 2.5 uA;
 constant-gm bias: I*R tracks Vov
 so vref stays inside the overlap} 3140 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -800 0 0 {name=MBP1 L=1 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -800 0 0 {name=MBP1 L=1 W=1.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 -830 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 3580 -800 0 0 {name=l37 lab=ap}
 C {lab_pin.sym} 3620 -770 0 1 {name=l38 lab=ap}
 C {lab_pin.sym} 3620 -800 0 1 {name=l39 lab=VDD}
-T {replica of MPO (1:12, same L):
-sets Iq 30 uA with MBP2/MAP} 3540 -740 0 0 0.2 0.2 {}
+T {replica of MPO (1:10, same L):
+sets MPO at 37 uA (tt, mid) with MBP2/MAP; rev 4
+1:10 (was 1:12) for supply with MNO2 beside MNO} 3540 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -800 0 0 {name=MBPC L=0.5 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -800 0 0 {name=MBPC L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4020 -830 0 1 {name=l40 lab=sbpc}
 C {lab_pin.sym} 3980 -800 0 0 {name=l41 lab=vbpc}
 C {lab_pin.sym} 4020 -770 0 1 {name=l42 lab=vbpc}
 C {lab_pin.sym} 4020 -800 0 1 {name=l43 lab=VDD}
-T {rev 3: MP5/MP6 at near their density (2.5 uA in
-6 um against 12 uA in 28 um) under RBPC's 0.22 V, so
-the fold tops keep 0.16-0.3 V at every corner} 3940 -740 0 0 0.2 0.2 {}
+T {replica of MP5/MP6 at their density (2.5 uA in
+12/1 against 20 uA in 56/1) under RBPC 0.22 V,
+so the fold tops keep 38-100 mV at every corner} 3940 -740 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 -800 0 0 {name=MPO L=1 W=18 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4420 -830 0 1 {name=l44 lab=VDD}
 C {lab_pin.sym} 4380 -800 0 0 {name=l45 lab=gp}
 C {lab_pin.sym} 4420 -770 0 1 {name=l46 lab=OUT}
 C {lab_pin.sym} 4420 -800 0 1 {name=l47 lab=VDD}
-T {output PMOS, Iq 30 uA (tt, mid): gm for the
+T {output PMOS, 37 uA (tt, mid): gm for the
 2.3 pF pole; L=1 keeps Vsg above Vsd(MPF2)
 + Vdsat(MP6) at fast_hot} 4340 -740 0 0 0.2 0.2 {}
 
@@ -151,15 +154,16 @@ T {spill-over switch: W/L 40 takes the whole
 tail within ~0.1 V above vref; well on ptail
 like the pair so the hand-over is at vref} 740 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -450 0 0 {name=MP5 L=0.5 W=28 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -450 0 0 {name=MP5 L=1 W=56 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -480 0 1 {name=l60 lab=fl}
 C {lab_pin.sym} 1180 -450 0 0 {name=l61 lab=vbpc}
 C {lab_pin.sym} 1220 -420 0 1 {name=l62 lab=xl}
 C {lab_pin.sym} 1220 -450 0 1 {name=l63 lab=VDD}
-T {top cascode: W 28 for Vdsat 0.17 V at 18 uA
-in the 0.2-0.26 V left above gp at fast_hot} 1140 -390 0 0 0.2 0.2 {}
+T {top cascode, rev 4 W/L 56/1 (was 28/0.5): its
+gm ro sets the first stage gain, and with it the
+loop gain at vdd-0.1 V (46 to 61 dB at tt)} 1140 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -450 0 0 {name=MP6 L=0.5 W=28 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -450 0 0 {name=MP6 L=1 W=56 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -480 0 1 {name=l64 lab=fr}
 C {lab_pin.sym} 1580 -450 0 0 {name=l65 lab=vbpc}
 C {lab_pin.sym} 1620 -420 0 1 {name=l66 lab=gp}
@@ -191,15 +195,15 @@ C {lab_pin.sym} 2820 -450 0 1 {name=l79 lab=gp}
 T {class-AB control P: 3.7x MBP2 in W for a
 7.5 uA share of the 15 uA summing current} 2740 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 -480 0 1 {name=l80 lab=fr}
 C {lab_pin.sym} 3200 -420 0 1 {name=l81 lab=OUT}
-T {cascoded Miller, 1.8 pF (rev 3, was 0.66):
-f_u 7 MHz at fast_hot mid-supply where both
-pairs conduct; slew 5.5 V/us at slow_cold;
-bottom plate on OUT (driven)} 3140 -390 0 0 0.2 0.2 {}
+T {cascoded Miller, 2.2 pF (rev 4, was 1.8): buys
+back the margin that the wider mirror, cascodes and
+output devices cost (60 deg at fast_hot mid-supply
+in the channel); bottom plate on OUT (driven)} 3140 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -480 0 1 {name=l82 lab=br}
 C {lab_pin.sym} 3600 -420 0 1 {name=l83 lab=OUT}
 T {as CC1, into the bottom fold node} 3540 -390 0 0 0.2 0.2 {}
@@ -209,9 +213,10 @@ C {lab_pin.sym} 20 -130 0 1 {name=l84 lab=fr}
 C {lab_pin.sym} -20 -100 0 0 {name=l85 lab=INP}
 C {lab_pin.sym} 20 -70 0 1 {name=l86 lab=ntail}
 C {lab_pin.sym} 20 -100 0 1 {name=l87 lab=VSS}
-T {NMOS pair half: WL 144 (rev 3, was 78): 0.6 mV
-sigma of Vt difference; W/L 1.8 lowers gm/Id so
-f_u with the NMOS pair is near the PMOS one} -60 -40 0 0 0.2 0.2 {}
+T {NMOS pair half: WL 144: 0.6 mV sigma of Vt difference;
+W/L 1.8 lowers gm/Id so f_u with the NMOS pair is near
+the PMOS one (rev 4 tried WL 288 at W/L 3.6 and 2: the
+mid-supply gm peak at fast_hot cost 6-8 deg of margin)} -60 -40 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=MN2 L=9 W=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l88 lab=fl}
@@ -235,15 +240,17 @@ C {lab_pin.sym} 1220 -70 0 1 {name=l98 lab=gn}
 C {lab_pin.sym} 1220 -100 0 1 {name=l99 lab=VSS}
 T {class-AB control N: 4x MBN2 (rev 3)} 1140 -40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -100 0 0 {name=MN5 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -100 0 0 {name=MN5 L=1 W=14 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 1 {name=l100 lab=yl}
 C {lab_pin.sym} 1580 -100 0 0 {name=l101 lab=vbnc}
 C {lab_pin.sym} 1620 -70 0 1 {name=l102 lab=bl}
 C {lab_pin.sym} 1620 -100 0 1 {name=l103 lab=VSS}
-T {bottom cascode, mirror input side;
-small W for a high pole} 1540 -40 0 0 0.2 0.2 {}
+T {bottom cascode, mirror input side; rev 4 W/L
+14/1 (was 7/0.5): less DIBL between yl and gn,
+whose difference moved bl - br and the offset
+at fast_hot, 0.1 V (-1.0 to -0.66 mV)} 1540 -40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -100 0 0 {name=MN6 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -100 0 0 {name=MN6 L=1 W=14 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -130 0 1 {name=l104 lab=gn}
 C {lab_pin.sym} 1980 -100 0 0 {name=l105 lab=vbnc}
 C {lab_pin.sym} 2020 -70 0 1 {name=l106 lab=br}
@@ -290,17 +297,17 @@ C {lab_pin.sym} 1220 280 0 1 {name=l126 lab=VSS}
 C {lab_pin.sym} 1220 250 0 1 {name=l127 lab=VSS}
 T {2.5 uA through MR1 and RR} 1140 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MN3 L=3 W=40 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MN3 L=3 W=60 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 220 0 1 {name=l128 lab=bl}
 C {lab_pin.sym} 1580 250 0 0 {name=l129 lab=yl}
 C {lab_pin.sym} 1620 280 0 1 {name=l130 lab=sm3}
 C {lab_pin.sym} 1620 250 0 1 {name=l131 lab=VSS}
-T {bottom mirror, 15-40 uA: rev 3 L=3 (was 1.5) and
-degenerated by RM3 (0.1 V at 40 uA): its share of the
-offset sigma halves; the yl pole costs 10 deg, bought
-back with CC; W 40 keeps Vdsat 0.18 V at fast_hot} 1540 310 0 0 0.2 0.2 {}
+T {bottom mirror, 15-40 uA: L=3, degenerated by RM3 (0.1 V at
+40 uA); rev 4 W 60 (was 40): 40 mV less Vdsat, so with bl
+lowered (RBNC) MN3 keeps 25-38 mV and the PMOS pair
+20-34 mV at fast_hot, 0.1 V} 1540 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=MN4 L=3 W=40 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=MN4 L=3 W=60 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 220 0 1 {name=l132 lab=br}
 C {lab_pin.sym} 1980 250 0 0 {name=l133 lab=yl}
 C {lab_pin.sym} 2020 280 0 1 {name=l134 lab=sm4}
@@ -315,12 +322,12 @@ C {lab_pin.sym} 2420 250 0 1 {name=l139 lab=VSS}
 T {2.5 uA under the PMOS class-AB
 stack; Vds 0.17 V at slow_cold} 2340 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 250 0 0 {name=MBN1 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 250 0 0 {name=MBN1 L=0.5 W=3.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 220 0 1 {name=l140 lab=an}
 C {lab_pin.sym} 2780 250 0 0 {name=l141 lab=an}
 C {lab_pin.sym} 2820 280 0 1 {name=l142 lab=VSS}
 C {lab_pin.sym} 2820 250 0 1 {name=l143 lab=VSS}
-T {replica of MNO (1:10, same L)} 2740 310 0 0 0.2 0.2 {}
+T {replica of MNO (1:8, same L; rev 4 was 1:10)} 2740 310 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3200 250 0 0 {name=MNBC L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 220 0 1 {name=l144 lab=vbpc}
@@ -329,22 +336,22 @@ C {lab_pin.sym} 3220 280 0 1 {name=l146 lab=VSS}
 C {lab_pin.sym} 3220 250 0 1 {name=l147 lab=VSS}
 T {2.5 uA for MBPC} 3140 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 250 0 0 {name=MBNC L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 250 0 0 {name=MBNC L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 220 0 1 {name=l148 lab=vbnc}
 C {lab_pin.sym} 3580 250 0 0 {name=l149 lab=vbnc}
 C {lab_pin.sym} 3620 280 0 1 {name=l150 lab=sbnc}
 C {lab_pin.sym} 3620 250 0 1 {name=l151 lab=VSS}
-T {rev 3: lvt replica of MN5/MN6 on RBNC's
-0.25 V: bl, br at 0.25-0.39 V hold MN3/MN4 and
-their 0.14 V of degeneration, and leave the PMOS
-pair 0.3 V at fast_hot, 0.1 V input} 3540 310 0 0 0.2 0.2 {}
+T {lvt replica of MN5/MN6 (W/L 4/1, rev 4) on RBNC:
+bl, br at 0.16-0.30 V hold MN3/MN4 and their
+degeneration, and leave the PMOS pair 20-30 mV
+at fast_hot, 0.1 V input} 3540 310 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 250 0 0 {name=MNO L=0.5 W=30 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4020 220 0 1 {name=l152 lab=OUT}
 C {lab_pin.sym} 3980 250 0 0 {name=l153 lab=gn}
 C {lab_pin.sym} 4020 280 0 1 {name=l154 lab=VSS}
 C {lab_pin.sym} 4020 250 0 1 {name=l155 lab=VSS}
-T {output NMOS, Iq 30 uA; weak inversion,
+T {output NMOS, 27 uA (MNO2 10 uA); weak inversion,
 sinks the 2 pF load edges} 3940 310 0 0 0.2 0.2 {}
 
 
@@ -357,31 +364,53 @@ T {feed: copies the switched tail current
 I_sw/6 (W 2 against MNSW 12) into MPFD; its ratio
 error is common to both fold tops (no offset)} 4340 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 4800 -800 0 0 {name=MPFD L=2 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -800 0 0 {name=MPFD L=2 W=24 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 -830 0 1 {name=l180 lab=sfd}
 C {lab_pin.sym} 4780 -800 0 0 {name=l181 lab=fd}
 C {lab_pin.sym} 4820 -770 0 1 {name=l182 lab=fd}
 C {lab_pin.sym} 4820 -800 0 1 {name=l183 lab=VDD}
-T {feed diode, I_sw/6 (4 uA at tt); rev 3:
-L=2 (was 4), 168 um^2 on fd in all (was 560):
-fd follows the hand-over within tens of ns} 4740 -740 0 0 0.2 0.2 {}
+T {feed diode, I_sw/6 (4 uA at tt); L=2,
+W 24 for the 1:3 of MPS1/MPS2: fd follows
+the hand-over within tens of ns} 4740 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 5200 -800 0 0 {name=MPS1 L=2 W=36 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -800 0 0 {name=MPS1 L=2 W=72 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5220 -830 0 1 {name=l184 lab=ss1}
 C {lab_pin.sym} 5180 -800 0 0 {name=l185 lab=fd}
 C {lab_pin.sym} 5220 -770 0 1 {name=l186 lab=fl}
 C {lab_pin.sym} 5220 -800 0 1 {name=l187 lab=VDD}
 T {I_sw/2 into the fold top (x3 MPFD): what the
-NMOS pair draws, so the summing current stays
-I0 in both regions; RS1 takes 0.13 V of its Vsg} 5140 -740 0 0 0.2 0.2 {}
+NMOS pair draws, so the summing current stays I0 in
+both regions; rev 4 W 72 (was 36) for 0.3 mV less
+offset sigma at vdd-0.1 V; RS1 takes 0.09 V of its Vsg} 5140 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 5600 -800 0 0 {name=MPS2 L=2 W=36 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 -800 0 0 {name=MPS2 L=2 W=72 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5620 -830 0 1 {name=l188 lab=ss2}
 C {lab_pin.sym} 5580 -800 0 0 {name=l189 lab=fd}
 C {lab_pin.sym} 5620 -770 0 1 {name=l190 lab=fr}
 C {lab_pin.sym} 5620 -800 0 1 {name=l191 lab=VDD}
 T {matched to MPS1 (own device); with RS2 its
-mismatch, NMOS region only, is 0.5 mV at the input} 5540 -740 0 0 0.2 0.2 {}
+mismatch, NMOS region only, is 0.3 mV at the input} 5540 -740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -450 0 0 {name=MPO2 L=0.5 W=144 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 -480 0 1 {name=l300 lab=VDD}
+C {lab_pin.sym} 3980 -450 0 0 {name=l301 lab=gp}
+C {lab_pin.sym} 4020 -420 0 1 {name=l302 lab=OUT}
+C {lab_pin.sym} 4020 -450 0 1 {name=l303 lab=VDD}
+T {output PMOS, standard Vt, beside MPO (rev 4):
+its higher Vt leaves it at 0.4 uA while MPO sets
+Iq, and it takes over when OUT nears VDD and MPO
+is in triode; W/L 288 keeps it out of deep triode
+there (loop gain at vdd-0.1 V, fast_hot: 54 -> 63 dB)} 3940 -390 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 4800 250 0 0 {name=MNO2 L=0.5 W=120 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 220 0 1 {name=l304 lab=OUT}
+C {lab_pin.sym} 4780 250 0 0 {name=l305 lab=gn}
+C {lab_pin.sym} 4820 280 0 1 {name=l306 lab=VSS}
+C {lab_pin.sym} 4820 250 0 1 {name=l307 lab=VSS}
+T {output NMOS, standard Vt, beside MNO (rev 4):
+as MPO2 near VSS; it carries 10 of the 37 uA
+of Iq at tt (the replica MBN1 copies MNO alone);
+W/L 240 for 1.4 dB more loop gain at 0.1 V, fast_hot} 4740 310 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPBL L=4 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l192 lab=VDD}
@@ -400,13 +429,13 @@ T {0.22 V at 2.5 uA: the fold tops' Vsd less
 their Vsg difference; L 120 left MP5 in
 triode at fast_hot (-2.6 mV at 0.1 V)} 340 1060 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=RBNC W=0.35 L=95 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=RBNC W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 970 0 1 {name=l199 lab=sbnc}
 C {lab_pin.sym} 800 1030 0 1 {name=l200 lab=VSS}
 C {lab_pin.sym} 780 1000 0 0 {name=l201 lab=VSS}
-T {0.25 V at 2.5 uA: L 95 between the
-PMOS pair's drain room (L 140: -22 mV
-at fast_hot, 0.1 V) and MN3's (L 65: -3.4)} 740 1060 0 0 0.2 0.2 {}
+T {0.24 V at 2.5 uA: L 90 (rev 4, was 95) lowers bl
+by 20 mV, shared between the PMOS pair (+30 mV)
+and MN3 (+28 mV) at fast_hot, 0.1 V} 740 1060 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1200 1000 0 0 {name=RM3 W=5.73 L=45.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 970 0 1 {name=l202 lab=sm3}

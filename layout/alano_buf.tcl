@@ -53,19 +53,19 @@ set devices {
     MNBC nfet_01v8       2     4    1   vbpc   vbn    VSS    VSS
 }
 
-# RESISTORS (res_high_po, body on VSS), as the schematic's W and L: each in an even number of
-# segments in series, joined by m1 at their heads, both ends at the bottom. The kit draws
-# widths 0.35, 0.69, 1.41, 2.85 and 5.73 um only.
+# RESISTORS (res_high_po, body on VSS), as the schematic's W and L, each one kit snake of an
+# even number of segments (both ends on one side). The kit draws widths 0.35, 0.69, 1.41, 2.85
+# and 5.73 um only.
 # name  A     B     W     L      segments
 set resistors {
-    RR   vref  rp    0.35  120    6
-    RBPC sbpc  VDD   0.35  90     4
-    RBNC VSS   sbnc  0.35  95     4
-    RM3  VSS   sm3   5.73  45.78  2
-    RM4  VSS   sm4   5.73  45.78  2
-    RFD  sfd   VDD   1.41  68.14  4
-    RS1  ss1   VDD   5.73  92.22  4
-    RS2  ss2   VDD   5.73  92.22  4
+    RS1  ss1   VDD   5.73  92.22  8
+    RS2  ss2   VDD   5.73  92.22  8
+    RM3  VSS   sm3   5.73  45.78  4
+    RM4  VSS   sm4   5.73  45.78  4
+    RFD  sfd   VDD   1.41  68.14  6
+    RR   vref  rp    0.35  120    8
+    RBPC sbpc  VDD   0.35  90     6
+    RBNC VSS   sbnc  0.35  95     6
 }
 
 # MILLER CAPACITORS (cap_mim_m3_1): top plate on the fold node, bottom plate on OUT
@@ -75,92 +75,175 @@ set capacitors {
     CC2  br   OUT     30  30
 }
 
-# MATCHED GROUPS, common-centroid in one row: each device is split into units of the same
-# number of fingers; A and B are the two devices' units, D a dummy unit and d a one-finger
-# dummy, with gate, source, drain and body on the rail (VDD for PMOS, VSS for NMOS).
-# An odd count of units a device (the fold sources) takes a dummy unit in the middle.
-# name   A     B     fingers a unit  order
+# MATCHED GROUPS, each one kit device: one diffusion row of fingers in one guard ring, a letter
+# a finger, A and B the two devices' fingers and d a dummy with its gate on the rail (VDD for
+# PMOS, VSS for NMOS) and its source and drain on the stripes beside it. Both devices' fingers
+# have one centroid (checked below). The end dummies continue the row's poly and diffusion; a
+# dummy inside the row parts two stripes that the devices do not share (the mirror's and the
+# spill sources' sources, the fold sources' two lone drains).
+# name   A     B     fingers
 set groups {
-    pair_p  MP1   MP2   2   {d A B B A A B B A d}
-    pair_n  MN1   MN2   1   {d A B B A d}
-    mirror  MN3   MN4   1   {d A B B A d}
-    fold    MPF1  MPF2  5   {d A B B D A A B d}
-    spill   MPS1  MPS2  1   {d A B B D A A B d}
+    pair_n MN1   MN2   {d A B B A d}
+    mirror MN3   MN4   {d A d B B d A d}
+    pair_p MP1   MP2   {d A A B B B B A A A A B B B B A A d}
+    spill  MPS1  MPS2  {d A d B B d d d A A d B d}
+    fold   MPF1  MPF2  {d A A B B A A B B B B A A B B A d B A A B B A A A A B B A A B B d}
 }
 
-# ROWS, bottom first, each from the left: the NMOS row with the bottom mirror's resistors beside
-# it and the bias mirrors, over CC1 and CC2; the PMOS row with the input pair and the spill
-# sources beside RS1 and RS2; the fold sources alone on top, the widest group. Matched
-# resistors lie side by side next to their transistors.
+# ROWS, bottom first. "up": sources, drains, bodies, resistor ends and capacitor plates go up to
+# the channel above the row, gates down (the kit's gate contacts at the bottom); "down": the other
+# way. Neighbouring rows face each other, so the rows share channels: the resistors' ends and the
+# NMOS row's drains in one, both input pairs' gates in the next, the PMOS row's and the fold
+# sources' drains in the third. The input pairs sit at the left, one above the other, so INP and
+# INN stay short and away from the output stage (right) and the Miller capacitors (bottom right).
+# A number is a gap in um.
 set rows {
-    {mirror RM3 RM4 MN5 MN6 MAN MFN MNO pair_n RBNC MBNC MNT MNSW MNF MB2 MNR MNAB MNBC MBN1 MBN2 RR RFD MB0 MB1 MPAB MPBC MPBL MPT}
-    {pair_p MSW MP5 MP6 MFP MAP MPO MBP2 MBP1 MR1 MBPC RBPC spill RS1 RS2 MPFD}
-    {fold}
+    up   {RM3 RM4 RS1 RS2 RBNC RR RBPC RFD}
+    down {pair_n MNT MNSW MNF mirror MN5 MN6 MFN MAN MNO MBNC MBN2 MBN1 MB2 MNR MNAB MNBC MR1 28 CC1 CC2}
+    up   {pair_p spill MPFD MP5 MP6 MFP MAP MPO MBPC MBP2 MBP1 MSW MPT MB0 MB1 MPAB MPBC MPBL}
+    down {fold}
 }
 
-# TRACK ORDER in every channel, nearest the row first. The buffer's inputs are gate nets:
-# INP nearest its gates, then the rails (the dummies' gates), then INN, and the output
-# stage's gates gp and gn, the high-gain nodes, farthest away. In hold the output buffer's
-# INP is the hold node, whose only drive is its leakage: coupling from gp, gn or OUT into it
-# closes a slow loop round the buffer.
-set order {INP VSS VDD INN IBIAS vbn vbnc vbpc vabn vabp an ap rp vref sbpc sbnc sfd ss1 ss2
-    sm3 sm4 fd nsw ntail ptail fl bl xl yl fr br gp gn OUT}
-
-# the inputs' m4 columns keep this far (um) from every other column
-set quiet {INP INN}
+# QUIET TRACKS: in the channel between the input pairs the inputs run on their own tracks, each
+# between two rail tracks, over the pairs' width; nothing else runs beside them there, and no
+# other net's m4 column comes within quiet_space of them. In hold the output buffer's INP is the
+# hold node, driven only by leakage, and INN is OUT: coupling into INP closes a slow loop.
+# channel (counted from 0 below the bottom row)  tracks from the bottom
+set quiet {2 {VSS INP VDD INN VSS}}
 set quiet_space 2.5
 
+# GEOMETRY (um): cell gap in a row, track pitch, track to cell edge, stub and column spacing
+set gap 1.4
+set pitch_track 0.8
+set edge 1.0
+set stub_space 0.6
+set column_space 0.8
 
-# UNITS: every cell of a row, with its kit device, finger width, L, fingers and nets
-set dummies {}
 proc rail {kind} { return [expr {[string match p* $kind] ? "VDD" : "VSS"}] }
 
 foreach {name kind w l nf d g s b} $devices {
     set dev($name) [list $kind $w $l $nf $d $g $s $b]
 }
-foreach {gname a bname per pattern} $groups {
-    lassign $dev($a) kind w l nf
-    lassign $dev($bname) kind_b w_b l_b nf_b
-    if {$kind ne $kind_b || $w != $w_b || $l != $l_b || $nf != $nf_b} {
-        error "group $gname: $a and $bname differ in size"
+
+# FINGERS OF A ROW OF ONE KIT DEVICE: stripe nets from a finger list (a device name, or d for a
+# dummy). A device's finger lies between its source and drain stripes in either order; a
+# dummy's two stripes may differ: the fewest such dummies win, and between two sources (a
+# dummy then carries next to no voltage) rather than a drain.
+proc stripes {fingers kind} {
+    global dev
+    set nets {}
+    set sources {}
+    foreach f $fingers {
+        if {$f ne "d"} { lassign $dev($f) k w l nf d g s b; lappend nets $s $d; lappend sources $s }
     }
-    set finger [expr {double($w) / $nf}]
-    set units {}
-    set count(A) 0
-    set count(B) 0
-    set k 0
-    foreach slot $pattern {
-        incr k
-        switch $slot {
-            A - B {
-                set devname [expr {$slot eq "A" ? $a : $bname}]
-                lassign $dev($devname) kind w l nf dn gn sn bn
-                lappend units [list ${devname}_$k $kind $finger $l $per $dn $gn $sn $bn]
-                incr count($slot)
-            }
-            D - d {
-                set n [expr {$slot eq "D" ? $per : 1}]
-                set r [rail $kind]
-                lappend units [list ${gname}_dummy$k $kind $finger $l $n $r $r $r $r]
-                lappend dummies [list ${gname}_dummy$k $kind [expr {$finger * $n}] $l $n $r]
+    set nets [lsort -unique $nets]
+    # cost and path of each net on the current stripe
+    foreach n $nets { set cost($n) 0; set path($n) [list $n] }
+    foreach f $fingers {
+        array unset next
+        array unset npath
+        foreach n0 [array names cost] {
+            if {$f eq "d"} {
+                foreach n1 $nets {
+                    set c [expr {$cost($n0) + ($n1 eq $n0 ? 0 : [lsearch $sources $n0] >= 0 && [lsearch $sources $n1] >= 0 ? 1 : 2)}]
+                    if {![info exists next($n1)] || $c < $next($n1)} {
+                        set next($n1) $c
+                        set npath($n1) [concat $path($n0) [list $n1]]
+                    }
+                }
+            } else {
+                lassign $dev($f) k w l nf d g s b
+                foreach {a z} [list $s $d $d $s] {
+                    if {$a eq $n0 && (![info exists next($z)] || $cost($n0) < $next($z))} {
+                        set next($z) $cost($n0)
+                        set npath($z) [concat $path($n0) [list $z]]
+                    }
+                }
             }
         }
+        if {[array size next] == 0} { error "fingers {$fingers}: no stripe nets fit" }
+        array unset cost
+        array unset path
+        array set cost [array get next]
+        array set path [array get npath]
     }
-    if {$count(A) * $per != $nf || $count(B) * $per != $nf} {
-        error "group $gname: $count(A) and $count(B) units of $per fingers do not make nf = $nf"
+    set best {}
+    foreach n [lsort [array names cost]] {
+        if {$best eq "" || $cost($n) < $cost($best)} { set best $n }
     }
-    set group($gname) $units
-}
-foreach {name a bnet w l n} $resistors {
-    if {[lsearch -exact {0.35 0.69 1.41 2.85 5.73} $w] < 0} { error "$name: the kit draws no res_high_po $w um wide" }
-    if {$n % 2} { error "$name: an odd number of segments leaves its ends apart" }
-    set res($name) [list $a $bnet $w [format %.3f [expr {double($l) / $n}]] $n]
+    return $path($best)
 }
 
-# DEVICE CELLS, each drawn by the kit with its own guard ring
+# MOS ITEMS: kit device, finger width, L, fingers, stripe nets, gate nets, body
+set dummies {}
+proc mos_item {name fingers} {
+    global dev dummies
+    set first [lindex [lsearch -all -inline -not $fingers d] 0]
+    lassign $dev($first) kind w l nf d g s b
+    set finger [expr {double($w) / $nf}]
+    set gates {}
+    foreach f $fingers {
+        if {$f eq "d"} { lappend gates [rail $kind]; continue }
+        lassign $dev($f) k2 w2 l2 nf2 d2 g2 s2 b2
+        if {$k2 ne $kind || $w2 / double($nf2) != $finger || $l2 != $l || $b2 ne $b} {
+            error "$name: $first and $f differ in kind, finger, L or body"
+        }
+        lappend gates $g2
+    }
+    if {[llength $fingers] == 1 || [lsearch $fingers d] < 0 && [llength [lsort -unique $fingers]] == 1} {
+        # a lone device: sources on the even stripes (the outer ones), as the schematic's junction areas
+        set sd {}
+        for {set k 0} {$k <= [llength $fingers]} {incr k} { lappend sd [expr {$k % 2 ? $d : $s}] }
+    } else {
+        set sd [stripes $fingers $kind]
+    }
+    set k 0
+    foreach f $fingers {
+        if {$f eq "d"} {
+            lappend dummies [list ${name}_d$k $kind $finger $l [lindex $sd $k] [rail $kind] [lindex $sd [expr {$k + 1}]] $b]
+        }
+        incr k
+    }
+    return [list mos $name $kind $finger $l $sd $gates $b]
+}
+
+# every device in exactly one item
+foreach {gname a bname fingers} $groups {
+    set fl [lmap f $fingers {expr {$f eq "A" ? $a : $f eq "B" ? $bname : "d"}}]
+    foreach x [list $a $bname] {
+        set pos [lsearch -all $fl $x]
+        if {[llength $pos] != [lindex $dev($x) 3]} { error "group $gname: $x has [llength $pos] fingers, not nf" }
+        set centre($x) [expr {[tcl::mathop::+ {*}$pos] / double([llength $pos])}]
+    }
+    if {abs($centre($a) - $centre($bname)) > 1e-9} { error "group $gname: centroids $centre($a) and $centre($bname)" }
+    set item($gname) [mos_item $gname $fl]
+    set ingroup($a) $gname
+    set ingroup($bname) $gname
+}
+foreach {name kind w l nf d g s b} $devices {
+    if {![info exists ingroup($name)]} { set item($name) [mos_item $name [lrepeat $nf $name]] }
+}
+
+# resistor segments: Magic extracts a snake of n segments of length l, w wide, as one resistor of
+# n l - (n - 1)(w - 0.48) - b, with b = -1.2 um from 1.41 um up and 4.16 um at 0.35 um
+# (measured on the kit's snakes at 2 to 8 segments); the segments are drawn to give the
+# schematic's L. One resistor has one pair of heads, as in the schematic.
+array set bend_end {0.35 4.16 1.41 -1.2 5.73 -1.2}
+foreach {name a bnet w l n} $resistors {
+    if {[lsearch -exact {0.35 0.69 1.41 2.85 5.73} $w] < 0} { error "$name: the kit draws no res_high_po $w um wide" }
+    if {![info exists bend_end($w)]} { error "$name: no measured snake allowance at $w um" }
+    if {$n % 2} { error "$name: an odd number of segments leaves its ends apart" }
+    set ls [expr {($l + ($n - 1) * ($w - 0.48) + $bend_end($w)) / $n}]
+    set item($name) [list res $name $a $bnet $w [format %.3f $ls] $n]
+}
+foreach {name top bottom w l} $capacitors {
+    set item($name) [list cap $name $top $bottom $w $l]
+}
+
+# KIT CELLS, one per distinct drawing
 set scale [cif scale out]
 proc kit_cell {kind params} {
-    global cells bbox scale
+    global cells bbox scale ends
     set key "$kind $params"
     if {[info exists cells($key)]} { return $cells($key) }
     set cname buf_c[array size cells]
@@ -170,271 +253,461 @@ proc kit_cell {kind params} {
     save $cname
     select top cell
     set bbox($cname) [lmap v [box values] {expr {$v * $scale}}]
+    if {[string match res* $kind]} {
+        # a snake's two end contacts, both on its lower side
+        select clear
+        select area xpc
+        set ends($cname) [lmap v [select bbox] {expr {$v * $scale}}]
+        select clear
+    }
     set cells($key) $cname
     return $cname
 }
 
-# every row becomes a list of placed items: fet NAME KIND W L NF D G S B, or res NAME
+# ROW PLACEMENT in x, and the PINS of every item: a pin is a net's stub from an item into the
+# channel on one side, {side net x dy layer}, dy from the item's centre. A capacitor hangs from
+# its row's top edge over the channel and row below (which keep clear of it), and its plates
+# rise in m4 to the channel above.
+set nrows [expr {[llength $rows] / 2}]
 set placed {}
 set r 0
-foreach row $rows {
-    set items {}
-    foreach item $row {
-        if {[info exists group($item)]} {
-            foreach u $group($item) { lappend items [concat fet $u] }
-        } elseif {[info exists dev($item)]} {
-            lassign $dev($item) kind w l nf dn gn sn bn
-            lappend items [list fet $item $kind [expr {double($w) / $nf}] $l $nf $dn $gn $sn $bn]
-        } elseif {[info exists res($item)]} {
-            lappend items [list res $item]
-        } else {
-            error "row item $item is no device, group or resistor"
+foreach {side row} $rows {
+    set x 0.0
+    set gside [expr {$side eq "up" ? "down" : "up"}]
+    set sg [expr {$side eq "up" ? 1 : -1}]
+    set extent($r) {0.0 0.0}
+    foreach name $row {
+        if {[string is double -strict $name]} { set x [expr {$x + $name}]; continue }
+        if {![info exists item($name)]} { error "row item $name is no device, group, resistor or capacitor" }
+        set it $item($name)
+        set pins {}
+        switch [lindex $it 0] {
+            mos {
+                lassign $it type nm kind finger l sd gates b
+                set nf [llength $gates]
+                set c [kit_cell $kind [list w $finger l $l nf $nf topc [expr {$side eq "down"}] botc [expr {$side eq "up"}] guard 1]]
+                lassign $bbox($c) bx1 by1 bx2 by2
+                set xc [expr {$x - $bx1}]
+                set pitch [expr {$l + 0.29}]
+                set pmos [string match p* $kind]
+                # the diffusion's centre sits off the cell's centre, away from the gate contacts
+                set y0 [expr {$sg * ($pmos ? 0.18 : 0.155)}]
+                set k 0
+                foreach net $sd {
+                    lappend pins [list $side $net [expr {$xc + ($k - $nf / 2.0) * $pitch}] $y0 m2]
+                    incr k
+                }
+                # gates: each run of fingers on one net joined by m1 on its contacts, one stub
+                set yg [expr {$y0 - $sg * ($finger / 2.0 + ($pmos ? 0.32 : 0.275))}]
+                set hw [expr {max(($l - 0.04) / 2.0, 0.145)}]
+                set k 0
+                while {$k < $nf} {
+                    set net [lindex $gates $k]
+                    set e $k
+                    while {$e + 1 < $nf && [lindex $gates [expr {$e + 1}]] eq $net} { incr e }
+                    set gx0 [expr {$xc + ($k + 0.5 - $nf / 2.0) * $pitch}]
+                    set gx1 [expr {$xc + ($e + 0.5 - $nf / 2.0) * $pitch}]
+                    lappend strips($r) [list [expr {$gx0 - $hw}] [expr {$yg - 0.115}] [expr {$gx1 + $hw}] [expr {$yg + 0.115}]]
+                    set m [expr {($k + $e) / 2}]
+                    lappend pins [list $gside $net [expr {$xc + ($m + 0.5 - $nf / 2.0) * $pitch}] [expr {$yg - $sg * 0.1}] m2]
+                    set k [expr {$e + 1}]
+                }
+                # body: the guard ring's corner on the row's side
+                lappend pins [list $side $b [expr {$xc + $bx1 + 0.265}] [expr {$sg * ($by2 - 0.265)}] li]
+            }
+            res {
+                lassign $it type nm a bnet w ls n
+                set kind res_high_po_[string map {. p} [format %.2f $w]]
+                set c [kit_cell $kind [list l $ls nx $n guard 1 snake 1]]
+                lassign $bbox($c) bx1 by1 bx2 by2
+                set xc [expr {$x - $bx1}]
+                # the kit draws the ends below: in an up row the cell is flipped
+                lassign $ends($c) ex1 ey1 ex2 ey2
+                set ye [expr {-$sg * ($ey1 + $ey2) / 2.0}]
+                lappend pins [list $side $a [expr {$xc + $ex1 + $w / 2.0}] $ye li]
+                lappend pins [list $side $bnet [expr {$xc + $ex2 - $w / 2.0}] $ye li]
+                lappend pins [list $side VSS [expr {$xc + $bx1 + 0.265}] [expr {$sg * ($by2 - 0.265)}] li]
+                set flip($c) [expr {$side eq "up"}]
+            }
+            cap {
+                lassign $it type nm top bottom w l
+                set c [kit_cell cap_mim_m3_1 [list w $w l $l nx 1 ny 1 ccov 10]]
+                lassign $bbox($c) bx1 by1 bx2 by2
+                set xc [expr {$x - $bx1}]
+                # the kit's unit has its top plate's m4 over 10% of its width, centred 0.73 um
+                # left of the unit's centre, and its bottom plate's m4 strip 15.43 to 15.91 um right
+                # of it
+                lappend pins [list up $top [expr {$xc - 0.73}] [expr {$by2 - 1.0}] m4top]
+                lappend pins [list up $bottom [expr {$xc + 15.67}] [expr {$by2 - 1.0}] m4bot]
+                lappend hanging [list $r $name [expr {$xc + $bx1}] [expr {$xc + $bx2}]]
+            }
         }
+        if {[lindex $it 0] ne "cap"} {
+            lassign $extent($r) dn upx
+            set extent($r) [list [expr {max($dn, -$by1)}] [expr {max($upx, $by2)}]]
+        }
+        lappend placed [list $r $c $xc $name $pins]
+        set x [expr {$xc + $bx2 + $gap}]
+        puts [format "item %-7s row %d  x %7.2f to %7.2f" $name $r [expr {$xc + $bx1}] [expr {$xc + $bx2}]]
     }
-    set row_items($r) $items
+    set row_right($r) $x
     incr r
 }
-set nrows $r
-foreach {name kind w l nf d g s b} $devices {
-    set seen 0
-    for {set r 0} {$r < $nrows} {incr r} {
-        foreach it $row_items($r) {
-            if {[lindex $it 1] eq $name || [string match ${name}_* [lindex $it 1]]} { set seen 1 }
-        }
-    }
-    if {!$seen} { error "device $name is in no row" }
+# a hanging capacitor's centre, from its row's centre line
+set hanging [expr {[info exists hanging] ? $hanging : {}}]
+set k 0
+foreach pl $placed {
+    lassign $pl r c xc name pins
+    set dy 0.0
+    if {[lindex $item($name) 0] eq "cap"} { set dy [expr {[lindex $extent($r) 1] - [lindex $bbox($c) 3]}] }
+    lset placed $k [list $r $c $xc $name $pins $dy]
+    incr k
 }
 
-proc in_order {nets} {
-    global order
+# CHANNELS: channel c lies below row c (channel nrows above the top row). A pin going down from
+# row r lands in channel r from above; one going up, in channel r + 1 from below. From the bottom,
+# a channel holds the tracks of nets reached only from below (lo), of nets reached from both sides
+# (mid), the quiet tracks (q), and the tracks of nets reached only from above (hi). A track is a
+# net's alias NET/c/band. Stubs from below and above must not meet: in the mid band a net whose
+# stub from below passes one from above goes below it, and a net caught both ways takes a lo and
+# a hi track instead.
+array set qstack $quiet
+foreach pl $placed {
+    lassign $pl r c xc name pins dy
+    foreach p $pins {
+        lassign $p side net x pdy layer
+        set ch [expr {$side eq "up" ? $r + 1 : $r}]
+        lappend chpins($ch) [list [expr {$side eq "up" ? "below" : "above"}] $net $x $r [expr {$dy + $pdy}] $layer]
+    }
+}
+foreach c [array names qstack] {
+    set xs {}
+    foreach p $chpins($c) {
+        lassign $p from net x
+        if {$net ni {VDD VSS} && [lsearch $qstack($c) $net] >= 0} { lappend xs $x }
+    }
+    set qspan($c) [list [expr {[tcl::mathfunc::min {*}$xs] - $quiet_space}] [expr {[tcl::mathfunc::max {*}$xs] + $quiet_space}]]
+}
+proc net_of {alias} { return [lindex [split $alias /] 0] }
+proc chan_of {alias} { return [lindex [split $alias /] 1] }
+
+# the band of each pin; split holds the nets that take lo and hi tracks in a channel
+proc assign_pins {} {
+    global chpins qstack qspan split
     set result {}
-    foreach n $order { if {[lsearch -exact $nets $n] >= 0} { lappend result $n } }
+    foreach c [lsort -integer [array names chpins]] {
+        array unset sides
+        foreach p $chpins($c) { lassign $p from net; set sides($net,$from) 1 }
+        foreach p $chpins($c) {
+            lassign $p from net x r dy layer
+            set alias ""
+            if {[info exists qstack($c)]} {
+                lassign $qspan($c) q1 q2
+                set ks [lsearch -all $qstack($c) $net]
+                if {[llength $ks] && ($net ni {VDD VSS} || ($x > $q1 && $x < $q2))} {
+                    # from below the lowest quiet track of the net, from above the highest
+                    set k [expr {$from eq "below" ? [lindex $ks 0] : [lindex $ks end]}]
+                    set alias $net/$c/q$k
+                }
+            }
+            if {$alias eq ""} {
+                if {[info exists sides($net,below)] && [info exists sides($net,above)] && ![info exists split($net,$c)]} {
+                    set alias $net/$c/mid
+                } else {
+                    set alias $net/$c/[expr {$from eq "below" ? "lo" : "hi"}]
+                }
+            }
+            lappend result [list $c $from $alias $x $r $dy $layer]
+        }
+    }
     return $result
 }
 
-# CELLS FOR EVERY ITEM, and the nets each row's lower (sources, drains, bodies, resistor ends)
-# and upper (gates) channels carry
-for {set r 0} {$r < $nrows} {incr r} {
-    set low_nets {}
-    set up_nets {}
-    set cellof {}
-    foreach it $row_items($r) {
-        if {[lindex $it 0] eq "fet"} {
-            lassign $it type name kind w l nf d g s b
-            set c [kit_cell $kind [list w $w l $l nf $nf topc 1 botc 0 guard 1]]
-            lappend low_nets $d $s $b
-            lappend up_nets $g
-        } else {
-            set name [lindex $it 1]
-            lassign $res($name) a bnet wd ls n
-            set kind res_high_po_[string map {. p} [format %.2f $wd]]
-            set c [kit_cell $kind [list l $ls nx $n guard 1 snake 0]]
-            lappend low_nets $a $bnet VSS
-        }
-        lappend cellof $c
-    }
-    if {$r == 0} {
-        foreach {n t bt w l} $capacitors {
-            lappend low_nets $t $bt
-            set cap_cell($n) [kit_cell cap_mim_m3_1 [list w $w l $l nx 1 ny 1 ccov 10]]
+# mid band order: below(a) lists the aliases that must lie below a
+proc mid_order {pinlist} {
+    global stub_space below
+    array unset below
+    foreach p $pinlist {
+        lassign $p c from alias x
+        if {$from ne "below" || ![string match */mid $alias]} continue
+        foreach p2 $pinlist {
+            lassign $p2 c2 from2 alias2 x2
+            if {$c2 != $c || $from2 ne "above" || ![string match */mid $alias2] || $alias2 eq $alias} continue
+            if {abs($x - $x2) < $stub_space} { lappend below($alias2) $alias }
         }
     }
-    set row_cells($r) $cellof
-    set chan_nets(low,$r) [in_order $low_nets]
-    set chan_nets(up,$r) [in_order $up_nets]
-    foreach n [concat $low_nets $up_nets] {
-        if {[lsearch $order $n] < 0} { error "net $n is missing from the track order" }
-    }
+    foreach a [array names below] { set below($a) [lsort -unique $below($a)] }
 }
-
-# PLACEMENT: rows stacked upwards, 1.4 um between cells, each row between its two channels
-load alano_buf -quiet
-set gap 1.4
-set pitch_track 1.0
-set y_floor 0.0
-for {set r 0} {$r < $nrows} {incr r} {
-    set down 0.0
-    set up 0.0
-    foreach c $row_cells($r) {
-        lassign $bbox($c) bx1 by1 bx2 by2
-        set down [expr {max($down, -$by1)}]
-        set up [expr {max($up, $by2)}]
-    }
-    set nlow [llength $chan_nets(low,$r)]
-    set nup [llength $chan_nets(up,$r)]
-    set low_bottom [expr {$y_floor + 0.5}]
-    set low_top [expr {$low_bottom + ($nlow - 1) * $pitch_track}]
-    set yrow($r) [expr {$low_top + 1.5 + $down}]
-    set up_bottom [expr {$yrow($r) + $up + 1.5}]
-    set i 0
-    foreach n $chan_nets(low,$r) { set track(low,$r,$n) [expr {$low_top - $i * $pitch_track}]; incr i }
-    set i 0
-    foreach n $chan_nets(up,$r) { set track(up,$r,$n) [expr {$up_bottom + $i * $pitch_track}]; incr i }
-    set y_floor [expr {$up_bottom + ($nup - 1) * $pitch_track + 0.5}]
-}
-set y_top $y_floor
-
-# attachments: a via onto a net's track in a channel; each track runs only between its outermost
-proc attach {side r net x} {
-    global track reach
-    via23 $x $track($side,$r,$net)
-    lappend reach($side,$r,$net) $x
-}
-
-set x_right 0.0
-for {set r 0} {$r < $nrows} {incr r} {
-    set x 0.0
-    set y $yrow($r)
-    foreach it $row_items($r) c $row_cells($r) {
-        lassign $bbox($c) bx1 by1 bx2 by2
-        set xc [expr {$x - $bx1}]
-        box position 0 0
-        getcell $c child 0 0 parent [grid $xc]um [grid $y]um
-        set x [expr {$xc + $bx2 + $gap}]
-        set name [lindex $it 1]
-
-        # body or substrate: the guard ring's lower left corner
-        set rx [expr {$xc + $bx1 + 0.265}]
-        set ry [expr {$y + $by1 + 0.265}]
-        square mcon $rx $ry 0.085
-        via12 $rx $ry
-        m2v $rx $ry $track(low,$r,[expr {[lindex $it 0] eq "fet" ? [lindex $it 9] : "VSS"}])
-        attach low $r [expr {[lindex $it 0] eq "fet" ? [lindex $it 9] : "VSS"}] $rx
-
-        if {[lindex $it 0] eq "fet"} {
-            lassign $it type name kind finger l nf d g s b
-            set pitch [expr {$l + 0.29}]
-            set pmos [string match p* $kind]
-            # with gate contacts on top only, the kit's cell puts the diffusion's centre at y0
-            set y0 [expr {$y + ($pmos ? -0.18 : -0.155)}]
-            # source on the even stripes (outer), drain on the odd ones, as the schematic's junction areas
-            for {set k 0} {$k <= $nf} {incr k} {
-                set sx [expr {$xc + ($k - $nf / 2.0) * $pitch}]
-                set net [expr {$k % 2 ? $d : $s}]
-                via12 $sx $y0
-                m2v $sx $y0 $track(low,$r,$net)
-                attach low $r $net $sx
-            }
-            # gate fingers joined on their upper contacts, one via up
-            set yg [expr {$y0 + $finger / 2.0 + ($pmos ? 0.32 : 0.275)}]
-            set hw [expr {max(($l - 0.04) / 2.0, 0.145)}]
-            set gx0 [expr {$xc + (0.5 - $nf / 2.0) * $pitch}]
-            set gx1 [expr {$xc + ($nf - 0.5 - $nf / 2.0) * $pitch}]
-            rect metal1 [expr {$gx0 - $hw}] [expr {$yg - 0.115}] [expr {$gx1 + $hw}] [expr {$yg + 0.115}]
-            set gvx [expr {$xc + ($nf / 2 + 0.5 - $nf / 2.0) * $pitch}]
-            via12 $gvx [expr {$yg + 0.1}]
-            m2v $gvx [expr {$yg + 0.1}] $track(up,$r,$g)
-            attach up $r $g $gvx
-        } else {
-            # segments in series by m1 straps, top (0-1, 2-3, ...) and bottom (1-2, ...);
-            # the ends are the first and last segments' lower heads
-            lassign $res($name) a bnet wd ls n
-            set sp [expr {$wd + 0.48}]
-            set hy [expr {$ls / 2.0 + 1.0}]
-            set hh [expr {min($wd, 0.5) / 2.0}]
-            for {set k 0} {$k < $n - 1} {incr k} {
-                set xa [expr {$xc + ($k - ($n - 1) / 2.0) * $sp}]
-                set xb [expr {$xa + $sp}]
-                set ys [expr {$k % 2 ? $y - $hy : $y + $hy}]
-                rect metal1 [expr {$xa - $hh}] [expr {$ys - 0.15}] [expr {$xb + $hh}] [expr {$ys + 0.15}]
-            }
-            foreach k [list 0 [expr {$n - 1}]] net [list $a $bnet] {
-                set tx [expr {$xc + ($k - ($n - 1) / 2.0) * $sp}]
-                via12 $tx [expr {$y - $hy}]
-                m2v $tx [expr {$y - $hy}] $track(low,$r,$net)
-                attach low $r $net $tx
+# a cycle: the first alias met twice on a walk down the constraints
+proc find_cycle {} {
+    global below
+    foreach start [lsort [array names below]] {
+        set seen [list $start]
+        set stack [list [list $start [list $start]]]
+        array unset done
+        while {[llength $stack]} {
+            lassign [lindex $stack end] a path
+            set stack [lrange $stack 0 end-1]
+            if {[info exists done($a)]} continue
+            set done($a) 1
+            if {![info exists below($a)]} continue
+            foreach b $below($a) {
+                if {$b eq $start} { return $path }
+                lappend stack [list $b [concat $path [list $b]]]
             }
         }
     }
-    set x_right [expr {max($x_right, $x)}]
+    return {}
+}
+set pinlist [assign_pins]
+mid_order $pinlist
+while {[llength [set cyc [find_cycle]]]} {
+    # the net of the cycle with the fewest pins takes lo and hi tracks
+    set fewest ""
+    foreach a $cyc {
+        set n [llength [lsearch -all -index 2 $pinlist $a]]
+        if {$fewest eq "" || $n < $nfew} { set fewest $a; set nfew $n }
+    }
+    set split([net_of $fewest],[chan_of $fewest]) 1
+    set pinlist [assign_pins]
+    mid_order $pinlist
+}
+foreach p $pinlist {
+    lassign $p c from alias x
+    lappend reach($alias) $x
+}
+foreach c [array names qstack] {
+    set k 0
+    foreach net $qstack($c) {
+        # a rail's quiet track spans the quiet span; it joins its rail through its column
+        if {![info exists reach($net/$c/q$k)]} { set reach($net/$c/q$k) {} }
+        lappend reach($net/$c/q$k) {*}$qspan($c)
+        incr k
+    }
 }
 
-# MILLER CAPACITORS under the first row: each plate rises in m4 to its net's track in the
-# first row's lower channel. The kit's unit has its top plate's m4 over 10% of its width,
-# centred 0.73 um left of the unit's centre, and its bottom plate's m4 strip 15.43 to 15.91 um
-# right of it.
-set risers {}
-set cap_x [expr {[lindex [lsort -real $reach(low,0,fr)] 0] - 20.0}]
-set cap_top [expr {[tcl::mathfunc::min {*}[lmap n $chan_nets(low,0) {set track(low,0,$n)}]] - 2.5}]
-foreach {name top bottom w l} $capacitors {
-    set c $cap_cell($name)
-    lassign $bbox($c) bx1 by1 bx2 by2
-    set cx [expr {$cap_x - $bx1}]
-    set cy [expr {$cap_top - $by2}]
-    box position 0 0
-    getcell $c child 0 0 parent [grid $cx]um [grid $cy]um
-    set tx [expr {$cx - 0.73}]
-    rect metal4 [expr {$tx - 0.5}] [expr {$cy + $by2 - 1.0}] [expr {$tx + 0.5}] $track(low,0,$top)
-    via34 $tx $track(low,0,$top)
-    lappend reach(low,0,$top) $tx
-    lappend risers [list $tx 0.5 [expr {$cy + $by1}] $track(low,0,$top) $top]
-    set bx [expr {$cx + 15.67}]
-    rect metal4 [expr {$bx - 0.24}] [expr {$cy + $by2 - 1.0}] [expr {$bx + 0.24}] $track(low,0,$bottom)
-    via34 $bx $track(low,0,$bottom)
-    lappend reach(low,0,$bottom) $bx
-    lappend risers [list $bx 0.24 [expr {$cy + $by1}] $track(low,0,$bottom) $bottom]
-    set cap_x [expr {$cx + $bx2 + 2.0}]
-    set y_bottom [expr {$cy + $by1}]
+# COLUMNS: a net with more than one track gets one m4 column, where its tracks overlap if they
+# do (else at the median of its pins), moved sideways clear of the risers, the hanging capacitors
+# and the columns already placed; other nets' columns keep out of the quiet span
+set obstacles {}
+foreach p $pinlist {
+    lassign $p c from alias x r dy layer
+    if {[string match m4* $layer]} { lappend obstacles [list $x [expr {$layer eq "m4top" ? 1.5 : 0.24}] 0 $c [net_of $alias]] }
 }
-
-# JOINS: a net on tracks in more than one channel gets one m4 column at the median of its
-# vias, moved sideways clear of the risers and of the columns already drawn
-set columns $risers
-foreach net $order {
-    set chans {}
+# a hanging capacitor ends its row: nothing in the channels under it reaches past its left edge
+foreach h $hanging {
+    lassign $h r name x1 x2
+    lappend obstacles [list [expr {$x1 + 5000.0}] 5000.0 0 $r $name]
+}
+foreach alias [array names reach] { lappend aliases([net_of $alias]) $alias }
+set columns {}
+foreach net [lsort [array names aliases]] {
+    if {[llength $aliases($net)] < 2} continue
+    set chans [lmap a $aliases($net) {chan_of $a}]
+    set c1 [tcl::mathfunc::min {*}$chans]
+    set c2 [tcl::mathfunc::max {*}$chans]
     set xs {}
-    foreach side {low up} {
-        for {set r 0} {$r < $nrows} {incr r} {
-            if {[info exists reach($side,$r,$net)]} {
-                lappend chans [list $side $r]
-                lappend xs {*}$reach($side,$r,$net)
-            }
-        }
+    set lo -1e9
+    set hi 1e9
+    foreach a $aliases($net) {
+        lappend xs {*}$reach($a)
+        set lo [expr {max($lo, [tcl::mathfunc::min {*}$reach($a)])}]
+        set hi [expr {min($hi, [tcl::mathfunc::max {*}$reach($a)])}]
     }
-    if {[llength $chans] < 2} continue
-    set ys [lmap ch $chans {set track([lindex $ch 0],[lindex $ch 1],$net)}]
-    set y1 [tcl::mathfunc::min {*}$ys]
-    set y2 [tcl::mathfunc::max {*}$ys]
     set xs [lsort -real $xs]
     set x0 [lindex $xs [expr {[llength $xs] / 2}]]
-    for {set k 0} {$k < 400} {incr k} {
-        set cx [expr {$x0 + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.8}]
+    if {$lo <= $hi} { set x0 [expr {min(max($x0, $lo), $hi)}] }
+    set loud [expr {$net ni {VDD VSS INP INN}}]
+    for {set k 0} {$k < 4000} {incr k} {
+        set cx [expr {$x0 + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.2}]
         set clear 1
-        foreach col $columns {
-            lassign $col ox ohw oy1 oy2
-            set space [expr {[lsearch $quiet $net] >= 0 || [lsearch $quiet [lindex $col 4]] >= 0 ? $quiet_space : 0.3}]
-            if {abs($cx - $ox) < $ohw + 0.25 + $space && $oy1 < $y2 + 0.3 && $oy2 > $y1 - 0.3} { set clear 0; break }
+        foreach o [concat $obstacles $columns] {
+            lassign $o ox ohw oc1 oc2 onet
+            set space $column_space
+            if {[lsearch {INP INN} $net] >= 0 || [lsearch {INP INN} $onet] >= 0} { set space [expr {$quiet_space + 0.25}] }
+            if {abs($cx - $ox) < $ohw + $space && $oc1 <= $c2 && $oc2 >= $c1} { set clear 0; break }
         }
+        foreach qc [array names qstack] {
+            lassign $qspan($qc) q1 q2
+            if {$loud && $c1 <= $qc && $c2 >= $qc && $cx > $q1 && $cx < $q2} { set clear 0 }
+        }
+        if {$cx < 0.5} { set clear 0 }
         if {$clear} break
     }
     if {!$clear} { error "no room for the column of $net" }
-    rect metal4 [expr {$cx - 0.15}] $y1 [expr {$cx + 0.15}] $y2
-    foreach ch $chans y $ys {
-        via34 $cx $y
-        lappend reach([lindex $ch 0],[lindex $ch 1],$net) $cx
+    lappend columns [list $cx 0.25 $c1 $c2 $net]
+    foreach a $aliases($net) { lappend reach($a) $cx }
+}
+
+# TRACKS: each alias spans its pins and column; each band packed by the left-edge rule, several
+# nets on one track where they keep 0.5 um apart; in the mid band a net only above those that
+# must lie below it
+foreach alias [array names reach] {
+    set span($alias) [list [expr {[tcl::mathfunc::min {*}$reach($alias)] - 0.3}] [expr {[tcl::mathfunc::max {*}$reach($alias)] + 0.3}]]
+    lassign [split $alias /] net c band
+    lappend band_aliases($c,$band) $alias
+}
+proc pack {list} {
+    global span below
+    set left [lsort -real -index 1 [lmap a [lsort $list] {list $a [lindex $span($a) 0]}]]
+    set rest [lmap e $left {lindex $e 0}]
+    set done {}
+    set tracks {}
+    while {[llength $rest]} {
+        set tr {}
+        set end -1e9
+        set next {}
+        foreach a $rest {
+            lassign $span($a) x1 x2
+            set ready 1
+            if {[info exists below($a)]} {
+                foreach b $below($a) { if {[lsearch $done $b] < 0} { set ready 0 } }
+            }
+            if {$ready && $x1 > $end + 0.5} {
+                lappend tr $a
+                set end $x2
+            } else {
+                lappend next $a
+            }
+        }
+        if {![llength $tr]} { error "mid band order has a cycle: $rest" }
+        lappend tracks $tr
+        lappend done {*}$tr
+        set rest $next
     }
-    lappend columns [list $cx 0.25 $y1 $y2 $net]
+    return $tracks
 }
 
-# TRACKS: 0.4 um wide, as the via pads; each runs only as far as its vias
-foreach key [array names reach] {
-    lassign [split $key ,] side r net
-    set y $track($side,$r,$net)
-    set x1 [expr {[tcl::mathfunc::min {*}$reach($key)] - 0.3}]
-    set x2 [expr {[tcl::mathfunc::max {*}$reach($key)] + 0.3}]
+# Y: channels and rows stacked upwards
+set y 0.0
+for {set r 0} {$r <= $nrows} {incr r} {
+    set all {}
+    foreach band {lo mid} {
+        if {[info exists band_aliases($r,$band)]} { lappend all {*}[pack $band_aliases($r,$band)] }
+    }
+    if {[info exists qstack($r)]} {
+        set k 0
+        foreach net $qstack($r) { lappend all [list $net/$r/q$k]; incr k }
+    }
+    if {[info exists band_aliases($r,hi)]} { lappend all {*}[lreverse [pack $band_aliases($r,hi)]] }
+    puts "channel $r: [llength $all] tracks"
+    if {[llength $all]} {
+        set yt [expr {$y + ($r > 0 ? $edge : 0.5)}]
+        foreach tr $all {
+            foreach a $tr { set ytrack($a) $yt }
+            set yt [expr {$yt + $pitch_track}]
+        }
+        set y [expr {$yt - $pitch_track + ($r < $nrows ? $edge : 0.5)}]
+    }
+    if {$r == $nrows} break
+    lassign $extent($r) down up
+    set yrow($r) [expr {$y + $down}]
+    set y [expr {$yrow($r) + $up}]
+}
+set y_top $y
+
+# CHECKS: stubs from below and above in a channel meet nowhere; hanging capacitors clear of the
+# channel and row below them
+foreach p $pinlist {
+    lassign $p c from alias x
+    if {$from ne "below"} continue
+    foreach p2 $pinlist {
+        lassign $p2 c2 from2 alias2 x2
+        if {$c2 != $c || $from2 ne "above" || [net_of $alias2] eq [net_of $alias] || abs($x - $x2) >= $stub_space} continue
+        if {$ytrack($alias) >= $ytrack($alias2)} { error "stubs of $alias and $alias2 cross at x = $x" }
+    }
+}
+foreach h $hanging {
+    lassign $h r name x1 x2
+    foreach pl $placed {
+        lassign $pl pr c xc nm pins dy
+        if {$nm ne $name} continue
+        if {$yrow($r) + $dy + [lindex $bbox($c) 1] < 0} { error "$name hangs below the layout" }
+    }
+    foreach alias [array names span] {
+        if {[chan_of $alias] != $r} continue
+        lassign $span($alias) s1 s2
+        if {$s1 < $x2 + 0.5 && $s2 > $x1 - 0.5} { error "track $alias runs under $name" }
+    }
+    foreach pl $placed {
+        lassign $pl pr c xc nm
+        if {$pr != $r - 1} continue
+        lassign $bbox($c) bx1 by1 bx2 by2
+        if {$xc + $bx1 < $x2 + 1.0 && $xc + $bx2 > $x1 - 1.0} { error "$nm lies under $name" }
+    }
+}
+
+# DRAWING
+load alano_buf -quiet
+foreach pl $placed {
+    lassign $pl r c xc name pins dy
+    box position 0 0
+    getcell $c {*}[expr {[info exists flip($c)] && $flip($c) ? "v" : ""}] child 0 0 parent [grid $xc]um [grid [expr {$yrow($r) + $dy}]]um
+}
+for {set r 0} {$r < $nrows} {incr r} {
+    foreach s [expr {[info exists strips($r)] ? $strips($r) : {}}] {
+        lassign $s x1 y1 x2 y2
+        rect metal1 $x1 [expr {$yrow($r) + $y1}] $x2 [expr {$yrow($r) + $y2}]
+    }
+}
+foreach p $pinlist {
+    lassign $p c from alias x r dy layer
+    set y0 [expr {$yrow($r) + $dy}]
+    set yt $ytrack($alias)
+    switch $layer {
+        m2 - li {
+            # li: a kit contact without metal, which takes an mcon
+            if {$layer eq "li"} { square mcon $x $y0 0.085 }
+            via12 $x $y0
+            m2v $x $y0 $yt
+            via23 $x $yt
+        }
+        m4top - m4bot {
+            set hw [expr {$layer eq "m4top" ? 0.5 : 0.24}]
+            rect metal4 [expr {$x - $hw}] [expr {min($y0, $yt)}] [expr {$x + $hw}] [expr {max($y0, $yt)}]
+            via34 $x $yt
+        }
+    }
+}
+# two stub pads on one track closer than the m2 spacing are joined into one
+foreach p $pinlist {
+    lassign $p c from alias x r dy layer
+    if {$layer in {m2 li}} { lappend padx($alias) $x }
+}
+foreach alias [array names padx] {
+    set xs [lsort -real $padx($alias)]
+    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+        if {$xb - $xa < 0.55} { rect metal2 [expr {$xa - 0.2}] [expr {$ytrack($alias) - 0.2}] [expr {$xb + 0.2}] [expr {$ytrack($alias) + 0.2}] }
+    }
+}
+foreach col $columns {
+    lassign $col cx hw c1 c2 net
+    set ys [lmap a $aliases($net) {set ytrack($a)}]
+    rect metal4 [expr {$cx - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$cx + 0.15}] [tcl::mathfunc::max {*}$ys]
+    foreach y $ys { via34 $cx $y }
+}
+foreach alias [array names span] {
+    lassign $span($alias) x1 x2
+    set y $ytrack($alias)
     rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    set start($net) [list $x1 $y]
 }
 
-# PORTS on a track's left end
+# PORTS on the left end of a track of each
 foreach net {INP INN OUT IBIAS VDD VSS} {
-    lassign $start($net) x1 y
-    port_label $net [expr {$x1 + 0.3}] $y metal3
+    set best ""
+    foreach a $aliases($net) {
+        if {$best eq "" || [lindex $span($a) 0] < [lindex $span($best) 0]} { set best $a }
+    }
+    port_label $net [expr {[lindex $span($best) 0] + 0.3}] $ytrack($best) metal3
 }
 
 save alano_buf
 gds write $gds_out
-puts [format "size %.2f x %.2f um" $x_right [expr {$y_top - $y_bottom}]]
+select top cell
+set bb [lmap v [box values] {expr {$v * $scale}}]
+puts [format "size %.2f x %.2f um, %.0f um^2" [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}] \
+    [expr {([lindex $bb 2] - [lindex $bb 0]) * ([lindex $bb 3] - [lindex $bb 1])}]]
+for {set r 0} {$r < $nrows} {incr r} { puts [format "row %d: %.1f um" $r $row_right($r)] }
 foreach dm $dummies { puts "dummy $dm" }
 puts "wrote $gds_out"
 quit -noprompt

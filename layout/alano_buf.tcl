@@ -6,6 +6,16 @@ file delete {*}[glob -nocomplain *.mag]
 drc off
 snap internal
 
+# alano_buf, the buffer's core: every device drawn by the kit's procedures, in four rows that
+# face each other across shared metal3 channels; stubs in metal2 from each stripe, gate run,
+# ring and resistor end to its net's track; metal4 columns join a net's tracks across channels.
+# Everything follows the tables below. To add a device: give it a line in the device table and
+# put its name in a row (a matched pair: both devices in the table, and a line in the groups
+# with its finger order); its nets get tracks of their own. A dummy added to a group is listed
+# at the end of the run ("dummy ...") and goes into the schematic's dummy block. The NMOS row
+# has room for about seven small devices in the gap before the Miller capacitors (which must
+# clear the resistor row) at no cost in width; further devices lengthen a row or add one.
+
 # DEVICE TABLE: the sizes of xschem/alano_buf.sch, each in this one place
 # name  kit device       W     L    nf  D      G      S      B
 set devices {
@@ -96,7 +106,7 @@ set groups {
 # NMOS row's drains in one, both input pairs' gates in the next, the PMOS row's and the fold
 # sources' drains in the third. The input pairs sit at the left, one above the other, so INP and
 # INN stay short and away from the output stage (right) and the Miller capacitors (bottom right).
-# A number is a gap in um.
+# A number is a gap in um: the gap in the NMOS row keeps the capacitors clear of the resistors.
 set rows {
     up   {RM3 RM4 RS1 RS2 RBNC RR RBPC RFD}
     down {pair_n MNT MNSW MNF mirror MN5 MN6 MFN MAN MNO MBNC MBN2 MBN1 MB2 MNR MNAB MNBC MR1 28 CC1 CC2}

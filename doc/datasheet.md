@@ -266,7 +266,7 @@ draw). `signoff sim signoff/alano.toml offset --corner tt --samples 30`; worst s
 
 ![Layout of alano_buf](alano_buf_layout.png)
 
-alano_buf, drawn by layout/alano_buf.tcl: 341.5 x 182.7 um (62,052 um^2), DRC-clean and
+alano_buf, drawn by layout/alano_buf.tcl: 275.3 x 103.0 um (28,352 um^2), DRC-clean and
 LVS-matched. `make png`.
 
 ![Layout of alano_tsw](alano_tsw_layout.png)

@@ -236,7 +236,7 @@ Fix: RM3/RM4 5.73 x 45.78 um, RS1/RS2 5.73 x 92.22 um, RFD 1.41 x 68.14 um, each
 ## Drawn resistors read 2.7 to 5.2% high
 Seen: extraction of alano_buf: RR +4.0%, RBPC +3.2%, RBNC +3.0%, RM3/RM4 +2.7%, RS1/RS2 +4.1%, RFD +5.2%.
 Cause: each resistor is drawn as series segments, and each extra head adds resistance in the kit's model.
-Fix: not yet; the channel benches simulate the extraction with it. Shortening L to allow for the heads, or the kit's bent resistor with a matched length, would remove it.
+Fix: the redrawn buffer draws each resistor as one kit snake (one pair of heads, as in the schematic), its segments lengthened for the bends so that Magic extracts the schematic's L: 45.77 to 120.69 um against 45.78 to 120 um.
 
 ## Settle bench stopped at slow_cold on the drawn buffer
 Seen: clean-clone CI with the drawn buffer and the PNP estimate out of the top level: "timestep too small" on GU 3.8 ns after the 2 ns source step (slow_cold). Runs with rshunt, a 5 ns step limit or reltol 1e-4 stopped in the same place.
@@ -272,3 +272,19 @@ Fix: hold uncertainty 0.1 ns, and the tester's inputs are constrained to hold 5 
 Seen: model bench with the last level tracked for 0.3 us (`make modelshort`): held values 5.02 mV (tt) and 4.10 mV (fast_hot) from the transistors.
 Cause: the model took one pin capacitance, measured at vdd/2, but the pin's capacitance falls from 9.23 pF at vdd/2 to 7.96 pF at 0.4 V (fast_hot), so near 0.1 V its time constant was 15% long.
 Fix: the pin capacitance is measured on the grid of seven levels and the model's pin node follows it; 1.61 mV (tt) and 0.71 mV (fast_hot) on 0.3 us tracks, unchanged on tracks of 1.5 us or more.
+
+## Shortened resistor segments failed LVS
+Seen: redrawn alano_buf, first LVS: RR drawn as series segments 111.1 um long in all against 120 um, RM3/RM4 41.84 against 45.78 um.
+Cause: each segment had been shortened so that its extra heads gave the schematic's resistance; LVS merges series resistors and compares their L within 1%.
+Fix: one kit snake a resistor; Magic extracts a snake of n segments of l as n l - (n - 1)(w - 0.48) - b (b = -1.2 um from 1.41 um up, 4.16 um at 0.35 um, measured on the kit's snakes), and the script draws l for the schematic's L.
+
+## Snake resistor ends left open
+Seen: redrawn alano_buf, LVS: VDD and VSS each lacked resistor ends, and nets with one resistor end stood alone.
+Cause: the kit's snake end contacts stop at li; the stubs' via pads began on metal1.
+Fix: an mcon under each end's via pad, as on the guard rings.
+
+## Two stubs on one track 0.12 um apart
+Seen: redrawn alano_buf, DRC (KLayout m2.2, Magic met2.2) at the resistor RR's end: two via pads of vref's track, one from the stub below and one from above, 0.52 um apart.
+Cause: 0.4 um metal2 pads on stubs of one net closer than 0.54 um; the spacing rule holds within a net too.
+Fix: pads on one track closer than 0.55 um are joined by metal2.
+

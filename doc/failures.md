@@ -288,3 +288,33 @@ Seen: redrawn alano_buf, DRC (KLayout m2.2, Magic met2.2) at the resistor RR's e
 Cause: 0.4 um metal2 pads on stubs of one net closer than 0.54 um; the spacing rule holds within a net too.
 Fix: pads on one track closer than 0.55 um are joined by metal2.
 
+
+## Wider lvt output devices squeezed the fold tops at fast_hot
+Seen: buffer revision 4 probes, alano_buf as a follower into 2 pF (schematic): with MPO at W/L 36 or 72 (lvt), MP5 sat 44 to 175 mV into triode at fast_hot, 0.1 V, and the offset at 0.1 V grew to -1.56 mV.
+Cause: a wider MPO needs less Vsg, so gp rises, and MPF2 plus MP6 no longer fit between VDD and gp when the lvt threshold is lowest.
+Fix: MPO keeps its size and sets the quiescent current; a standard-Vt MPO2 beside it takes the output near VDD, where MPO is in triode (loop gain at vdd-0.1 V, fast_hot, 41 to 63 dB).
+
+## A standard-Vt output PMOS alone starved the class-AB bias at slow_cold
+Seen: with MPO and its replica MBP1 both standard-Vt, MNAB sat 117 mV into triode at slow_cold, MAP and MAN left their range and the quiescent current fell by a fifth.
+Cause: two source-gate drops (standard and lvt) and MNAB's saturation do not fit in 1.62 V at -40 C.
+Fix: MPO and MBP1 stay lvt, and the standard-Vt device is added beside MPO (above).
+
+## A wider PMOS pair at the same area went into triode at 0.1 V
+Seen: PMOS pair W/L 77 (W 192, L 2.5): MP1 and MP2 44 to 56 mV into triode at fast_hot, 0.1 V, offset -5.7 mV there.
+Cause: at 0.1 V input the pair's drain room is its Vsg less bl; a wider pair has less Vsg, so its source falls towards bl.
+Fix: the pair keeps W/L 19; bl is lowered instead (RBNC) and MN3/MN4 are widened for less Vdsat.
+
+## Larger input pairs cost phase margin
+Seen: PMOS pair WL 960 and NMOS pair WL 288 (W/L 3.6) brought the offset sigma at fast_hot, 0.1 V from 1.29 to 0.89 mV (sensitivity probe), but the follower's margin at fast_hot, mid-supply fell from 66 to 41 deg.
+Cause: the PMOS pair's drains load the bottom fold nodes, and the NMOS pair's higher gm/Id raises f_u where both pairs conduct.
+Fix: both pairs stay at their revision 3 sizes; the sigma is bought in the mirror, cascodes and spill sources instead (1.05 mV at fast_hot, 0.1 V, 30 samples, buffer alone).
+
+## First stage gain of 50 dB
+Seen: gain from INN to gp 46 to 58 dB at every level and corner; the loop gain at the range ends fell to 44-50 dB once the output devices were in triode.
+Cause: the top cascodes MP5/MP6 at L = 0.5 um had little output resistance.
+Fix: MP5/MP6 W/L 56/1 and MBPC 12/1; loop gain at the ends 58 to 64 dB (buffer alone).
+
+## Phase margin 52.8 deg in the channel
+Seen: stab bench at fast_hot (schematic), revision 4 with 2.0 pF Miller capacitors: pm_out_track 52.8 deg at vdd/2, under the locked 55 deg, where the buffer alone read 63 deg.
+Cause: the mid-supply gm peak at fast_hot, where both pairs conduct, and the channel's loads.
+Fix: the NMOS pair back to W/L 16/9 and CC1/CC2 at 2.2 pF: 60.4 deg worst at fast_hot.

@@ -31,6 +31,7 @@ set lstep = "$&tmp"
 dc vsrc 0.1 $lhigh $lstep
 let osp = v(xdut.guard) - v(pin)
 let oso = v(out) - v(xdut.xcore.hold)
-wrdata offset.dat v(vdd) v(pin) osp oso
+* the three nodes themselves, which the post script checks against each point's level
+wrdata offset.dat v(vdd) v(pin) osp oso v(xdut.guard) v(xdut.xcore.hold) v(out)
 .endc
 .end

@@ -1,9 +1,8 @@
-alano stab bench: loop gain of both buffers in the channel by Tian's method, track and hold, three levels
+alano stab bench: loop gain of both buffers in the channel by Tian's method, track and hold, seven levels
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
 
 VDD vdd 0 {vdd}
-Vmid lmid 0 {vdd/2}
 Vhigh lhigh 0 {vdd-0.1}
 
 * PIN SOURCE THROUGH 10 kOhm: the guards' coupling back to PIN is part of the pin buffer's loop
@@ -34,18 +33,39 @@ Iig 0 guard DC 0 AC 0
 Vio out odrv DC 0 AC 0
 Iio 0 out DC 0 AC 0
 
-* Sets the floating hold node's operating point in hold; 1 GOhm is nothing at the loops' frequencies.
-Rdc src xdut.xcore.hold 1g
+* HOLD AT THE CASE'S LEVEL (bench fixture, outside the IP). In hold nothing in the channel sets
+* HOLD at DC. An inductor from the source is a short at DC, so the operating point has HOLD at
+* the level exactly, and open at the loops' frequencies (6e12 Ohm at the sweep's 1 Hz). Alone,
+* 1 GOhm set HOLD only within milliseconds of settling, which ngspice's transient fallback
+* did not reach; it stays beside the inductor as the AC ground of the held input below about
+* 30 Hz (against 5 pF), so that the low-frequency gain is the buffer's with its input held,
+* as before. In track the inductor also carries the pin buffer's offset over S1 and S2: tens of nA.
+Lhold src xdut.xcore.hold 1e12
+Rhold src xdut.xcore.hold 1g
+
+* OPERATING POINTS: every one here needs gmin stepping (a plain Newton start fails within its
+* 100 iterations), so they start there.
+.option noopiter
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let tmp = v(lmid)
-set lmid = "$&tmp"
+* SEVEN LEVELS from 0.1 V to vdd-0.1 V in equal steps; the fourth is vdd/2
 let tmp = v(lhigh)
-set lhigh = "$&tmp"
+set l6 = "$&tmp"
+let step = (v(lhigh) - 0.1) / 6
+let tmp = 0.1 + step
+set l1 = "$&tmp"
+let tmp = 0.1 + 2 * step
+set l2 = "$&tmp"
+let tmp = 0.1 + 3 * step
+set l3 = "$&tmp"
+let tmp = 0.1 + 4 * step
+set l4 = "$&tmp"
+let tmp = 0.1 + 5 * step
+set l5 = "$&tmp"
 let tmp = v(vdd)
 set lvdd = "$&tmp"
 shell rm -f stab.idx stab_v_* stab_i_*
@@ -74,17 +94,24 @@ foreach mode 1 2 3
     alter vlatch dc = $lvdd
     set bt = $lvdd
   end
-  foreach lev 0.1 $lmid $lhigh
+  foreach lev 0.1 $l1 $l2 $l3 $l4 $l5 $l6
     alter vsrc dc = $lev
     op
+    * each case records its operating point: the BOOT latch, HOLD, GUARD and OUT
     let tmp = v(xdut.xcore.xdrv.bl)
     set bl = "$&tmp"
+    let tmp = v(xdut.xcore.hold)
+    set vh = "$&tmp"
+    let tmp = v(guard)
+    set vg = "$&tmp"
+    let tmp = v(out)
+    set vo = "$&tmp"
 
     * PIN BUFFER
     setplot $counter
     let n = n + 1
     set nn = "$&n"
-    echo "case $nn pin $trk $lev $bt $bl" >> stab.idx
+    echo "case $nn pin $trk $lev $bt $bl $vh $vg $vo" >> stab.idx
     alter vig ac = 1
     alter iig ac = 0
     ac dec 20 1 1g
@@ -99,7 +126,7 @@ foreach mode 1 2 3
     setplot $counter
     let n = n + 1
     set nn = "$&n"
-    echo "case $nn out $trk $lev $bt $bl" >> stab.idx
+    echo "case $nn out $trk $lev $bt $bl $vh $vg $vo" >> stab.idx
     alter vio ac = 1
     alter iio ac = 0
     ac dec 20 1 1g

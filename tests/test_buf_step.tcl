@@ -86,3 +86,56 @@ foreach line [lrange $lines 1 end] {
 }
 test::write $dir buf_step.dat $text
 test::expect buf_step_stuck_up buf_step.tcl $dir {excursion_up_mv 1600 excursion_mv 1600} 0.05
+
+# SLEW: an output that leaves 0.1 V (or vdd-0.1 V) 50 ns after each full-scale edge at a known
+# rate and stops at the far level; the ramp into vdd/2 follows its input 50 ns late.
+proc buf_step_slew_record {dir up_vus down_vus {vdd 1.8}} {
+    set low 0.1
+    set high [expr {$vdd - 0.1}]
+    set t {}
+    set src {}
+    set out {}
+    for {set i 0} {$i <= 1400} {incr i} {
+        set x [expr {$i * 10e-9}]
+        lappend t $x
+        lappend src [buf_step_input $x $vdd {up down ramp}]
+        if {$x < 2.05e-6} {
+            set y $low
+        } elseif {$x < 6.05e-6} {
+            set y [expr {min($high, $low + $up_vus * 1e6 * ($x - 2.05e-6))}]
+        } elseif {$x < 10.05e-6} {
+            set y [expr {max($low, $high - $down_vus * 1e6 * ($x - 6.05e-6))}]
+        } else {
+            set y [buf_step_input [expr {$x - 50e-9}] $vdd {up down ramp}]
+        }
+        lappend out $y
+    }
+    set vdds [lrepeat [llength $t] $vdd]
+    test::wrdata $dir buf_step.dat {time v(vdd) v(src) v(out)} [list $t $vdds $src $out]
+}
+
+# known rates, either edge the faster; a slope read off by a factor of 2 or from the other
+# edge fails the 1% tolerance
+set dir [test::folder buf_step_slew_up_faster]
+buf_step_slew_record $dir 20 8
+test::expect buf_step_slew_up_faster buf_step.tcl $dir {slew_up_vus 20 slew_down_vus 8}
+set dir [test::folder buf_step_slew_down_faster]
+buf_step_slew_record $dir 6 15
+test::expect buf_step_slew_down_faster buf_step.tcl $dir {slew_up_vus 6 slew_down_vus 15}
+
+# an output that never reaches 80% of the step up has no slew figure: the run fails
+set dir [test::folder buf_step_slew_short]
+buf_step_slew_record $dir 20 8
+set f [open [file join $dir buf_step.dat]]
+set lines [split [string trim [read $f]] \n]
+close $f
+set text "[lindex $lines 0]\n"
+foreach line [lrange $lines 1 end] {
+    lassign $line x v s o
+    if {$x >= 2e-6 && $x < 6.05e-6} {
+        set o [expr {min($o, 1.0)}]
+    }
+    append text "$x $v $s $o\n"
+}
+test::write $dir buf_step.dat $text
+test::expect_fail buf_step_slew_short buf_step.tcl $dir

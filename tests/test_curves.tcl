@@ -105,7 +105,7 @@ lassign [curves::bode $tf] p0 p1 p2
 test::record curves_bode_known [expr {abs([lindex $p0 1] - 60) < 1e-3 && abs([lindex $p1 1] - (60 - 30 * log10(2))) < 1e-3 && abs([lindex $p1 2] + 135) < 1e-3}] "$p0 $p1"
 test::record curves_bode_unwrapped [expr {abs([lindex $p2 2] + 269.8) < 0.1}] "phase [lindex $p2 2] deg, expected about -269.8"
 
-# LOOP: eighteen stab cases from the known loop; the slow load in one case lands in its column
+# LOOP: forty-two stab cases (seven levels) from the known loop; the slow load in one case lands in its column
 proc curves_known {dir cl} {
     set here [pwd]
     cd $dir
@@ -122,11 +122,11 @@ proc curves_stab {dir slow_case dir_a dir_b {bad_latch 0}} {
     set idx ""
     set n 0
     foreach {trk boot} {1.8 1.8 0 1.8 0 0} {
-        foreach lev {0.1 0.9 1.7} {
+        foreach lev {0.1 0.3666667 0.6333333 0.9 1.166667 1.433333 1.7} {
             foreach buffer {pin out} {
                 incr n
                 set latch [expr {$n == $bad_latch ? 1.8 - $boot : $boot}]
-                append idx "case $n $buffer $trk $lev $boot $latch\n"
+                append idx "case $n $buffer $trk $lev $boot $latch $lev $lev $lev\n"
                 set src [expr {$n == $slow_case ? $dir_b : $dir_a}]
                 file copy [file join $src run1.dat] [file join $dir stab_v_$n]
                 file copy [file join $src run2.dat] [file join $dir stab_i_$n]
@@ -157,7 +157,7 @@ if {[curves_known $dir_a 15.9p] || [curves_known $dir_b 47.7p]} {
     lassign [loop::margins [loop::tian [loop::read_run [file join $dir_a run1.dat]] [loop::read_run [file join $dir_a run2.dat]]]] fc_a
     lassign [loop::margins [loop::tian [loop::read_run [file join $dir_b run1.dat]] [loop::read_run [file join $dir_b run2.dat]]]] fc_b
     # columns: 1 pin track, 3 pin hold, 5 out track, 7 out hold (gain in dB)
-    foreach slow {3 10 15} column {1 7 0} name {curves_loop_pin_track curves_loop_out_hold curves_loop_rails_tied_left_out} {
+    foreach slow {7 22 35} column {1 7 0} name {curves_loop_pin_track curves_loop_out_hold curves_loop_rails_tied_left_out} {
         set dir [test::folder $name]
         curves_stab $dir $slow $dir_a $dir_b
         if {[catch {curves::loop $dir [file join $dir loop.tab]} message]} {
@@ -175,11 +175,11 @@ if {[curves_known $dir_a 15.9p] || [curves_known $dir_b 47.7p]} {
         test::record $name $ok "crossings [curves_crossing $rows 1] [curves_crossing $rows 3] [curves_crossing $rows 5] [curves_crossing $rows 7], slow $fc_b, fast $fc_a"
     }
     set dir [test::folder curves_loop_latch_low]
-    curves_stab $dir 0 $dir_a $dir_b 9
+    curves_stab $dir 0 $dir_a $dir_b 21
     curves_fails curves_loop_latch_low {curves::loop $dir [file join $dir loop.tab]}
     set dir [test::folder curves_loop_missing_run]
     curves_stab $dir 0 $dir_a $dir_b
-    file delete [file join $dir stab_i_4]
+    file delete [file join $dir stab_i_8]
     curves_fails curves_loop_missing_run {curves::loop $dir [file join $dir loop.tab]}
     set dir [test::folder curves_loop_garbled_index]
     curves_stab $dir 0 $dir_a $dir_b

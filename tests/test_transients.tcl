@@ -87,63 +87,204 @@ set dir [test::folder seq_not_done]
 seq_record $dir {1.8 1.8 0} {0 0 1.8} -0.5e-12 6e-12 0
 test::expect seq_not_done seq.tcl $dir {passes 1}
 
-# MODE: the worst forward bias over all junctions, never below zero; GUARD and OUT
-# disturbance on the BOOT edges at full supply (the power-up edges do not count)
-proc mode_record {dir peaks {guard_bumps {0 0 0 0}} {out_bumps {0 0 0 0}}} {
-    # power-up at 0-1 us, BOOT off 12 us, on 17 us, off 44 us, on 48 us, down at 52-53 us
-    set t {0 1e-6 5e-6 11.9e-6 12e-6 12.5e-6 13e-6 16.9e-6 17e-6 17.5e-6 18e-6 30e-6
-           43.9e-6 44e-6 44.5e-6 45e-6 47.9e-6 48e-6 48.5e-6 49e-6 52e-6 53e-6 65e-6}
-    set n [llength $t]
-    set cols [list $t]
-    foreach peak $peaks {
-        set column [lrepeat $n -0.3]
-        lset column 11 $peak
-        lappend cols $column
+# MODE: the worst forward bias over all junctions, never below zero, and by kind of event;
+# GUARD and OUT disturbance on the BOOT edges at full supply (the power-up edges do not count).
+# The record follows the bench's stimulus at 1.8 V: power-up 0-1 us; BOOT off 12 us, on 17 us;
+# hold 24-30 us with the pin down at 26 us; pin up 36 us and down 40 us in track; BOOT off 44 us,
+# on 48 us; supply down 52-53 us, up 56-57 us; hold 62-68 us with the pin up at 64 us; end 76 us.
+proc mode_pwl {points x} {
+    set xp ""
+    foreach {xa ya} $points {
+        if {$x <= $xa} {
+            if {$xp eq "" || $xa == $xp} {
+                return $ya
+            }
+            return [expr {$yp + ($ya - $yp) * ($x - $xp) / ($xa - $xp)}]
+        }
+        set xp $xa
+        set yp $ya
     }
-    set supply [lrepeat $n 1.8]
-    lset supply 0 0.0
-    lset supply 21 0.0
-    set boot {0 1.8 1.8 1.8 0 0 0 0 1.8 1.8 1.8 1.8 1.8 0 0 0 0 1.8 1.8 1.8 1.8 0 0}
-    foreach bumps [list $guard_bumps $out_bumps] {
-        set column [lrepeat $n 0.9]
-        lset column 0 0.0
-        lset column 21 0.0
-        # power-up and power-down edges swing far more; they must not count
-        foreach k {5 9 14 18} bump $bumps {
-            lset column $k [expr {0.9 + $bump}]
+    return $yp
+}
+
+# peaks: {junction time volts ...} on a floor of -0.3 V; guard_bumps and out_bumps: excursions
+# 0.5 us after the four BOOT edges at full supply; opts: hold_up 0 drops the step up in hold
+proc mode_record {dir peaks {guard_bumps {0 0 0 0}} {out_bumps {0 0 0 0}} {hold_up 1}} {
+    set u 1e-6
+    set supply [list 0 0 1 1.8 52 1.8 53 0 56 0 57 1.8 76 1.8]
+    set boot [list 0 0 1 1.8 12 1.8 12.002 0 17 0 17.002 1.8 44 1.8 44.002 0 48 0 48.002 1.8 \
+        52 1.8 53 0 56 0 57 1.8 76 1.8]
+    set track [list 0 0 1 1.8 24 1.8 24.002 0 30 0 30.002 1.8 52 1.8 53 0 56 0 57 1.8 62 1.8 \
+        62.002 0 68 0 68.002 1.8 76 1.8]
+    set pin [list 0 0 1 1.7 26 1.7 26.002 0.1 36 0.1 36.002 1.7 40 1.7 40.002 0.1 64 0.1]
+    lappend pin {*}[expr {$hold_up ? {64.002 1.7 76 1.7} : {76 0.1}}]
+    set edges {12 17 44 48}
+    # the time grid: every breakpoint, each peak with its neighbours, each bump
+    set grid {}
+    foreach points [list $supply $boot $track $pin] {
+        foreach {x y} $points {
+            lappend grid $x
+        }
+    }
+    foreach {name at volts} $peaks {
+        lappend grid [expr {$at * 1e6 - 0.1}] [expr {$at * 1e6}] [expr {$at * 1e6 + 0.1}]
+    }
+    foreach e $edges {
+        lappend grid [expr {$e + 0.4}] [expr {$e + 0.5}] [expr {$e + 0.6}]
+    }
+    lappend grid 5 20 33 38 42 60 66 72
+    set grid [lsort -real -unique $grid]
+    set cols [list [lmap x $grid {expr {$x * $u}}]]
+    foreach name {j2 j3 s2n_mid s2n_hold s2n_dnw s2p_mid s2p_hold} {
+        set column {}
+        foreach x $grid {
+            set v -0.3
+            foreach {pname at volts} $peaks {
+                if {$pname eq $name && abs($x - $at * 1e6) < 1e-9} {
+                    set v $volts
+                }
+            }
+            lappend column $v
         }
         lappend cols $column
     }
-    lappend cols $boot $supply
-    test::wrdata $dir mode.dat {time j2 j3 s2n_mid s2n_hold s2n_dnw s2p_mid s2p_hold guard out boot supply} $cols
+    foreach bumps [list $guard_bumps $out_bumps] {
+        set column {}
+        foreach x $grid {
+            set v [expr {[mode_pwl $supply $x] / 2}]
+            foreach e $edges bump $bumps {
+                if {abs($x - $e - 0.5) < 1e-9} {
+                    set v [expr {$v + $bump}]
+                }
+            }
+            lappend column $v
+        }
+        lappend cols $column
+    }
+    foreach points [list $boot $supply $pin $track] {
+        lappend cols [lmap x $grid {mode_pwl $points $x}]
+    }
+    test::wrdata $dir mode.dat {time j2 j3 s2n_mid s2n_hold s2n_dnw s2p_mid s2p_hold guard out boot supply pin track} $cols
 }
+
 set dir [test::folder mode_j3_worst]
-mode_record $dir {0.05 0.42 -0.1 0.2 -0.3 0.1 0.0}
-test::expect mode_j3_worst mode.tcl $dir {fwd_max_mv 420 fwd_j2_mv 50 fwd_s2n_hold_mv 200}
+mode_record $dir {j2 20e-6 0.05 j3 37e-6 0.42 s2n_hold 65e-6 0.2 s2p_mid 13e-6 0.1}
+test::expect mode_j3_worst mode.tcl $dir {fwd_max_mv 420 fwd_j2_mv 50 fwd_s2n_hold_mv 200 fwd_s2n_dnw_mv -300}
 set dir [test::folder mode_s2_worst]
-mode_record $dir {0.05 0.1 -0.1 0.2 -0.3 0.1 0.65}
-test::expect mode_s2_worst mode.tcl $dir {fwd_max_mv 650 fwd_j3_mv 100}
+mode_record $dir {j2 20e-6 0.05 j3 37e-6 0.1 s2p_hold 49e-6 0.65}
+test::expect mode_s2_worst mode.tcl $dir {fwd_max_mv 650 fwd_j3_mv 100 fwd_s2p_hold_mv 650}
 set dir [test::folder mode_all_reverse]
-mode_record $dir {-0.05 -0.1 -0.1 -0.2 -0.3 -0.1 -0.01}
-test::expect mode_never_forward mode.tcl $dir {fwd_max_mv 0.0 fwd_s2p_hold_mv -10}
+mode_record $dir {s2p_hold 49e-6 -0.01}
+test::expect mode_never_forward mode.tcl $dir {fwd_max_mv 0.0 fwd_s2p_hold_mv -10 fwd_steps_mv 0
+    fwd_boot_mv 0 fwd_power_mv 0}
 set dir [test::folder mode_short]
-test::wrdata $dir mode.dat {time j2 j3 s2n_mid s2n_hold s2n_dnw s2p_mid s2p_hold guard out boot supply} \
-    {{0 1e-6} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0}}
+test::wrdata $dir mode.dat {time j2 j3 s2n_mid s2n_hold s2n_dnw s2p_mid s2p_hold guard out boot supply pin track} \
+    {{0 1e-6} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0}}
 test::expect_fail mode_short_record mode.tcl $dir
+
+# EACH EVENT'S PEAK IN ITS OWN FIGURE, whichever kind is worst: pin steps in track (37 us) and in
+# hold (25 us, after TRACK fell at 24 us and before the step at 26 us; 65 us), BOOT edges (13 us,
+# 23.9 us, still the BOOT edge's window; 49 us), power-up (0.5 us; 53.5 us, down; 57.5 us, up)
+foreach {name peaks want} {
+    mode_steps_worst {s2n_hold 25e-6 0.31 j3 13e-6 0.18 j2 57.5e-6 0.12}
+        {fwd_steps_mv 310 fwd_boot_mv 180 fwd_power_mv 120 fwd_max_mv 310}
+    mode_boot_worst {j2 65e-6 0.1 s2p_hold 49e-6 0.45 j3 0.5e-6 0.2}
+        {fwd_steps_mv 100 fwd_boot_mv 450 fwd_power_mv 200 fwd_max_mv 450}
+    mode_power_worst {j3 37e-6 0.15 j2 23.9e-6 0.05 s2n_mid 53.5e-6 0.6}
+        {fwd_steps_mv 150 fwd_boot_mv 50 fwd_power_mv 600 fwd_max_mv 600}
+    mode_hold_entry {j2 24.5e-6 0.22 s2n_mid 23.5e-6 0.3 j3 61e-6 0.01}
+        {fwd_steps_mv 220 fwd_boot_mv 300 fwd_power_mv 10 fwd_max_mv 300}
+    mode_hold_up_step {s2n_hold 63e-6 0.27 s2p_mid 41e-6 0.2 j3 60e-6 0.25}
+        {fwd_steps_mv 270 fwd_boot_mv 0 fwd_power_mv 250 fwd_max_mv 270}
+} {
+    set dir [test::folder $name]
+    mode_record $dir $peaks
+    test::expect $name mode.tcl $dir $want 0.001
+}
+
+# a record without the step up in hold, or without the pin or TRACK, fails
+set dir [test::folder mode_no_hold_step_up]
+mode_record $dir {j3 37e-6 0.15} {0 0 0 0} {0 0 0 0} 0
+test::expect_fail mode_no_hold_step_up mode.tcl $dir
+foreach column {pin track} {
+    set dir [test::folder mode_no_${column}_column]
+    mode_record $dir {j3 37e-6 0.15}
+    set f [open [file join $dir mode.dat] r]
+    set text [read $f]
+    close $f
+    test::write $dir mode.dat [string map [list " $column" " x$column"] $text]
+    test::expect_fail mode_no_${column}_column mode.tcl $dir
+}
 
 # bumps after BOOT off at 12 us, on at 17 us, off at 44 us, on at 48 us
 set dir [test::folder mode_dist_off_worst]
-mode_record $dir {0 0 0 0 0 0 0} {0.020 -0.005 0.002 0.001} {0.001 0.003 -0.004 0.0005}
+mode_record $dir {} {0.020 -0.005 0.002 0.001} {0.001 0.003 -0.004 0.0005}
 test::expect mode_dist_off_worst mode.tcl $dir {guard_dist_mv 20 guard_dist_off_mv 20
     guard_dist_on_mv 5 out_dist_mv 4 out_dist_off_mv 4 out_dist_on_mv 3}
 set dir [test::folder mode_dist_on_worst]
-mode_record $dir {0 0 0 0 0 0 0} {0.002 0.001 -0.003 -0.030} {0.001 0.012 0.0 0.0}
+mode_record $dir {} {0.002 0.001 -0.003 -0.030} {0.001 0.012 0.0 0.0}
 test::expect mode_dist_on_worst mode.tcl $dir {guard_dist_mv 30 guard_dist_off_mv 3
     guard_dist_on_mv 30 out_dist_mv 12 out_dist_on_mv 12 out_dist_off_mv 1}
 set dir [test::folder mode_no_boot_column]
-mode_record $dir {0 0 0 0 0 0 0}
+mode_record $dir {}
 set f [open [file join $dir mode.dat] r]
 set text [read $f]
 close $f
 test::write $dir mode.dat [string map {" boot " " bout "} $text]
 test::expect_fail mode_no_boot_column mode.tcl $dir
+
+# OFFSET: a sweep of 33 points from 0.1 V to 1.7 V with known offsets (pin buffer +1 mV at
+# 0.1 V and -3 mV at 1.7 V, output buffer +2 mV at vdd/2); a run that fell back to the
+# transient operating point, or a node off its level, fails
+proc offset_record {dir {off_node ""} {off_at -1} {log ""}} {
+    set names {v-sweep v(vdd) v(pin) osp oso v(xdut.guard) v(xdut.xcore.hold) v(out)}
+    set cols [lrepeat 8 {}]
+    for {set k 0} {$k <= 32} {incr k} {
+        set level [expr {0.1 + 0.05 * $k}]
+        set osp [expr {$k == 0 ? 0.001 : ($k == 32 ? -0.003 : 0.0002)}]
+        set oso [expr {$k == 16 ? 0.002 : -0.0001}]
+        set guard [expr {$level + $osp}]
+        set hold $guard
+        set out [expr {$hold + $oso}]
+        if {$k == $off_at} {
+            set $off_node [expr {[set $off_node] + 0.3}]
+        }
+        set row [list $level 1.8 $level $osp $oso $guard $hold $out]
+        for {set i 0} {$i < 8} {incr i} {
+            lset cols $i [concat [lindex $cols $i] [list [lindex $row $i]]]
+        }
+    }
+    set text "[join $names { }]\n"
+    foreach row [test::transpose $cols] {
+        append text "[join $row { }]\n"
+    }
+    test::write $dir offset.dat $text
+    if {$log eq ""} {
+        set log "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    }
+    if {$log ne "none"} {
+        test::write $dir run.log $log
+    }
+}
+set dir [test::folder offset_known]
+offset_record $dir
+test::expect offset_known offset.tcl $dir {offset_pin_mv_1 1 offset_pin_mv_3 -3 offset_out_mv_2 2
+    offset_max 3 offset_sweep 3}
+set dir [test::folder offset_transient_op]
+offset_record $dir "" -1 "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+test::expect_fail offset_transient_op offset.tcl $dir
+set dir [test::folder offset_no_log]
+offset_record $dir "" -1 none
+test::expect_fail offset_no_log offset.tcl $dir
+foreach node {hold guard out} at {5 20 32} {
+    set dir [test::folder offset_${node}_off]
+    offset_record $dir $node $at
+    test::expect_fail offset_${node}_off offset.tcl $dir
+}
+set dir [test::folder offset_no_nodes]
+offset_record $dir
+set f [open [file join $dir offset.dat]]
+set text [read $f]
+close $f
+test::write $dir offset.dat [string map {v(xdut.xcore.hold) v(hold)} $text]
+test::expect_fail offset_no_hold_column offset.tcl $dir

@@ -142,53 +142,40 @@ proc curves::settle {path out} {
 # out/track and out/hold.
 proc curves::loop {dir out} {
     set path [file join $dir stab.idx]
-    if {![file readable $path]} {
-        error "curves: no case index $path"
+    if {[catch {loop::read_index $path} cases]} {
+        error "curves: $cases"
     }
-    set f [open $path r]
-    set lines [split [string trim [read $f]] \n]
-    close $f
     set levels {}
-    set vdd 0.0
-    foreach line $lines {
-        set w [regexp -all -inline {\S+} $line]
-        if {[llength $w] != 7 || [lindex $w 0] ne "case" || [lindex $w 2] ni {pin out}} {
-            error "curves: $path: unreadable line '$line'"
-        }
-        foreach value [lrange $w 3 6] {
-            if {![wave::number $value]} {
-                error "curves: $path: unreadable line '$line'"
-            }
-        }
-        set vdd [expr {max($vdd, [lindex $w 3], [lindex $w 5])}]
-        if {[lindex $w 4] ni $levels} {
-            lappend levels [lindex $w 4]
+    foreach case $cases {
+        if {[dict get $case level] ni $levels} {
+            lappend levels [dict get $case level]
         }
     }
-    if {[llength $levels] != 3} {
-        error "curves: $path: expected three levels, found $levels"
+    if {[llength $levels] < 3 || [llength $levels] % 2 == 0} {
+        error "curves: $path: expected an odd number of levels, at least three, found $levels"
     }
-    set mid [lindex [lsort -real $levels] 1]
-    foreach line $lines {
-        lassign [regexp -all -inline {\S+} $line] - n buffer trk level boot latch
-        if {$level != $mid || $boot < $vdd / 2} {
+    set mid [lindex [lsort -real $levels] [expr {[llength $levels] / 2}]]
+    foreach case $cases {
+        foreach key {n buffer level latch mode vdd} {
+            set $key [dict get $case $key]
+        }
+        if {$level != $mid || $mode eq "hold_ref"} {
             continue
         }
         if {$latch < $vdd / 2} {
             error "curves: case $n: BOOT latch at $latch V in a bootstrapped case"
         }
-        set mode [expr {$trk > $vdd / 2 ? "track" : "hold"}]
-        if {[info exists cases($buffer,$mode)]} {
+        if {[info exists cases_at($buffer,$mode)]} {
             error "curves: $path: two cases for $buffer $mode at $mid V"
         }
-        set cases($buffer,$mode) $n
+        set cases_at($buffer,$mode) $n
     }
     set curves {}
     foreach key {pin,track pin,hold out,track out,hold} {
-        if {![info exists cases($key)]} {
+        if {![info exists cases_at($key)]} {
             error "curves: $path: no bootstrapped case for $key at $mid V"
         }
-        set n $cases($key)
+        set n $cases_at($key)
         set tf [loop::tian [loop::read_run [file join $dir stab_v_$n]] \
                            [loop::read_run [file join $dir stab_i_$n]]]
         lappend curves [curves::bode $tf]

@@ -1,4 +1,5 @@
-# Follower steps: excursion of the output past its final value after each input event.
+# Follower steps: excursion of the output past its final value after each input event, and
+# the slew of each full-scale edge.
 source [file join [file dirname [info script]] wave.tcl]
 
 wave::guard {
@@ -49,4 +50,36 @@ wave::guard {
         set worst [expr {max($worst, $excursion)}]
     }
     wave::figure excursion_mv [expr {1e3 * $worst}]
+
+    # SLEW of each full-scale edge: the mean slope of OUT between 20% and 80% of the step
+    # (0.1 V to vdd-0.1 V), from its first crossing of the near level after the edge to its
+    # first crossing of the far level after that. The mean over the middle 60% is the rate the
+    # guard's lag follows on a pin step; a peak slope would read a single fast instant.
+    set low 0.1
+    set high [expr {$vdd - 0.1}]
+    set near_up [expr {$low + 0.2 * ($high - $low)}]
+    set far_up [expr {$low + 0.8 * ($high - $low)}]
+    foreach {name t0 t1 dir a b} [list up $t_up $t_down rise $near_up $far_up \
+                                       down $t_down $t_ramp fall $far_up $near_up] {
+        set ta ""
+        foreach x [wave::crossings $t $out $a $dir] {
+            if {$x > $t0 && $x < $t1} {
+                set ta $x
+                break
+            }
+        }
+        set tb ""
+        if {$ta ne ""} {
+            foreach x [wave::crossings $t $out $b $dir] {
+                if {$x > $ta && $x < $t1} {
+                    set tb $x
+                    break
+                }
+            }
+        }
+        if {$ta eq "" || $tb eq ""} {
+            error "the step $name: OUT does not pass 20% and 80% of the step before the next event"
+        }
+        wave::figure slew_${name}_vus [expr {abs($b - $a) / ($tb - $ta) / 1e6}]
+    }
 }

@@ -131,3 +131,55 @@ proc loop::margins {tf} {
     }
     error "loop: loop gain never falls through unity"
 }
+
+# THE STAB BENCH'S CASE INDEX: one line a case,
+#   case N BUFFER TRACK LEVEL BOOT LATCH HOLD GUARD OUT
+# with the controls' levels, the case's pin level, then the BOOT latch node and the three
+# nodes' voltages at the case's operating point. Returns a list of dicts, in the file's order;
+# each gets mode track, hold (bootstrapped) or hold_ref (rails-tied), and the supply (the
+# highest control level of the index) as vdd.
+proc loop::read_index {path} {
+    if {![file readable $path]} {
+        error "loop: no case index $path"
+    }
+    set f [open $path r]
+    set lines [split [string trim [::read $f]] \n]
+    close $f
+    set keys {n buffer trk level boot latch hold guard out}
+    set cases {}
+    set vdd 0.0
+    foreach line $lines {
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] != 10 || [lindex $w 0] ne "case" || [lindex $w 2] ni {pin out}} {
+            error "loop: $path: unreadable line '$line'"
+        }
+        foreach value [lrange $w 3 end] {
+            if {![wave::number $value]} {
+                error "loop: $path: unreadable line '$line'"
+            }
+        }
+        set case {}
+        foreach key $keys value [lrange $w 1 end] {
+            dict set case $key $value
+        }
+        lappend cases $case
+        set vdd [expr {max($vdd, [dict get $case trk], [dict get $case boot])}]
+    }
+    if {$vdd < 1.0} {
+        error "loop: $path: no case at full supply"
+    }
+    set result {}
+    foreach case $cases {
+        if {[dict get $case trk] > $vdd / 2} {
+            set mode track
+        } elseif {[dict get $case boot] > $vdd / 2} {
+            set mode hold
+        } else {
+            set mode hold_ref
+        }
+        dict set case mode $mode
+        dict set case vdd $vdd
+        lappend result $case
+    }
+    return $result
+}

@@ -1,8 +1,16 @@
 # Buffer offsets: worst of both buffers at 0.1 V, vdd/2 and vdd-0.1 V, and over the sweep.
+# Every point must be a DC operating point with GUARD, HOLD and OUT at the point's level.
 source [file join [file dirname [info script]] wave.tcl]
 
+# GUARD and HOLD lie one buffer's offset from the level, OUT two: twice the offset row (5 mV a
+# buffer) still holds a sample at the row on both buffers; a node further off is not at the
+# level, whatever the offsets.
+set level_tol 10e-3
+
 wave::guard {
-    set data [wave::read [file join [wave::run_dir] offset.dat]]
+    set dir [wave::run_dir]
+    wave::dc_only $dir
+    set data [wave::read [file join $dir offset.dat]]
     set vdd [lindex [wave::column $data v(vdd)] 0]
     # levels are set on the source, the sweep's scale; the pin lies a few nV from it
     set pin [wave::column $data [lindex [dict keys $data] 0]]
@@ -14,6 +22,14 @@ wave::guard {
     foreach p [lrange $pin 1 end] q [lrange $pin 0 end-1] {
         if {$p <= $q} {
             error "the sweep does not rise monotonically"
+        }
+    }
+
+    # every point of the sweep at its level
+    foreach level $pin guard [wave::column $data v(xdut.guard)] hold [wave::column $data v(xdut.xcore.hold)] \
+            out [wave::column $data v(out)] {
+        foreach node {guard hold out} {
+            wave::at_level "[string toupper $node] at the point $level V" [set $node] $level $level_tol
         }
     }
 

@@ -216,6 +216,42 @@ proc wave::held_samples {data} {
     return $held
 }
 
+# OPERATING POINT
+# A bench that reads its figures at DC operating points fails when ngspice found one only by
+# its transient fallback (its run log then says "Transient op started" and, after it,
+# "Transient op finished" or "failed"): that state is wherever a 10 us transient from zero
+# left the nodes set through large elements, not the case's. A missing log fails too.
+proc wave::dc_only {dir} {
+    set path [file join $dir run.log]
+    if {![file readable $path]} {
+        error "no run log $path to show how the operating points converged"
+    }
+    set f [open $path r]
+    set text [::read $f]
+    close $f
+    if {[string trim $text] eq ""} {
+        error "the run log $path is empty"
+    }
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[string match "*Transient op*" $line]} {
+            error "run.log line $n: an operating point converged only by ngspice's transient fallback ('[string trim $line]')"
+        }
+    }
+}
+
+# A node of a case's operating point lies within tol of the level the case claims.
+proc wave::at_level {what value level tol} {
+    if {![wave::number $value] || ![wave::number $level]} {
+        error "$what: '$value' V against the level '$level' V is not a number"
+    }
+    if {abs($value - $level) > $tol} {
+        error [format "%s at %.6g V, %.3g mV from its level %.6g V (at most %.3g mV)" \
+            $what $value [expr {1e3 * ($value - $level)}] $level [expr {1e3 * $tol}]]
+    }
+}
+
 # REPORT
 proc wave::figure {name value} {
     if {![wave::number $value]} {

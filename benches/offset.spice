@@ -5,10 +5,15 @@ alano offset bench: both buffers' offset in track with their loads, over a fine 
 * 1 TOhm from every node to ground lets the DC sweep converge at every point (without it one
 * slow_cold mismatch sample stopped at 1.48 V on GU); it moves the offsets by under 0.3%.
 .option rshunt=1e12
+* the first point needs gmin stepping (a plain Newton start fails within its 100 iterations)
+.option noopiter
 
 VDD vdd 0 {vdd}
-Vhigh lhigh 0 {vdd-0.1}
-Vstep lstep 0 {(vdd-0.2)/32}
+* the sweep's end and step, as constants of the control section: an operating point only to
+* read them cost a run, and on one tt mismatch sample it converged only by ngspice's transient
+* fallback, where the sweep's own first point converges by gmin stepping
+.csparam lhigh={vdd-0.1}
+.csparam lstep={(vdd-0.2)/32}
 
 Vsrc src 0 DC 0.1
 Rsrc src pin 10k
@@ -21,11 +26,8 @@ Cadc out 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let tmp = v(lhigh)
-set lhigh = "$&tmp"
-let tmp = v(lstep)
-set lstep = "$&tmp"
+set lhigh = "$&lhigh"
+set lstep = "$&lstep"
 
 * SWEEP 0.1 V .. vdd-0.1 V in 32 steps, on which vdd/2 falls: pin buffer GUARD - PIN, output buffer OUT - HOLD
 dc vsrc 0.1 $lhigh $lstep

@@ -3,7 +3,10 @@ alano stab bench: loop gain of both buffers in the channel by Tian's method, tra
 .include $ROOT/benches/kit_dnw.spice
 
 VDD vdd 0 {vdd}
-Vhigh lhigh 0 {vdd-0.1}
+* the supply and the highest level, as constants of the control section (no operating point
+* only to read them)
+.csparam lvdd={vdd}
+.csparam lhigh={vdd-0.1}
 
 * PIN SOURCE THROUGH 10 kOhm: the guards' coupling back to PIN is part of the pin buffer's loop
 Vsrc src 0 DC 0.1
@@ -51,11 +54,9 @@ Rhold src xdut.xcore.hold 1g
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
 * SEVEN LEVELS from 0.1 V to vdd-0.1 V in equal steps; the fourth is vdd/2
-let tmp = v(lhigh)
-set l6 = "$&tmp"
-let step = (v(lhigh) - 0.1) / 6
+set l6 = "$&lhigh"
+let step = (lhigh - 0.1) / 6
 let tmp = 0.1 + step
 set l1 = "$&tmp"
 let tmp = 0.1 + 2 * step
@@ -66,8 +67,7 @@ let tmp = 0.1 + 4 * step
 set l4 = "$&tmp"
 let tmp = 0.1 + 5 * step
 set l5 = "$&tmp"
-let tmp = v(vdd)
-set lvdd = "$&tmp"
+set lvdd = "$&lvdd"
 shell rm -f stab.idx stab_v_* stab_i_*
 
 * the case counter lives in a plot of its own, since each analysis makes a new current plot

@@ -20,13 +20,16 @@ proc pin_files {dir dcpairs tranpairs {levels_tran ""}} {
     set ip {0}
     set s 0.0
     foreach level $levels_tran {ib ir} $tranpairs {
-        foreach {dt b i} [list 0.02e-6 0 $ir 1e-6 0 $ir 1.002e-6 1.8 $ib 31e-6 1.8 $ib 31.002e-6 0 $ir 35.99e-6 0 $ir] {
+        # the bootstrapped current settles 8.5 us after BOOT rises (three times its value before)
+        set early [expr {3 * $ib}]
+        foreach {dt b i} [list 0.02e-6 0 $ir 1e-6 0 $ir 1.002e-6 1.8 $early 9.5e-6 1.8 $early 9.9e-6 1.8 $ib \
+                              13e-6 1.8 $ib 13.002e-6 0 $ir 17.99e-6 0 $ir] {
             lappend t [expr {$s + $dt}]
             lappend src $level
             lappend bt $b
             lappend ip $i
         }
-        set s [expr {$s + 36e-6}]
+        set s [expr {$s + 18e-6}]
     }
     test::wrdata $dir pin_tran.dat {time v(src) v(boot) ipin} [list $t $src $bt $ip]
 }
@@ -58,7 +61,7 @@ set dir [test::folder pin_levels_differ]
 pin_files $dir $dcp {1e-12 -20e-12 -2e-12 30e-12 4e-12 -24e-12 -2e-12 30e-12 1e-12 -20e-12} {0.1 0.9 1.7 0.9 0.2}
 test::expect_fail pin_transient_level_mismatch pin.tcl $dir
 
-# DROOP: leakage (= -supplied current) over capacitance, read late in each 30 us hold,
+# DROOP: leakage (= -supplied current) over capacitance, read late in each 15 us hold,
 # signed; the worst by magnitude. Each hold k has a supplied current and a capacitance.
 proc droop_record {dir holds {off_level 0}} {
     set t {0}
@@ -71,15 +74,16 @@ proc droop_record {dir holds {off_level 0}} {
         set t0 [expr {$now + 1e-6}]
         set ramp [expr {$isupply + $c * 1000.0}]
         set vh [expr {$level + $off_level}]
-        foreach {dt tr vi} [list 0.02e-6 1.8 1e-9 1e-6 1.8 1e-9 1.002e-6 0 1e-9 25.5e-6 0 $isupply 28.2e-6 0 $isupply \
-                                29.3e-6 0 $ramp 30.998e-6 0 $ramp 31e-6 1.8 1e-9] {
+        # the supplied current settles 9.5 us into the hold (1 nA before), ahead of the windows
+        foreach {dt tr vi} [list 0.02e-6 1.8 1e-9 1e-6 1.8 1e-9 1.002e-6 0 1e-9 10.5e-6 0 1e-9 10.9e-6 0 $isupply \
+                                13.2e-6 0 $isupply 14.3e-6 0 $ramp 15.998e-6 0 $ramp 16e-6 1.8 1e-9] {
             lappend t [expr {$now + $dt}]
             lappend src $level
             lappend track $tr
             lappend hold $vh
             lappend isup $vi
         }
-        set now [expr {$now + 31e-6}]
+        set now [expr {$now + 16e-6}]
     }
     test::wrdata $dir droop.dat {time v(src) v(track) v(xdut.xcore.hold) isupply} [list $t $src $track $hold $isup]
 }
@@ -127,7 +131,12 @@ proc offset_sweep {dir levels peaks {vdd 1.8}} {
         lappend b $y
     }
     set vd [lrepeat [llength $v] $vdd]
-    test::wrdata $dir offset.dat {v-sweep v(vdd) v(pin) osp oso} [list $v $vd $v $a $b]
+    # GUARD one offset from the pin, HOLD on it (track), OUT one offset from HOLD
+    set g [lmap p $v x $a {expr {$p + $x}}]
+    set o [lmap h $g y $b {expr {$h + $y}}]
+    test::wrdata $dir offset.dat {v-sweep v(vdd) v(pin) osp oso v(xdut.guard) v(xdut.xcore.hold) v(out)} \
+        [list $v $vd $v $a $b $g $g $o]
+    test::write $dir run.log "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
 }
 
 set dir [test::folder offset_known]

@@ -266,9 +266,9 @@ proc offset_record {dir {off_node ""} {off_at -1} {log ""}} {
         test::write $dir run.log $log
     }
 }
-set dir [test::folder offset_known]
+set dir [test::folder offset_nodes_known]
 offset_record $dir
-test::expect offset_known offset.tcl $dir {offset_pin_mv_1 1 offset_pin_mv_3 -3 offset_out_mv_2 2
+test::expect offset_nodes_known offset.tcl $dir {offset_pin_mv_1 1 offset_pin_mv_3 -3 offset_out_mv_2 2
     offset_max 3 offset_sweep 3}
 set dir [test::folder offset_transient_op]
 offset_record $dir "" -1 "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"

@@ -1,6 +1,6 @@
 # Hold droop per held value: the hold node's net leakage over its capacitance.
-# In each hold, leakage is read in two windows 25 to 27 us in, once the hold node has
-# settled, before the capacitance ramp that starts 28.2 us in; the ramp is 1 mV/us.
+# In each hold, leakage is read in two windows 10 to 12 us in, once the hold node has
+# settled, before the capacitance ramp that starts 13.2 us in; the ramp is 1 mV/us.
 source [file join [file dirname [info script]] wave.tcl]
 
 wave::guard {
@@ -22,17 +22,17 @@ wave::guard {
     foreach phase $holds {
         incr k
         lassign $phase t0 t1
-        if {$t1 - $t0 < 29.5e-6} {
+        if {$t1 - $t0 < 14.5e-6} {
             error "hold $k lasts [expr {$t1 - $t0}] s, shorter than the reading windows"
         }
-        set level [wave::at $t $src [expr {$t0 + 26.9e-6}]]
-        set vhold [wave::at $t $hold [expr {$t0 + 26.9e-6}]]
+        set level [wave::at $t $src [expr {$t0 + 11.9e-6}]]
+        set vhold [wave::at $t $hold [expr {$t0 + 11.9e-6}]]
         if {abs($vhold - $level) > 1e-3} {
             error "hold $k: hold node at $vhold V, not at the level $level V"
         }
-        set early [wave::mean $t $isupply [expr {$t0 + 25.0e-6}] [expr {$t0 + 26.0e-6}]]
-        set late [wave::mean $t $isupply [expr {$t0 + 26.0e-6}] [expr {$t0 + 27.0e-6}]]
-        set ramp [wave::mean $t $isupply [expr {$t0 + 28.5e-6}] [expr {$t0 + 29.0e-6}]]
+        set early [wave::mean $t $isupply [expr {$t0 + 10.0e-6}] [expr {$t0 + 11.0e-6}]]
+        set late [wave::mean $t $isupply [expr {$t0 + 11.0e-6}] [expr {$t0 + 12.0e-6}]]
+        set ramp [wave::mean $t $isupply [expr {$t0 + 13.5e-6}] [expr {$t0 + 14.0e-6}]]
         set leak_supply [expr {($early + $late) / 2}]
         set chold [expr {($ramp - $leak_supply) / $slope}]
         if {$chold < 1e-13 || $chold > 1e-10} {

@@ -24,7 +24,7 @@ wave::guard {
         lappend dc [list $level $i_boot $i_ref]
     }
 
-    # TRANSIENT: bootstrapped 27 to 29 us after BOOT rises, rails-tied 3 to 4.5 us after it falls
+    # TRANSIENT: bootstrapped 9 to 11 us after BOOT rises, rails-tied 3 to 4.5 us after it falls
     set data [wave::read [file join $dir pin_tran.dat]]
     set t [wave::column $data time]
     set src [wave::column $data v(src)]
@@ -43,14 +43,14 @@ wave::guard {
     foreach rise $rises fall $falls point $dc {
         incr k
         lassign $point level dc_boot dc_ref
-        if {$fall - $rise < 29.5e-6} {
+        if {$fall - $rise < 11.5e-6} {
             error "level $k: bootstrapped for [expr {$fall - $rise}] s, shorter than the reading window"
         }
-        set level_tran [wave::at $t $src [expr {$rise + 28e-6}]]
+        set level_tran [wave::at $t $src [expr {$rise + 10e-6}]]
         if {abs($level_tran - $level) > 1e-6} {
             error "level $k: the transient is at $level_tran V where the operating point is at $level V"
         }
-        set i_boot [wave::mean $t $ipin [expr {$rise + 27e-6}] [expr {$rise + 29e-6}]]
+        set i_boot [wave::mean $t $ipin [expr {$rise + 9e-6}] [expr {$rise + 11e-6}]]
         set i_ref [wave::mean $t $ipin [expr {$fall + 3e-6}] [expr {$fall + 4.5e-6}]]
         if {$i_boot == 0 || $dc_boot == 0} {
             error "level $k: bootstrapped current is exactly zero"

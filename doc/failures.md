@@ -272,3 +272,18 @@ Fix: hold uncertainty 0.1 ns, and the tester's inputs are constrained to hold 5 
 Seen: model bench with the last level tracked for 0.3 us (`make modelshort`): held values 5.02 mV (tt) and 4.10 mV (fast_hot) from the transistors.
 Cause: the model took one pin capacitance, measured at vdd/2, but the pin's capacitance falls from 9.23 pF at vdd/2 to 7.96 pF at 0.4 V (fast_hot), so near 0.1 V its time constant was 15% long.
 Fix: the pin capacitance is measured on the grid of seven levels and the model's pin node follows it; 1.61 mV (tt) and 0.71 mV (fast_hot) on 0.3 us tracks, unchanged on tracks of 1.5 us or more.
+
+## Offset bench fell back to the transient operating point on one tt sample
+Seen: offset bench, tt, mismatch sample 17 (`signoff sim signoff/alano.toml offset --corner tt --samples 17`): the first `op` failed dynamic and true gmin stepping and source stepping, and run.log says "Transient op started"; the post script now fails that run.
+Cause: that operating point served only to read the sweep's end and step from two sources; the DC sweep's own first point converges by true gmin stepping on the same sample.
+Fix: the end and step are .csparam constants and the operating point is gone; the figures of every other sample are unchanged to the last digit.
+
+## Stab bench in hold: the held input floated at the sweep's lowest frequencies
+Seen: first stab run with HOLD set by an inductor alone (fast_hot): the output buffer's loop in the bootstrapped hold read a low-frequency phase of 82 to 137 deg at 1 Hz, at every level.
+Cause: the 1 GOhm that the inductor replaced had also been HOLD's AC ground below about 30 Hz; without it the held input floats on 5 pF, with S2's well capacitance to OUT and the junction leakage at 125 C putting a pole and zero near 1 Hz.
+Fix: the inductor sets HOLD at DC and the 1 GOhm stays beside it for the AC; gain_mid_db is unchanged (84.805 dB tt, 81.024 slow_cold, 84.969 fast_hot).
+
+## Every operating point of the channel needs gmin stepping
+Seen: every `op`, every `ac` operating point and every point of the offset bench's DC sweep fails its plain Newton start and converges by gmin stepping, even a step of 0.1 mV from a converged point; with itl2 = 2000 the sweep iterated 2000 times a point without converging.
+Cause: in alano_buf (schematic and extraction alike, a follower with alano_bias alone shows it); not found. The DC solution itself is well conditioned (0.1 mV at the pin moves no inner node more than 0.1 mV).
+Fix: none in the buffer yet. The stab, pin and offset benches start their operating points at gmin stepping (.option noopiter), which skips the 100 failed iterations; the DC sweep's points cannot skip theirs.

@@ -13,7 +13,7 @@ VDD vdd 0 {vdd}
 * read them cost a run, and on one tt mismatch sample it converged only by ngspice's transient
 * fallback, where the sweep's own first point converges by gmin stepping
 .csparam lhigh={vdd-0.1}
-.csparam lstep={(vdd-0.2)/32}
+.csparam lstep={(vdd-0.2)/16}
 
 Vsrc src 0 DC 0.1
 Rsrc src pin 10k
@@ -29,7 +29,8 @@ set wr_vecnames
 set lhigh = "$&lhigh"
 set lstep = "$&lstep"
 
-* SWEEP 0.1 V .. vdd-0.1 V in 32 steps, on which vdd/2 falls: pin buffer GUARD - PIN, output buffer OUT - HOLD
+* SWEEP 0.1 V .. vdd-0.1 V in 16 steps, on which vdd/2 falls (every point needs gmin stepping,
+* so the steps are as coarse as the hand-over allows): pin buffer GUARD - PIN, output buffer OUT - HOLD
 dc vsrc 0.1 $lhigh $lstep
 let osp = v(xdut.guard) - v(pin)
 let oso = v(out) - v(xdut.xcore.hold)

@@ -236,13 +236,13 @@ test::expect_fail mode_no_boot_column mode.tcl $dir
 # OFFSET: a sweep of 33 points from 0.1 V to 1.7 V with known offsets (pin buffer +1 mV at
 # 0.1 V and -3 mV at 1.7 V, output buffer +2 mV at vdd/2); a run that fell back to the
 # transient operating point, or a node off its level, fails
-proc offset_record {dir {off_node ""} {off_at -1} {log ""}} {
+proc offset_record {dir {off_node ""} {off_at -1} {log ""} {steps 32}} {
     set names {v-sweep v(vdd) v(pin) osp oso v(xdut.guard) v(xdut.xcore.hold) v(out)}
     set cols [lrepeat 8 {}]
-    for {set k 0} {$k <= 32} {incr k} {
-        set level [expr {0.1 + 0.05 * $k}]
-        set osp [expr {$k == 0 ? 0.001 : ($k == 32 ? -0.003 : 0.0002)}]
-        set oso [expr {$k == 16 ? 0.002 : -0.0001}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        set level [expr {0.1 + 1.6 / $steps * $k}]
+        set osp [expr {$k == 0 ? 0.001 : ($k == $steps ? -0.003 : 0.0002)}]
+        set oso [expr {2 * $k == $steps ? 0.002 : -0.0001}]
         set guard [expr {$level + $osp}]
         set hold $guard
         set out [expr {$hold + $oso}]
@@ -270,6 +270,13 @@ set dir [test::folder offset_nodes_known]
 offset_record $dir
 test::expect offset_nodes_known offset.tcl $dir {offset_pin_mv_1 1 offset_pin_mv_3 -3 offset_out_mv_2 2
     offset_max 3 offset_sweep 3}
+set dir [test::folder offset_nodes_known_16]
+offset_record $dir "" -1 "" 16
+test::expect offset_nodes_known_16 offset.tcl $dir {offset_pin_mv_1 1 offset_pin_mv_3 -3 offset_out_mv_2 2
+    offset_max 3 offset_sweep 3}
+set dir [test::folder offset_sweep_short]
+offset_record $dir "" -1 "" 8
+test::expect_fail offset_sweep_short offset.tcl $dir
 set dir [test::folder offset_transient_op]
 offset_record $dir "" -1 "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
 test::expect_fail offset_transient_op offset.tcl $dir

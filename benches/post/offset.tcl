@@ -16,8 +16,8 @@ wave::guard {
     set pin [wave::column $data [lindex [dict keys $data] 0]]
     set osp [wave::column $data osp]
     set oso [wave::column $data oso]
-    if {[llength $pin] < 33} {
-        error "the sweep has [llength $pin] points, expected at least 33"
+    if {[llength $pin] < 17} {
+        error "the sweep has [llength $pin] points, expected at least 17"
     }
     foreach p [lrange $pin 1 end] q [lrange $pin 0 end-1] {
         if {$p <= $q} {

@@ -12,9 +12,10 @@ snap internal
 # Everything follows the tables below. To add a device: give it a line in the device table and
 # put its name in a row (a matched pair: both devices in the table, and a line in the groups
 # with its finger order); its nets get tracks of their own. A dummy added to a group is listed
-# at the end of the run ("dummy ...") and goes into the schematic's dummy block. The NMOS row
-# has room for about seven small devices in the gap before the Miller capacitors (which must
-# clear the resistor row) at no cost in width; further devices lengthen a row or add one.
+# at the end of the run ("dummy ...") and goes into the schematic's dummy block. Room left at
+# no cost in width (revision 4): about 13 um at the right end of the fold row and 4 um in the
+# NMOS row; the resistor row ends 1 um short of the Miller capacitors, which hang over it.
+# Further devices lengthen a row or add one.
 
 # DEVICE TABLE: the sizes of xschem/alano_buf.sch, each in this one place
 # name  kit device       W     L    nf  D      G      S      B
@@ -27,18 +28,19 @@ set devices {
     MPAB pfet_01v8       10    4    1   vabn   IBIAS  VDD    VDD
     MPBC pfet_01v8       10    4    1   vbnc   IBIAS  VDD    VDD
     MPBL pfet_01v8       2.5   4    1   nsw    IBIAS  VDD    VDD
-    MPFD pfet_01v8       12    2    1   fd     fd     sfd    VDD
-    MPS1 pfet_01v8       36    2    3   fl     fd     ss1    VDD
-    MPS2 pfet_01v8       36    2    3   fr     fd     ss2    VDD
+    MPFD pfet_01v8       24    2    2   fd     fd     sfd    VDD
+    MPS1 pfet_01v8       72    2    6   fl     fd     ss1    VDD
+    MPS2 pfet_01v8       72    2    6   fr     fd     ss2    VDD
     MR1  pfet_01v8_lvt   8     5    1   rp     rp     VDD    VDD
-    MBP1 pfet_01v8_lvt   1.5   1    1   ap     ap     VDD    VDD
-    MBPC pfet_01v8_lvt   6     0.5  1   vbpc   vbpc   sbpc   VDD
+    MBP1 pfet_01v8_lvt   1.8   1    1   ap     ap     VDD    VDD
+    MBPC pfet_01v8_lvt   12    1    1   vbpc   vbpc   sbpc   VDD
     MPO  pfet_01v8_lvt   18    1    2   OUT    gp     VDD    VDD
+    MPO2 pfet_01v8       144   0.5  12  OUT    gp     VDD    VDD
     MP1  pfet_01v8_lvt   96    5    8   br     INP    ptail  ptail
     MP2  pfet_01v8_lvt   96    5    8   bl     INN    ptail  ptail
     MSW  pfet_01v8_lvt   40    1    4   nsw    vref   ptail  ptail
-    MP5  pfet_01v8_lvt   28    0.5  2   xl     vbpc   fl     VDD
-    MP6  pfet_01v8_lvt   28    0.5  2   gp     vbpc   fr     VDD
+    MP5  pfet_01v8_lvt   56    1    4   xl     vbpc   fl     VDD
+    MP6  pfet_01v8_lvt   56    1    4   gp     vbpc   fr     VDD
     MBP2 pfet_01v8_lvt   6     0.5  1   vabp   vabp   ap     ap
     MFP  pfet_01v8_lvt   22    0.5  2   yl     vabp   xl     xl
     MAP  pfet_01v8_lvt   22    0.5  2   gn     vabp   gp     gp
@@ -46,19 +48,20 @@ set devices {
     MN2  nfet_01v8_lvt   16    9    2   fl     INN    ntail  VSS
     MFN  nfet_01v8_lvt   4     0.5  1   xl     vabn   yl     VSS
     MAN  nfet_01v8_lvt   4     0.5  1   gp     vabn   gn     VSS
-    MN5  nfet_01v8_lvt   7     0.5  1   yl     vbnc   bl     VSS
-    MN6  nfet_01v8_lvt   7     0.5  1   gn     vbnc   br     VSS
+    MN5  nfet_01v8_lvt   14    1    1   yl     vbnc   bl     VSS
+    MN6  nfet_01v8_lvt   14    1    1   gn     vbnc   br     VSS
     MBN2 nfet_01v8_lvt   1     0.5  1   vabn   vabn   an     VSS
-    MBN1 nfet_01v8_lvt   3     0.5  1   an     an     VSS    VSS
-    MBNC nfet_01v8_lvt   2     0.5  1   vbnc   vbnc   sbnc   VSS
+    MBN1 nfet_01v8_lvt   3.6   0.5  1   an     an     VSS    VSS
+    MBNC nfet_01v8_lvt   4     1    1   vbnc   vbnc   sbnc   VSS
     MNO  nfet_01v8_lvt   30    0.5  6   OUT    gn     VSS    VSS
+    MNO2 nfet_01v8       120   0.5  24  OUT    gn     VSS    VSS
     MB2  nfet_01v8       2     4    1   vbn    vbn    VSS    VSS
     MNSW nfet_01v8       12    1    2   nsw    nsw    VSS    VSS
     MNT  nfet_01v8       12    1    2   ntail  nsw    VSS    VSS
     MNF  nfet_01v8       2     1    1   fd     nsw    VSS    VSS
     MNR  nfet_01v8       2     4    1   vref   vbn    VSS    VSS
-    MN3  nfet_01v8       40    3    2   bl     yl     sm3    VSS
-    MN4  nfet_01v8       40    3    2   br     yl     sm4    VSS
+    MN3  nfet_01v8       60    3    4   bl     yl     sm3    VSS
+    MN4  nfet_01v8       60    3    4   br     yl     sm4    VSS
     MNAB nfet_01v8       2     4    1   vabp   vbn    VSS    VSS
     MNBC nfet_01v8       2     4    1   vbpc   vbn    VSS    VSS
 }
@@ -75,14 +78,14 @@ set resistors {
     RFD  sfd   VDD   1.41  68.14  6
     RR   vref  rp    0.35  120    8
     RBPC sbpc  VDD   0.35  90     6
-    RBNC VSS   sbnc  0.35  95     6
+    RBNC VSS   sbnc  0.35  90     6
 }
 
 # MILLER CAPACITORS (cap_mim_m3_1): top plate on the fold node, bottom plate on OUT
 # name  top  bottom  W   L
 set capacitors {
-    CC1  fr   OUT     30  30
-    CC2  br   OUT     30  30
+    CC1  fr   OUT     33  33
+    CC2  br   OUT     33  33
 }
 
 # MATCHED GROUPS, each one kit device: one diffusion row of fingers in one guard ring, a letter
@@ -94,9 +97,9 @@ set capacitors {
 # name   A     B     fingers
 set groups {
     pair_n MN1   MN2   {d A B B A d}
-    mirror MN3   MN4   {d A d B B d A d}
+    mirror MN3   MN4   {d A A d B B B B d A A d}
     pair_p MP1   MP2   {d A A B B B B A A A A B B B B A A d}
-    spill  MPS1  MPS2  {d A d B B d d d A A d B d}
+    spill  MPS1  MPS2  {d A A A d B B B B B B d A A A d}
     fold   MPF1  MPF2  {d A A B B A A B B B B A A B B A d B A A B B A A A A B B A A B B d}
 }
 
@@ -106,11 +109,13 @@ set groups {
 # NMOS row's drains in one, both input pairs' gates in the next, the PMOS row's and the fold
 # sources' drains in the third. The input pairs sit at the left, one above the other, so INP and
 # INN stay short and away from the output stage (right) and the Miller capacitors (bottom right).
-# A number is a gap in um: the gap in the NMOS row keeps the capacitors clear of the resistors.
+# MNO and MNO2 sit side by side below MPO2 and MPO, MNO2's right end under MPO2, so that OUT's
+# column joins the output devices' tracks where they overlap; two of the PMOS row's bias mirrors end the resistor row, which keeps the
+# PMOS row within the fold row's width. A number in a row is a gap in um.
 set rows {
-    up   {RM3 RM4 RS1 RS2 RBNC RR RBPC RFD}
-    down {pair_n MNT MNSW MNF mirror MN5 MN6 MFN MAN MNO MBNC MBN2 MBN1 MB2 MNR MNAB MNBC MR1 28 CC1 CC2}
-    up   {pair_p spill MPFD MP5 MP6 MFP MAP MPO MBPC MBP2 MBP1 MSW MPT MB0 MB1 MPAB MPBC MPBL}
+    up   {RM3 RM4 RS1 RS2 RBNC RR RBPC RFD MPBC MPBL}
+    down {pair_n MNT MNSW MNF mirror MN5 MN6 MFN MAN MBNC MBN2 MBN1 MNO MNO2 MB2 MNR MNAB MNBC MR1 CC1 CC2}
+    up   {pair_p spill MPFD MP5 MP6 MFP MAP MPO2 MPO MBPC MBP2 MBP1 MSW MPT MB0 MB1 MPAB}
     down {fold}
 }
 
@@ -345,10 +350,10 @@ foreach {side row} $rows {
                 lassign $bbox($c) bx1 by1 bx2 by2
                 set xc [expr {$x - $bx1}]
                 # the kit's unit has its top plate's m4 over 10% of its width, centred 0.73 um
-                # left of the unit's centre, and its bottom plate's m4 strip 15.43 to 15.91 um right
-                # of it
+                # left of the unit's centre, and its bottom plate's m4 strip, 0.48 um wide, centred
+                # w/2 + 0.67 um right of it (15.43 to 15.91 um at w = 30, 16.93 to 17.41 at 33)
                 lappend pins [list up $top [expr {$xc - 0.73}] [expr {$by2 - 1.0}] m4top]
-                lappend pins [list up $bottom [expr {$xc + 15.67}] [expr {$by2 - 1.0}] m4bot]
+                lappend pins [list up $bottom [expr {$xc + $w / 2.0 + 0.67}] [expr {$by2 - 1.0}] m4bot]
                 lappend hanging [list $r $name [expr {$xc + $bx1}] [expr {$xc + $bx2}]]
             }
         }
@@ -363,13 +368,16 @@ foreach {side row} $rows {
     set row_right($r) $x
     incr r
 }
-# a hanging capacitor's centre, from its row's centre line
+# a hanging capacitor's centre, from its row's centre line: its top 0.5 um under the row's top
+# edge, so the channel's first tracks above it keep the 1.2 um of capm.2b from its metal3 and
+# the 1.34 um of capm.11 from its capm
 set hanging [expr {[info exists hanging] ? $hanging : {}}]
+set cap_drop 0.5
 set k 0
 foreach pl $placed {
     lassign $pl r c xc name pins
     set dy 0.0
-    if {[lindex $item($name) 0] eq "cap"} { set dy [expr {[lindex $extent($r) 1] - [lindex $bbox($c) 3]}] }
+    if {[lindex $item($name) 0] eq "cap"} { set dy [expr {[lindex $extent($r) 1] - [lindex $bbox($c) 3] - $cap_drop}] }
     lset placed $k [list $r $c $xc $name $pins $dy]
     incr k
 }
@@ -546,6 +554,7 @@ foreach net [lsort [array names aliases]] {
     }
     if {!$clear} { error "no room for the column of $net" }
     lappend columns [list $cx 0.25 $c1 $c2 $net]
+    puts [format "column %-6s x %7.2f, channels %d to %d" $net $cx $c1 $c2]
     foreach a $aliases($net) { lappend reach($a) $cx }
 }
 
@@ -637,7 +646,7 @@ foreach h $hanging {
     foreach alias [array names span] {
         if {[chan_of $alias] != $r} continue
         lassign $span($alias) s1 s2
-        if {$s1 < $x2 + 0.5 && $s2 > $x1 - 0.5} { error "track $alias runs under $name" }
+        if {$s1 < $x2 + 1.2 && $s2 > $x1 - 1.2} { error "track $alias runs under $name, or within the 1.2 um of capm.2b" }
     }
     foreach pl $placed {
         lassign $pl pr c xc nm
@@ -670,7 +679,18 @@ foreach p $pinlist {
             if {$layer eq "li"} { square mcon $x $y0 0.085 }
             via12 $x $y0
             m2v $x $y0 $yt
-            via23 $x $yt
+            # a stub closer than 0.48 um to one already on its track (from the other side) lands
+            # on that one's via2 through the joined pads below: two cuts that close break via2.2
+            set near 0
+            foreach xv [expr {[info exists cutx($alias)] ? $cutx($alias) : {}}] {
+                if {abs($x - $xv) < 0.48} { set near 1; puts "stub of $alias at x = $x lands on the via2 at $xv" }
+            }
+            if {$near} {
+                square metal2 $x $yt 0.2
+            } else {
+                via23 $x $yt
+                lappend cutx($alias) $x
+            }
         }
         m4top - m4bot {
             set hw [expr {$layer eq "m4top" ? 0.5 : 0.24}]

@@ -87,7 +87,7 @@ holds in the mode of the pass before it (logic_bench).
 
 | drawn block | area | plot |
 |---|---|---|
-| alano_buf | 28,352 um^2 (275.3 x 103.0 um) | doc/alano_buf_layout.png |
+| alano_buf | 28,557 um^2 (290.0 x 98.5 um) | doc/alano_buf_layout.png |
 | alano_tsw | 11,458 um^2 (163.7 x 70.0 um) | doc/alano_tsw_layout.png |
 
 ## Use

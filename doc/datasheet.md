@@ -266,8 +266,8 @@ draw). `signoff sim signoff/alano.toml offset --corner tt --samples 30`; worst s
 
 ![Layout of alano_buf](alano_buf_layout.png)
 
-alano_buf, drawn by layout/alano_buf.tcl: 275.3 x 103.0 um (28,352 um^2), DRC-clean and
-LVS-matched. `make png`.
+alano_buf (revision 4), drawn by layout/alano_buf.tcl: 290.0 x 98.5 um (28,557 um^2), DRC-clean
+and LVS-matched (`signoff run signoff/alano_buf.toml`). `make png`.
 
 ![Layout of alano_tsw](alano_tsw_layout.png)
 

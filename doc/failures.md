@@ -288,3 +288,18 @@ Seen: redrawn alano_buf, DRC (KLayout m2.2, Magic met2.2) at the resistor RR's e
 Cause: 0.4 um metal2 pads on stubs of one net closer than 0.54 um; the spacing rule holds within a net too.
 Fix: pads on one track closer than 0.55 um are joined by metal2.
 
+
+## Miller capacitors' bottom plates open after the resize
+Seen: alano_buf layout of revision 4, first LVS: port OUT lacked both cap_mim_m3_1 bottom plates, which stood as two nets of their own.
+Cause: the script placed the bottom plate's metal4 riser 15.67 um right of the unit's centre, where the kit draws its strip at 30 um; at 33 um the strip is 16.93 to 17.41 um right of it.
+Fix: the riser sits w/2 + 0.67 um right of the centre, from the capacitor table's W.
+
+## Channel tracks too close to the Miller capacitors
+Seen: alano_buf layout of revision 4, DRC: KLayout capm.2b_a (1.2 um from a MIM's metal3 to other metal3) and Magic capm.11 (1.34 um from capm) at the capacitors' top edge, under the PMOS row's gate tracks.
+Cause: without the NMOS row's gap the capacitors moved 9 um left, under channel tracks that run 0.8 um above the row's top edge, to which the capacitors' tops were aligned; the script's own check kept channel tracks only 0.5 um clear of them.
+Fix: each capacitor hangs 0.5 um under its row's top edge, and the check keeps the channel's tracks 1.2 um from it.
+
+## Via2 cuts of one track 0.3 um apart
+Seen: alano_buf layout of revision 4, DRC (KLayout via2.2, Magic via2.2 - 2 * via2.4) in three places: stubs of VSS, sbnc and VDD from the rows below and above landing on one track 0.30 to 0.39 um apart.
+Cause: each stub had its own via2; two 0.28 um cuts closer than 0.48 um centre to centre break the 0.2 um spacing.
+Fix: a stub within 0.48 um of a via2 already on its track lands on it through the joined metal2 pads.

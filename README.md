@@ -21,7 +21,7 @@ channel runs from 1.62 to 1.98 V and -40 to 125 C.
 | block | file | content |
 |---|---|---|
 | alano_esd | xschem/alano_esd.sch | J1..J4 as nfet_01v8 drain junctions in deep n-well, DNW diodes, guard TGs, rail ties on their own signals, 8.5 pF pin MIM |
-| alano_buf | xschem/alano_buf.sch, layout/alano_buf.tcl | rail-to-rail buffer (revision 3): lvt pairs with spill-over, folded cascode, class-AB output, cascoded Miller; drawn |
+| alano_buf | xschem/alano_buf.sch, layout/alano_buf.tcl | rail-to-rail buffer (revision 4): lvt pairs with spill-over, folded cascode, class-AB output with standard-Vt devices for the range ends, cascoded Miller; drawn |
 | alano_tsw | xschem/alano_tsw.sch, layout/alano_tsw.tcl | S1, S3 lvt TGs, S2 with bootstrapped wells, S4, 5 pF cap_mim_m3_1; drawn |
 | alano_drv | xschem/alano_drv.sch | switch drivers, BOOT latch, slow guard TG drive held until START, break-before-make rail-tie and well-control signals |
 | alano_bias | xschem/alano_bias.sch | constant-gm bias on res_high_po with start-up and START |

@@ -167,3 +167,121 @@ the buffer alone were run at the three corners, and other mismatch draws than CI
      - binding row (droop) read on a wrong figure
      - one floating-hold run at fast_hot.
      - `make droopcheck` and its record in doc/review.md
+
+Fourth round
+------------
+
+A review of the second version's plan (architecture.md, "Second version") by reading and
+hand calculation, with two short probes of the channel: an on-resistance sweep at ss, 1.62 V,
+-40 C and the mode stimuli at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - In the rails-tied hold S4 holds MID on VSS while S2's p-well sits on FB: S2's MID
+       junction is forward by the held value.
+     - reliability, seq_leak_ratio
+     - S2's p-well on FB only in the bootstrapped hold, on VSS otherwise.
+     - mode bench (S2's MID junction in the rails-tied hold); seq bench
+   * - V2
+     - A boosted S2 gate on an upward step at the start of track stands about 3.2 V across S2
+       at fast_hot.
+     - device stress
+     - S2 closes first with MID at the held value or VSS; S1 then closes through a
+       current-limited gate ramp.
+     - stress row
+   * - V3
+     - The boost capacitor is charged only after a hold: a first track after power-up or EN
+       never closes S2; a DC point cannot hold the boosted node; the boosted node leaks about
+       0.2 V/ms at fast_hot.
+     - function at power-up; benches read at a wrong point
+     - C_b charged whenever S2 is off, a charge interval after START, a stated maximum track
+       time; DC benches set the boosted node through a fixture checked by a transient.
+     - wake and track_max rows; stab and offset transient checks
+   * - V4
+     - A slew-boosted tail alone gives 8.3 V/us; the fold currents that 17 V/us needs break
+       the supply row.
+     - mode row, supply row
+     - a slew booster raising fold and tail currents together, with no quiescent cost; at
+       most 140 uA a buffer.
+     - buf_step slew figures; supply row
+   * - V5
+     - A 5 MHz buffer lags the pin's 96 ns edge by about 0.27 V by hand, 1.6 times more
+       measured.
+     - mode row
+     - GUARD's lag at most 0.2 V at slow_cold, with f_u at least 10 MHz and the booster;
+       checked on a pin step in hold before drawing.
+     - mode bench, pin steps in track and hold (fwd_steps_mv)
+   * - V6
+     - settle_fast at 0.75 us fails on the pin's own pole at slow_cold.
+     - minor
+     - settle_fast at 1 us of track.
+     - settle bench
+   * - V7
+     - R_on flat within 30% is out of reach and buys nothing.
+     - minor
+     - target dropped; R_on at most 5 kOhm stays.
+     - make s2size
+
+Fifth round
+-----------
+
+A review of the second landing: the leaf netlists, top level, main benches, layout scripts,
+model bench, flow and RTL were read; CI was run on a clean clone, with offset_mc on another
+draw and probe decks (forced transient fallback, stab over 13 levels, device headroom at
+0.1 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The stab bench accepts ngspice's transient fallback as an operating point: HOLD, set
+       through 1 GOhm, sits at 0.349 V at every level, and the gains read 73 against 81 dB.
+     - binding rows (headroom, phase margin, offset)
+     - benches that set a level through a large element fail on the fallback and check HOLD,
+       GUARD and OUT against each case's level; levels set by an element exact at DC.
+     - stab and offset post scripts and their tests
+   * - L2
+     - At 0.1 V and fast_hot the extracted PMOS pair sits 6.5 mV into triode and the loop gain
+       falls to 49 dB.
+     - binding row (offset_mc)
+     - a buffer whose stack fits at both ends, with a stack table at fast_hot; a row on the loop
+       gain at the ends.
+     - headroom_ends row (stab bench)
+   * - L3
+     - The flow's 5 ns input hold is stated only in the SDC.
+     - minor
+     - a reset synchronizer and inputs from 0 ns, or the tester's timing in the datasheet.
+     - flow rows; logic bench reset test
+   * - L4
+     - The rails-tied track does not settle at slow_cold (605 kOhm).
+     - minor
+     - the boosted S2 in both modes; a rails-tied track in the function bench.
+     - function bench
+   * - L5
+     - A pin driven before the supply stops the channel transient.
+     - minor
+     - power-up with the pin held at 0.1 V and 1.98 V in the mode bench.
+     - mode bench
+   * - L6
+     - Each unit of a matched group sits in its own guard ring, so the dummies give no
+       continuity.
+     - minor
+     - the units of a group in one diffusion row and ring, with dummies at the row's ends.
+     - layout scripts
+   * - L7
+     - The model's leakage and pin current are never compared with the transistors.
+     - minor
+     - a record of the model against the droop and pin benches at fast_hot, 125 C.
+     - make records

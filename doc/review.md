@@ -1,7 +1,8 @@
 # Design review: findings and what holds them
 
-The plan was reviewed three times: findings R1 to R9 and cases C1 to C4 before design, and
-F1 to F8 after the first landing. doc/design_review.rst keeps the failing cases and their
+The plan was reviewed five times: findings R1 to R9 and cases C1 to C4 before design, F1 to
+F8 after the first landing, V1 to V7 on the second version's plan, and L1 to L7 after the
+second landing. doc/design_review.rst keeps the failing cases and their
 fixes. This table says which bench, test or run holds each one and what it shows now.
 
 Three runs give the figures. "CI" is the `signoff run` of .ci/run on a clean clone, with
@@ -34,6 +35,20 @@ signoff/pending with its figure.
 | F6 | crossings never run | `make crossings` (record below) | every block's bench meets its rows at all four crossings |
 | F7 | a track shorter than S2's well delay kicks HOLD | minimum track time 1.5 us; the function bench's last level is tracked for 1.5 us | function met with it: 4.26 mV worst (fast_hot, CI). In the sweep the short-tracked level reads the same error as the 2 us tracks at 0.1 V before it (-3.46 mV at fast_hot) |
 | F8 | forced-HOLD ammeter never cross-checked | `make droopcheck` (record below) | the floating slope agrees with the forced figure within 6% at 0.1 V and 0.1% at vdd/2 |
+| V1 | S2's p-well on FB in the rails-tied hold | the S2 revision (p-well on VSS outside the bootstrapped hold); mode bench prints S2's MID junction (fwd_s2n_mid_mv) | not built here: later work on S2 holds it |
+| V2 | boosted S2 gate overstressed on an upward step | the S2 revision; stress row | not built here: later work on S2 holds it |
+| V3 | boost charge only after a hold | the S2 revision; wake and track_max rows | not built here: later work on S2 holds it |
+| V4 | a slew-boosted tail alone cannot give 17 V/us | buffer revision 4; buf_step prints slew_up_vus and slew_down_vus; supply row | open: no booster in revision 4. Slew 3.9 V/us up and 2.9 V/us down at slow_cold (schematic, `signoff sim ... buf_step --schematic`); supply of one buffer 137 uA at tt (buffer alone, schematic probe) |
+| V5 | GUARD lags the pin's 96 ns edge | mode bench, fwd_steps_mv (pin steps in track and in hold, a step up in hold added) | open: 519 to 702 mV (schematic), J2 behind GUARD; see "Mode row" |
+| V6 | settle_fast at 0.75 us fails on the pin pole | settle bench with the settle_fast row (S2 revision) | not built here: later work on S2 holds it |
+| V7 | R_on flat within 30% out of reach | `make s2size` record | target dropped in the plan; nothing to build |
+| L1 | stab bench accepts the transient fallback | stab and offset post scripts fail on "Transient op" in run.log and on HOLD, GUARD or OUT more than 5 mV (stab) or 10 mV (offset) off each case's level; tests on a log that fell back, a missing log and each node off its level (tests/test_stab.tcl, tests/test_transients.tcl); HOLD in the stab bench set by a 1e12 H inductor from the source (exact at DC), the 1 GOhm beside it as the held input's AC ground | built; CI below |
+| L2 | stack does not fit at 0.1 V, fast_hot | buffer revision 4 (wider bottom mirror, lower bl, longer top cascodes, standard-Vt output devices beside MPO and MNO); stack table at slow_cold and fast_hot in alano_buf's notes; headroom_ends row (stab.gain_ends_db, seven levels) | CI below |
+| L3 | flow input hold assumed | flow rows, logic bench | not built here: later work on the sequencer holds it |
+| L4 | rails-tied track does not settle at slow_cold | the S2 revision; function bench | not built here: later work on S2 holds it |
+| L5 | pin driven before the supply | mode bench power-up cases | not built here: later work holds it |
+| L6 | matched units each in their own ring | layout/alano_buf.tcl: each matched group one kit device, one diffusion row in one guard ring, dummies at its ends continuing poly and diffusion | built for alano_buf (DRC- and LVS-clean, 28,557 um^2); alano_tsw's script unchanged |
+| L7 | model leakage and pin current never compared | make records | not built here: later work on the model holds it |
 
 ## Pin node (C2, C4)
 
@@ -61,7 +76,7 @@ which costs settle (a 300 ns time constant leaves about 1.7 mV after 2 us).
 
 ## Mode row
 
-The row (project row, at most 300 mV) is missed, with three recorded attempts:
+The row (project row, at most 300 mV) is missed, with four recorded attempts (doc/attempts/):
 
 1. First landing, revision 2 buffer, no pin capacitor: 757 mV at slow_cold (CI), J2 on pin steps.
 2. 8.5 pF pin MIM, break-before-make drivers and well control, revision 2 buffer: 623 mV at
@@ -70,6 +85,10 @@ The row (project row, at most 300 mV) is missed, with three recorded attempts:
    679 mV at slow_cold once the buffer is drawn (CI, J2 on the pin steps). The revision 3
    buffer slews at about 5.5 V/us at slow_cold against 10.5 for revision 2, so the guards and
    OUT lag the pin again.
+4. Revision 4 buffer, no slew booster: pin steps 519 to 702 mV, BOOT edges 58 to 105 mV and
+   power-ups 632 to 840 mV (schematic, mode bench by kind of event); CI below. The 2.2 pF
+   Miller capacitors that keep 60 deg of margin where both pairs conduct at fast_hot slow the
+   buffer to 2.8 to 3.9 MHz and 2.9 V/us down at slow_cold.
 
 What remains has three causes, none in the pin node. S2's junctions forward-bias on steps in
 track because the wells follow OUT while MID runs ahead by S2's RC (tens of kOhm into 5 pF);
@@ -77,8 +96,9 @@ the gate-bootstrapped S2 below would cut that RC about tenfold. At power-up S2's
 couples up through its deep n-well on VDD while the logic is dead (a p-well pull-down in
 alano_tsw would hold it), and J3 opens because START is high during the supply ramp (a
 power-good condition in alano_bias). The pin steps themselves need a buffer that slews at
-about 17 V/us at slow_cold with the 1.8 pF Miller capacitors, for example with a slew-boosted
-tail.
+about 17 V/us at slow_cold with f_u of 10 MHz: the slew booster of the plan (not built) and a
+flatter gm over the hand-over, so that the Miller capacitors can shrink, are the fixes not yet
+tried. The out_of_reach key is off the row while they are.
 
 ## Records outside CI
 

@@ -165,14 +165,14 @@ It was not rerun on the present design.
 - Buffer revision 4 against the plan's table (architecture.md, "Buffer, revision 4"), all on
   the schematic unless CI is named:
   - met: offset sigma at most 1.2 mV (0.69 to 0.93 mV for the buffer alone over 30 samples at
-    each level and corner, probe deck; CI below for the channel); supply of one buffer 137 uA at tt; the
+    each level and corner, buffer-alone probe deck, not committed; CI below for the channel); supply of one buffer 137 uA at tt (same probe deck); the
     stack fits at both ends (stack table in alano_buf's notes), with the output devices in
     triode within 0.1 V of a rail, where MPO2 and MNO2 take over;
   - missed: unity-gain frequency 2.8 to 3.9 MHz at slow_cold against 10 MHz; slew 3.9 V/us up
     and 2.9 V/us down at slow_cold against 17 V/us, with no slew booster; GUARD's lag (the
     mode row's pin steps); systematic offset within 0.25 mV over the range at tt (spread
     0.15 mV) and slow_cold (0.19 mV) but 0.57 mV at fast_hot, where it runs from -0.24 mV
-    near mid-supply to -0.81 mV at 0.1 V (buffer alone, 17 levels, probe deck); phase margin at least 60 deg: 58.6 deg worst
+    near mid-supply to -0.81 mV at 0.1 V (buffer alone, 17 levels, the same probe deck); phase margin at least 60 deg: 58.6 deg worst
     (pm_pin_track, fast_hot, drawn buffer), against the locked 55.
   - The trade that set them: each size that lowered the offset sigma or fitted the stack
     cost phase margin where both pairs conduct at fast_hot, and the 2.2 pF Miller capacitors

@@ -47,31 +47,32 @@ CI, are in doc/review.md.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt, held error over 9 levels up and down | <= 15 mV | 3.00 mV | tt | met |
-| function | <= 15 mV | 4.26 mV | fast_hot | met |
-| pin_ratio, rails-tied over bootstrapped pin current, with the PNP estimate under J3 | >= 5 | 15.8 | fast_hot, 125 C | met |
-| pin_ratio_mc, 20 samples | >= 5 | 6.51 | fast_hot, 125 C | met |
-| pin_ratio_stretch (gates nothing) | >= 20 | 28.0 | tt, 27 C | met |
-| droop, held values up then down | <= 2 mV/ms | 0.278 mV/ms | fast_hot, 125 C | met |
-| droop_mc, 20 samples | <= 2 mV/ms | 0.658 mV/ms | fast_hot, 125 C | met |
-| settle, full-scale steps after 2 us of track | <= 1 mV | 0.0093 mV | slow_cold | met |
-| offset, both buffers | <= 5 mV | 1.59 mV | fast_hot | met |
-| offset_mc, 30 samples | <= 5 mV | 5.28 mV | fast_hot, sample 26 (1 of 90 outside) | missed |
-| pm_pin_track, PIN through 10 kOhm | >= 55 deg | 59.6 deg | fast_hot | met |
-| pm_pin_hold, bootstrapped hold | >= 55 deg | 61.7 deg | fast_hot | met |
-| pm_out_track | >= 55 deg | 59.5 deg | fast_hot | met |
-| pm_out_hold, bootstrapped hold | >= 55 deg | 61.2 deg | fast_hot | met |
-| headroom, loop gain at vdd/2 | >= 60 dB | 81.0 dB | slow_cold | met (61.8 dB in an earlier run: see doc/review.md, R3) |
+| function_tt, held error over 9 levels up and down | <= 15 mV | 3.90 mV | tt | met |
+| function | <= 15 mV | 6.03 mV | fast_hot | met |
+| pin_ratio, rails-tied over bootstrapped pin current, with the PNP estimate under J3 | >= 5 | 26.4 | fast_hot, 125 C | met |
+| pin_ratio_mc, 20 samples | >= 5 | 9.96 | fast_hot, 125 C | met |
+| pin_ratio_stretch (gates nothing) | >= 20 | 101 | tt, 27 C | met |
+| droop, held values up then down | <= 2 mV/ms | 0.134 mV/ms | fast_hot, 125 C | met |
+| droop_mc, 20 samples | <= 2 mV/ms | 0.672 mV/ms | fast_hot, 125 C | met |
+| settle, full-scale steps after 2 us of track | <= 1 mV | 0.0014 mV | slow_cold | met |
+| offset, both buffers | <= 5 mV | 0.80 mV | fast_hot | met |
+| offset_mc, 30 samples | <= 5 mV | 3.29 mV | fast_hot, sample 19 | met |
+| pm_pin_track, PIN through 10 kOhm, seven levels | >= 55 deg | 58.6 deg | fast_hot | met |
+| pm_pin_hold, bootstrapped hold | >= 55 deg | 61.3 deg | fast_hot | met |
+| pm_out_track | >= 55 deg | 59.9 deg | fast_hot | met |
+| pm_out_hold, bootstrapped hold | >= 55 deg | 61.3 deg | fast_hot | met |
+| headroom, loop gain at vdd/2 | >= 60 dB | 90.3 dB | slow_cold | met |
+| headroom_ends, loop gain at 0.1 V and vdd-0.1 V (project row) | >= 55 dB | 55.5 dB | fast_hot | met |
 | seq_passes | >= 2 | 2 | tt, 125 C | met |
-| seq_leak_ratio | >= 5 | 3907 | tt, 125 C | met |
-| supply | <= 350 uA | 289 uA | tt | met |
-| startup_time | <= 50 us | 0.31 us | slow_cold | met |
+| seq_leak_ratio | >= 5 | 9056 | tt, 125 C | met |
+| supply | <= 350 uA | 288 uA | tt | met |
+| startup_time | <= 50 us | 0.34 us | slow_cold | met |
 | startup_current | >= 0.1 uA | 6.84 uA | slow_cold | met |
-| mode, forward bias of pin-side and S2 junctions (project row) | <= 300 mV | 679 mV | slow_cold | missed; three attempts recorded as out of reach (doc/attempts/) |
+| mode, forward bias of pin-side and S2 junctions (project row) | <= 300 mV | 841 mV | slow_cold | missed (pin steps and power-ups; BOOT edges meet); four attempts in doc/attempts/, pending |
 | drv_order, break-before-make gap (project row) | >= 2 ns | 6.16 ns | fast_hot | met |
-| buf_step, follower excursion past its final value (project row) | <= 50 mV | 13.0 mV | fast_hot | met |
+| buf_step, follower excursion past its final value (project row) | <= 50 mV | 14.1 mV | fast_hot | met |
 | tsw_leak, drawn T-switch hold leakage (signoff/alano_tsw.toml) | <= 8.9 pA | 3.04 pA | fast_hot, 125 C | met |
-| model_held, the model's held value against the transistors | <= 1 mV | 0.393 mV | fast_hot | met |
+| model_held, the model's held value against the transistors | <= 1 mV | 0.202 mV | fast_hot | met |
 | logic_bench, sequencer bench and reset test | 0 failures | 0 | Icarus | met |
 | flow_violations, stock OpenROAD flow | 0 | 0 | routed | met |
 | flow_setup_slack, slow and fast Liberty, 5% derate | >= 0 ns | 60.61 ns | slow | met |

@@ -89,12 +89,9 @@ run every corner's process and supply at that temperature.
 
 ## Electrical characteristics
 
-The transistor figures come from the CI run of commit cc4b7ce on a clean clone: `signoff run
-signoff/alano.toml` for the channel rows, and `signoff run signoff/alano_buf.toml` and
-`signoff run signoff/alano_tsw.toml` for the block rows. The circuits have not changed since.
-The model_held, logic_bench and flow rows come from `signoff sim signoff/alano.toml model
---corner tt,slow_cold,fast_hot`, `signoff sim signoff/alano.toml logic` and `signoff sim
-signoff/alano.toml flow`; model_held compares the model with the channel netlist below. The channel benches simulate the
+Every figure in the table comes from the CI run of commit f08c2ac (.ci/run on a clean clone):
+`signoff run signoff/alano.toml` for the channel, model, logic and flow rows, and `signoff run
+signoff/alano_buf.toml` and `signoff run signoff/alano_tsw.toml` for the block rows. model_held compares the model with the channel netlist below. The channel benches simulate the
 schematic of alano_esd, alano_drv and alano_bias with estimated wire loads, and the extracted
 layout (capacitance only) of alano_buf and alano_tsw; this is "channel" in the last column.
 "block" is a block bench of a schematic block (alano_bias with both buffers as loads,
@@ -109,43 +106,43 @@ or the project's where the row says so.
 | row | parameter | conditions | min | typ | max | limit | unit | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | held error, worst \|OUT in hold - PIN\| | 9 levels 0.1 V..VDD-0.1 V, up then down, tt | | 3.00 | | <= 15 | mV | met | channel |
-| function | held error | as above, every corner | 1.55 | 3.00 | 4.26 | <= 15 | mV | met | channel |
-| pin_ratio | pin current, rails-tied over bootstrapped, worst level | track, 0.1 V, VDD/2, VDD-0.1 V, 125 C, PNP estimate in | 15.8 | 22.1 | 27.6 | >= 5 | | met | channel |
-| pin_ratio_mc | pin current ratio with mismatch, every sample | as above, 20 samples a corner | 6.51 | 22.1 | 72.0 | >= 5 | | met | channel |
-| pin_ratio_stretch | pin current ratio (stretch, gates nothing) | tt, 27 C, no mismatch | | 28.0 | | >= 20 | | met | channel |
-| droop | hold droop, leakage over capacitance, worst held value | bootstrapped hold, 3 levels up then down, 125 C | 0.0301 | 0.0656 | 0.278 | <= 2 | mV/ms | met | channel |
-| droop_mc | hold droop with mismatch, every sample | as above, 20 samples a corner | 0.0213 | 0.0656 | 0.658 | <= 2 | mV/ms | met | channel |
-| settle | held value after 2 us of track against the final held value | full-scale pin step through 10 kOhm, both edges | 2.17e-5 | 3.33e-5 | 9.27e-3 | <= 1 | mV | met | channel |
-| offset | untrimmed buffer offset, worst of both buffers and levels | track, no mismatch | 0.442 | 0.633 | 1.59 | <= 5 | mV | met | channel |
-| offset_mc | untrimmed buffer offset with mismatch, every sample | 30 samples a corner | 0.415 | 0.633 | 5.28 | <= 5 | mV | missed at fast_hot, 1 of 90 samples (best 4.41 on the schematic buffer) | channel |
-| pm_pin_track | pin buffer phase margin | track, PIN through 10 kOhm, worst level | 59.6 | 68.1 | 69.2 | >= 55 | deg | met | channel |
-| pm_pin_hold | pin buffer phase margin | bootstrapped hold, worst level | 61.7 | 69.5 | 71.8 | >= 55 | deg | met | channel |
-| pm_out_track | output buffer phase margin | track, 2 pF, worst level | 59.5 | 68.6 | 71.8 | >= 55 | deg | met | channel |
-| pm_out_hold | output buffer phase margin | bootstrapped hold, driving MID, worst level | 61.2 | 69.4 | 71.6 | >= 55 | deg | met | channel |
-| headroom | DC loop gain of each buffer at VDD/2 | track and hold | 81.0 | 84.8 | 85.0 | >= 60 | dB | met | channel |
+| function | held error | as above, every corner | 2.11 | 3.90 | 6.03 | <= 15 | mV | met | channel |
+| pin_ratio | pin current, rails-tied over bootstrapped, worst level | track, 0.1 V, VDD/2, VDD-0.1 V, 125 C, PNP estimate in | 26.4 | 44.5 | 54.7 | >= 5 |  | met | channel |
+| pin_ratio_mc | pin current ratio with mismatch, every sample | as above, 20 samples a corner | 9.96 | 44.5 | 172 | >= 5 |  | met | channel |
+| pin_ratio_stretch | pin current ratio (stretch, gates nothing) | tt, 27 C, no mismatch |  | 101 |  | >= 20 |  | met | channel |
+| droop | hold droop, leakage over capacitance, worst held value | bootstrapped hold, 3 levels up then down, 125 C | 0.0187 | 0.0382 | 0.134 | <= 2 | mV/ms | met | channel |
+| droop_mc | hold droop with mismatch, every sample | as above, 20 samples a corner | 0.0252 | 0.0382 | 0.672 | <= 2 | mV/ms | met | channel |
+| settle | held value after 2 us of track against the final held value | full-scale pin step through 10 kOhm, both edges | 6.73e-4 | 6.73e-4 | 1.44e-3 | <= 1 | mV | met | channel |
+| offset | untrimmed buffer offset, worst of both buffers and levels | track, no mismatch | 0.238 | 0.239 | 0.800 | <= 5 | mV | met | channel |
+| offset_mc | untrimmed buffer offset with mismatch, every sample | 30 samples a corner | 0.470 | 0.239 | 3.29 | <= 5 | mV | met | channel |
+| pm_pin_track | pin buffer phase margin | track, PIN through 10 kOhm, worst level | 58.6 | 63.0 | 67.4 | >= 55 | deg | met | channel |
+| pm_pin_hold | pin buffer phase margin | bootstrapped hold, worst level | 61.3 | 65.7 | 70.1 | >= 55 | deg | met | channel |
+| pm_out_track | output buffer phase margin | track, 2 pF, worst level | 59.9 | 62.9 | 70.4 | >= 55 | deg | met | channel |
+| pm_out_hold | output buffer phase margin | bootstrapped hold, driving MID, worst level | 61.3 | 67.7 | 70.9 | >= 55 | deg | met | channel |
+| headroom | DC loop gain of each buffer at VDD/2 | track and hold | 90.3 | 95.0 | 95.0 | >= 60 | dB | met | channel |
+| headroom_ends (project) | DC loop gain of each buffer at 0.1 V and VDD-0.1 V | track and bootstrapped hold, seven levels | 55.5 | 60.5 | 63.3 | >= 55 | dB | met | channel |
 | seq_passes | passes completed by the sequencer transient | tt, 1.8 V, 125 C, VDD/2 | | 2 | | >= 2 | passes | met | channel with the RTL |
-| seq_leak_ratio | hold leakage rails-tied over bootstrapped | each pass's hold, tt, 125 C, VDD/2 | | 3907 | | >= 5 | | met | channel with the RTL |
-| supply | supply current, worst of track and hold | tt, 1.8 V, 27 C, transient | | 289 | | <= 350 | uA | met | channel |
-| startup_time | bias within 10% of settled after the supply ramp | 1 us and 100 us ramps | 0.0503 | 0.134 | 0.313 | <= 50 | us | met | block |
+| seq_leak_ratio | hold leakage rails-tied over bootstrapped | each pass's hold, tt, 125 C, VDD/2 |  | 9056 |  | >= 5 |  | met | channel with the RTL |
+| supply | supply current, worst of track and hold | tt, 1.8 V, 27 C, transient |  | 288 |  | <= 350 | uA | met | channel |
+| startup_time | bias within 10% of settled after the supply ramp | 1 us and 100 us ramps | 0.0496 | 0.174 | 0.343 | <= 50 | us | met | block |
 | startup_current | settled bias current | after the ramps | 6.84 | 9.78 | 14.7 | >= 0.1 | uA | met | block |
-| model_held | model's held value against the transistors, worst level | function sequence, every corner | 0.087 | 0.177 | 0.393 | <= 1 | mV | met | model against channel |
+| model_held | model's held value against the transistors, worst level | function sequence, every corner | 0.066 | 0.088 | 0.202 | <= 1 | mV | met | model against channel |
 | logic_bench | sequencer bench failures and reset test | Icarus, counts 0, 1, 65535 crossed, with the model | | 0 | | <= 0 | failures | met | RTL with the model |
 | flow_violations | routing DRC and antenna violations | stock OpenROAD flow, sky130_fd_sc_hd | | 0 | | <= 0 | violations | met | routed logic |
 | flow_setup_slack | worst setup slack | slow and fast Liberty, 5% derate, 10 MHz | | 60.61 (slow) | | >= 0 | ns | met | routed logic |
 | flow_hold_slack | worst hold slack | slow and fast Liberty, 5% derate | | 0.19 (fast) | | >= 0 | ns | met | routed logic |
-| mode (project) | worst forward bias of a pin-side or S2 junction | BOOT edges, power-up, full-scale pin steps, 0.1 V and VDD-0.1 V | 521 | 632 | 679 | <= 300 | mV | missed at slow_cold (best 623) | channel |
+| mode (project) | worst forward bias of a pin-side or S2 junction | BOOT edges, power-up, full-scale pin steps, 0.1 V and VDD-0.1 V | 616 | 725 | 841 | <= 300 | mV | missed at slow_cold (pending, four attempts) | channel |
 | drv_order (project) | smallest gap between a finished break and its make | BOOT edges, into hold and into track | 6.16 | 6.83 | 11.7 | >= 2 | ns | met | block |
-| buf_step (project) | follower excursion past its final value | alano_buf into 2 pF, input through 1 kOhm, steps and a ramp | 0.0601 | 0.0601 | 13.0 | <= 50 | mV | met | extracted |
+| buf_step (project) | follower excursion past its final value | alano_buf into 2 pF, input through 1 kOhm, steps and a ramp | 0.188 | 3.79 | 14.1 | <= 50 | mV | met | extracted |
 | tsw_leak (project) | hold-node leakage of the T-switch | bootstrapped hold, FB 3 mV either side, 125 C | 1.44 | 1.96 | 3.04 | <= 8.9 | pA | met | extracted |
 
-Two rows are missed, and signoff/pending lists them with their attempts:
+One row is missed, and signoff/pending lists it with its attempts:
 
-- mode: 679 mV at slow_cold, set by J2 on full-scale pin steps, because the output and pin
-  buffers slew at about 5.5 V/us at slow_cold against the pin's 85 ns time constant. The best
-  recorded figure is 623 mV, with the previous revision of the buffer (doc/review.md).
-- offset_mc: 5.28 mV at fast_hot in one of 90 samples, on the extracted buffer. The output
-  buffer's offset sigma there is 1.63 mV at 0.1 V. The schematic buffer read 4.41 mV on the
-  same draw (best figure).
+- mode: 841 mV at slow_cold. The pin steps (531 to 704 mV) forward-bias J2 because the
+  revision 4 buffers slew at 3.8 V/us up and 2.9 V/us down at slow_cold against the pin's
+  96 ns time constant; the power-ups (616 to 841 mV) are S2's p-well and START during the
+  supply ramp. The BOOT edges meet the row (55 to 111 mV). doc/attempts/ keeps the four
+  attempts.
 
 The pin ratio rows include an estimate of the vertical PNP under J3 (below). The droop rows
 read the hold node's current balance 25 to 27 us into each hold, and a floating hold of 1 ms at

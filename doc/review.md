@@ -148,6 +148,29 @@ pin and offset at fast_hot with seeds other than CI's (signoff sim --seed):
 With the revision 2 buffer another draw gave 3.59, and adding the pin MIM alone (one more
 device drawing mismatch before the pin buffer) moved CI's draw from 6.27 to 4.52.
 
+### CI time and the mismatch samples (R8)
+
+.ci/run of f08c2ac on a clean clone took 4,358 s, against the 25 minutes the plan aims at:
+the aim is missed. `signoff run signoff/alano.toml` took 3,247 s for its rows and 357 s for
+its faults, and `make test` about 17 minutes. Wall time of one mismatch sample in that run
+(eight at a time on 8 cores), against the stop before this one:
+
+| bench | samples | before (earlier CI) | this CI, tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| pin | 20 a corner | 48 s | 179 s | 188 s | 148 s |
+| droop | 20 a corner | 34 s | 127 s | 103 s | 125 s |
+| offset | 30 a corner | 26 s | 46 s | 43 s | 47 s |
+
+Two causes were measured here. First, the machine was slower than in the earlier CI: the
+nominal pin and droop runs at tt of the earlier commit 688546f took 95 s and 66 s, one thread
+each with two runs side by side, against 48 s and 34 s a sample in the earlier CI. Second, the
+revision 4 buffer lengthens the transients: the same runs on this commit took 131 s and 79 s,
+although the pin bench's bootstrapped part is 12 us instead of 30 and the droop bench's hold
+15 us instead of 30. The offset sweep has 17 points instead of 33, each of which needs gmin
+stepping; the pin and droop decks save only what their post scripts read. The stab bench
+samples seven levels instead of three (229 s at fast_hot). The halving the plan asked for was
+not reached, and no further cut was tried.
+
 ### Tolerance tightening (R8)
 
 `make tighten` reran pin, droop and seq at tt, 125 C with gmin and abstol of 1e-16 and reltol

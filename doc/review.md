@@ -167,7 +167,7 @@ each with two runs side by side, against 48 s and 34 s a sample in the earlier C
 revision 4 buffer lengthens the transients: the same runs on this commit took 131 s and 79 s,
 although the pin bench's bootstrapped part is 12 us instead of 30 and the droop bench's hold
 15 us instead of 30. The offset sweep has 17 points instead of 33, each of which needs gmin
-stepping; the pin and droop decks save only what their post scripts read. The stab bench
+stepping. The stab bench
 samples seven levels instead of three (229 s at fast_hot). The halving the plan asked for was
 not reached, and no further cut was tried.
 

@@ -37,8 +37,8 @@ slow_cold. The pin is specified for a source of 10 kOhm.
 
 ## Results
 
-All figures come from one `signoff run` of .ci/run on a clean clone (the whole .ci/run takes
-about 28 minutes on 8 cores). They are from the schematic with alano_buf and alano_tsw drawn and extracted
+All figures come from one `signoff run` of .ci/run on a clean clone, at commit f08c2ac (the
+whole .ci/run took 4,358 s on 8 cores, against the 25 minutes aimed at: doc/review.md, CI time). They are from the schematic with alano_buf and alano_tsw drawn and extracted
 (capacitance only); alano_esd, alano_drv and alano_bias are schematics with estimated wire
 loads. Each row holds at tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C)
 unless the row names fewer, and the table gives the worst corner. Every missed row stands in

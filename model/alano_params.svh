@@ -2,97 +2,97 @@
 // Parameter sets of alano_channel at the configuration's corners; each corner's temperature is TEMP_C.
 
 `define ALANO_PARAMS_TT #( \
-    .C_HOLD(6.50469e-12), \
-    .C_PIN_0(8.92688e-12), \
-    .C_PIN_1(9.10195e-12), \
-    .C_PIN_2(9.55494e-12), \
-    .C_PIN_3(9.91106e-12), \
-    .C_PIN_4(9.71992e-12), \
-    .C_PIN_5(9.80864e-12), \
-    .C_PIN_6(9.99998e-12), \
-    .IPIN_BOOT_A_HI(5.15182e-14), \
-    .IPIN_BOOT_A_LO(2.79633e-14), \
-    .IPIN_BOOT_A_MID(2.16483e-14), \
-    .IPIN_BOOT_B_HI(1.07801e-10), \
-    .IPIN_BOOT_B_LO(8.29314e-11), \
-    .IPIN_BOOT_B_MID(5.88925e-11), \
+    .C_HOLD(6.51167e-12), \
+    .C_PIN_0(8.92169e-12), \
+    .C_PIN_1(9.09502e-12), \
+    .C_PIN_2(9.50742e-12), \
+    .C_PIN_3(9.91744e-12), \
+    .C_PIN_4(9.71503e-12), \
+    .C_PIN_5(9.79946e-12), \
+    .C_PIN_6(9.98156e-12), \
+    .IPIN_BOOT_A_HI(1.43448e-14), \
+    .IPIN_BOOT_A_LO(2.02618e-14), \
+    .IPIN_BOOT_A_MID(6.22672e-15), \
+    .IPIN_BOOT_B_HI(5.1494e-11), \
+    .IPIN_BOOT_B_LO(6.26175e-11), \
+    .IPIN_BOOT_B_MID(4.48616e-11), \
     .IPIN_REF_A_HI(-1.55375e-12), \
     .IPIN_REF_A_LO(-2.06028e-12), \
     .IPIN_REF_A_MID(-1.83348e-12), \
     .IPIN_REF_B_HI(-2.38494e-09), \
     .IPIN_REF_B_LO(-2.78403e-09), \
     .IPIN_REF_B_MID(-2.7161e-09), \
-    .LEAK_BOOT_A_HI(2.77556e-17), \
-    .LEAK_BOOT_A_LO(6.02383e-16), \
-    .LEAK_BOOT_A_MID(1.38778e-17), \
-    .LEAK_BOOT_B_HI(2.57475e-13), \
-    .LEAK_BOOT_B_LO(3.7513e-13), \
-    .LEAK_BOOT_B_MID(8.00401e-14), \
+    .LEAK_BOOT_A_HI(1.38778e-17), \
+    .LEAK_BOOT_A_LO(4.35416e-16), \
+    .LEAK_BOOT_A_MID(6.93889e-18), \
+    .LEAK_BOOT_B_HI(6.1607e-14), \
+    .LEAK_BOOT_B_LO(2.23837e-13), \
+    .LEAK_BOOT_B_MID(3.10151e-14), \
     .LEAK_REF_A_HI(1.35942e-12), \
     .LEAK_REF_A_LO(-1.80931e-13), \
     .LEAK_REF_A_MID(1.12763e-12), \
-    .LEAK_REF_B_HI(1.54881e-10), \
+    .LEAK_REF_B_HI(1.54876e-10), \
     .LEAK_REF_B_LO(1.0357e-10), \
     .LEAK_REF_B_MID(1.33901e-10), \
-    .PED_BOOT_0(-0.000475119), \
-    .PED_BOOT_1(-0.000223874), \
-    .PED_BOOT_2(3.76912e-05), \
-    .PED_BOOT_3(0.000514135), \
-    .PED_BOOT_4(0.00155556), \
-    .PED_BOOT_5(0.00287113), \
-    .PED_BOOT_6(0.00418249), \
-    .PED_REF_HI(0.00305942), \
-    .PED_REF_LO(-0.0004829), \
-    .PED_REF_MID(-0.000279725), \
-    .PED_SHORT_HI(0.00422629), \
-    .PED_SHORT_LO(-0.00158439), \
-    .PED_SHORT_MID(-0.000214178), \
-    .R_ON_0(1167.73), \
-    .R_ON_1(1405.41), \
-    .R_ON_2(1893.56), \
-    .R_ON_3(2919.63), \
-    .R_ON_4(2312.71), \
-    .R_ON_5(1231.53), \
-    .R_ON_6(838.776), \
-    .SLEW_OUT(5.21453e+06), \
-    .SLEW_PIN(5.21453e+06), \
-    .TAU_OUT(1.8468e-08), \
-    .TAU_PIN(1.90438e-08), \
+    .PED_BOOT_0(-0.0004625), \
+    .PED_BOOT_1(-0.000220393), \
+    .PED_BOOT_2(3.90042e-05), \
+    .PED_BOOT_3(0.000513766), \
+    .PED_BOOT_4(0.00155673), \
+    .PED_BOOT_5(0.00287529), \
+    .PED_BOOT_6(0.00419255), \
+    .PED_REF_HI(0.00306711), \
+    .PED_REF_LO(-0.000483384), \
+    .PED_REF_MID(-0.000279406), \
+    .PED_SHORT_HI(0.0042387), \
+    .PED_SHORT_LO(-0.00158553), \
+    .PED_SHORT_MID(-0.000213076), \
+    .R_ON_0(1167.71), \
+    .R_ON_1(1405.38), \
+    .R_ON_2(1893.52), \
+    .R_ON_3(2919.57), \
+    .R_ON_4(2313.11), \
+    .R_ON_5(1231.68), \
+    .R_ON_6(838.887), \
+    .SLEW_OUT(4.50075e+06), \
+    .SLEW_PIN(4.50075e+06), \
+    .TAU_OUT(1.93521e-08), \
+    .TAU_PIN(2.01426e-08), \
     .TEMP_C(27), \
-    .T_WELL(6.24826e-07), \
-    .VOS_OUT_0(-0.000330647), \
-    .VOS_OUT_1(-0.000332699), \
-    .VOS_OUT_2(-0.000237981), \
-    .VOS_OUT_3(-0.000271967), \
-    .VOS_OUT_4(-0.000358898), \
-    .VOS_OUT_5(-0.000370698), \
-    .VOS_OUT_6(-0.000633185), \
-    .VOS_PIN_0(-0.000330648), \
-    .VOS_PIN_1(-0.0003327), \
-    .VOS_PIN_2(-0.000237981), \
-    .VOS_PIN_3(-0.000271967), \
-    .VOS_PIN_4(-0.000358898), \
-    .VOS_PIN_5(-0.000370698), \
-    .VOS_PIN_6(-0.000633185), \
+    .T_WELL(6.24807e-07), \
+    .VOS_OUT_0(-0.000239219), \
+    .VOS_OUT_1(-0.000235352), \
+    .VOS_OUT_2(-0.000160335), \
+    .VOS_OUT_3(-0.000103149), \
+    .VOS_OUT_4(-0.000120071), \
+    .VOS_OUT_5(-0.000122699), \
+    .VOS_OUT_6(-0.000188635), \
+    .VOS_PIN_0(-0.00023922), \
+    .VOS_PIN_1(-0.000235352), \
+    .VOS_PIN_2(-0.000160335), \
+    .VOS_PIN_3(-0.000103149), \
+    .VOS_PIN_4(-0.000120071), \
+    .VOS_PIN_5(-0.000122699), \
+    .VOS_PIN_6(-0.000188635), \
     .V_HI(1.7), \
     .V_LO(0.1), \
     .V_MID(0.9))
 
 `define ALANO_PARAMS_SLOW_COLD #( \
-    .C_HOLD(6.94789e-12), \
-    .C_PIN_0(9.8683e-12), \
-    .C_PIN_1(1.0134e-11), \
-    .C_PIN_2(1.09889e-11), \
-    .C_PIN_3(1.07328e-11), \
-    .C_PIN_4(1.0768e-11), \
-    .C_PIN_5(1.08909e-11), \
-    .C_PIN_6(1.10965e-11), \
-    .IPIN_BOOT_A_HI(2.75991e-14), \
-    .IPIN_BOOT_A_LO(1.89407e-14), \
-    .IPIN_BOOT_A_MID(1.94189e-14), \
-    .IPIN_BOOT_B_HI(8.44612e-11), \
-    .IPIN_BOOT_B_LO(6.1392e-11), \
-    .IPIN_BOOT_B_MID(6.05909e-11), \
+    .C_HOLD(6.94353e-12), \
+    .C_PIN_0(9.86379e-12), \
+    .C_PIN_1(1.01217e-11), \
+    .C_PIN_2(1.09651e-11), \
+    .C_PIN_3(1.07288e-11), \
+    .C_PIN_4(1.07609e-11), \
+    .C_PIN_5(1.0882e-11), \
+    .C_PIN_6(1.10826e-11), \
+    .IPIN_BOOT_A_HI(6.74965e-15), \
+    .IPIN_BOOT_A_LO(1.40352e-14), \
+    .IPIN_BOOT_A_MID(6.46859e-15), \
+    .IPIN_BOOT_B_HI(4.03328e-11), \
+    .IPIN_BOOT_B_LO(4.96312e-11), \
+    .IPIN_BOOT_B_MID(4.04234e-11), \
     .IPIN_REF_A_HI(-1.11167e-12), \
     .IPIN_REF_A_LO(-1.44124e-12), \
     .IPIN_REF_A_MID(-1.29611e-12), \
@@ -100,134 +100,134 @@
     .IPIN_REF_B_LO(-2.71257e-09), \
     .IPIN_REF_B_MID(-2.65226e-09), \
     .LEAK_BOOT_A_HI(3.46945e-17), \
-    .LEAK_BOOT_A_LO(2.38958e-16), \
-    .LEAK_BOOT_A_MID(2.77556e-17), \
-    .LEAK_BOOT_B_HI(1.96287e-13), \
-    .LEAK_BOOT_B_LO(1.91017e-13), \
-    .LEAK_BOOT_B_MID(1.03532e-13), \
+    .LEAK_BOOT_A_LO(1.80845e-16), \
+    .LEAK_BOOT_A_MID(2.08167e-17), \
+    .LEAK_BOOT_B_HI(3.78239e-14), \
+    .LEAK_BOOT_B_LO(1.24753e-13), \
+    .LEAK_BOOT_B_MID(3.09995e-14), \
     .LEAK_REF_A_HI(5.33733e-13), \
     .LEAK_REF_A_LO(1.34954e-13), \
     .LEAK_REF_A_MID(4.47694e-13), \
-    .LEAK_REF_B_HI(7.87631e-11), \
+    .LEAK_REF_B_HI(7.87629e-11), \
     .LEAK_REF_B_LO(5.43496e-11), \
     .LEAK_REF_B_MID(6.85958e-11), \
-    .PED_BOOT_0(-0.000367103), \
-    .PED_BOOT_1(-0.000163425), \
-    .PED_BOOT_2(4.47058e-05), \
-    .PED_BOOT_3(0.00026124), \
-    .PED_BOOT_4(0.000545023), \
-    .PED_BOOT_5(0.00136953), \
-    .PED_BOOT_6(0.00239695), \
-    .PED_REF_HI(0.00148014), \
-    .PED_REF_LO(-0.000332572), \
-    .PED_REF_MID(-0.00025632), \
-    .PED_SHORT_HI(0.00242809), \
-    .PED_SHORT_LO(-0.00128531), \
-    .PED_SHORT_MID(-0.000223014), \
-    .R_ON_0(1076.36), \
-    .R_ON_1(1362.16), \
-    .R_ON_2(2051.56), \
-    .R_ON_3(4839.07), \
-    .R_ON_4(25133.7), \
-    .R_ON_5(2470.83), \
-    .R_ON_6(1120.24), \
-    .SLEW_OUT(3.34737e+06), \
-    .SLEW_PIN(3.34737e+06), \
-    .TAU_OUT(3.25891e-08), \
-    .TAU_PIN(3.30699e-08), \
+    .PED_BOOT_0(-0.000347861), \
+    .PED_BOOT_1(-0.000156587), \
+    .PED_BOOT_2(4.59903e-05), \
+    .PED_BOOT_3(0.000261619), \
+    .PED_BOOT_4(0.000545855), \
+    .PED_BOOT_5(0.0013712), \
+    .PED_BOOT_6(0.00240137), \
+    .PED_REF_HI(0.00148304), \
+    .PED_REF_LO(-0.000332919), \
+    .PED_REF_MID(-0.000256475), \
+    .PED_SHORT_HI(0.00243863), \
+    .PED_SHORT_LO(-0.00128697), \
+    .PED_SHORT_MID(-0.000222971), \
+    .R_ON_0(1076.34), \
+    .R_ON_1(1362.13), \
+    .R_ON_2(2051.38), \
+    .R_ON_3(4838.23), \
+    .R_ON_4(25142.2), \
+    .R_ON_5(2471.53), \
+    .R_ON_6(1120.4), \
+    .SLEW_OUT(2.85883e+06), \
+    .SLEW_PIN(2.85883e+06), \
+    .TAU_OUT(3.80952e-08), \
+    .TAU_PIN(3.87243e-08), \
     .TEMP_C(-40), \
-    .T_WELL(7.47264e-07), \
-    .VOS_OUT_0(-0.000324005), \
-    .VOS_OUT_1(-0.000353141), \
-    .VOS_OUT_2(-0.000544966), \
-    .VOS_OUT_3(-0.000351058), \
-    .VOS_OUT_4(-0.000336588), \
-    .VOS_OUT_5(-0.000339785), \
-    .VOS_OUT_6(-0.000442148), \
-    .VOS_PIN_0(-0.000324005), \
-    .VOS_PIN_1(-0.000353141), \
-    .VOS_PIN_2(-0.000544966), \
-    .VOS_PIN_3(-0.000351058), \
-    .VOS_PIN_4(-0.000336588), \
-    .VOS_PIN_5(-0.000339785), \
-    .VOS_PIN_6(-0.000442148), \
+    .T_WELL(7.47297e-07), \
+    .VOS_OUT_0(-0.000238094), \
+    .VOS_OUT_1(-0.000253408), \
+    .VOS_OUT_2(-0.000290261), \
+    .VOS_OUT_3(-0.000131522), \
+    .VOS_OUT_4(-0.000125626), \
+    .VOS_OUT_5(-0.000126556), \
+    .VOS_OUT_6(-0.000162822), \
+    .VOS_PIN_0(-0.000238094), \
+    .VOS_PIN_1(-0.000253408), \
+    .VOS_PIN_2(-0.000290261), \
+    .VOS_PIN_3(-0.000131522), \
+    .VOS_PIN_4(-0.000125626), \
+    .VOS_PIN_5(-0.000126556), \
+    .VOS_PIN_6(-0.000162822), \
     .V_HI(1.52), \
     .V_LO(0.1), \
     .V_MID(0.81))
 
 `define ALANO_PARAMS_FAST_HOT #( \
-    .C_HOLD(6.19093e-12), \
-    .C_PIN_0(8.36069e-12), \
-    .C_PIN_1(7.96408e-12), \
-    .C_PIN_2(8.41141e-12), \
-    .C_PIN_3(9.2335e-12), \
-    .C_PIN_4(8.90354e-12), \
-    .C_PIN_5(8.81535e-12), \
-    .C_PIN_6(8.9888e-12), \
-    .IPIN_BOOT_A_HI(9.3888e-14), \
-    .IPIN_BOOT_A_LO(4.66247e-14), \
-    .IPIN_BOOT_A_MID(2.32562e-14), \
-    .IPIN_BOOT_B_HI(1.55525e-10), \
-    .IPIN_BOOT_B_LO(1.80609e-10), \
-    .IPIN_BOOT_B_MID(7.03211e-11), \
+    .C_HOLD(6.17808e-12), \
+    .C_PIN_0(8.24324e-12), \
+    .C_PIN_1(7.95602e-12), \
+    .C_PIN_2(8.35324e-12), \
+    .C_PIN_3(9.22051e-12), \
+    .C_PIN_4(8.91631e-12), \
+    .C_PIN_5(8.8079e-12), \
+    .C_PIN_6(8.95974e-12), \
+    .IPIN_BOOT_A_HI(2.11448e-14), \
+    .IPIN_BOOT_A_LO(3.16179e-14), \
+    .IPIN_BOOT_A_MID(1.11973e-14), \
+    .IPIN_BOOT_B_HI(7.68164e-11), \
+    .IPIN_BOOT_B_LO(1.0913e-10), \
+    .IPIN_BOOT_B_MID(5.97216e-11), \
     .IPIN_REF_A_HI(-2.21191e-12), \
     .IPIN_REF_A_LO(-3.0018e-12), \
     .IPIN_REF_A_MID(-2.64327e-12), \
-    .IPIN_REF_B_HI(-2.45427e-09), \
+    .IPIN_REF_B_HI(-2.45429e-09), \
     .IPIN_REF_B_LO(-2.88224e-09), \
     .IPIN_REF_B_MID(-2.80306e-09), \
-    .LEAK_BOOT_A_HI(2.77556e-17), \
-    .LEAK_BOOT_A_LO(1.69179e-15), \
-    .LEAK_BOOT_A_MID(2.08167e-17), \
-    .LEAK_BOOT_B_HI(3.85594e-13), \
-    .LEAK_BOOT_B_LO(1.47874e-12), \
-    .LEAK_BOOT_B_MID(7.91867e-14), \
-    .LEAK_REF_A_HI(3.43178e-12), \
+    .LEAK_BOOT_A_HI(2.08167e-17), \
+    .LEAK_BOOT_A_LO(1.14362e-15), \
+    .LEAK_BOOT_A_MID(6.93889e-18), \
+    .LEAK_BOOT_B_HI(1.238e-13), \
+    .LEAK_BOOT_B_LO(7.03638e-13), \
+    .LEAK_BOOT_B_MID(4.3689e-14), \
+    .LEAK_REF_A_HI(3.43175e-12), \
     .LEAK_REF_A_LO(-1.79318e-12), \
     .LEAK_REF_A_MID(2.81227e-12), \
-    .LEAK_REF_B_HI(2.98333e-10), \
+    .LEAK_REF_B_HI(2.98266e-10), \
     .LEAK_REF_B_LO(1.98072e-10), \
     .LEAK_REF_B_MID(2.63239e-10), \
-    .PED_BOOT_0(-0.00055981), \
-    .PED_BOOT_1(-0.000245089), \
-    .PED_BOOT_2(0.000421446), \
-    .PED_BOOT_3(0.00148429), \
-    .PED_BOOT_4(0.00319327), \
-    .PED_BOOT_5(0.00501302), \
-    .PED_BOOT_6(0.00662744), \
-    .PED_REF_HI(0.00522941), \
-    .PED_REF_LO(-0.000657925), \
-    .PED_REF_MID(8.14967e-05), \
-    .PED_SHORT_HI(0.00668661), \
-    .PED_SHORT_LO(-0.00179296), \
-    .PED_SHORT_MID(0.00022111), \
-    .R_ON_0(1374.75), \
-    .R_ON_1(1596.16), \
-    .R_ON_2(1909.14), \
-    .R_ON_3(1591.77), \
-    .R_ON_4(1205.75), \
-    .R_ON_5(944.042), \
-    .R_ON_6(748.194), \
-    .SLEW_OUT(8.69786e+06), \
-    .SLEW_PIN(8.69786e+06), \
-    .TAU_OUT(8.65992e-09), \
-    .TAU_PIN(9.14006e-09), \
+    .PED_BOOT_0(-0.000564281), \
+    .PED_BOOT_1(-0.000242569), \
+    .PED_BOOT_2(0.000427174), \
+    .PED_BOOT_3(0.00148679), \
+    .PED_BOOT_4(0.00318673), \
+    .PED_BOOT_5(0.00502039), \
+    .PED_BOOT_6(0.00665053), \
+    .PED_REF_HI(0.00525127), \
+    .PED_REF_LO(-0.000673811), \
+    .PED_REF_MID(8.17748e-05), \
+    .PED_SHORT_HI(0.00670563), \
+    .PED_SHORT_LO(-0.0018328), \
+    .PED_SHORT_MID(0.000223406), \
+    .R_ON_0(1374.62), \
+    .R_ON_1(1596.12), \
+    .R_ON_2(1909.13), \
+    .R_ON_3(1591.85), \
+    .R_ON_4(1205.87), \
+    .R_ON_5(944.135), \
+    .R_ON_6(748.341), \
+    .SLEW_OUT(7.54087e+06), \
+    .SLEW_PIN(7.54087e+06), \
+    .TAU_OUT(1.027e-08), \
+    .TAU_PIN(1.04511e-08), \
     .TEMP_C(125), \
-    .T_WELL(6.36517e-07), \
-    .VOS_OUT_0(-0.00156799), \
-    .VOS_OUT_1(-0.000622395), \
-    .VOS_OUT_2(-0.000517028), \
-    .VOS_OUT_3(-0.000338963), \
-    .VOS_OUT_4(-0.000635667), \
-    .VOS_OUT_5(-0.00068677), \
-    .VOS_OUT_6(-0.00127083), \
-    .VOS_PIN_0(-0.0015748), \
-    .VOS_PIN_1(-0.000623827), \
-    .VOS_PIN_2(-0.000517755), \
-    .VOS_PIN_3(-0.000339334), \
-    .VOS_PIN_4(-0.000636173), \
-    .VOS_PIN_5(-0.000687154), \
-    .VOS_PIN_6(-0.00127164), \
+    .T_WELL(6.36618e-07), \
+    .VOS_OUT_0(-0.000796193), \
+    .VOS_OUT_1(-0.000429633), \
+    .VOS_OUT_2(-0.000367232), \
+    .VOS_OUT_3(-0.000222234), \
+    .VOS_OUT_4(-0.000302318), \
+    .VOS_OUT_5(-0.000315506), \
+    .VOS_OUT_6(-0.00041244), \
+    .VOS_PIN_0(-0.000798946), \
+    .VOS_PIN_1(-0.000430424), \
+    .VOS_PIN_2(-0.000367632), \
+    .VOS_PIN_3(-0.000222404), \
+    .VOS_PIN_4(-0.000302477), \
+    .VOS_PIN_5(-0.000315618), \
+    .VOS_PIN_6(-0.000412509), \
     .V_HI(1.88), \
     .V_LO(0.1), \
     .V_MID(0.99))

@@ -346,3 +346,8 @@ Fix: each capacitor hangs 0.5 um under its row's top edge, and the check keeps t
 Seen: alano_buf layout of revision 4, DRC (KLayout via2.2, Magic via2.2 - 2 * via2.4) in three places: stubs of VSS, sbnc and VDD from the rows below and above landing on one track 0.30 to 0.39 um apart.
 Cause: each stub had its own via2; two 0.28 um cuts closer than 0.48 um centre to centre break the 0.2 um spacing.
 Fix: a stub within 0.48 um of a via2 already on its track lands on it through the joined metal2 pads.
+
+## Offset sample fell back to the transient operating point on another draw
+Seen: offset bench, seed 2, slow_cold, sample 20003 (`signoff sim signoff/alano.toml offset --corner slow_cold --samples 30 --seed 2`): dynamic gmin, true gmin and source stepping all failed at the sweep's first point, and ngspice took its transient operating point; the post script failed the sample, as it must. CI's draw had no such sample.
+Cause: not found. Every point of the offset sweep needs gmin stepping in this channel (a plain Newton start fails even 0.1 mV from a converged point), schematic or extracted buffer alike.
+Fix: none yet; the sample stands as a listed miss of that record (doc/review.md).

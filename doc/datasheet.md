@@ -226,14 +226,15 @@ A run of both passes takes 2 (n_track + n_hold + 17) cycles.
 ## Curves
 
 The curves are made by `make plots` (benches/plots.toml, benches/plots/, drawn with matplotlib)
-from the same circuits as the table. Like the table's channel rows, they simulate the
+from the same circuits as the table (revision 4 buffer, the run made after the CI run of
+f08c2ac on the same sources). Like the table's channel rows, they simulate the
 schematic of the channel with alano_buf and alano_tsw extracted.
 
 ![Pin current against pin level](pin_current.png)
 
 Pin current in track against pin level, bootstrapped and rails-tied, fast_hot (125 C), with the
 PNP estimate under J3. `signoff sim benches/plots.toml pin_curve --corner fast_hot`: DC points
-at 12 levels on the pin bench's set-up. The ratio is 15.8 at VDD-0.1 V and 16.0 at 0.1 V
+at 12 levels on the pin bench's set-up. The ratio is 31.9 at VDD-0.1 V and 26.4 at 0.1 V
 against 2.45 to 2.88 nA of rails-tied current. Schematic, with alano_buf and alano_tsw extracted.
 
 ![Hold droop against held value](droop.png)
@@ -241,7 +242,7 @@ against 2.45 to 2.88 nA of rails-tied current. Schematic, with alano_buf and ala
 Hold droop against held value, bootstrapped and rails-tied hold, fast_hot (125 C). `signoff
 sim benches/plots.toml droop_curve --corner fast_hot`: DC points with HOLD forced through an
 ammeter and the BOOT latch held, capacitance from a 1 kHz AC run. The bootstrapped droop is
-0.28 mV/ms at 0.1 V (1.49 pA on 5.3 pF) and under 0.07 mV/ms elsewhere; rails-tied it is 37 to
+0.14 mV/ms at 0.1 V (0.71 pA on 5.2 pF) and under 0.02 mV/ms elsewhere; rails-tied it is 38 to
 52 mV/ms. Schematic, with alano_buf and alano_tsw extracted.
 
 ![Settling of a full-scale step](settle.png)
@@ -254,12 +255,12 @@ switch edges are kicks of a few mV as the switches open and close. Schematic, wi
 
 Loop gain and phase of both buffers at VDD/2, tt, in track and in the bootstrapped hold, by
 Tian's method with each loop opened at the buffer's own output inside the channel. `signoff sim
-signoff/alano.toml stab --corner tt`; the margins at tt are 68.1 to 69.5 deg. Schematic, with alano_buf and alano_tsw extracted.
+signoff/alano.toml stab --corner tt`; the margins at tt are 62.9 to 67.7 deg (seven levels). Schematic, with alano_buf and alano_tsw extracted.
 
 ![Offset histogram](offset_hist.png)
 
 Offset of both buffers at 0.1 V, VDD/2 and VDD-0.1 V over 30 mismatch samples at tt (CI's
-draw). `signoff sim signoff/alano.toml offset --corner tt --samples 30`; worst sample 3.19 mV. Schematic, with alano_buf and alano_tsw extracted.
+draw). `signoff sim signoff/alano.toml offset --corner tt --samples 30`; worst sample 2.86 mV. Schematic, with alano_buf and alano_tsw extracted.
 
 ![Layout of alano_buf](alano_buf_layout.png)
 

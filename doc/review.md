@@ -28,7 +28,7 @@ signoff/pending with its figure.
 | C3 | sequencer counts of 0 or 1 hold in swapped modes | alano_seq waits SETTLE_CYCLES (16) after boot changes before counting n_track | fixed in the RTL, and met in the logic bench: in every hold clock the model's latched mode is the pass's own (pass 1 bootstrapped, pass 2 rails-tied), at counts 0 and 1 too, with the tt and fast_hot model figures. The planted fault seq_boot_on_hold (boot set where track falls) swaps the modes and fails 15 cases |
 | C4 | pin buffer phase margin ignores the guards' feedback to PIN | stab bench opens XBP's loop at its own output inside the channel, PIN fed through 10 kOhm | met: pm_pin_track 59.6 deg worst (fast_hot, CI), after the pin MIM and the revision 3 buffer (29.5 deg before) |
 | F1 | buffer's large-signal response through its hand-over | buf_step bench and project row (excursion past the final value, at most 50 mV); mode bench | met: 13.0 mV worst (fast_hot, CI, drawn buffer), 0.06 mV at tt; revision 2 gave 132, 339 and 219 mV at tt, slow_cold and fast_hot |
-| F2 | pin_ratio_mc passed CI's draw by luck | offset_mc, pin_ratio_mc; two more draws (record below) | met with the revision 4 buffer, drawn (CI of f08c2ac): offset_mc 3.29 mV worst of 90 samples, offset sigma 0.66 to 1.09 mV for each buffer and level (1.07 mV for the pin buffer at 0.1 V, fast_hot); pin_ratio_mc 9.96 worst of 60 samples. Other draws below |
+| F2 | pin_ratio_mc passed CI's draw by luck | offset_mc, pin_ratio_mc; two more draws (record below) | met with the revision 4 buffer, drawn (CI of f08c2ac): offset_mc 3.29 mV worst of 90 samples, offset sigma 0.66 to 1.09 mV for each buffer and level (1.07 mV for the pin buffer at 0.1 V, fast_hot); pin_ratio_mc 9.96 worst of 60 samples. On seeds 2 and 3 offset_mc reads 2.05 to 3.48 mV (records below) |
 | F3 | vertical PNP under J3 | PNP estimate in the top level (39 kit pnp_05v5 devices by J3's 446 um^2 p-well, about 32 pA at ff, 125 C); pin bench and pin_ratio_mc | met with it in: pin_ratio 15.8, pin_ratio_mc 6.51 (CI). The estimate stands in the pin bench, the one that reads pin current: in the top level it stopped the mode transient at -40 C. J3 moved to L = 4 um on one shared drain, p-well 700 to 446 um^2 |
 | F4 | stab bench's hold cases rails-tied | stab bench: the BOOT latch held at the case's level through 1 kOhm, and each case's latch state checked by the post script; rails-tied holds printed as pm_*_hold_ref | met: pm_pin_hold 61.7 deg, pm_out_hold 61.2 deg worst (fast_hot, CI), bootstrapped hold |
 | F5 | drivers make before they break on BOOT edges | drv bench and project row drv_order (smallest gap between a finished break and its make, at least 2 ns); mode bench's GUARD and OUT disturbance | met: 6.16 ns worst (fast_hot, CI), BOOT rising 72 to 109 ns; on BOOT edges GUARD moves by 39 to 62 mV and OUT by 36 to 58 mV (sweep), mostly charge shared between GUARD and GL, GU |
@@ -42,7 +42,7 @@ signoff/pending with its figure.
 | V5 | GUARD lags the pin's 96 ns edge | mode bench, fwd_steps_mv (pin steps in track and in hold, a step up in hold added) | open: 519 to 702 mV (schematic), J2 behind GUARD; see "Mode row" |
 | V6 | settle_fast at 0.75 us fails on the pin pole | settle bench with the settle_fast row (S2 revision) | not built here: later work on S2 holds it |
 | V7 | R_on flat within 30% out of reach | `make s2size` record | target dropped in the plan; nothing to build |
-| L1 | stab bench accepts the transient fallback | stab and offset post scripts fail on "Transient op" in run.log and on HOLD, GUARD or OUT more than 5 mV (stab) or 10 mV (offset) off each case's level; tests on a log that fell back, a missing log and each node off its level (tests/test_stab.tcl, tests/test_transients.tcl); HOLD in the stab bench set by a 1e12 H inductor from the source (exact at DC), the 1 GOhm beside it as the held input's AC ground | built: the CI run of f08c2ac (clean clone) printed no transient-fallback note; the stab bench samples seven levels |
+| L1 | stab bench accepts the transient fallback | stab and offset post scripts fail on "Transient op" in run.log and on HOLD, GUARD or OUT more than 5 mV (stab) or 10 mV (offset) off each case's level; tests on a log that fell back, a missing log and each node off its level (tests/test_stab.tcl, tests/test_transients.tcl); HOLD in the stab bench set by a 1e12 H inductor from the source (exact at DC), the 1 GOhm beside it as the held input's AC ground | built: the CI run of f08c2ac (clean clone) printed no transient-fallback note, and the stab bench samples seven levels; on another draw (seed 2, slow_cold) one offset sample still fell back, and the post script failed it (records below) |
 | L2 | stack does not fit at 0.1 V, fast_hot | buffer revision 4 (wider bottom mirror, lower bl, longer top cascodes, standard-Vt output devices beside MPO and MNO); stack table at slow_cold and fast_hot in alano_buf's notes; headroom_ends row (stab.gain_ends_db, seven levels) | met: headroom_ends 55.5 dB worst (fast_hot, output buffer at 0.1 V in hold), offset_mc 3.29 mV worst of 90 samples (fast_hot, sample 19), CI of f08c2ac with alano_buf drawn and extracted |
 | L3 | flow input hold assumed | flow rows, logic bench | not built here: later work on the sequencer holds it |
 | L4 | rails-tied track does not settle at slow_cold | the S2 revision; function bench | not built here: later work on S2 holds it |
@@ -137,16 +137,26 @@ up in 0.16 us. The first crossings run, with the revision 2 buffer, met every ro
 
 ### Other mismatch draws (F2)
 
-pin and offset at fast_hot with seeds other than CI's (signoff sim --seed):
+offset_mc with the revision 4 buffer, drawn and extracted, on CI's draw (the CI run of
+f08c2ac) and on two more (`signoff sim signoff/alano.toml offset --corner C --samples 30
+--seed N`). Worst sample of the row, then each buffer's sigma at 0.1 V, VDD/2 and VDD-0.1 V:
 
-| draw | pin_ratio_mc worst of 20 | offset_mc worst of 30 |
-|---|---|---|
-| CI's (seed 1, mc) | 5.85 | 4.41 mV |
-| seed 2 | 6.37 | 4.49 mV |
-| seed 3 | 6.50 | 4.34 mV |
+| draw | corner | worst sample | pin buffer sigma (mV) | output buffer sigma (mV) |
+|---|---|---|---|---|
+| CI's (seed 1) | fast_hot | 3.29 mV | 1.07, 0.81, 1.09 | 0.96, 0.66, 0.94 |
+| CI's (seed 1) | slow_cold | 2.78 mV | 0.97, 0.95, 0.92 | 0.85, 0.78, 0.76 |
+| seed 2 | fast_hot | 2.50 mV | 0.89, 0.65, 0.99 | 0.66, 0.50, 0.89 |
+| seed 2 | slow_cold | 2.05 mV in 29 samples; sample 20003 gave no figure (transient fallback) | 0.81, 0.86, 0.82 | 0.69, 0.82, 0.79 |
+| seed 3 | fast_hot | 3.48 mV | 1.10, 1.04, 1.48 | 0.88, 0.77, 1.23 |
+| seed 3 | slow_cold | 2.99 mV | 0.98, 1.25, 1.17 | 0.78, 1.06, 1.03 |
 
-With the revision 2 buffer another draw gave 3.59, and adding the pin MIM alone (one more
-device drawing mismatch before the pin buffer) moved CI's draw from 6.27 to 4.52.
+offset_mc holds on every sample that gave a figure. The sigma aim of 1.2 mV is missed on seed
+3 by the pin buffer at VDD-0.1 V, fast_hot (1.48 mV) and at VDD/2, slow_cold (1.25 mV), and by
+the output buffer at VDD-0.1 V, fast_hot (1.23 mV). Seed 2's sample 20003 at slow_cold fell
+back to ngspice's transient operating point and the post script failed it (doc/failures.md):
+the L1 check holds there, but this draw still has one operating point that does not converge
+at DC. Revision 3 on the schematic, for comparison, read 4.41, 4.49 and 4.34 mV on the three
+draws at fast_hot.
 
 ### CI time and the mismatch samples (R8)
 
@@ -187,8 +197,9 @@ It was not rerun on the present design.
 
 - Buffer revision 4 against the plan's table (architecture.md, "Buffer, revision 4"), all on
   the schematic unless CI is named:
-  - met: offset sigma at most 1.2 mV (0.69 to 0.93 mV for the buffer alone over 30 samples at
-    each level and corner, buffer-alone probe deck, not committed; CI below for the channel); supply of one buffer 137 uA at tt (same probe deck); the
+  - offset sigma at most 1.2 mV: met on CI's draw (0.66 to 1.09 mV for each buffer and level
+    in the channel, drawn) and for the buffer alone (0.69 to 0.93 mV over 30 samples, a
+    buffer-alone probe deck, not committed); missed on seed 3 (1.48 mV at most: records below); supply of one buffer 137 uA at tt (same probe deck); the
     stack fits at both ends (stack table in alano_buf's notes), with the output devices in
     triode within 0.1 V of a rail, where MPO2 and MNO2 take over;
   - missed: unity-gain frequency 2.8 to 3.9 MHz at slow_cold against 10 MHz; slew 3.9 V/us up

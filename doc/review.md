@@ -206,8 +206,9 @@ It was not rerun on the present design.
     and 2.9 V/us down at slow_cold against 17 V/us, with no slew booster; GUARD's lag (the
     mode row's pin steps); systematic offset within 0.25 mV over the range at tt (spread
     0.15 mV) and slow_cold (0.19 mV) but 0.57 mV at fast_hot, where it runs from -0.24 mV
-    near mid-supply to -0.81 mV at 0.1 V (buffer alone, 17 levels, the same probe deck); phase margin at least 60 deg: 58.6 deg worst
-    (pm_pin_track, fast_hot, drawn buffer), against the locked 55.
+    near mid-supply to -0.81 mV at 0.1 V (buffer alone, 17 levels, the same probe deck);
+    phase margin at least 60 deg: 58.6 deg worst (pm_pin_track, fast_hot, drawn buffer, CI
+    of f08c2ac), against the locked 55.
   - The trade that set them: each size that lowered the offset sigma or fitted the stack
     cost phase margin where both pairs conduct at fast_hot, and the 2.2 pF Miller capacitors
     that buy it back slow the buffer (doc/failures.md, revision 4 notes).
@@ -219,13 +220,14 @@ It was not rerun on the present design.
   of the mode row's S2 part.
 - Pedestal of the chosen S2: up to 7.7 mV at vdd-0.1 V (block bench, fast_hot, first landing),
   against the 0.5 mV budget; the function row holds at 4.26 mV.
-- The output buffer's offset sigma at fast_hot, 0.1 V is 1.63 mV against the 1.5 mV aim, after
-  three attempts (1.67, 1.45 with a phase margin of 54 deg, 1.15 on the designer's own draw).
+- Revision 3's output buffer sigma at fast_hot, 0.1 V (1.63 mV against the 1.5 mV aim) is
+  superseded: revision 4 reads 0.96 mV there on CI's draw (records above).
 - Hold leakage of the drawn T-switch at mid-supply changes sign with the output buffer's offset
   (about 0.3 nS across S2): S2's off channel conducts I_off/V_T near zero drain-source voltage.
 - The supply bench stops at slow_cold ("timestep too small" on S2 at 19 ns); the supply row
   is judged at tt only, where it runs (288 uA).
-- The stretch row reads 28.0 at tt, 27 C (CI), where the first landing read 1.41: the pin
-  MIM took the settling currents out of the transient's reading windows. The bootstrapped pin
+- The stretch row reads 101 at tt, 27 C (CI of f08c2ac), 28.0 with revision 3 and 1.41 at the
+  first landing: the pin MIM took the settling currents out of the transient's reading
+  windows, and the revision 4 buffer's smaller offset lowers the bootstrapped current. The bootstrapped pin
   currents there are a few fA, near the benches' abstol and gmin times a volt, so the figure
   sits near the numerical floor.

@@ -228,6 +228,7 @@ It was not rerun on the present design.
   is judged at tt only, where it runs (288 uA).
 - The stretch row reads 101 at tt, 27 C (CI of f08c2ac), 28.0 with revision 3 and 1.41 at the
   first landing: the pin MIM took the settling currents out of the transient's reading
-  windows, and the revision 4 buffer's smaller offset lowers the bootstrapped current. The bootstrapped pin
+  windows; the revision 4 buffer's smaller offset at tt (0.24 against 0.63 mV) is the likely
+  cause of the rise, not checked by a run. The bootstrapped pin
   currents there are a few fA, near the benches' abstol and gmin times a volt, so the figure
   sits near the numerical floor.

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any design work, in two rounds. Each finding is a
-failing case worked through the plan. The table keeps the case, its severity, the fix and
+The plan was reviewed by reading, before any design work, in two rounds, and again after each
+landing and on each revised plan, in five more. Each finding is a failing case worked through
+the plan or the design. The table keeps the case, its severity, the fix and
 the test or run that covers it. doc/review.md gives the result of each one now.
 
 First round
@@ -285,3 +286,107 @@ draw and probe decks (forced transient fallback, stab over 13 levels, device hea
      - minor
      - a record of the model against the droop and pin benches at fast_hot, 125 C.
      - make records
+
+Sixth round
+-----------
+
+A review of the third landing (revision 4 of alano_buf): the buffer's schematic and layout
+script, the stab, offset and mode benches with their post scripts and the records were read;
+CI was run on a clean clone (2,325 s), with mismatch draws the project had not run and probe
+decks of the buffer as a follower into 2 pF (operating points at tt and slow_cold, and a
+bisection of the operating point with nodes pinned at their solution).
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The plan's slew formula is wrong for revision 4: the feed adds half the tail to each
+       fold top, so the Miller currents of CC1 and CC2 add, SR = I_tail/(CC1 + CC2); 10 MHz at
+       4.6 pF needs three times the pair's gm, which 140 uA a buffer cannot carry.
+     - project row (mode)
+     - speed apart from precision (revision 5): a guard path that needs no precision.
+     - revision 5: buf_step slews, stab f_u, mode.fwd_steps_mv
+   * - M2
+     - The NMOS tail and the fold feed do not copy their diode: at slow_cold, 0.81 V, MNT
+       carries 10% less than MNSW and MNF 19% less than MNSW/6.
+     - binding row (offset_mc)
+     - MNF from MNSW's finger; MNT cascoded or given drain room.
+     - revision 5: offset bench without mismatch, stack table
+   * - M3
+     - Every operating point of the channel fails plain Newton and converges only by dynamic
+       gmin stepping (about 600 iterations); one offset sample on another draw does not
+       converge at all (seed 2, slow_cold, sample 20003).
+     - binding rows (offset_mc, CI time)
+     - the cause found and mended, or each bench's operating points started from a converged
+       state; .option noopiter removed; iteration counts recorded.
+     - offset and stab benches' logs with no gmin-stepping note; doc/review.md, M3
+   * - M4
+     - CI cannot carry the second version: 12,242 core-seconds of spec rows, 90% in mismatch
+       samples, and make test on one core for about 9 minutes.
+     - CI time
+     - M3's fix, make test in parallel, waits cut and tolerances set by a convergence record,
+       the same samples, seeds, levels, corners and both orders.
+     - .ci/run's run time; the per-bench table in doc/review.md
+   * - M5
+     - The buffer's layout script carries a general channel router.
+     - minor
+     - each net's channel, track and column from a hand-written table.
+     - revision 5: reading the layout script
+   * - M6
+     - The droop bench stops at tt, 85 C, 1.7 V ("timestep too small" at node pin on the
+       nominal run and 10 of 20 samples): its forcing source drives HOLD to the new level the
+       instant the pin steps, while the channel still tracks.
+     - binding rows (droop, droop_mc)
+     - force HOLD only in hold, with the forced and floating figures in agreement.
+     - droop bench at tt, 85 C, 1.7 V, once; make droopcheck
+
+Seventh round
+-------------
+
+A review of the revision 5 plan (architecture.md, "Revision 5: speed apart from precision" and
+"CI time") against the specification and the revision 4 records, with probe decks of the buffer
+alone as a follower into 2 pF. Not run: a channel-level stab at 1.5 pF, mismatch runs (the sigma
+figures are Pelgrom arithmetic), a real booster circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - 1.5 pF of Miller capacitance leaves 11 to 42 deg of margin and still misses 10 MHz.
+     - binding rows (phase margin)
+     - drop the capacitance target; plan speed from a table of non-dominant poles.
+     - revision 5: stab bench, every loop
+   * - P2
+     - A boost into nsw cannot reach 17 V/us through the folds.
+     - project row (mode)
+     - fold-top copies of the full tail increment in both regions, or a path outside the folds.
+     - revision 5: buf_step, mode bench
+   * - P3
+     - The 0.2 V lag does not follow from the plan's numbers, and a dead-zone boost risks a
+       limit cycle.
+     - project row (mode), phase margin
+     - budget the lag from a transient of the pin-like edge; a stab case where a boost begins.
+     - revision 5: mode bench, stab bench
+   * - P4
+     - The pin ratio needs a sigma of at most 0.85 mV at the range ends; revision 4 reads 0.99
+       to 1.48 mV, and the speed fixes widen it.
+     - binding row (pin_ratio_mc)
+     - precision in alano_buf, speed in a separate path.
+     - revision 5: offset_mc, pin_ratio_mc on three draws
+   * - P5
+     - Mending the operating point alone leaves about 8,600 core-seconds of spec rows: a pin
+       run spends 76% of its time in its transient (8,496 points).
+     - CI time
+     - a budget of core-seconds per bench (pin 3,000, droop 2,700, offset 300, the rest 2,000);
+       the pin transient's length and step limit cut to what its figure needs.
+     - the per-bench table in doc/review.md

@@ -183,9 +183,12 @@ modelshort: all
 	for c in tt fast_hot; do $(call run_bench,$(RECORDS),model_short,$$c,--samples 0); done; \
 	exit $$status
 
-# WHAT CI RUNS after signoff: measurement tests and the leakage known-answer cases
+# WHAT CI RUNS after signoff: measurement tests and the leakage known-answer cases, the test
+# files side by side in run folders of their own under build/tests, on as many slots as the
+# machine has cores (nproc), or TEST_JOBS (make test TEST_JOBS=2, or from the environment)
+TEST_JOBS ?=
 test: all
-	tclsh tests/run.tcl
+	tclsh tests/run.tcl $(if $(TEST_JOBS),-j $(TEST_JOBS))
 
 # TOLERANCES TEN TIMES TIGHTER on the leakage benches; the record goes to doc/review.md by hand
 tighten: all

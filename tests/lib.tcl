@@ -4,6 +4,10 @@ namespace eval test {
     variable passed 0
     variable failed {}
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    # the run folder of the test file being run (tests/one.tcl gives each file its own)
+    variable base [file join $root build tests]
+    # how many simulations the file may run side by side (its "# test slots:" line)
+    variable slots 1
 }
 
 proc test::record {name ok {detail ""}} {
@@ -18,10 +22,10 @@ proc test::record {name ok {detail ""}} {
     }
 }
 
-# A fresh folder under build/tests for one case.
+# A fresh folder for one case in the test file's run folder.
 proc test::folder {name} {
-    variable root
-    set dir [file join $root build tests $name]
+    variable base
+    set dir [file join $base $name]
     file delete -force $dir
     file mkdir $dir
     return $dir
@@ -116,21 +120,95 @@ proc test::transpose {columns} {
 # Figures of one bench from `signoff sim` at tt, 125 C, without mismatch samples, as a dict.
 # A run that prints no figure line gives an empty dict; the caller decides.
 proc test::signoff_figures {config bench out args} {
+    return [lindex [test::signoff_side_by_side [list [list $config $bench $out {*}$args]]] 0]
+}
+
+# Several such runs, each {config bench out args...}, at most test::slots at a time; gives
+# {figures output} of each, in the order given. The exit code is not read (signoff sim exits
+# non-zero on a missed row too): a run counts by the figures it printed.
+proc test::signoff_side_by_side {runs} {
     variable root
-    set cmd [list signoff sim $config $bench --corner tt --samples 0 --out $out --at temp=125 {*}$args]
+    variable slots
+    variable sim_running 0
+    variable sim_output
+    array unset sim_output
     set here [pwd]
     cd $root
-    set code [catch {exec {*}$cmd 2>@1} output]
+    set next 0
+    while {$next < [llength $runs] || $sim_running > 0} {
+        if {$next < [llength $runs] && $sim_running < max($slots, 1)} {
+            set extra [lassign [lindex $runs $next] config bench out]
+            set cmd [list signoff sim $config $bench --corner tt --samples 0 --out $out --at temp=125 {*}$extra]
+            if {[catch {open |[concat $cmd [list 2>@1]] r} chan]} {
+                set sim_output($next) "could not start signoff: $chan"
+            } else {
+                set sim_output($next) ""
+                fconfigure $chan -blocking 0
+                fileevent $chan readable [list test::sim_read $chan $next]
+                incr sim_running
+            }
+            incr next
+        } else {
+            vwait test::sim_running
+        }
+    }
     cd $here
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp "^$bench tt\[^:\]*: (.*)$" $line -> list]} {
-            foreach item [split $list ,] {
-                if {[regexp {^\s*(\S+)=(\S+)\s*$} $item -> name value]} {
-                    dict set figures $name $value
+    set results {}
+    for {set k 0} {$k < [llength $runs]} {incr k} {
+        set bench [lindex $runs $k 1]
+        set figures {}
+        foreach line [split $sim_output($k) \n] {
+            if {[regexp "^$bench tt\[^:\]*: (.*)$" $line -> list]} {
+                foreach item [split $list ,] {
+                    if {[regexp {^\s*(\S+)=(\S+)\s*$} $item -> name value]} {
+                        dict set figures $name $value
+                    }
                 }
             }
         }
+        lappend results [list $figures $sim_output($k)]
     }
-    return [list $figures $output]
+    return $results
+}
+
+proc test::sim_read {chan k} {
+    variable sim_running
+    variable sim_output
+    append sim_output($k) [read $chan]
+    if {[eof $chan]} {
+        fconfigure $chan -blocking 1
+        catch {close $chan}
+        incr sim_running -1
+    }
+}
+
+# The file's result for tests/run.tcl: "passed N", "failed NAME" for each failed case, "end N M".
+proc test::write_result {path} {
+    variable passed
+    variable failed
+    set text "passed $passed\n"
+    foreach item $failed {
+        append text "failed [lindex $item 0]\n"
+    }
+    append text "end $passed [llength $failed]\n"
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# A known-answer pair of one bench side by side: the plain run in folder PREFIX_0 and the run
+# with gknown = g in PREFIX_g; gives their figures, or an error when either printed none.
+proc test::known_pair {config bench prefix g} {
+    set runs [test::signoff_side_by_side [list \
+        [list $config $bench [test::folder ${prefix}_0]] \
+        [list $config $bench [test::folder ${prefix}_g] --at gknown=$g]]]
+    set pair {}
+    foreach run $runs {
+        lassign $run figures output
+        if {[dict size $figures] == 0} {
+            error "signoff sim $bench gave no figures: [string range $output 0 2000]"
+        }
+        lappend pair $figures
+    }
+    return $pair
 }

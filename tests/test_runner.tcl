@@ -127,3 +127,15 @@ foreach {name text} {
     test::record $name [catch {runner::read_result [file join $dir $name]} got] "read $got"
 }
 test::record runner_result_missing [catch {runner::read_result [file join $dir none]} got] "read $got"
+
+# A result left from an earlier run is not read when the file's tclsh writes none: the runner
+# in this tclsh, with a stand-in for tests/one.tcl that exits at once
+set dir [test::folder runner_stale]
+file mkdir [file join $dir child] [file join $dir out runner_pass]
+test::write [file join $dir child] one.tcl "exit 0\n"
+test::write [file join $dir out runner_pass] result "passed 2\nend 2 0\n"
+set here $runner::here
+set runner::here [file join $dir child]
+set code [catch {runner::run [list [runner_case runner_pass]] [file join $dir out] 1} got]
+set runner::here $here
+test::record runner_stale_result [expr {!$code && $got eq {passed 0 failed runner_pass}}] $got

@@ -13,6 +13,8 @@ if {[llength $argv] != 3 || ![string is integer -strict [lindex $argv 2]] || [li
     exit 2
 }
 lassign $argv one::file one::folder test::slots
+# line by line, so that what a file printed before a crash reaches the runner
+fconfigure stdout -buffering line
 file delete -force $one::folder
 file mkdir $one::folder
 set test::base [file normalize $one::folder]

@@ -67,7 +67,8 @@ test::record runner_one_exit_early [expr {$code && [last_line $output] eq "0 pas
 
 lassign [runner_run runner_one_killed "" -j 1 [runner_case runner_killed]] code output
 test::record runner_one_killed [expr {$code == 1 && [last_line $output] eq "0 passed, 1 failed"
-    && [regexp -line {^FAIL  runner_killed: the test file was killed by SIGKILL$} $output]}] "exit $code: $output"
+    && [regexp -line {^FAIL  runner_killed: the test file was killed by SIGKILL$} $output]
+    && [regexp -line {^pass  runner_killed_before$} $output]}] "exit $code: $output"
 
 lassign [runner_run runner_one_garbled "" -j 1 [runner_case runner_garbled]] code output
 test::record runner_one_garbled [expr {$code == 1 && [last_line $output] eq "0 passed, 1 failed"

@@ -1,3 +1,4 @@
+# test slots: 2
 # tsw_leak.tcl: hold-node leakage of the T-switch from its DC points
 
 proc leak_points {dir rows} {
@@ -52,8 +53,12 @@ test::expect_fail tsw_leak_hold_not_bootstrapped tsw_leak.tcl $dir
 # KNOWN CURRENT through the drawn block: a conductance g from HOLD to VSS adds g*V at each level
 if {[catch {
     set g 1e-11
-    lassign [test::signoff_figures signoff/alano_tsw.toml tsw_leak build/tests/known_tsw_0] base_figures output
-    lassign [test::signoff_figures signoff/alano_tsw.toml tsw_leak build/tests/known_tsw_g --at gknown=$g] known_figures output_g
+    # the plain run and the one with g, side by side
+    lassign [test::signoff_side_by_side [list \
+        [list signoff/alano_tsw.toml tsw_leak [test::folder known_tsw_0]] \
+        [list signoff/alano_tsw.toml tsw_leak [test::folder known_tsw_g] --at gknown=$g]]] base_run known_run
+    lassign $base_run base_figures output
+    lassign $known_run known_figures output_g
     if {[dict size $base_figures] == 0 || [dict size $known_figures] == 0} {
         error "signoff sim tsw_leak gave no figures: [string range $output$output_g 0 2000]"
     }

@@ -140,3 +140,63 @@ set runner::here [file join $dir child]
 set code [catch {runner::run [list [runner_case runner_pass]] [file join $dir out] 1} got]
 set runner::here $here
 test::record runner_stale_result [expr {!$code && $got eq {passed 0 failed runner_pass}}] $got
+
+# SIMULATIONS SIDE BY SIDE in one file (test::signoff_side_by_side, test::known_pair), with a
+# stand-in for signoff: it prints the bench's figure line with its out folder's name and its
+# gknown, logs its start and end, and the run named both_a waits (at most 100 looks) for
+# both_b to start. The bench "silent" prints nothing.
+set dir [test::folder runner_sims]
+file mkdir [file join $dir bin]
+test::write [file join $dir bin] signoff {#!/bin/sh
+# signoff sim CONFIG BENCH --corner tt --samples 0 --out OUT --at temp=125 [--at gknown=G]
+log="$(dirname "$0")/../log"
+name=$(basename "$9")
+gknown=${13:-gknown=none}
+echo "start $name" >> "$log"
+touch "$9.started"
+together=0
+if [ "$name" = both_a ]; then
+    i=0
+    while [ $i -lt 100 ]; do
+        if [ -e "$(dirname "$9")/both_b.started" ]; then together=1; break; fi
+        sleep 0.05
+        i=$((i + 1))
+    done
+fi
+echo "end $name" >> "$log"
+[ "$3" = silent ] && exit 1
+echo "$3 tt (temp=125): out=$name, gknown=${gknown#gknown=}, together=$together"
+exit 1
+}
+file attributes [file join $dir bin signoff] -permissions 0755
+set path $::env(PATH)
+set ::env(PATH) "[file join $dir bin]:$path"
+set slots $test::slots
+
+set test::slots 2
+set code [catch {test::signoff_side_by_side [list [list c.toml pin [test::folder runner_sims/both_a]] \
+    [list c.toml pin [test::folder runner_sims/both_b] --at gknown=2e-11]]} got]
+set a [lindex $got 0 0]
+set b [lindex $got 1 0]
+test::record runner_sims_side_by_side [expr {!$code && [dict get $a out] eq "both_a" && [dict get $a together] == 1
+    && [dict get $a gknown] eq "none" && [dict get $b out] eq "both_b" && [dict get $b gknown] eq "2e-11"}] $got
+
+set code [catch {test::known_pair c.toml droop runner_sims/pair 1e-11} got]
+test::record runner_sims_known_pair [expr {!$code && [dict get [lindex $got 0] out] eq "pair_0"
+    && [dict get [lindex $got 0] gknown] eq "none" && [dict get [lindex $got 1] out] eq "pair_g"
+    && [dict get [lindex $got 1] gknown] eq "1e-11"}] $got
+set code [catch {test::known_pair c.toml silent runner_sims/quiet 1e-11} got]
+test::record runner_sims_no_figures [expr {$code && [string match "signoff sim silent gave no figures*" $got]}] $got
+
+set test::slots 1
+file delete [file join $dir log]
+set code [catch {test::signoff_side_by_side [list [list c.toml pin [test::folder runner_sims/one_a]] \
+    [list c.toml pin [test::folder runner_sims/one_b]] [list c.toml silent [test::folder runner_sims/one_c]]]} got]
+set f [open [file join $dir log] r]
+set log [split [string trim [read $f]] \n]
+close $f
+test::record runner_sims_one_at_a_time [expr {!$code && $log eq {{start one_a} {end one_a} {start one_b} {end one_b} {start one_c} {end one_c}}
+    && [dict get [lindex $got 1 0] out] eq "one_b" && [dict size [lindex $got 2 0]] == 0}] "$log: $got"
+
+set test::slots $slots
+set ::env(PATH) $path

@@ -65,11 +65,11 @@ proc runner::read_result {path} {
 }
 
 # Runs the files, at most jobs slots in use at a time (a file takes its slots, at most jobs),
-# each in folder out/NAME; prints each file's output whole as it ends, and gives the sum
-# {passed N failed {NAME ...}}. A file that exits non-zero, is killed, or leaves a missing or
+# each in folder out/NAME; prints each file's output whole to channel "to" as it ends, and
+# gives the sum {passed N failed {NAME ...}}. A file that exits non-zero, is killed, or leaves a missing or
 # garbled result counts one failure under its own name and no passes. Files start in the order
 # given, a later one first when an earlier one's slots are not free.
-proc runner::run {files out jobs} {
+proc runner::run {files out jobs {to stdout}} {
     variable here
     variable output
     variable status
@@ -140,12 +140,12 @@ proc runner::run {files out jobs} {
                 lappend failed $name
                 set line "FAIL  $name: $why"
             }
-            puts "== $name.tcl: $line ([expr {[clock seconds] - $begun}] s)"
-            puts -nonewline $output($name)
+            puts $to "== $name.tcl: $line ([expr {[clock seconds] - $begun}] s)"
+            puts -nonewline $to $output($name)
             if {$why ne ""} {
-                puts $line
+                puts $to $line
             }
-            flush stdout
+            flush $to
         }
         set finished {}
     }

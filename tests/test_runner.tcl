@@ -137,7 +137,9 @@ test::write [file join $dir child] one.tcl "exit 0\n"
 test::write [file join $dir out runner_pass] result "passed 2\nend 2 0\n"
 set here $runner::here
 set runner::here [file join $dir child]
-set code [catch {runner::run [list [runner_case runner_pass]] [file join $dir out] 1} got]
+set log [open [file join $dir runner.log] w]
+set code [catch {runner::run [list [runner_case runner_pass]] [file join $dir out] 1 $log} got]
+close $log
 set runner::here $here
 test::record runner_stale_result [expr {!$code && $got eq {passed 0 failed runner_pass}}] $got
 

@@ -5,7 +5,9 @@ alano offset bench: both buffers' offset in track with their loads, over a fine 
 * 1 TOhm from every node to ground lets the DC sweep converge at every point (without it one
 * slow_cold mismatch sample stopped at 1.48 V on GU); it moves the offsets by under 0.3%.
 .option rshunt=1e12
-* the first point needs gmin stepping (a plain Newton start fails within its 100 iterations)
+* every point needs gmin stepping: under the kit's HSPICE compatibility mode ngspice solves each
+* point of a DC sweep from its initial guess, as a new operating point, and a plain Newton start
+* of the channel fails within its 100 iterations (doc/failures.md)
 .option noopiter
 
 VDD vdd 0 {vdd}
@@ -29,8 +31,8 @@ set wr_vecnames
 set lhigh = "$&lhigh"
 set lstep = "$&lstep"
 
-* SWEEP 0.1 V .. vdd-0.1 V in 16 steps, on which vdd/2 falls (every point needs gmin stepping,
-* so the steps are as coarse as the hand-over allows): pin buffer GUARD - PIN, output buffer OUT - HOLD
+* SWEEP 0.1 V .. vdd-0.1 V in 16 steps, on which vdd/2 falls (every point is solved from the
+* initial guess by gmin stepping, so the steps are as coarse as the hand-over allows): pin buffer GUARD - PIN, output buffer OUT - HOLD
 dc vsrc 0.1 $lhigh $lstep
 let osp = v(xdut.guard) - v(pin)
 let oso = v(out) - v(xdut.xcore.hold)

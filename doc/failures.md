@@ -355,5 +355,5 @@ Fix: none yet; the sample stands as a listed miss of that record (doc/review.md)
 ## Operating points fail plain Newton from the initial guess; the offset sweep restarts there at every point
 Seen: probe decks, one thread each (not committed): alano_buf as a follower into 2 pF with alano_bias, and the channel as the offset bench builds it (extracted buffer), one `op` each, counted with `rusage totiter`. At vdd/2: buffer 613 iterations (schematic) and 625 (extracted); channel 648 at tt and 764 at slow_cold, all by dynamic gmin stepping. At 0.1 V the channel needs true gmin stepping (2,161 at tt, 2,126 at slow_cold). In a DC sweep every point starts gmin stepping again, on the buffer alone even in steps of 1 uV.
 Cause of the sweep: the kit runs ngspice in HSPICE compatibility mode (ngbehavior=hsa in the start-up file that signoff writes), and in that mode ngspice solves every point of a .dc sweep as a new operating point from its initial guess, not from the last point (its DC transfer-curve code calls the full operating-point routine in initial-junction mode at each point). The same channel sweep without that mode (a probe only: the mode also sets how the kit's nf is read) needs gmin stepping at 3 of its 17 points; nothing in the channel holds the points, the start from the guess does, 17 times.
-Cause of the start: not found in one device or loop. Three attempts on the buffer alone at tt, 0.9 V (schematic), each still by gmin stepping: (1) the fold tops MPF1/MPF2, the first suspect (44 to 64 mV from triode), as ideal 15 uA sources: 603 iterations; (2) the class-AB control MAP/MAN and the floating source MFP/MFN as fixed voltages: 510; (3) the input stage cut to the PMOS pair (NMOS pair, spill-over switch and feed removed) with every bias node held at its solution: 627, and 601 with (2) as well. Also an ideal bottom mirror (950), ideal feed currents (723), an ideal 10 uA bias sink (711) and the kit's body-resistance network switched off (721). Holding IBIAS, nsw and fd together at their solution converges in 13 iterations, any two of them do not: the start fails along the chain of diode-connected mirror inputs from IBIAS through MNSW (nsw) and MPFD (fd) into the fold tops, together with the summing stage. In one cut-down deck removing the dummy MD_fold_16 alone made it converge, in the whole buffer not. Nodesets on those nodes converge in 13 to 18 iterations from 0.3 to 1.2 V and fail at 0.1, 1.5 and 1.7 V; nodesets on every node of the channel at its tt, vdd/2 solution fail at the range ends and at slow_cold.
+Cause of the start: not found in one device or loop. Three attempts on the buffer alone at tt, 0.9 V (schematic), each still by gmin stepping: (1) the fold tops MPF1/MPF2, the first suspect (44 to 64 mV from triode), as ideal 15 uA sources: 603 iterations; (2) the class-AB control MAP/MAN and the floating source MFP/MFN as fixed voltages: 510; (3) the input stage cut to the PMOS pair (NMOS pair, spill-over switch and feed removed) with every bias node held at its solution: 627, and 601 with (2) as well. Also an ideal bottom mirror (950), ideal feed currents (723), an ideal 10 uA bias sink (711) and the kit's body-resistance network switched off (721). Holding IBIAS, nsw and fd together at their solution converges in 13 iterations, any two of them do not: the start fails along the chain of diode-connected mirror inputs from IBIAS through MNSW (nsw) and MPFD (fd) into the fold tops, together with the summing stage. alano_bias alone, into two diodes like MB0, also needs gmin stepping (149 iterations); its core without the start-up and the output cascodes converges in 7, with the cascodes not, and with NCAS held by a source it converges at 0.6 to 0.75 V and at 1.0 to 1.2 V but not at 0.8 to 0.9 V, around its own 0.858 V, with the same solution each time. In one cut-down buffer deck removing the dummy MD_fold_16 alone made it converge, in the whole buffer not. Convergence from the guess flips with such small changes, so a resize that happened to converge would not be a cause found. Nodesets on those nodes converge in 13 to 18 iterations from 0.3 to 1.2 V and fail at 0.1, 1.5 and 1.7 V; nodesets on every node of the channel at its tt, vdd/2 solution fail at the range ends and at slow_cold.
 Fix: none in the circuit, since no cause was found; the benches keep .option noopiter. The review's bench-level fix (the levels as one DC sweep that continues from its last point) does not hold under the kit's compatibility mode, and fixed nodesets do not carry across levels and corners. Dropping the offset bench's 1 TOhm shunts let seed 2's sample 20003 converge at 0.1 V by true gmin stepping, but the nominal run and sample 20005 at slow_cold then fell back to the transient operating point: the shunts stay.

@@ -1,23 +1,35 @@
-alano offset bench: both buffers' offset in track with their loads, over a fine sweep of the pin
+alano offset bench: both buffers' offset in track with their loads, at 17 levels from 0.1 V to vdd-0.1 V
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
 
-* 1 TOhm from every node to ground lets the DC sweep converge at every point (without it one
-* slow_cold mismatch sample stopped at 1.48 V on GU); it moves the offsets by under 0.3%.
+* 1 TOhm from every node to ground (without it one slow_cold mismatch sample's operating point
+* stopped at 1.48 V on GU); it moves the offsets by under 0.3%.
 .option rshunt=1e12
-* every point needs gmin stepping: under the kit's HSPICE compatibility mode ngspice solves each
-* point of a DC sweep from its initial guess, as a new operating point, and a plain Newton start
-* of the channel fails within its 100 iterations (doc/failures.md)
+* The one operating point, at vdd/2, needs gmin stepping: a plain Newton start of the channel
+* fails within its 100 iterations (doc/failures.md, with the attempts to find why).
 .option noopiter
 
 VDD vdd 0 {vdd}
-* the sweep's end and step, as constants of the control section: an operating point only to
-* read them cost a run, and on one tt mismatch sample it converged only by ngspice's transient
-* fallback, where the sweep's own first point converges by gmin stepping
-.csparam lhigh={vdd-0.1}
-.csparam lstep={(vdd-0.2)/16}
 
-Vsrc src 0 DC 0.1
+* THE LEVELS IN ONE QUASI-STATIC TRANSIENT. Under the kit's HSPICE compatibility mode ngspice
+* solves every point of a DC sweep from its initial guess, by gmin stepping each time; a
+* transient solves each time point from the last. From the operating point at vdd/2 the pin
+* goes down to 0.1 V, then up in 16 steps of (vdd-0.2)/16, each a 10 us ramp and a 20 us flat;
+* the offsets are read at the end of each flat, at 40 + 30*k us for level k = 0..16.
+* Settling: at tt, slow_cold and fast_hot each read offset lies within 1 uV of its value 5 us
+* earlier (0.32, 0.96 and 0.24 uV at most; the post script fails a read that moved by more than
+* 5 uV), and the 17 offsets equal the former DC sweep's within 0.2 uV (0.008, 0.17 and 0.006 uV;
+* doc/review.md, the offset bench).
+.param dl={(vdd-0.2)/16}
+Vsrc src 0 DC {vdd/2} PWL(0 {vdd/2} 5u {vdd/2} 15u 0.1 40u {0.1+0*dl}
++ 50u {0.1+1*dl} 70u {0.1+1*dl} 80u {0.1+2*dl} 100u {0.1+2*dl}
++ 110u {0.1+3*dl} 130u {0.1+3*dl} 140u {0.1+4*dl} 160u {0.1+4*dl}
++ 170u {0.1+5*dl} 190u {0.1+5*dl} 200u {0.1+6*dl} 220u {0.1+6*dl}
++ 230u {0.1+7*dl} 250u {0.1+7*dl} 260u {0.1+8*dl} 280u {0.1+8*dl}
++ 290u {0.1+9*dl} 310u {0.1+9*dl} 320u {0.1+10*dl} 340u {0.1+10*dl}
++ 350u {0.1+11*dl} 370u {0.1+11*dl} 380u {0.1+12*dl} 400u {0.1+12*dl}
++ 410u {0.1+13*dl} 430u {0.1+13*dl} 440u {0.1+14*dl} 460u {0.1+14*dl}
++ 470u {0.1+15*dl} 490u {0.1+15*dl} 500u {0.1+16*dl})
 Rsrc src pin 10k
 Vtrack track 0 DC {vdd}
 Vboot boot 0 DC {vdd}
@@ -28,15 +40,22 @@ Cadc out 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set lhigh = "$&lhigh"
-set lstep = "$&lstep"
+shell rm -f offset_read.dat
 
-* SWEEP 0.1 V .. vdd-0.1 V in 16 steps, on which vdd/2 falls (every point is solved from the
-* initial guess by gmin stepping, so the steps are as coarse as the hand-over allows): pin buffer GUARD - PIN, output buffer OUT - HOLD
-dc vsrc 0.1 $lhigh $lstep
+* the read times, and how long before each the settling check looks
+let k = 0
+while k < 17
+  let t = 40e-6 + 30e-6 * k
+  echo "read $&k $&t 5e-6" >> offset_read.dat
+  let k = k + 1
+end
+
+* a step limit of 10 us: each flat gets at least two points beside the read
+save v(vdd) v(src) v(pin) v(xdut.guard) v(xdut.xcore.hold) v(out)
+tran 1u 520u 0 10u
+* pin buffer GUARD - PIN, output buffer OUT - HOLD, and the nodes the post script checks
 let osp = v(xdut.guard) - v(pin)
 let oso = v(out) - v(xdut.xcore.hold)
-* the three nodes themselves, which the post script checks against each point's level
-wrdata offset.dat v(vdd) v(pin) osp oso v(xdut.guard) v(xdut.xcore.hold) v(out)
+wrdata offset.dat v(vdd) v(src) v(pin) osp oso v(xdut.guard) v(xdut.xcore.hold) v(out)
 .endc
 .end

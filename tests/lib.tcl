@@ -212,3 +212,31 @@ proc test::known_pair {config bench prefix g} {
     }
     return $pair
 }
+
+# An offset record as the offset bench writes it: one quasi-static transient whose level k is
+# read at 40 + 30 k us, with its settling checked 5 us before (offset_read.dat). columns holds,
+# for each level, {level vdd pin osp oso guard hold out} (level: the source, v(src)); each level
+# is written flat from 10 us before its read. At the level numbered unsettled, osp starts 20 uV
+# away and is still moving.
+proc test::offset_record {dir columns {unsettled -1}} {
+    set names {time v(src) v(vdd) v(pin) osp oso v(xdut.guard) v(xdut.xcore.hold) v(out)}
+    set text "[join $names { }]\n"
+    set reads ""
+    set k 0
+    foreach row [test::transpose $columns] {
+        set t [expr {40e-6 + 30e-6 * $k}]
+        set early $row
+        if {$k == $unsettled} {
+            lset early 3 [expr {[lindex $row 3] + 20e-6}]
+        }
+        if {$k == 0} {
+            append text "0 [join $early { }]\n"
+        }
+        append text "[expr {$t - 10e-6}] [join $early { }]\n"
+        append text "$t [join $row { }]\n"
+        append reads "read $k $t 5e-6\n"
+        incr k
+    }
+    test::write $dir offset.dat $text
+    test::write $dir offset_read.dat $reads
+}

@@ -134,8 +134,7 @@ proc offset_sweep {dir levels peaks {vdd 1.8}} {
     # GUARD one offset from the pin, HOLD on it (track), OUT one offset from HOLD
     set g [lmap p $v x $a {expr {$p + $x}}]
     set o [lmap h $g y $b {expr {$h + $y}}]
-    test::wrdata $dir offset.dat {v-sweep v(vdd) v(pin) osp oso v(xdut.guard) v(xdut.xcore.hold) v(out)} \
-        [list $v $vd $v $a $b $g $g $o]
+    test::offset_record $dir [list $v $vd $v $a $b $g $g $o]
     test::write $dir run.log "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
 }
 
@@ -152,7 +151,8 @@ offset_sweep $dir {0.1 0.001 0.0 0.81 -0.002 0.0 1.52 0.0 0.0025} {} 1.62
 test::expect offset_levels_follow_vdd offset.tcl $dir {offset_pin_mv_2 -2.0 offset_out_mv_3 2.5 offset_max 2.5}
 
 set dir [test::folder offset_short]
-test::wrdata $dir offset.dat {v-sweep v(vdd) v(pin) osp oso} {{0.1 0.2} {1.8 1.8} {0.1 0.2} {0 0} {0 0}}
+test::offset_record $dir {{0.1 0.2} {1.8 1.8} {0.1 0.2} {0 0} {0 0} {0.1 0.2} {0.1 0.2} {0.1 0.2}}
+test::write $dir run.log "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
 test::expect_fail offset_short_sweep offset.tcl $dir
 
 set dir [test::folder offset_missing]

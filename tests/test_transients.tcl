@@ -233,11 +233,10 @@ close $f
 test::write $dir mode.dat [string map {" boot " " bout "} $text]
 test::expect_fail mode_no_boot_column mode.tcl $dir
 
-# OFFSET: a sweep of 33 points from 0.1 V to 1.7 V with known offsets (pin buffer +1 mV at
+# OFFSET: 33 levels from 0.1 V to 1.7 V with known offsets (pin buffer +1 mV at
 # 0.1 V and -3 mV at 1.7 V, output buffer +2 mV at vdd/2); a run that fell back to the
 # transient operating point, or a node off its level, fails
-proc offset_record {dir {off_node ""} {off_at -1} {log ""} {steps 32}} {
-    set names {v-sweep v(vdd) v(pin) osp oso v(xdut.guard) v(xdut.xcore.hold) v(out)}
+proc offset_record {dir {off_node ""} {off_at -1} {log ""} {steps 32} {unsettled -1}} {
     set cols [lrepeat 8 {}]
     for {set k 0} {$k <= $steps} {incr k} {
         set level [expr {0.1 + 1.6 / $steps * $k}]
@@ -254,11 +253,7 @@ proc offset_record {dir {off_node ""} {off_at -1} {log ""} {steps 32}} {
             lset cols $i [concat [lindex $cols $i] [list [lindex $row $i]]]
         }
     }
-    set text "[join $names { }]\n"
-    foreach row [test::transpose $cols] {
-        append text "[join $row { }]\n"
-    }
-    test::write $dir offset.dat $text
+    test::offset_record $dir $cols $unsettled
     if {$log eq ""} {
         set log "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
     }
@@ -283,6 +278,26 @@ test::expect_fail offset_transient_op offset.tcl $dir
 set dir [test::folder offset_no_log]
 offset_record $dir "" -1 none
 test::expect_fail offset_no_log offset.tcl $dir
+# a level still moving 5 us before its read (10 uV), at the first level and at the last
+foreach at {0 16} {
+    set dir [test::folder offset_unsettled_$at]
+    offset_record $dir "" -1 "" 16 $at
+    test::expect_fail offset_unsettled_$at offset.tcl $dir
+}
+set dir [test::folder offset_no_reads]
+offset_record $dir "" -1 "" 16
+file delete [file join $dir offset_read.dat]
+test::expect_fail offset_no_read_file offset.tcl $dir
+set dir [test::folder offset_garbled_reads]
+offset_record $dir "" -1 "" 16
+test::write $dir offset_read.dat "read 0 4e-5 5e-6\nread 1 x 5e-6\n"
+test::expect_fail offset_garbled_read_file offset.tcl $dir
+set dir [test::folder offset_read_outside]
+offset_record $dir "" -1 "" 16
+set f [open [file join $dir offset_read.dat] a]
+puts $f "read 17 1e-3 5e-6"
+close $f
+test::expect_fail offset_read_after_record offset.tcl $dir
 foreach node {hold guard out} at {5 20 32} {
     set dir [test::folder offset_${node}_off]
     offset_record $dir $node $at

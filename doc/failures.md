@@ -357,3 +357,8 @@ Seen: probe decks, one thread each (not committed): alano_buf as a follower into
 Cause of the sweep: the kit runs ngspice in HSPICE compatibility mode (ngbehavior=hsa in the start-up file that signoff writes), and in that mode ngspice solves every point of a .dc sweep as a new operating point from its initial guess, not from the last point (its DC transfer-curve code calls the full operating-point routine in initial-junction mode at each point). The same channel sweep without that mode (a probe only: the mode also sets how the kit's nf is read) needs gmin stepping at 3 of its 17 points; nothing in the channel holds the points, the start from the guess does, 17 times.
 Cause of the start: not found in one device or loop. Three attempts on the buffer alone at tt, 0.9 V (schematic), each still by gmin stepping: (1) the fold tops MPF1/MPF2, the first suspect (44 to 64 mV from triode), as ideal 15 uA sources: 603 iterations; (2) the class-AB control MAP/MAN and the floating source MFP/MFN as fixed voltages: 510; (3) the input stage cut to the PMOS pair (NMOS pair, spill-over switch and feed removed) with every bias node held at its solution: 627, and 601 with (2) as well. Also an ideal bottom mirror (950), ideal feed currents (723), an ideal 10 uA bias sink (711) and the kit's body-resistance network switched off (721). Holding IBIAS, nsw and fd together at their solution converges in 13 iterations, any two of them do not: the start fails along the chain of diode-connected mirror inputs from IBIAS through MNSW (nsw) and MPFD (fd) into the fold tops, together with the summing stage. alano_bias alone, into two diodes like MB0, also needs gmin stepping (149 iterations); its core without the start-up and the output cascodes converges in 7, with the cascodes not, and with NCAS held by a source it converges at 0.6 to 0.75 V and at 1.0 to 1.2 V but not at 0.8 to 0.9 V, around its own 0.858 V, with the same solution each time. In one cut-down buffer deck removing the dummy MD_fold_16 alone made it converge, in the whole buffer not. Convergence from the guess flips with such small changes, so a resize that happened to converge would not be a cause found. Nodesets on those nodes converge in 13 to 18 iterations from 0.3 to 1.2 V and fail at 0.1, 1.5 and 1.7 V; nodesets on every node of the channel at its tt, vdd/2 solution fail at the range ends and at slow_cold.
 Fix: none in the circuit, since no cause was found; the benches keep .option noopiter. The review's bench-level fix (the levels as one DC sweep that continues from its last point) does not hold under the kit's compatibility mode, and fixed nodesets do not carry across levels and corners. Dropping the offset bench's 1 TOhm shunts let seed 2's sample 20003 converge at 0.1 V by true gmin stepping, but the nominal run and sample 20005 at slow_cold then fell back to the transient operating point: the shunts stay.
+
+## The offset bench's 17 operating points, each from the initial guess
+Seen: the offset bench's DC sweep cost about 22 to 30 s a run in CI (2,040 core-seconds over its 93 runs at -j 4, beside other work), each of its 17 points solved from the initial guess by gmin stepping (the note above), five of them at tt by true gmin stepping.
+Cause: the kit's HSPICE compatibility mode, under which a DC sweep does not continue from its last point; and the channel's cold start, whose cause in the circuit is not found.
+Fix: one operating point at vdd/2 (dynamic gmin stepping, the cheapest level to start from), then the 17 levels as the flats of one quasi-static transient, where each time point starts from the last: down to 0.1 V, then up in 16 steps of a 10 us ramp and a 20 us flat, read at the end of each flat. Probe runs (schematic blocks, buffer and T-switch extracted, one thread each) read the 17 offsets within 0.2 uV of the DC sweep's at tt, slow_cold and fast_hot, and each read within 1 uV of its value 5 us earlier; the post script fails a read that moved by more than 5 uV. A power-up from 0 V in place of the operating point cost more (its own operating point at 0 V still took gmin stepping, with the pin source at 0.1 V, and the power-up transient 2,457 iterations), and so did an operating point at 0.1 V (true gmin stepping, 1,868 iterations, against about 480 at vdd/2). A staircase of 1.5 us flats from a power-up did not settle to a microvolt at ngspice's default tolerances (reads 0.1 to 0.3 mV off).

@@ -361,4 +361,4 @@ Fix: none in the circuit, since no cause was found; the benches keep .option noo
 ## The offset bench's 17 operating points, each from the initial guess
 Seen: the offset bench's DC sweep cost about 22 to 30 s a run in CI (2,040 core-seconds over its 93 runs at -j 4, beside other work), each of its 17 points solved from the initial guess by gmin stepping (the note above), five of them at tt by true gmin stepping.
 Cause: the kit's HSPICE compatibility mode, under which a DC sweep does not continue from its last point; and the channel's cold start, whose cause in the circuit is not found.
-Fix: one operating point at vdd/2 (dynamic gmin stepping, the cheapest level to start from), then the 17 levels as the flats of one quasi-static transient, where each time point starts from the last: down to 0.1 V, then up in 16 steps of a 10 us ramp and a 20 us flat, read at the end of each flat. Probe runs (schematic blocks, buffer and T-switch extracted, one thread each) read the 17 offsets within 0.2 uV of the DC sweep's at tt, slow_cold and fast_hot, and each read within 1 uV of its value 5 us earlier; the post script fails a read that moved by more than 5 uV. A power-up from 0 V in place of the operating point cost more (its own operating point at 0 V still took gmin stepping, with the pin source at 0.1 V, and the power-up transient 2,457 iterations), and so did an operating point at 0.1 V (true gmin stepping, 1,868 iterations, against about 480 at vdd/2). A staircase of 1.5 us flats from a power-up did not settle to a microvolt at ngspice's default tolerances (reads 0.1 to 0.3 mV off).
+Fix: one operating point at vdd/2 (dynamic gmin stepping, the cheapest level to start from), then the 17 levels as the flats of one quasi-static transient, where each time point starts from the last: down to 0.1 V, then up in 16 steps of a 10 us ramp and a 20 us flat, read at the end of each flat. Probe runs (schematic blocks, buffer and T-switch extracted, one thread each) read the 17 offsets within 0.2 uV of the DC sweep's at tt, slow_cold and fast_hot, and each read within 1 uV of its value 5 us earlier; the post script fails a read that moved by more than 5 uV. A power-up from 0 V in place of the operating point cost more (its operating point, with the supply and the pin source at 0 V, still took dynamic gmin stepping, and the power-up transient 2,457 iterations), and so did an operating point at 0.1 V (true gmin stepping, 1,868 iterations, against about 480 at vdd/2). A staircase of 1.5 us flats from a power-up did not settle to a microvolt at ngspice's default tolerances (reads 0.1 to 0.3 mV off).

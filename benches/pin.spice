@@ -1,7 +1,10 @@
 alano pin bench: pin current in track, bootstrapped and rails-tied, three levels up then down in one transient and at DC
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
-.option gmin=1e-15 abstol=1e-15 reltol=1e-5
+* reltol 1e-4 and the transient's 200 ns step limit (1e-5 and 50 ns before) hold by the
+* convergence record (make tighten: the figures at gmin, abstol and reltol ten times smaller and a
+* 20 ns step limit, tt, 125 C). At 1e-5 and 50 ns the run took 60 s there, at 1e-4 and 200 ns 33 s.
+.option gmin=1e-15 abstol=1e-15 reltol=1e-4
 * Every operating point here needs gmin stepping (a plain Newton start fails within its 100
 * iterations), so they start there.
 .option noopiter
@@ -16,21 +19,28 @@ VDD vdd 0 {vdd}
 .csparam lhigh={vdd-0.1}
 .csparam lvdd={vdd}
 
-* PIN THROUGH 10 kOhm: 0.1 V, vdd/2, vdd-0.1 V, vdd/2, 0.1 V, a new level every 18 us in the
+* PIN THROUGH 10 kOhm: 0.1 V, vdd/2, vdd-0.1 V, vdd/2, 0.1 V, a new level every tp in the
 * transient; the operating points set the DC value instead
-Vsrc src 0 DC 0.1 PWL(0 0.1 18u 0.1 18.02u {vdd/2} 36u {vdd/2} 36.02u {vdd-0.1} 54u {vdd-0.1}
-+ 54.02u {vdd/2} 72u {vdd/2} 72.02u 0.1)
+.param tp=13.5u
+Vsrc src 0 DC 0.1 PWL(0 0.1 {tp} 0.1 {tp+20n} {vdd/2} {2*tp} {vdd/2} {2*tp+20n} {vdd-0.1}
++ {3*tp} {vdd-0.1} {3*tp+20n} {vdd/2} {4*tp} {vdd/2} {4*tp+20n} 0.1)
 Rsrc src pin 10k
 Gknown pin 0 pin 0 {gknown}
 
 * CONTROLS: track throughout. At each level of the transient the bootstrap is on from 1 us
-* to 13 us, then rails-tied for 5 us; the pin current is read late in each part: 9 to 11 us
-* after BOOT rises, where it has settled from the step to within 0.002% at 125 C (8 us) at
-* every corner, and 3 to 4.5 us after it falls.
+* to 9.5 us, then rails-tied for 4 us; the pin current is read late in each part, 6 to 8 us
+* after BOOT rises and 2 to 3.5 us after it falls. Settling at tt, 125 C (the window's mean
+* against the level's operating point, worst level): bootstrapped 0.17% read 4 to 6 us after
+* BOOT rises, 0.019% at 5 to 7 us, 0.010% at 6 to 8 us, as at 9 to 11 us (the transient's
+* own 0.005 pA from the operating point); rails-tied 0.013% read 1.5 to 3 us after BOOT
+* falls, 0.0002% at 2 to 3.5 us.
+.param tb=9.5u
 Vtrack track 0 {vdd}
-Vboot boot 0 DC {vdd} PWL(0 0 1u 0 1.002u {vdd} 13u {vdd} 13.002u 0 19u 0 19.002u {vdd} 31u {vdd} 31.002u 0
-+ 37u 0 37.002u {vdd} 49u {vdd} 49.002u 0 55u 0 55.002u {vdd} 67u {vdd} 67.002u 0
-+ 73u 0 73.002u {vdd} 85u {vdd} 85.002u 0)
+Vboot boot 0 DC {vdd} PWL(0 0 1u 0 1.002u {vdd} {tb} {vdd} {tb+2n} 0
++ {tp+1u} 0 {tp+1.002u} {vdd} {tp+tb} {vdd} {tp+tb+2n} 0
++ {2*tp+1u} 0 {2*tp+1.002u} {vdd} {2*tp+tb} {vdd} {2*tp+tb+2n} 0
++ {3*tp+1u} 0 {3*tp+1.002u} {vdd} {3*tp+tb} {vdd} {3*tp+tb+2n} 0
++ {4*tp+1u} 0 {4*tp+1.002u} {vdd} {4*tp+tb} {vdd} {4*tp+tb+2n} 0)
 
 Xdut pin out track boot vdd 0 alano_channel
 
@@ -71,7 +81,8 @@ alter vboot dc = 0
 set wr_singlescale
 set wr_vecnames
 save v(src) v(boot) i(vsrc)
-tran 2n 90.2u 0 50n
+* five levels of tp = 13.5 us and 0.2 us to close the last window
+tran 2n 67.7u 0 200n
 let ipin = -i(vsrc)
 wrdata pin_tran.dat v(src) v(boot) ipin
 .endc

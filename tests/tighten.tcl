@@ -1,5 +1,6 @@
 # Leakage benches with tolerances ten times tighter: copies of pin, droop and seq with
-# gmin, abstol and reltol divided by 10, run at tt and 125 C next to the plain decks.
+# gmin, abstol and reltol divided by 10, and the transient's step limit divided by 10 where the
+# bench sets it as an accuracy (pin), run at tt and 125 C next to the plain decks.
 # Prints each figure both ways and the largest relative move.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -21,13 +22,46 @@ proc spit {path text} {
     close $f
 }
 
+# The step limit: the fourth value of the deck's one tran line, in seconds with an n or u suffix.
+proc tighter_step {bench deck} {
+    set lines [regexp -all -inline -line {^tran \S+ \S+ \S+ \S+$} $deck]
+    if {[llength $lines] != 1} {
+        error "tighten: benches/$bench.spice has [llength $lines] tran lines with a step limit, expected one"
+    }
+    set line [lindex $lines 0]
+    lassign $line - tstep tstop tstart tmax
+    if {![regexp {^([0-9.]+)([nu])$} $tmax -> value unit]} {
+        error "tighten: step limit '$tmax' of benches/$bench.spice is not a number in n or u"
+    }
+    set tight "tran $tstep $tstop $tstart [expr {$value / 10.0}]$unit"
+    return [string map [list $line $tight] $deck]
+}
+
+# The tolerance line: gmin, abstol and reltol, each divided by 10.
+proc tighter_options {bench deck} {
+    set pattern {^\.option gmin=(\S+) abstol=(\S+) reltol=(\S+)$}
+    set lines [regexp -all -inline -line $pattern $deck]
+    if {[llength $lines] != 4} {
+        error "tighten: benches/$bench.spice has no single tolerance line (.option gmin= abstol= reltol=)"
+    }
+    lassign $lines line gmin abstol reltol
+    set tight ".option"
+    foreach name {gmin abstol reltol} value [list $gmin $abstol $reltol] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "tighten: $name '$value' in benches/$bench.spice is not a positive number"
+        }
+        append tight [format " %s=%g" $name [expr {$value / 10.0}]]
+    }
+    return [string map [list $line $tight] $deck]
+}
+
 set benches {pin droop seq}
+set steps {pin}
 foreach bench $benches {
     set deck [slurp benches/$bench.spice]
-    set tight [string map {{gmin=1e-15 abstol=1e-15 reltol=1e-5} {gmin=1e-16 abstol=1e-16 reltol=1e-6}} $deck]
-    if {$tight eq $deck} {
-        puts stderr "tighten: no tolerance line in benches/$bench.spice"
-        exit 1
+    set tight [tighter_options $bench $deck]
+    if {$bench in $steps} {
+        set tight [tighter_step $bench $tight]
     }
     spit $out/benches/$bench.spice $tight
 }

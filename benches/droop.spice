@@ -25,11 +25,17 @@ Vboot boot 0 {vdd}
 Xdut pin out track boot vdd 0 alano_channel
 Cadc out 0 2p
 
-* HOLD NODE BALANCE: HOLD is held at the pin level and the forcing source carries its leakage.
+* HOLD NODE BALANCE IN HOLD ONLY (bench fixture, outside the IP): 0.1 us after TRACK falls a
+* switch joins HOLD to the forcing source at the pin's level, which then carries the hold node's
+* leakage; it opens 0.1 us before TRACK rises, so that in track, and on each pin step, the
+* channel alone drives HOLD. The switch is an ideal conductance of 1 mS ramped on and off in
+* 20 ns (HOLD's few mV of pedestal settle in 5 ns) and exactly 0 S in track.
 * A 1 mV/us ramp on the same source late in each hold reads the hold node's capacitance.
-Eforce xdut.xcore.hold xac src 0 1
+Eforce xforce xac src 0 1
 Vac xac 0 PWL(0 0 14.2u 0 15.1u 0.9m 16u 0 30.2u 0 31.1u 0.9m 32u 0 46.2u 0 47.1u 0.9m 48u 0
 + 62.2u 0 63.1u 0.9m 64u 0 78.2u 0 79.1u 0.9m 80u 0)
+Vfsw fsw 0 PULSE(0 1 1.1u 20n 20n {14.8u-40n} 16u)
+Bsw xforce xdut.xcore.hold I = 1m * v(fsw) * (v(xforce) - v(xdut.xcore.hold))
 Gknown xdut.xcore.hold 0 xdut.xcore.hold 0 {gknown}
 
 .control
@@ -37,7 +43,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(src) v(track) v(xdut.xcore.hold) i(vac)
-tran 2n 80.2u 0 50n
+* the 200 ns step limit (50 ns before) holds by the convergence record (make tighten, 20 ns):
+* at tt, 125 C it moved the hold capacitance by 0.5% and the leakage by 0.01% against 50 ns
+tran 2n 80.2u 0 200n
 let isupply = -i(vac)
 wrdata droop.dat v(src) v(track) v(xdut.xcore.hold) isupply
 .endc

@@ -4,8 +4,8 @@ alano droopcheck: floating hold at vdd/2 and at 0.1 V, each reached by a step do
 .option gmin=1e-15 abstol=1e-15 reltol=1e-6 vntol=1e-9
 
 * No forcing source on HOLD: the slope of OUT is the droop itself, displacement currents
-* included. The droop bench forces HOLD and reads the leakage 25 to 27 us into each hold;
-* this run reads the same window and a long one, 100 us to 950 us.
+* included. The droop bench forces HOLD in each hold and reads the leakage 10 to 12 us into
+* it; this run reads the same window and a long one, 100 us to 950 us.
 
 VDD vdd 0 {vdd}
 

@@ -1,8 +1,8 @@
 # droopcheck.tcl: slopes of OUT in the floating holds, known piecewise-linear records
 
 # Three holds as in the deck; in each of the last two, OUT moves at slope e (V/s) for the
-# first 50 us of the hold and at slope b after it.
-proc droop_record {dir mid low {holds 3}} {
+# first split seconds of the hold (50 us) and at slope b after it.
+proc droop_record {dir mid low {holds 3} {split 50e-6}} {
     set vdd 1.8
     set edges {0 1e-6 31e-6 32e-6 1032e-6 1033e-6 2033e-6 2034e-6}
     set t {}
@@ -30,7 +30,7 @@ proc droop_record {dir mid low {holds 3}} {
             lassign $slopes e b
             if {$x > $t0 && $x < $t0 + 1000e-6} {
                 set dt [expr {$x - $t0}]
-                set v [expr {$level + ($dt < 50e-6 ? $e * $dt : $e * 50e-6 + $b * ($dt - 50e-6))}]
+                set v [expr {$level + ($dt < $split ? $e * $dt : $e * $split + $b * ($dt - $split))}]
             }
         }
         lappend out $v
@@ -47,6 +47,12 @@ set dir [test::folder droopcheck_swapped]
 droop_record $dir {3 0.8} {-20 -1.5}
 test::expect droopcheck_swapped droopcheck.tcl $dir \
     {slope_early_mid_mvms 3 slope_long_mid_mvms 0.8 slope_early_low_mvms -20 slope_long_low_mvms -1.5}
+
+# the early window is the droop bench's, 10 to 12 us into the hold: here the slope changes 13 us in
+set dir [test::folder droopcheck_early_window]
+droop_record $dir {-20 -1.5} {3 0.8} 3 13e-6
+test::expect droopcheck_early_window droopcheck.tcl $dir \
+    {slope_early_mid_mvms -20 slope_long_mid_mvms -1.5 slope_early_low_mvms 3 slope_long_low_mvms 0.8}
 
 set dir [test::folder droopcheck_two_holds]
 droop_record $dir {-20 -1.5} {3 0.8} 2

@@ -1,5 +1,5 @@
 # Floating-hold droop: the slope of OUT in each hold after the warm-up, by least squares,
-# in the droop bench's reading window (25 to 27 us in) and over a long window (100 to 950 us).
+# in the droop bench's reading window (10 to 12 us in) and over a long window (100 to 950 us).
 source [file join [file dirname [info script]] wave.tcl]
 
 wave::guard {
@@ -25,7 +25,7 @@ wave::guard {
             error "hold at $name: OUT at $vout V, not near the level $level V"
         }
         # V/s is mV/ms
-        wave::figure slope_early_${name}_mvms [wave::slope $t $out [expr {$t0 + 25e-6}] [expr {$t0 + 27e-6}]]
+        wave::figure slope_early_${name}_mvms [wave::slope $t $out [expr {$t0 + 10e-6}] [expr {$t0 + 12e-6}]]
         wave::figure slope_long_${name}_mvms [wave::slope $t $out [expr {$t0 + 100e-6}] [expr {$t0 + 950e-6}]]
     }
 }

@@ -1,6 +1,6 @@
 # Leakage benches with tolerances ten times tighter: copies of pin, droop and seq with
 # gmin, abstol and reltol divided by 10, and the transient's step limit divided by 10 where the
-# bench sets it as an accuracy (pin), run at tt and 125 C next to the plain decks.
+# bench sets it as an accuracy (pin, droop), run at tt and 125 C next to the plain decks.
 # Prints each figure both ways and the largest relative move.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -56,7 +56,7 @@ proc tighter_options {bench deck} {
 }
 
 set benches {pin droop seq}
-set steps {pin}
+set steps {pin droop}
 foreach bench $benches {
     set deck [slurp benches/$bench.spice]
     set tight [tighter_options $bench $deck]

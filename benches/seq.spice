@@ -13,7 +13,9 @@ Rsrc src pin 10k
 * CLOCK, RESET AND START of the tester, 10 MHz
 Vclk clk 0 PULSE(0 {vdd} 50n 2n 2n 48n 100n)
 Vrst rst_n 0 PWL(0 0 2u 0 2.002u {vdd})
-Vstart start 0 PWL(0 0 20u 0 20.002u {vdd})
+* START at 8 us (20 us before): the channel rests rails-tied in hold at mid-supply until then,
+* and the hold node's current 7 to 8 us in is within 0.007% of its value 19 to 20 us in (tt, 125 C)
+Vstart start 0 PWL(0 0 8u 0 8.002u {vdd})
 
 * SEQUENCER: counts 24 track and 50 hold cycles, fixed in its co-simulation wrapper
 Aadc [clk rst_n start] [dclk drst_n dstart] bridge_in
@@ -39,7 +41,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(track) v(pass) v(done) v(xdut.xcore.bon) v(xdut.xcore.s3) v(xdut.xcore.s4) i(eforce)
-tran 5n 40u 0 20n
+* the record ends 4.75 us into the rails-tied pass's hold (8.75 us before): its reading window,
+* the last 1.2 to 0.2 us, is then within 0.01% of the value 4 us later (tt, 125 C)
+tran 5n 24u 0 20n
 let bon = v(xdut.xcore.bon)
 let s3 = v(xdut.xcore.s3)
 let s4 = v(xdut.xcore.s4)

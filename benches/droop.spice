@@ -8,9 +8,12 @@ alano droop bench: hold-node leakage and capacitance, three held values up then 
 
 VDD vdd 0 {vdd}
 
-* PIN THROUGH 10 kOhm: 0.1 V, vdd/2, vdd-0.1 V, vdd/2, 0.1 V, a new level every 16 us
-Vsrc src 0 PWL(0 0.1 16u 0.1 16.02u {vdd/2} 32u {vdd/2} 32.02u {vdd-0.1} 48u {vdd-0.1} 48.02u {vdd/2}
-+ 64u {vdd/2} 64.02u 0.1)
+* PIN THROUGH 10 kOhm: 0.1 V, vdd/2, vdd-0.1 V, vdd/2, 0.1 V, a new level every 16 us, each
+* step 0.2 us long at the start of a track. With 20 ns steps the transient stopped at tt, 85 C,
+* 1.7 V ("timestep too small" at node pin): 30 ns into the step to vdd-0.1 V with HOLD forced
+* throughout, and 50 to 90 ns into the first step with HOLD forced only in hold.
+Vsrc src 0 PWL(0 0.1 16u 0.1 16.2u {vdd/2} 32u {vdd/2} 32.2u {vdd-0.1} 48u {vdd-0.1} 48.2u {vdd/2}
++ 64u {vdd/2} 64.2u 0.1)
 Rsrc src pin 10k
 
 * 1 us OF TRACK AT EACH LEVEL, THEN 15 us OF HOLD, BOOTSTRAPPED

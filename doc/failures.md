@@ -351,3 +351,13 @@ Fix: a stub within 0.48 um of a via2 already on its track lands on it through th
 Seen: offset bench, seed 2, slow_cold, sample 20003 (`signoff sim signoff/alano.toml offset --corner slow_cold --samples 30 --seed 2`): dynamic gmin, true gmin and source stepping all failed at the sweep's first point, and ngspice took its transient operating point; the post script failed the sample, as it must. CI's draw had no such sample.
 Cause: not found. Every point of the offset sweep needs gmin stepping in this channel (a plain Newton start fails even 0.1 mV from a converged point), schematic or extracted buffer alike.
 Fix: none yet; the sample stands as a listed miss of that record (doc/review.md).
+
+## Droop bench stopped at a pin step at tt, 85 C, 1.7 V
+Seen: droop bench at tt, 85 C, 1.7 V (`signoff sim signoff/alano.toml droop --corner tt --samples 0 --at temp=85 --at vdd=1.7`): "timestep too small" at node pin 30 ns into the step to vdd-0.1 V (32.05 us), with the forcing source holding HOLD at the pin source's level in track and hold alike; the design review saw it on the nominal run and 10 of 20 samples. With HOLD forced only in hold (a switch that opens before each pin step) the nominal run stopped earlier, 50 to 90 ns into the first step (16.07 us at node pin with a 200 ns step limit, 16.09 us at vboot#branch with 50 ns).
+Cause: not the forcing alone: the 20 ns pin steps in track, under the bench's tolerances (gmin and abstol 1e-15, reltol 1e-5), stop the transient at that point whether HOLD is forced or free. Why the channel's solution is that stiff there was not found; the corners at 125 C run.
+Fix: the droop bench forces HOLD only in hold and steps the pin source in 0.2 us at the start of each 1 us track; the nominal run and all 20 samples at tt, 85 C, 1.7 V then give figures (droop 0.0022 mV/ms, droop_mc worst 0.029 mV/ms), none by the transient operating point.
+
+## Supply bench's shortened hold fell short of its post script
+Seen: the supply bench with TRACK falling at 7 us and the record ending at 11 us: the post script failed, "hold phase shorter than 4 us".
+Cause: TRACK falls through 1 kOhm and crosses vdd/2 about 1 ns after 7 us, so the hold lasted 3.999 us.
+Fix: the record ends at 11.2 us; both windows read the same currents as the 24 us record (288.15 and 288.17 uA at tt).

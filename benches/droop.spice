@@ -46,8 +46,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(src) v(track) v(xdut.xcore.hold) i(vac)
-* the 200 ns step limit (50 ns before) holds by the convergence record (make tighten, 20 ns):
-* at tt, 125 C it moved the hold capacitance by 0.5% and the leakage by 0.01% against 50 ns
+* the 200 ns step limit (50 ns before). Convergence record (make tighten, tt, 125 C: gmin, abstol
+* and reltol ten times smaller, 20 ns): leakage 0.10% at most, hold capacitance and droop 0.51%;
+* the check figure leak_drift_pa (0.8 fA) moved 0.02 fA, 1.95% of the record's 1 fA floor.
 tran 2n 80.2u 0 200n
 let isupply = -i(vac)
 wrdata droop.dat v(src) v(track) v(xdut.xcore.hold) isupply

@@ -1,9 +1,11 @@
 alano pin bench: pin current in track, bootstrapped and rails-tied, three levels up then down in one transient and at DC
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
-* reltol 1e-4 and the transient's 200 ns step limit (1e-5 and 50 ns before) hold by the
-* convergence record (make tighten: the figures at gmin, abstol and reltol ten times smaller and a
-* 20 ns step limit, tt, 125 C). At 1e-5 and 50 ns the run took 60 s there, at 1e-4 and 200 ns 33 s.
+* reltol 1e-4 and the transient's 200 ns step limit (1e-5 and 50 ns before). Convergence record
+* (make tighten, tt, 125 C: gmin, abstol and reltol ten times smaller, 20 ns): every current and
+* ratio moved 0.31% at most, ratio_min 0.00%; the check figure tran_dev_pa (4.1 fA) moved 6.4%
+* (0.26 fA), where 1e-5 and 50 ns read 4.8 fA, 20% from the same reference. The run took 60 s
+* there at 1e-5 and 50 ns, 33 s at 1e-4 and 200 ns.
 .option gmin=1e-15 abstol=1e-15 reltol=1e-4
 * Every operating point here needs gmin stepping (a plain Newton start fails within its 100
 * iterations), so they start there.

@@ -1,11 +1,11 @@
 alano pin bench: pin current in track, bootstrapped and rails-tied, three levels up then down in one transient and at DC
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
-* reltol 1e-4 and the transient's 200 ns step limit (1e-5 and 50 ns before). Convergence record
-* (make tighten, tt, 125 C: gmin, abstol and reltol ten times smaller, 20 ns): every current and
-* ratio moved 0.31% at most, ratio_min 0.00%; the check figure tran_dev_pa (4.1 fA) moved 6.4%
-* (0.26 fA), where 1e-5 and 50 ns read 4.8 fA, 20% from the same reference. The run took 60 s
-* there at 1e-5 and 50 ns, 33 s at 1e-4 and 200 ns.
+* reltol 1e-4 (1e-5 before). Convergence record (make tighten: gmin, abstol and reltol ten times
+* smaller, tt at 125 C and 27 C): see doc/failures.md and the record. With a 200 ns step limit the
+* transient's rails-tied currents at 27 C (2 pA) read up to 6 times their operating points, at
+* reltol 1e-5 too, so the 50 ns step limit stays: it acts as accuracy there. At tt the run took
+* 60 s at 125 C and 61 s at 27 C with 1e-5, 35 s and 40 s with 1e-4.
 .option gmin=1e-15 abstol=1e-15 reltol=1e-4
 * Every operating point here needs gmin stepping (a plain Newton start fails within its 100
 * iterations), so they start there.
@@ -84,7 +84,7 @@ set wr_singlescale
 set wr_vecnames
 save v(src) v(boot) i(vsrc)
 * five levels of tp = 13.5 us and 0.2 us to close the last window
-tran 2n 67.7u 0 200n
+tran 2n 67.7u 0 50n
 let ipin = -i(vsrc)
 wrdata pin_tran.dat v(src) v(boot) ipin
 .endc

@@ -1,7 +1,7 @@
 # Leakage benches with tolerances ten times tighter: copies of pin, droop and seq with
-# gmin, abstol and reltol divided by 10, and the transient's step limit divided by 10 where the
-# bench sets it as an accuracy (pin, droop), run at tt and 125 C next to the plain decks.
-# Prints each figure both ways and the largest relative move.
+# gmin, abstol and reltol divided by 10, and the transient's step limit divided by 10 where it
+# was raised (droop), run at tt and 125 C next to the plain decks, and the pin bench at 27 C
+# too (its stretch row). Prints each figure both ways and the largest relative move.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -56,7 +56,9 @@ proc tighter_options {bench deck} {
 }
 
 set benches {pin droop seq}
-set steps {pin droop}
+set steps {droop}
+# benches compared at 27 C as well as at 125 C
+set cold {pin}
 foreach bench $benches {
     set deck [slurp benches/$bench.spice]
     set tight [tighter_options $bench $deck]
@@ -71,8 +73,8 @@ foreach bench $benches {
 }
 spit $out/alano.toml $config
 
-proc figures {config bench folder} {
-    lassign [test::signoff_figures $config $bench $folder] result output
+proc figures {config bench folder args} {
+    lassign [test::signoff_figures $config $bench $folder {*}$args] result output
     if {[dict size $result] == 0} {
         puts "tighten: $bench gave no figures: [lindex [split $output \n] 0]"
     }
@@ -81,11 +83,19 @@ proc figures {config bench folder} {
 
 set worst 0.0
 set failed {}
+set cases {}
 foreach bench $benches {
-    set plain [figures signoff/alano.toml $bench $out/plain_$bench]
-    set tight [figures $out/alano.toml $bench $out/tight_$bench]
+    lappend cases [list $bench $bench 125]
+    if {$bench in $cold} {
+        lappend cases [list $bench ${bench}@27 27]
+    }
+}
+foreach item $cases {
+    lassign $item bench label temp
+    set plain [figures signoff/alano.toml $bench $out/plain_${bench}_$temp --at temp=$temp]
+    set tight [figures $out/alano.toml $bench $out/tight_${bench}_$temp --at temp=$temp]
     if {[dict size $plain] == 0 || [dict size $tight] == 0} {
-        lappend failed $bench
+        lappend failed $label
         continue
     }
     dict for {name value} $plain {
@@ -94,14 +104,14 @@ foreach bench $benches {
             continue
         }
         if {![dict exists $tight $name]} {
-            puts stderr "tighten: $bench.$name missing from the tight run"
+            puts stderr "tighten: $label.$name missing from the tight run"
             exit 1
         }
         set other [dict get $tight $name]
         # check figures near zero (a transient's deviation) are compared against 0.001
         set move [expr {abs($other - $value) / max(abs($value), abs($other), 1e-3)}]
         set worst [expr {max($worst, $move)}]
-        puts [format "%-8s %-22s plain %-14s tight %-14s move %.2f%%" $bench $name $value $other [expr {100 * $move}]]
+        puts [format "%-8s %-22s plain %-14s tight %-14s move %.2f%%" $label $name $value $other [expr {100 * $move}]]
     }
 }
 puts [format "largest move %.2f%%" [expr {100 * $worst}]]

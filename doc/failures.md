@@ -361,3 +361,13 @@ Fix: the droop bench forces HOLD only in hold and steps the pin source in 0.2 us
 Seen: the supply bench with TRACK falling at 7 us and the record ending at 11 us: the post script failed, "hold phase shorter than 4 us".
 Cause: TRACK falls through 1 kOhm and crosses vdd/2 about 1 ns after 7 us, so the hold lasted 3.999 us.
 Fix: the record ends at 11.2 us; both windows read the same currents as the 24 us record (288.15 and 288.17 uA at tt).
+
+## Pin bench at 27 C with a 200 ns step limit
+Seen: the pin bench with its transient's step limit raised from 50 to 200 ns, tt, 27 C (the stretch row's run): the transient's rails-tied currents read -2.77, -3.88 and -1.74 pA at reltol 1e-5 (-3.84, -10.9 and -2.67 pA at 1e-4) where the operating points read -2.06, -1.83 and -1.55 pA; at 125 C the same change moved no current more than 0.31%, so the convergence record at 125 C alone did not show it.
+Cause: at 27 C the rails-tied pin current is 2 pA, into 8.5 pF on the pin, and the integration error of the long steps shows as displacement current; the 50 ns limit acts as accuracy there.
+Fix: the 50 ns step limit stays; reltol 1e-4 with it reads the 27 C currents as 1e-5 did (-2.0615 pA both), and make tighten compares the pin bench at 27 C as well as at 125 C.
+
+## Pin bench's 27 C figures move with gmin and abstol
+Seen: make tighten with the pin bench at 27 C (tt): at gmin and abstol 1e-16 and reltol 1e-5 against the bench's 1e-15, 1e-15 and 1e-4, the operating points' ratios moved up to 15% (dc_ratio_3 108.4 to 127.8), the bootstrapped currents (5 to 20 fA) up to 45%, and ratio_min 2.0% (100.4 to 98.4). At 125 C no figure but the check figure tran_dev_pa moved more than 0.01%.
+Cause: at 27 C the bootstrapped pin current is 5 to 20 fA, and 1e-15 S of gmin across each junction carries about 1 fA at 1 V; the operating points move with gmin and abstol, which are the bench's from before, not with reltol (the operating points read the same at reltol 1e-5 and 1e-4).
+Fix: none yet. The stretch row (27 C, gates nothing) reads about 2% high at the bench's gmin; the rows at 125 C are converged.

@@ -1,11 +1,13 @@
 alano pin bench: pin current in track, bootstrapped and rails-tied, three levels up then down in one transient and at DC
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
-* reltol 1e-4 (1e-5 before). Convergence record (make tighten: gmin, abstol and reltol ten times
-* smaller, tt at 125 C and 27 C): see doc/failures.md and the record. With a 200 ns step limit the
-* transient's rails-tied currents at 27 C (2 pA) read up to 6 times their operating points, at
-* reltol 1e-5 too, so the 50 ns step limit stays: it acts as accuracy there. At tt the run took
-* 60 s at 125 C and 61 s at 27 C with 1e-5, 35 s and 40 s with 1e-4.
+* reltol 1e-4 (1e-5 before). Convergence record (make tighten, tt: gmin, abstol and reltol ten
+* times smaller): at 125 C every current and ratio within 0.01%, the check figure tran_dev_pa 4.5
+* against 1.7 fA; at 27 C the stretch row's figures move with gmin (doc/failures.md), and reltol
+* 1e-4 against 1e-5 moved ratio_min 0.1% and no rails-tied current more than 0.01%. With a 200 ns
+* step limit the rails-tied currents at 27 C (2 pA) read up to 6 times their operating points, so
+* the 50 ns limit stays: it acts as accuracy there. At tt the run took 60 s at 125 C and 61 s at
+* 27 C with 1e-5, 34 s and 39 s with 1e-4.
 .option gmin=1e-15 abstol=1e-15 reltol=1e-4
 * Every operating point here needs gmin stepping (a plain Newton start fails within its 100
 * iterations), so they start there.

@@ -26,20 +26,20 @@ VDD vdd 0 {vdd}
 
 * PIN THROUGH 10 kOhm: 0.1 V, vdd/2, vdd-0.1 V, vdd/2, 0.1 V, a new level every tp in the
 * transient; the operating points set the DC value instead
-.param tp=13.5u
+.param tp=15.5u
 Vsrc src 0 DC 0.1 PWL(0 0.1 {tp} 0.1 {tp+20n} {vdd/2} {2*tp} {vdd/2} {2*tp+20n} {vdd-0.1}
 + {3*tp} {vdd-0.1} {3*tp+20n} {vdd/2} {4*tp} {vdd/2} {4*tp+20n} 0.1)
 Rsrc src pin 10k
 Gknown pin 0 pin 0 {gknown}
 
 * CONTROLS: track throughout. At each level of the transient the bootstrap is on from 1 us
-* to 9.5 us, then rails-tied for 4 us; the pin current is read late in each part, 6 to 8 us
-* after BOOT rises and 2 to 3.5 us after it falls. Settling at tt, 125 C (the window's mean
-* against the level's operating point, worst level): bootstrapped 0.17% read 4 to 6 us after
-* BOOT rises, 0.019% at 5 to 7 us, 0.010% at 6 to 8 us, as at 9 to 11 us (the transient's
-* own 0.005 pA from the operating point); rails-tied 0.013% read 1.5 to 3 us after BOOT
-* falls, 0.0002% at 2 to 3.5 us.
-.param tb=9.5u
+* to 11.5 us, then rails-tied for 4 us; the pin current is read late in each part, 8 to 10 us
+* after BOOT rises and 2 to 3.5 us after it falls. Settling on the earlier deck's 18 us levels,
+* the window's mean against the level's operating point, worst level, at 125 C: bootstrapped,
+* read 6 to 8 us after BOOT rises, 0.009% at tt, 0.006% at fast_hot, 0.12% at slow_cold; 8 to
+* 10 us 0.010%, 0.006% and 0.012%, as at 9 to 11 us; rails-tied, read 1.5 to 3 us after BOOT
+* falls, 0.013%, 0.001% and 0.14%, at 2 to 3.5 us 0.0002%, 0.0003% and 0.0013%.
+.param tb=11.5u
 Vtrack track 0 {vdd}
 Vboot boot 0 DC {vdd} PWL(0 0 1u 0 1.002u {vdd} {tb} {vdd} {tb+2n} 0
 + {tp+1u} 0 {tp+1.002u} {vdd} {tp+tb} {vdd} {tp+tb+2n} 0
@@ -86,8 +86,8 @@ alter vboot dc = 0
 set wr_singlescale
 set wr_vecnames
 save v(src) v(boot) i(vsrc)
-* five levels of tp = 13.5 us and 0.2 us to close the last window
-tran 2n 67.7u 0 50n
+* five levels of tp = 15.5 us and 0.2 us to close the last window
+tran 2n 77.7u 0 50n
 let ipin = -i(vsrc)
 wrdata pin_tran.dat v(src) v(boot) ipin
 .endc

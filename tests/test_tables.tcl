@@ -3,7 +3,7 @@
 # PIN: ratio per level |i_ref| / |i_boot| from the transient and from the operating points;
 # the worst is the smallest of both, in either order.
 # dcpairs: level boot ref per level; tranpairs: boot ref per level in the transient.
-proc pin_files {dir dcpairs tranpairs {levels_tran ""} {boot_on 8.5e-6}} {
+proc pin_files {dir dcpairs tranpairs {levels_tran ""} {boot_on 10.5e-6}} {
     set text ""
     foreach {level boot ref} $dcpairs {
         append text "point $level 1 $boot\npoint $level 0 $ref\n"
@@ -20,18 +20,18 @@ proc pin_files {dir dcpairs tranpairs {levels_tran ""} {boot_on 8.5e-6}} {
     set ip {0}
     set s 0.0
     foreach level $levels_tran {ib ir} $tranpairs {
-        # as in the deck: a level every 13.5 us, BOOT on from 1 us for boot_on (8.5 us), and the
-        # bootstrapped current settles 5.9 us after BOOT rises (three times its value before)
+        # as in the deck: a level every 15.5 us, BOOT on from 1 us for boot_on (10.5 us), and the
+        # bootstrapped current settles 7.9 us after BOOT rises (three times its value before)
         set early [expr {3 * $ib}]
         set off [expr {1e-6 + $boot_on}]
-        foreach {dt b i} [list 0.02e-6 0 $ir 1e-6 0 $ir 1.002e-6 1.8 $early 6.5e-6 1.8 $early 6.9e-6 1.8 $ib \
-                              $off 1.8 $ib [expr {$off + 0.002e-6}] 0 $ir 13.49e-6 0 $ir] {
+        foreach {dt b i} [list 0.02e-6 0 $ir 1e-6 0 $ir 1.002e-6 1.8 $early 8.5e-6 1.8 $early 8.9e-6 1.8 $ib \
+                              $off 1.8 $ib [expr {$off + 0.002e-6}] 0 $ir 15.49e-6 0 $ir] {
             lappend t [expr {$s + $dt}]
             lappend src $level
             lappend bt $b
             lappend ip $i
         }
-        set s [expr {$s + 13.5e-6}]
+        set s [expr {$s + 15.5e-6}]
     }
     test::wrdata $dir pin_tran.dat {time v(src) v(boot) ipin} [list $t $src $bt $ip]
 }
@@ -50,9 +50,9 @@ pin_files $dir {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.7 8e-12 -24e-12 0.9 -2e-12
     {1e-12 -20e-12 -2e-12 30e-12 1e-12 -24e-12 -2e-12 30e-12 1e-12 -20e-12}
 test::expect pin_worst_from_dc pin.tcl $dir {ratio_min 3.0 ratio_3 24.0 dc_ratio_3 3.0 tran_dev_pa 7.0}
 
-# a bootstrapped part shorter than its reading window (BOOT on for 7.5 us) fails
+# a bootstrapped part shorter than its reading window (BOOT on for 9.5 us) fails
 set dir [test::folder pin_boot_short]
-pin_files $dir $dcp {1e-12 -20e-12 -2e-12 30e-12 4e-12 -24e-12 -2e-12 30e-12 1e-12 -20e-12} "" 7.5e-6
+pin_files $dir $dcp {1e-12 -20e-12 -2e-12 30e-12 4e-12 -24e-12 -2e-12 30e-12 1e-12 -20e-12} "" 9.5e-6
 test::expect_fail pin_boot_too_short pin.tcl $dir
 
 set dir [test::folder pin_unpaired]

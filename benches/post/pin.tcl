@@ -24,7 +24,7 @@ wave::guard {
         lappend dc [list $level $i_boot $i_ref]
     }
 
-    # TRANSIENT: bootstrapped 6 to 8 us after BOOT rises, rails-tied 2 to 3.5 us after it falls
+    # TRANSIENT: bootstrapped 8 to 10 us after BOOT rises, rails-tied 2 to 3.5 us after it falls
     set data [wave::read [file join $dir pin_tran.dat]]
     set t [wave::column $data time]
     set src [wave::column $data v(src)]
@@ -43,17 +43,17 @@ wave::guard {
     foreach rise $rises fall $falls point $dc {
         incr k
         lassign $point level dc_boot dc_ref
-        if {$fall - $rise < 8.2e-6} {
+        if {$fall - $rise < 10.2e-6} {
             error "level $k: bootstrapped for [expr {$fall - $rise}] s, shorter than the reading window"
         }
         # the level holds through both windows: the source at their ends is the operating point's
-        foreach when [list [expr {$rise + 8e-6}] [expr {$fall + 3.5e-6}]] {
+        foreach when [list [expr {$rise + 10e-6}] [expr {$fall + 3.5e-6}]] {
             set level_tran [wave::at $t $src $when]
             if {abs($level_tran - $level) > 1e-6} {
                 error "level $k: the transient is at $level_tran V at $when s where the operating point is at $level V"
             }
         }
-        set i_boot [wave::mean $t $ipin [expr {$rise + 6e-6}] [expr {$rise + 8e-6}]]
+        set i_boot [wave::mean $t $ipin [expr {$rise + 8e-6}] [expr {$rise + 10e-6}]]
         set i_ref [wave::mean $t $ipin [expr {$fall + 2e-6}] [expr {$fall + 3.5e-6}]]
         if {$i_boot == 0 || $dc_boot == 0} {
             error "level $k: bootstrapped current is exactly zero"

@@ -2,13 +2,12 @@ alano pin bench: pin current in track, bootstrapped and rails-tied, three levels
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
 * reltol 1e-4 (1e-5 before). Convergence record (make tighten, tt: gmin, abstol and reltol ten
-* times smaller): at 125 C every current and ratio within 0.01%, the check figure tran_dev_pa 4.5
-* against 1.7 fA; at 27 C the stretch row's figures move with gmin (doc/failures.md), and reltol
-* 1e-4 against 1e-5 moved ratio_min 0.1%, the rails-tied currents 0.03% and the bootstrapped ones
-* (5 to 20 fA) up to 4.5%. With a 200 ns
-* step limit the rails-tied currents at 27 C (2 pA) read up to 6 times their operating points, so
-* the 50 ns limit stays: it acts as accuracy there. At tt the run took 60 s at 125 C and 61 s at
-* 27 C with 1e-5, 34 s and 39 s with 1e-4.
+* times smaller): at 125 C every current and ratio within 0.01%, and the check figure tran_dev_pa
+* read 5.0 against 0.9 fA. At 27 C the stretch row's figures move with gmin and abstol, which are
+* unchanged (doc/failures.md); there reltol 1e-4 against 1e-5 moved ratio_min 0.1%, the rails-tied
+* currents 0.03% and the bootstrapped ones (5 to 20 fA) up to 4.5%. A 200 ns step limit made the
+* rails-tied currents at 27 C (2 pA) read up to 6 times their operating points, so the 50 ns limit
+* stays: it acts as accuracy there. At tt, 125 C the run took 67 s before and 37 s now.
 .option gmin=1e-15 abstol=1e-15 reltol=1e-4
 * Every operating point here needs gmin stepping (a plain Newton start fails within its 100
 * iterations), so they start there.

@@ -368,9 +368,9 @@ Cause: at 27 C the rails-tied pin current is 2 pA, into 8.5 pF on the pin, and t
 Fix: the 50 ns step limit stays; reltol 1e-4 with it reads the 27 C currents as 1e-5 did (-2.0615 pA both), and make tighten compares the pin bench at 27 C as well as at 125 C.
 
 ## Pin bench's 27 C figures move with gmin and abstol
-Seen: make tighten with the pin bench at 27 C (tt): at gmin and abstol 1e-16 and reltol 1e-5 against the bench's 1e-15, 1e-15 and 1e-4, the operating points' ratios moved up to 15% (dc_ratio_3 108.4 to 127.8), the bootstrapped currents (5 to 20 fA) up to 45%, and ratio_min 2.0% (100.4 to 98.4). At 125 C no figure but the check figure tran_dev_pa moved more than 0.01%.
+Seen: make tighten with the pin bench at 27 C (tt): at gmin and abstol 1e-16 and reltol 1e-5 against the bench's 1e-15, 1e-15 and 1e-4, the operating points' ratios moved up to 15% (dc_ratio_3 108.4 to 127.8), the bootstrapped currents (5 to 20 fA) up to 47%, and ratio_min 2.7% (101.1 to 98.4). At 125 C no figure but the check figure tran_dev_pa moved more than 0.01%.
 Cause: at 27 C the bootstrapped pin current is 5 to 20 fA, and 1e-15 S of gmin across each junction carries about 1 fA at 1 V; the operating points move with gmin and abstol, which are the bench's from before, not with reltol (the operating points read the same at reltol 1e-5 and 1e-4).
-Fix: none yet. The stretch row (27 C, gates nothing) reads about 2% high at the bench's gmin; the rows at 125 C are converged.
+Fix: none yet. The stretch row (27 C, gates nothing) reads about 3% high at the bench's gmin; the rows at 125 C are converged.
 
 ## Seq bench at tolerances ten times tighter stops at START
 Seen: make tighten, seq bench at gmin and abstol 1e-16 and reltol 1e-6 (tt, 125 C), with START at 8 us: "timestep too small" at 8.05 us on the forcing source's branch (eforce#branch); the plain bench runs. The earlier record stopped the same way at 27.2 us, after START at 20 us.

@@ -8,9 +8,12 @@ alano droop bench: hold-node leakage and capacitance, three held values up then 
 
 VDD vdd 0 {vdd}
 
-* PIN THROUGH 10 kOhm: 0.1 V, vdd/2, vdd-0.1 V, vdd/2, 0.1 V, a new level every 16 us
-Vsrc src 0 PWL(0 0.1 16u 0.1 16.02u {vdd/2} 32u {vdd/2} 32.02u {vdd-0.1} 48u {vdd-0.1} 48.02u {vdd/2}
-+ 64u {vdd/2} 64.02u 0.1)
+* PIN THROUGH 10 kOhm: 0.1 V, vdd/2, vdd-0.1 V, vdd/2, 0.1 V, a new level every 16 us, each
+* step 0.2 us long at the start of a track. With 20 ns steps the transient stopped at tt, 85 C,
+* 1.7 V ("timestep too small" at node pin): 30 ns into the step to vdd-0.1 V with HOLD forced
+* throughout, and 50 to 90 ns into the first step with HOLD forced only in hold.
+Vsrc src 0 PWL(0 0.1 16u 0.1 16.2u {vdd/2} 32u {vdd/2} 32.2u {vdd-0.1} 48u {vdd-0.1} 48.2u {vdd/2}
++ 64u {vdd/2} 64.2u 0.1)
 Rsrc src pin 10k
 
 * 1 us OF TRACK AT EACH LEVEL, THEN 15 us OF HOLD, BOOTSTRAPPED
@@ -25,11 +28,17 @@ Vboot boot 0 {vdd}
 Xdut pin out track boot vdd 0 alano_channel
 Cadc out 0 2p
 
-* HOLD NODE BALANCE: HOLD is held at the pin level and the forcing source carries its leakage.
+* HOLD NODE BALANCE IN HOLD ONLY (bench fixture, outside the IP): 0.1 us after TRACK falls a
+* switch joins HOLD to the forcing source at the pin's level, which then carries the hold node's
+* leakage; it opens 0.1 us before TRACK rises, so that in track, and on each pin step, the
+* channel alone drives HOLD. The switch is an ideal conductance of 1 mS ramped on and off in
+* 20 ns (HOLD's few mV of pedestal settle in 5 ns) and exactly 0 S in track.
 * A 1 mV/us ramp on the same source late in each hold reads the hold node's capacitance.
-Eforce xdut.xcore.hold xac src 0 1
+Eforce xforce xac src 0 1
 Vac xac 0 PWL(0 0 14.2u 0 15.1u 0.9m 16u 0 30.2u 0 31.1u 0.9m 32u 0 46.2u 0 47.1u 0.9m 48u 0
 + 62.2u 0 63.1u 0.9m 64u 0 78.2u 0 79.1u 0.9m 80u 0)
+Vfsw fsw 0 PULSE(0 1 1.1u 20n 20n {14.8u-40n} 16u)
+Bsw xforce xdut.xcore.hold I = 1m * v(fsw) * (v(xforce) - v(xdut.xcore.hold))
 Gknown xdut.xcore.hold 0 xdut.xcore.hold 0 {gknown}
 
 .control
@@ -37,7 +46,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(src) v(track) v(xdut.xcore.hold) i(vac)
-tran 2n 80.2u 0 50n
+* the 200 ns step limit (50 ns before). Convergence record (make tighten, tt, 125 C: gmin, abstol
+* and reltol ten times smaller, 20 ns): leakage 0.10% at most, hold capacitance and droop 0.51%;
+* the check figure leak_drift_pa (0.8 fA) moved 0.02 fA, 1.95% of the record's 1 fA floor.
+tran 2n 80.2u 0 200n
 let isupply = -i(vac)
 wrdata droop.dat v(src) v(track) v(xdut.xcore.hold) isupply
 .endc

@@ -1,7 +1,14 @@
 alano pin bench: pin current in track, bootstrapped and rails-tied, three levels up then down in one transient and at DC
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
-.option gmin=1e-15 abstol=1e-15 reltol=1e-5
+* reltol 1e-4 (1e-5 before). Convergence record (make tighten, tt: gmin, abstol and reltol ten
+* times smaller): at 125 C every current and ratio within 0.01%, and the check figure tran_dev_pa
+* read 5.0 against 0.9 fA. At 27 C the stretch row's figures move with gmin and abstol, which are
+* unchanged (doc/failures.md); there reltol 1e-4 against 1e-5 moved ratio_min 0.1%, the rails-tied
+* currents 0.03% and the bootstrapped ones (5 to 20 fA) up to 4.5%. A 200 ns step limit made the
+* rails-tied currents at 27 C (2 pA) read up to 6 times their operating points, so the 50 ns limit
+* stays: it acts as accuracy there. At tt, 125 C the run took 67 s before and 37 s now.
+.option gmin=1e-15 abstol=1e-15 reltol=1e-4
 * Every operating point here needs gmin stepping (a plain Newton start fails within its 100
 * iterations), so they start there.
 .option noopiter
@@ -16,21 +23,28 @@ VDD vdd 0 {vdd}
 .csparam lhigh={vdd-0.1}
 .csparam lvdd={vdd}
 
-* PIN THROUGH 10 kOhm: 0.1 V, vdd/2, vdd-0.1 V, vdd/2, 0.1 V, a new level every 18 us in the
+* PIN THROUGH 10 kOhm: 0.1 V, vdd/2, vdd-0.1 V, vdd/2, 0.1 V, a new level every tp in the
 * transient; the operating points set the DC value instead
-Vsrc src 0 DC 0.1 PWL(0 0.1 18u 0.1 18.02u {vdd/2} 36u {vdd/2} 36.02u {vdd-0.1} 54u {vdd-0.1}
-+ 54.02u {vdd/2} 72u {vdd/2} 72.02u 0.1)
+.param tp=15.5u
+Vsrc src 0 DC 0.1 PWL(0 0.1 {tp} 0.1 {tp+20n} {vdd/2} {2*tp} {vdd/2} {2*tp+20n} {vdd-0.1}
++ {3*tp} {vdd-0.1} {3*tp+20n} {vdd/2} {4*tp} {vdd/2} {4*tp+20n} 0.1)
 Rsrc src pin 10k
 Gknown pin 0 pin 0 {gknown}
 
 * CONTROLS: track throughout. At each level of the transient the bootstrap is on from 1 us
-* to 13 us, then rails-tied for 5 us; the pin current is read late in each part: 9 to 11 us
-* after BOOT rises, where it has settled from the step to within 0.002% at 125 C (8 us) at
-* every corner, and 3 to 4.5 us after it falls.
+* to 11.5 us, then rails-tied for 4 us; the pin current is read late in each part, 8 to 10 us
+* after BOOT rises and 2 to 3.5 us after it falls. Settling on the earlier deck's 18 us levels,
+* the window's mean against the level's operating point, worst level, at 125 C: bootstrapped,
+* read 6 to 8 us after BOOT rises, 0.009% at tt, 0.006% at fast_hot, 0.12% at slow_cold; 8 to
+* 10 us 0.010%, 0.006% and 0.012%, as at 9 to 11 us; rails-tied, read 1.5 to 3 us after BOOT
+* falls, 0.013%, 0.001% and 0.14%, at 2 to 3.5 us 0.0002%, 0.0003% and 0.0013%.
+.param tb=11.5u
 Vtrack track 0 {vdd}
-Vboot boot 0 DC {vdd} PWL(0 0 1u 0 1.002u {vdd} 13u {vdd} 13.002u 0 19u 0 19.002u {vdd} 31u {vdd} 31.002u 0
-+ 37u 0 37.002u {vdd} 49u {vdd} 49.002u 0 55u 0 55.002u {vdd} 67u {vdd} 67.002u 0
-+ 73u 0 73.002u {vdd} 85u {vdd} 85.002u 0)
+Vboot boot 0 DC {vdd} PWL(0 0 1u 0 1.002u {vdd} {tb} {vdd} {tb+2n} 0
++ {tp+1u} 0 {tp+1.002u} {vdd} {tp+tb} {vdd} {tp+tb+2n} 0
++ {2*tp+1u} 0 {2*tp+1.002u} {vdd} {2*tp+tb} {vdd} {2*tp+tb+2n} 0
++ {3*tp+1u} 0 {3*tp+1.002u} {vdd} {3*tp+tb} {vdd} {3*tp+tb+2n} 0
++ {4*tp+1u} 0 {4*tp+1.002u} {vdd} {4*tp+tb} {vdd} {4*tp+tb+2n} 0)
 
 Xdut pin out track boot vdd 0 alano_channel
 
@@ -71,7 +85,8 @@ alter vboot dc = 0
 set wr_singlescale
 set wr_vecnames
 save v(src) v(boot) i(vsrc)
-tran 2n 90.2u 0 50n
+* five levels of tp = 15.5 us and 0.2 us to close the last window
+tran 2n 77.7u 0 50n
 let ipin = -i(vsrc)
 wrdata pin_tran.dat v(src) v(boot) ipin
 .endc

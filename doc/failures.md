@@ -362,3 +362,28 @@ Fix: none in the circuit, since no cause was found; the benches keep .option noo
 Seen: the offset bench's DC sweep cost about 22 to 30 s a run in CI (2,040 core-seconds over its 93 runs at -j 4, beside other work), each of its 17 points solved from the initial guess by gmin stepping (the note above), five of them at tt by true gmin stepping.
 Cause: the kit's HSPICE compatibility mode, under which a DC sweep does not continue from its last point; and the channel's cold start, whose cause in the circuit is not found.
 Fix: one operating point at vdd/2 (dynamic gmin stepping, the cheapest level to start from), then the 17 levels as the flats of one quasi-static transient, where each time point starts from the last: down to 0.1 V, then up in 16 steps of a 10 us ramp and a 20 us flat, read at the end of each flat. Probe runs (schematic blocks, buffer and T-switch extracted, one thread each) read the 17 offsets within 0.2 uV of the DC sweep's at tt, slow_cold and fast_hot, and each read within 1 uV of its value 5 us earlier; the post script fails a read that moved by more than 5 uV. A power-up from 0 V in place of the operating point cost more (its operating point, with the supply and the pin source at 0 V, still took dynamic gmin stepping, and the power-up transient 2,457 iterations), and so did an operating point at 0.1 V (true gmin stepping, 1,868 iterations, against about 480 at vdd/2). A staircase of 1.5 us flats from a power-up did not settle to a microvolt at ngspice's default tolerances (reads 0.1 to 0.3 mV off).
+
+## Droop bench stopped at a pin step at tt, 85 C, 1.7 V
+Seen: droop bench at tt, 85 C, 1.7 V (`signoff sim signoff/alano.toml droop --corner tt --samples 0 --at temp=85 --at vdd=1.7`): "timestep too small" at node pin 30 ns into the step to vdd-0.1 V (32.05 us), with the forcing source holding HOLD at the pin source's level in track and hold alike; the design review saw it on the nominal run and 10 of 20 samples. With HOLD forced only in hold (a switch that opens before each pin step) the nominal run stopped earlier, 50 to 90 ns into the first step (16.07 us at node pin with a 200 ns step limit, 16.09 us at vboot#branch with 50 ns).
+Cause: not the forcing alone: the 20 ns pin steps in track, under the bench's tolerances (gmin and abstol 1e-15, reltol 1e-5), stop the transient at that point whether HOLD is forced or free. Why the channel's solution is that stiff there was not found; the corners at 125 C run.
+Fix: the droop bench forces HOLD only in hold and steps the pin source in 0.2 us at the start of each 1 us track; the nominal run and all 20 samples at tt, 85 C, 1.7 V then give figures (droop 0.0022 mV/ms, droop_mc worst 0.029 mV/ms), none by the transient operating point.
+
+## Supply bench's shortened hold fell short of its post script
+Seen: the supply bench with TRACK falling at 7 us and the record ending at 11 us: the post script failed, "hold phase shorter than 4 us".
+Cause: TRACK falls through 1 kOhm and crosses vdd/2 about 1 ns after 7 us, so the hold lasted 3.999 us.
+Fix: the record ends at 11.2 us; both windows read the same currents as the 24 us record (288.15 and 288.17 uA at tt).
+
+## Pin bench at 27 C with a 200 ns step limit
+Seen: the pin bench with its transient's step limit raised from 50 to 200 ns, tt, 27 C (the stretch row's run): the transient's rails-tied currents read -2.77, -3.88 and -1.74 pA at reltol 1e-5 (-3.84, -10.9 and -2.67 pA at 1e-4) where the operating points read -2.06, -1.83 and -1.55 pA; at 125 C the same change moved no current more than 0.31%, so the convergence record at 125 C alone did not show it.
+Cause: at 27 C the rails-tied pin current is 2 pA, into 8.5 pF on the pin, and the integration error of the long steps shows as displacement current; the 50 ns limit acts as accuracy there.
+Fix: the 50 ns step limit stays; reltol 1e-4 with it reads the 27 C currents as 1e-5 did (-2.0615 pA both), and make tighten compares the pin bench at 27 C as well as at 125 C.
+
+## Pin bench's 27 C figures move with gmin and abstol
+Seen: make tighten with the pin bench at 27 C (tt): at gmin and abstol 1e-16 and reltol 1e-5 against the bench's 1e-15, 1e-15 and 1e-4, the operating points' ratios moved up to 15% (dc_ratio_3 108.4 to 127.8), the bootstrapped currents (5 to 20 fA) up to 47%, and ratio_min 2.7% (101.1 to 98.4). At 125 C no figure but the check figure tran_dev_pa moved more than 0.01%.
+Cause: at 27 C the bootstrapped pin current is 5 to 20 fA, and 1e-15 S of gmin across each junction carries about 1 fA at 1 V; the operating points move with gmin and abstol, which are the bench's from before, not with reltol (the operating points read the same at reltol 1e-5 and 1e-4).
+Fix: none yet. The stretch row (27 C, gates nothing) reads about 3% high at the bench's gmin; the rows at 125 C are converged.
+
+## Seq bench at tolerances ten times tighter stops at START
+Seen: make tighten, seq bench at gmin and abstol 1e-16 and reltol 1e-6 (tt, 125 C), with START at 8 us: "timestep too small" at 8.05 us on the forcing source's branch (eforce#branch); the plain bench runs. The earlier record stopped the same way at 27.2 us, after START at 20 us.
+Cause: not found; the forcing source holds HOLD at mid-supply throughout, and the stop follows the sequencer's first edges.
+Fix: none yet; seq still has no tightened figure (its tolerances are unchanged).

@@ -331,7 +331,8 @@ Fix: the inductor sets HOLD at DC and the 1 GOhm stays beside it for the AC; gai
 ## Every operating point of the channel needs gmin stepping
 Seen: every `op`, every `ac` operating point and every point of the offset bench's DC sweep fails its plain Newton start and converges by gmin stepping, even a step of 0.1 mV from a converged point; with itl2 = 2000 the sweep iterated 2000 times a point without converging.
 Cause: in alano_buf (schematic and extraction alike, a follower with alano_bias alone shows it); not found. The DC solution itself is well conditioned (0.1 mV at the pin moves no inner node more than 0.1 mV).
-Fix: none in the buffer yet. The stab, pin and offset benches start their operating points at gmin stepping (.option noopiter), which skips the 100 failed iterations; the DC sweep's points cannot skip theirs.
+Fix: none in the buffer yet. The stab, pin and offset benches start their operating points at gmin stepping (.option noopiter), which skips the 100 failed iterations; the DC sweep's points cannot skip theirs. (Later: the offset bench no longer sweeps at DC; see "The offset bench's 17 operating points" below.)
+
 ## Miller capacitors' bottom plates open after the resize
 Seen: alano_buf layout of revision 4, first LVS: port OUT lacked both cap_mim_m3_1 bottom plates, which stood as two nets of their own.
 Cause: the script placed the bottom plate's metal4 riser 15.67 um right of the unit's centre, where the kit draws its strip at 30 um; at 33 um the strip is 16.93 to 17.41 um right of it.
@@ -350,7 +351,7 @@ Fix: a stub within 0.48 um of a via2 already on its track lands on it through th
 ## Offset sample fell back to the transient operating point on another draw
 Seen: offset bench, seed 2, slow_cold, sample 20003 (`signoff sim signoff/alano.toml offset --corner slow_cold --samples 30 --seed 2`): dynamic gmin, true gmin and source stepping all failed at the sweep's first point, and ngspice took its transient operating point; the post script failed the sample, as it must. CI's draw had no such sample.
 Cause: not found. Every point of the offset sweep needs gmin stepping in this channel (a plain Newton start fails even 0.1 mV from a converged point), schematic or extracted buffer alike.
-Fix: none yet; the sample stands as a listed miss of that record (doc/review.md).
+Fix: none yet; the sample stands as a listed miss of that record (doc/review.md). (Later: with one operating point at vdd/2 and the levels reached in a quasi-static transient, the same draw gives a figure on all 30 samples; see "The offset bench's 17 operating points" below.)
 
 ## Operating points fail plain Newton from the initial guess; the offset sweep restarts there at every point
 Seen: probe decks, one thread each (not committed): alano_buf as a follower into 2 pF with alano_bias, and the channel as the offset bench builds it (extracted buffer), one `op` each, counted with `rusage totiter`. At vdd/2: buffer 613 iterations (schematic) and 625 (extracted); channel 648 at tt and 764 at slow_cold, all by dynamic gmin stepping. At 0.1 V the channel needs true gmin stepping (2,161 at tt, 2,126 at slow_cold). In a DC sweep every point starts gmin stepping again, on the buffer alone even in steps of 1 uV.
@@ -359,9 +360,9 @@ Cause of the start: not found in one device or loop. Three attempts on the buffe
 Fix: none in the circuit, since no cause was found; the benches keep .option noopiter. The review's bench-level fix (the levels as one DC sweep that continues from its last point) does not hold under the kit's compatibility mode, and fixed nodesets do not carry across levels and corners. Dropping the offset bench's 1 TOhm shunts let seed 2's sample 20003 converge at 0.1 V by true gmin stepping, but the nominal run and sample 20005 at slow_cold then fell back to the transient operating point: the shunts stay.
 
 ## The offset bench's 17 operating points, each from the initial guess
-Seen: the offset bench's DC sweep cost about 22 to 30 s a run in CI (2,040 core-seconds over its 93 runs at -j 4, beside other work), each of its 17 points solved from the initial guess by gmin stepping (the note above), five of them at tt by true gmin stepping.
+Seen: the offset bench's DC sweep cost about 22 to 30 s a run in a `signoff run` of the last landed design (2,040 core-seconds over its 93 runs at -j 4, beside other work), each of its 17 points solved from the initial guess by gmin stepping (the note above), five of them at tt by true gmin stepping.
 Cause: the kit's HSPICE compatibility mode, under which a DC sweep does not continue from its last point; and the channel's cold start, whose cause in the circuit is not found.
-Fix: one operating point at vdd/2 (dynamic gmin stepping, the cheapest level to start from), then the 17 levels as the flats of one quasi-static transient, where each time point starts from the last: down to 0.1 V, then up in 16 steps of a 10 us ramp and a 20 us flat, read at the end of each flat. Probe runs (schematic blocks, buffer and T-switch extracted, one thread each) read the 17 offsets within 0.2 uV of the DC sweep's at tt, slow_cold and fast_hot, and each read within 1 uV of its value 5 us earlier; the post script fails a read that moved by more than 5 uV. A power-up from 0 V in place of the operating point cost more (its operating point, with the supply and the pin source at 0 V, still took dynamic gmin stepping, and the power-up transient 2,457 iterations), and so did an operating point at 0.1 V (true gmin stepping, 1,868 iterations, against about 480 at vdd/2). A staircase of 1.5 us flats from a power-up did not settle to a microvolt at ngspice's default tolerances (reads 0.1 to 0.3 mV off).
+Fix: one operating point at vdd/2 (dynamic gmin stepping, the cheapest level to start from), then the 17 levels as the flats of one quasi-static transient, where each time point starts from the last: down to 0.1 V, then up in 16 steps of a 10 us ramp and a 20 us flat, read at the end of each flat. Probe runs (schematic blocks, buffer and T-switch extracted, one thread each) read the 17 offsets within 0.2 uV of the DC sweep's at tt, slow_cold and fast_hot, and each read within 1 uV of its value 5 us earlier; the post script fails a read that moved by more than 5 uV. Over CI's draw (93 runs, three corners) every figure of the new bench equals the DC sweep's within 0.04 uV, and seed 2 at slow_cold gives a figure on all 30 samples (2.05 mV worst, sample 20002). A power-up from 0 V in place of the operating point cost more (its operating point, with the supply and the pin source at 0 V, still took dynamic gmin stepping, and the power-up transient 2,457 iterations), and so did an operating point at 0.1 V (true gmin stepping, 1,868 iterations, against about 480 at vdd/2). A staircase of 1.5 us flats from a power-up did not settle to a microvolt at ngspice's default tolerances (reads 0.1 to 0.3 mV off).
 
 ## Droop bench stopped at a pin step at tt, 85 C, 1.7 V
 Seen: droop bench at tt, 85 C, 1.7 V (`signoff sim signoff/alano.toml droop --corner tt --samples 0 --at temp=85 --at vdd=1.7`): "timestep too small" at node pin 30 ns into the step to vdd-0.1 V (32.05 us), with the forcing source holding HOLD at the pin source's level in track and hold alike; the design review saw it on the nominal run and 10 of 20 samples. With HOLD forced only in hold (a switch that opens before each pin step) the nominal run stopped earlier, 50 to 90 ns into the first step (16.07 us at node pin with a 200 ns step limit, 16.09 us at vboot#branch with 50 ns).

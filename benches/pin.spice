@@ -1,4 +1,4 @@
-alano pin bench: pin current in track, bootstrapped and rails-tied, three levels up then down in one transient and at DC
+alano pin bench: pin current in track, bootstrapped and rails-tied, three levels up then down in one transient, and at DC
 .include $ROOT/spice/alano_channel.spice
 .include $ROOT/benches/kit_dnw.spice
 * reltol 1e-4 (1e-5 before). Convergence record (make tighten, tt: gmin, abstol and reltol ten
@@ -66,8 +66,11 @@ set lhigh = "$&lhigh"
 set lvdd = "$&lvdd"
 shell rm -f pin.dat
 
-* DC POINTS: each level bootstrapped, then rails-tied
-foreach lev 0.1 $lmid $lhigh $lmid 0.1
+* DC POINTS: each level bootstrapped, then rails-tied. Every operating point starts from the
+* initial guess and a DC point has no history, so a level's points on the way down equal those
+* on the way up (the five-level deck gave the same currents to every printed digit, at every
+* corner and sample): each level is solved once, and the order is the transient's.
+foreach lev 0.1 $lmid $lhigh
   alter vsrc dc = $lev
   alter vboot dc = $lvdd
   op

@@ -2,7 +2,8 @@
 
 # PIN: ratio per level |i_ref| / |i_boot| from the transient and from the operating points;
 # the worst is the smallest of both, in either order.
-# dcpairs: level boot ref per level; tranpairs: boot ref per level in the transient.
+# dcpairs: level boot ref per DC level (three, rising); tranpairs: boot ref per level in the
+# transient, whose levels are the DC levels up then down unless given.
 proc pin_files {dir dcpairs tranpairs {levels_tran ""} {boot_on 10.5e-6}} {
     set text ""
     foreach {level boot ref} $dcpairs {
@@ -13,6 +14,7 @@ proc pin_files {dir dcpairs tranpairs {levels_tran ""} {boot_on 10.5e-6}} {
         foreach {level boot ref} $dcpairs {
             lappend levels_tran $level
         }
+        set levels_tran [concat $levels_tran [lrange [lreverse $levels_tran] 1 end]]
     }
     set t {0}
     set src [list [lindex $levels_tran 0]]
@@ -36,7 +38,7 @@ proc pin_files {dir dcpairs tranpairs {levels_tran ""} {boot_on 10.5e-6}} {
     test::wrdata $dir pin_tran.dat {time v(src) v(boot) ipin} [list $t $src $bt $ip]
 }
 
-set dcp {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.7 4e-12 -24e-12 0.9 -2e-12 30e-12 0.1 1e-12 -20e-12}
+set dcp {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.7 4e-12 -24e-12}
 set dir [test::folder pin_known]
 pin_files $dir $dcp {1e-12 -20e-12 -2e-12 30e-12 4e-12 -24e-12 -2e-12 30e-12 1e-12 -20e-12}
 test::expect pin_worst_high_level pin.tcl $dir {ratio_min 6.0 ratio_1 20.0 i_boot_pa_2 -2.0 i_ref_pa_3 -24.0 tran_dev_pa 0.0}
@@ -46,7 +48,7 @@ pin_files $dir $dcp {1e-12 -20e-12 -2e-12 30e-12 1e-12 -24e-12 -2e-12 30e-12 5e-
 test::expect pin_worst_after_step_down pin.tcl $dir {ratio_min 2.0 ratio_5 2.0 ratio_3 24.0 dc_ratio_5 20.0 tran_dev_pa 4.0}
 
 set dir [test::folder pin_dc_worse]
-pin_files $dir {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.7 8e-12 -24e-12 0.9 -2e-12 30e-12 0.1 1e-12 -20e-12} \
+pin_files $dir {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.7 8e-12 -24e-12} \
     {1e-12 -20e-12 -2e-12 30e-12 1e-12 -24e-12 -2e-12 30e-12 1e-12 -20e-12}
 test::expect pin_worst_from_dc pin.tcl $dir {ratio_min 3.0 ratio_3 24.0 dc_ratio_3 3.0 tran_dev_pa 7.0}
 
@@ -63,6 +65,22 @@ set dir [test::folder pin_no_transient]
 pin_files $dir $dcp {1e-12 -20e-12 -2e-12 30e-12 4e-12 -24e-12 -2e-12 30e-12 1e-12 -20e-12}
 file delete [file join $dir pin_tran.dat]
 test::expect_fail pin_missing_transient pin.tcl $dir
+
+# DC points: a level missing, the five-level list of the former deck, levels that fall
+set dir [test::folder pin_dc_level_missing]
+pin_files $dir {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12} {1e-12 -20e-12 -2e-12 30e-12 4e-12 -24e-12 -2e-12 30e-12 1e-12 -20e-12} {0.1 0.9 1.7 0.9 0.1}
+test::expect_fail pin_dc_level_missing pin.tcl $dir
+set dir [test::folder pin_dc_five_levels]
+pin_files $dir {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.7 4e-12 -24e-12 0.9 -2e-12 30e-12 0.1 1e-12 -20e-12} \
+    {1e-12 -20e-12 -2e-12 30e-12 4e-12 -24e-12 -2e-12 30e-12 1e-12 -20e-12} {0.1 0.9 1.7 0.9 0.1}
+test::expect_fail pin_dc_five_levels pin.tcl $dir
+set dir [test::folder pin_dc_falling]
+pin_files $dir {1.7 4e-12 -24e-12 0.9 -2e-12 30e-12 0.1 1e-12 -20e-12} {4e-12 -24e-12 -2e-12 30e-12 1e-12 -20e-12 -2e-12 30e-12 4e-12 -24e-12}
+test::expect_fail pin_dc_levels_fall pin.tcl $dir
+# a DC level that no transient level reaches
+set dir [test::folder pin_dc_unused]
+pin_files $dir {0.1 1e-12 -20e-12 0.9 -2e-12 30e-12 1.6 4e-12 -24e-12} {1e-12 -20e-12 -2e-12 30e-12 4e-12 -24e-12 -2e-12 30e-12 1e-12 -20e-12} {0.1 0.9 0.9 0.9 0.1}
+test::expect_fail pin_dc_level_unused pin.tcl $dir
 
 set dir [test::folder pin_levels_differ]
 pin_files $dir $dcp {1e-12 -20e-12 -2e-12 30e-12 4e-12 -24e-12 -2e-12 30e-12 1e-12 -20e-12} {0.1 0.9 1.7 0.9 0.2}

@@ -1,16 +1,16 @@
 # Pin current ratio, rails-tied over bootstrapped, per level and worst.
-# The levels are read from one transient, in order, and again at DC; the worst ratio is
-# taken over both, and their difference is printed.
+# The levels are read from one transient, in order up then down, and again at DC, where each
+# level is solved once; the worst ratio is taken over both, and their difference is printed.
 source [file join [file dirname [info script]] wave.tcl]
 source [file join [file dirname [info script]] table.tcl]
 
 wave::guard {
     set dir [wave::run_dir]
 
-    # DC POINTS: a bootstrapped and a rails-tied point per level
+    # DC POINTS: a bootstrapped and a rails-tied point at each of the three levels, rising
     set points [table::read [file join $dir pin.dat] {point} 4]
-    if {[llength $points] != 10} {
-        error "expected 10 pin points (5 levels, 2 modes), found [llength $points]"
+    if {[llength $points] != 6} {
+        error "expected 6 pin points (3 levels, 2 modes), found [llength $points]"
     }
     set dc {}
     set k 0
@@ -20,6 +20,9 @@ wave::guard {
         lassign $ref - level_r mode_r i_ref
         if {$mode_b != 1 || $mode_r != 0 || $level != $level_r} {
             error "pin point $k is not a bootstrapped and rails-tied pair at one level"
+        }
+        if {[llength $dc] > 0 && $level <= [lindex $dc end 0]} {
+            error "pin point $k: the DC levels do not rise"
         }
         lappend dc [list $level $i_boot $i_ref]
     }
@@ -40,8 +43,21 @@ wave::guard {
     set worst ""
     set deviation 0.0
     set k 0
-    foreach rise $rises fall $falls point $dc {
+    set used {}
+    foreach rise $rises fall $falls {
         incr k
+        # the DC point at this level of the transient (a DC point has no history)
+        set level_tran [wave::at $t $src [expr {$rise + 10e-6}]]
+        set point ""
+        foreach p $dc {
+            if {abs([lindex $p 0] - $level_tran) <= 1e-6} {
+                set point $p
+            }
+        }
+        if {$point eq ""} {
+            error "level $k: no DC point at the transient's level $level_tran V"
+        }
+        dict set used [lindex $point 0] 1
         lassign $point level dc_boot dc_ref
         if {$fall - $rise < 10.2e-6} {
             error "level $k: bootstrapped for [expr {$fall - $rise}] s, shorter than the reading window"
@@ -70,6 +86,9 @@ wave::guard {
             }
         }
         set deviation [expr {max($deviation, abs($i_boot - $dc_boot))}]
+    }
+    if {[dict size $used] != [llength $dc]} {
+        error "a DC level matches no level of the transient"
     }
     wave::figure ratio_min $worst
     # the transient against the operating points, bootstrapped: history and settling

@@ -98,8 +98,14 @@ make sim     # the channel at typical: every bench once, then the results table
 make test    # measurement tests and the leakage benches' known-answer cases
 ```
 
+`make test` runs its test files side by side, one tclsh and one run folder each, on as many
+cores as `nproc` gives (`make test TEST_JOBS=2` for fewer), and ends with one line
+"N passed, N failed".
+
 The sign-off command `signoff` is needed (it is installed on the design machines and in CI;
-`signoff help` describes it). CI runs `signoff run signoff/alano.toml` and then `make test`.
+`signoff help` describes it). CI runs `signoff run` on each configuration in signoff/, prints
+the cost of each bench of the channel's sign-off (runs, core-seconds, longest run, from its
+run folders: `tclsh benches/post/cost.tcl build/signoff/alano/spec`), and then `make test`.
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending.
 
@@ -110,8 +116,8 @@ model bench at three corners), `make records` (a 256-level linearity sweep and 1
 on the model, recorded in doc/records_model.md), `make modelshort` (model against transistors
 on a track shorter than the minimum), `make droopcheck` (a floating hold against the droop bench's forced
 figure), `make crossings` (each block's bench at four crossings of the specification's
-ranges), `make s2size` (the S2 feasibility deck), `make tighten` (the leakage benches with
-tolerances ten times tighter). Their records are in doc/review.md.
+ranges), `make s2size` (the S2 feasibility deck), `make tighten` (the pin, droop and seq
+benches with their tolerances, and the pin and droop step limits, ten times tighter). Their records are in doc/review.md.
 
 `make plots` runs the plot decks in benches/plots/ and the stab and offset benches (30
 mismatch samples at tt), two simulations at a time, in about 12 minutes. It draws with

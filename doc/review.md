@@ -1,8 +1,8 @@
 # Design review: findings and what holds them
 
-The plan was reviewed five times: findings R1 to R9 and cases C1 to C4 before design, F1 to
-F8 after the first landing, V1 to V7 on the second version's plan, and L1 to L7 after the
-second landing. doc/design_review.rst keeps the failing cases and their
+The plan was reviewed seven times: findings R1 to R9 and cases C1 to C4 before design, F1 to
+F8 after the first landing, V1 to V7 on the second version's plan, L1 to L7 after the
+second landing, M1 to M6 after the third landing and P1 to P5 on the revision 5 plan. doc/design_review.rst keeps the failing cases and their
 fixes. This table says which bench, test or run holds each one and what it shows now.
 
 Three runs give the figures. "CI" is the `signoff run` of .ci/run on a clean clone, with
@@ -21,7 +21,7 @@ signoff/pending with its figure.
 | R5 | pin ratio has no margin at the mismatch tail | pin bench: ratio and signed currents per level, the levels up then down in one transient and again at DC, worst of both; pin_ratio_mc | pin_ratio met: 15.8 worst with the PNP estimate in (fast_hot, 125 C, CI); pin_ratio_mc met: 6.51 worst of 60 samples (CI), 5.85 in the mc run |
 | R6 | guard hand-over and power-up forward-bias pin-side junctions | mode bench (project row, at most 300 mV): BOOT edges both ways at 0.1 and vdd-0.1 V, two power-ups, full-scale pin steps | missed: 679 mV at slow_cold and at least 521 mV at every corner (CI, drawn buffer), J2 on the pin steps; 881 mV in the sweep. See "Mode row" below |
 | R7 | seq_leak_ratio: signs can cancel, resolution | seq bench: hold-node current balance in each pass's hold at mid-supply, signed; known-answer cases of pin, droop and seq in `make test`; F8's floating-hold run | seq_leak_ratio met: 3907 (tt, 125 C, CI). The floating-hold slope check is F8 |
-| R8 | CI time | .ci/run prints its run time; `make tighten` reruns pin, droop and seq with tolerances ten times tighter | see the records below |
+| R8 | CI time | .ci/run prints its run time and each bench's cost in the channel's sign-off; `make tighten` reruns pin (125 and 27 C), droop and seq with tolerances ten times tighter | see the records below (M4) |
 | R9 | sequencer counts and BOOT timing | alano_seq: count 0 taken as 1, boot changes one clock after track rises; seq bench | seq_passes met (2). Logic bench (tb/alano_seq_tb.sv): failures = 0 (`signoff sim ... logic`, RTL with the model); counts 0, 1 and 65535 crossed for n_track and n_hold, and boot moves only one clock after track rises. Stock flow: 0 violations, setup slack 60.61 ns (slow), hold slack 0.19 ns (fast) (`signoff sim ... flow`) |
 | C1 | S2's wells on FB while MID jumps at the start of track | alano_tsw keeps S2's wells on the rails from S3 off until about 0.55 us after S1 closes (1.04 us at slow_cold); mode bench watches S2's junctions | fixed for the start of track. Full-scale steps during track still forward-bias S2, because the wells follow OUT while MID runs ahead by S2's RC (mode row) |
 | C2 | full-scale pin step forward-biases J3 | mode bench applies full-scale steps in track and in hold; 8.5 pF MIM from PIN to VSS | J2 291 mV and J3 264 mV on the steps at slow_cold with the revision 2 buffer; with revision 3 (slower slew) J2 679 mV (CI). Open |
@@ -49,6 +49,17 @@ signoff/pending with its figure.
 | L5 | pin driven before the supply | mode bench power-up cases | not built here: later work holds it |
 | L6 | matched units each in their own ring | layout/alano_buf.tcl: each matched group one kit device, one diffusion row in one guard ring, dummies at its ends continuing poly and diffusion | built for alano_buf (DRC- and LVS-clean, 28,557 um^2); alano_tsw's script unchanged |
 | L7 | model leakage and pin current never compared | make records | not built here: later work on the model holds it |
+| M1 | the plan's slew formula is wrong for revision 4 | revision 5 (speed apart from precision): buf_step slews, stab f_u, mode.fwd_steps_mv | not built here: revision 5 holds it |
+| M2 | the NMOS tail and the fold feed do not copy their diode | revision 5: offset bench without mismatch, stack table | not built here: revision 5 holds it |
+| M3 | every operating point fails plain Newton | iteration counts of one operating point before and after (below, "Operating points"); the offset bench's levels as one quasi-static transient from a single operating point; gmin-stepping notes in each bench's log | open in the circuit: no cause found in three recorded attempts and more (doc/failures.md), so every bench's operating point still needs gmin stepping and .option noopiter stays. The offset bench needs one operating point a run instead of 17 (about 1,050 to 1,190 Newton iterations a run instead of about 15,000), its 90 samples and 3 nominal runs give every figure within 0.04 uV of the former DC sweep, and seed 2 at slow_cold gives a figure on all 30 samples (2.05 mV worst). The stab bench's operating points (each an AC analysis's own) still need gmin stepping |
+| M4 | CI cannot carry the second version | .ci/run's time and its table of each bench's cost (benches/post/cost.tcl); make test in parallel; waits cut with their settling figures; tolerances loosened only with `make tighten`'s record | see "CI time and each bench's cost" below |
+| M5 | the buffer's layout script carries a general channel router | revision 5: reading layout/alano_buf.tcl | not built here: revision 5 holds it |
+| M6 | the droop bench stops at tt, 85 C, 1.7 V | droop bench with HOLD forced only in hold and 0.2 us pin steps, run once at tt, 85 C, 1.7 V; `make droopcheck` | met: figures on the nominal run and all 20 samples at that point; the forced figure within 0.3% and 3.3% of the floating hold's (records below) |
+| P1 | C_c of 1.5 pF leaves too little margin and misses 10 MHz | revision 5: stab bench, every loop | not built here: revision 5 holds it |
+| P2 | a boost into nsw cannot reach 17 V/us | revision 5: buf_step, mode bench | not built here: revision 5 holds it |
+| P3 | the 0.2 V lag does not follow, and a dead-zone boost risks a limit cycle | revision 5: mode and stab benches | not built here: revision 5 holds it |
+| P4 | the pin ratio needs a sigma of 0.85 mV | revision 5: offset_mc and pin_ratio_mc on three draws | not built here: revision 5 holds it |
+| P5 | mending the operating point alone leaves about 8,600 core-seconds | per-bench budgets (pin 3,000, droop 2,700, offset 300, the rest 2,000) against the table below; the pin transient cut to 77.7 us and each DC level solved once | see "CI time and each bench's cost" below |
 
 ## Pin node (C2, C4)
 
@@ -104,6 +115,9 @@ tried. The out_of_reach key is off the row while they are.
 
 ### Floating-hold droop (F8)
 
+(The same check on the droop bench as changed for M6 is under "Droop bench at tt, 85 C, 1.7 V
+(M6)" below.)
+
 `make droopcheck` at fast_hot, 125 C, schematic with alano_tsw extracted, revision 3 buffer.
 OUT's slope in a floating hold of 1 ms against the droop bench's forced figure:
 
@@ -146,7 +160,7 @@ f08c2ac) and on two more (`signoff sim signoff/alano.toml offset --corner C --sa
 | CI's (seed 1) | fast_hot | 3.29 mV | 1.07, 0.81, 1.09 | 0.96, 0.66, 0.94 |
 | CI's (seed 1) | slow_cold | 2.78 mV | 0.97, 0.95, 0.92 | 0.85, 0.78, 0.76 |
 | seed 2 | fast_hot | 2.50 mV | 0.89, 0.65, 0.99 | 0.66, 0.50, 0.89 |
-| seed 2 | slow_cold | 2.05 mV in 29 samples; sample 20003 gave no figure (transient fallback) | 0.81, 0.86, 0.82 | 0.69, 0.82, 0.79 |
+| seed 2 | slow_cold | 2.05 mV in 29 samples; sample 20003 gave no figure (transient fallback). With the offset bench's quasi-static levels: 2.05 mV (sample 20002) on all 30 | 0.81, 0.86, 0.82 (0.80, 0.86, 0.83 on all 30) | 0.69, 0.82, 0.79 (0.68, 0.81, 0.78 on all 30) |
 | seed 3 | fast_hot | 3.48 mV | 1.10, 1.04, 1.48 | 0.88, 0.77, 1.23 |
 | seed 3 | slow_cold | 2.99 mV | 0.98, 1.25, 1.17 | 0.78, 1.06, 1.03 |
 
@@ -154,11 +168,79 @@ offset_mc holds on every sample that gave a figure. The sigma aim of 1.2 mV is m
 3 by the pin buffer at VDD-0.1 V, fast_hot (1.48 mV) and at VDD/2, slow_cold (1.25 mV), and by
 the output buffer at VDD-0.1 V, fast_hot (1.23 mV). Seed 2's sample 20003 at slow_cold fell
 back to ngspice's transient operating point and the post script failed it (doc/failures.md):
-the L1 check holds there, but this draw still has one operating point that does not converge
-at DC. Revision 3 on the schematic, for comparison, read 4.41, 4.49 and 4.34 mV on the three
+the L1 check holds there, but this draw still had one operating point that did not converge
+at DC. The offset bench now solves one operating point at vdd/2 and reaches its 17 levels in a
+quasi-static transient; the same draw then gives a figure on every sample (`signoff sim
+signoff/alano.toml offset --corner slow_cold --samples 30 --seed 2`, this design). Revision 3 on the schematic, for comparison, read 4.41, 4.49 and 4.34 mV on the three
 draws at fast_hot.
 
-### CI time and the mismatch samples (R8)
+### Operating points (M3)
+
+One `op` of the channel as the offset bench builds it (alano_buf and alano_tsw extracted, the
+other blocks schematic), at vdd/2, counted with `rusage totiter` in probe decks (one thread,
+not committed). The circuit did not change, so these counts are the same before and after:
+
+| deck | tt | slow_cold |
+|---|---|---|
+| channel at vdd/2, no options | 648, dynamic gmin stepping | 764, dynamic gmin stepping |
+| channel at vdd/2, the bench's options (noopiter, 1 TOhm shunts) | 480 | 629 |
+| channel at 0.1 V | 2,161, true gmin stepping | 2,126, true gmin stepping |
+| alano_buf alone as a follower with alano_bias, schematic | 613 | 582 |
+| the same, extracted | 625 | 551 |
+
+What changed is how often the benches start from the initial guess. The kit runs ngspice in
+its HSPICE compatibility mode, in which every point of a DC sweep is a new operating point from
+the initial guess (doc/failures.md). Newton iterations of one offset run, the same probe with
+`rusage` added to the bench:
+
+| offset bench | tt | slow_cold |
+|---|---|---|
+| before: 17-point DC sweep, every point by gmin stepping (5 by true gmin at tt) | 15,613 | 14,765 |
+| after: one operating point at vdd/2, then the levels in a transient | 1,048 (241 time points) | 1,192 (236 time points) |
+
+Gmin stepping by bench after the change (run logs at tt): offset 1 a run (its operating
+point); stab 105 a run (each AC analysis solves its own operating point); pin 7 a run (three
+levels in two modes, and the transient's start; 11 before); buf_step, function, settle and
+droop 1 each (the transient's start); drv, startup, supply, mode and seq none (their supply
+ramps from 0 V, or, for drv, they hold no buffer). No run of this design fell back to the
+transient operating point in the runs named here. The cause of the cold-start failure is not
+found after three recorded attempts on the buffer (doc/failures.md): the fold tops as ideal
+sources, the class-AB control as fixed voltages, and the input stage cut to the PMOS pair with
+every bias node held; alano_bias alone also fails from the guess. An operating point of the
+stab bench without gmin stepping therefore still needs a circuit that converges from the
+initial guess; the analysis points at the chain of diode-connected mirror inputs (IBIAS, nsw,
+fd) and the bias cell's cascodes, which no attempt here resized.
+
+### Droop bench at tt, 85 C, 1.7 V (M6)
+
+`signoff sim signoff/alano.toml droop --corner tt --at temp=85 --at vdd=1.7 -j 2` (one --at a
+key; a comma is read as a sweep): with the former deck the nominal run stopped at 32.05 us
+("timestep too small" at node pin). Forcing HOLD only in hold, with 20 ns pin steps, stopped
+earlier, at the first step (16.07 us): the forcing was not the whole cause. With HOLD forced only
+in hold and 0.2 us pin steps, droop reads 0.00219 mV/ms and droop_mc gives a figure on all 20
+samples, 0.00213 to 0.0291 mV/ms (sample 19); no run fell back to the transient operating
+point. A 50 ns step limit against the bench's 200 ns moved droop_max by 0.45% there.
+
+F8's check after the change (`make droopcheck`, fast_hot, 125 C; mV/ms):
+
+| hold | forced (droop bench) | floating, 10 to 12 us | floating, 100 to 950 us |
+|---|---|---|---|
+| vdd/2 | -0.005715 | -0.005732 (0.3% from forced) | -0.007067 (only 0.0014 mV/ms apart) |
+| 0.1 V | -0.1349 | -0.1393 (3.3%) | -0.1412 (4.7%) |
+
+### make test
+
+make test runs each test file in its own tclsh and run folder, side by side on the machine's
+cores (TEST_JOBS sets fewer), and sums the files' closing lines. Timed on 8 cores: 470 s
+before (the former runner, 257 cases, one core, load 6 to 10 from other work), 115 s after
+(290 cases, load 2 to 6) and 87 s on this design (309 cases, with the offset and pin tests of
+this change). The longest file is the seq bench's known-answer pair, run side by side.
+
+### CI time and each bench's cost (M4, P5)
+
+COSTTABLE
+
+### CI time and the mismatch samples (R8, the record of f08c2ac)
 
 .ci/run of f08c2ac on a clean clone took 4,358 s, against the 25 minutes the plan aims at:
 the aim is missed. `signoff run signoff/alano.toml` took 3,247 s for its rows and 357 s for
@@ -181,17 +263,29 @@ stepping. The stab bench
 samples seven levels instead of three (229 s at fast_hot). The halving the plan asked for was
 not reached, and no further cut was tried.
 
-### Tolerance tightening (R8)
+### Tolerance tightening (R8, M4)
 
-`make tighten` reran pin, droop and seq at tt, 125 C with gmin and abstol of 1e-16 and reltol
-of 1e-6, against the benches' 1e-15 and 1e-5, on the first landing's design:
+`make tighten` (tests/tighten.tcl) reruns pin (at 125 C and at 27 C), droop and seq at tt with
+every tolerance on the bench's option line divided by 10 (gmin and abstol 1e-16; reltol 1e-5 for
+pin, 1e-6 for droop and seq), and the pin and droop step limits divided by 10, against the plain
+benches. Run on the benches as changed here, before the pin bench's DC levels were each solved
+once (the same operating points, not repeated); its output is not committed:
 
-- pin: no figure moved (0.00%; ratio_min 70.379 both ways).
-- droop: the leakage figures moved by 0.03% at most (droop_max 0.21395 against 0.2140 mV/ms).
-- seq: the tight run stopped with "timestep too small" at 27.2 us on the forcing source, so
-  seq has no tightened figure. This is a miss of the record, not a pass.
+- pin at 125 C (reltol loosened from 1e-5 to 1e-4): every current and ratio moved 0.01% at most;
+  the check figure tran_dev_pa (the transient against the operating points) read 5.0 against
+  0.9 fA.
+- pin at 27 C (the stretch row, which gates nothing): ratio_min moved 2.7% (101.1 against 98.4),
+  the operating points' ratios up to 15% and the bootstrapped currents (5 to 20 fA) up to 47%.
+  These move with gmin and abstol, which were not changed; reltol alone (1e-4 against 1e-5)
+  moved ratio_min by 0.1% (doc/failures.md). So the 27 C figures miss the 1% record; the
+  loosened reltol is not the cause.
+- droop (step limit loosened from 50 to 200 ns): leakage moved 0.10% at most, the hold
+  capacitance and droop_max 0.51%; the check figure leak_drift_pa (0.8 fA) moved 0.02 fA.
+- seq: the tight run stops at 8.05 us ("timestep too small" at the forcing source), as the
+  tight seq run stopped before; seq's tolerances are unchanged, and it has no tightened figure.
+  This is a miss of the record, not a pass.
 
-It was not rerun on the present design.
+The earlier record (first landing's design): pin moved 0.00%, droop 0.03%, seq stopped.
 
 ## Open items
 

@@ -1,5 +1,5 @@
 # Leakage benches with tolerances ten times tighter: copies of pin, droop and seq with
-# gmin, abstol and reltol divided by 10, and the transient's step limit divided by 10 where it
+# gmin, abstol and reltol (and chgtol where set: droop) divided by 10, and the transient's step limit divided by 10 where it
 # was raised (droop), run at tt and 125 C next to the plain decks, and the pin bench at 27 C
 # too (its stretch row). Prints each figure both ways and the largest relative move.
 
@@ -37,16 +37,23 @@ proc tighter_step {bench deck} {
     return [string map [list $line $tight] $deck]
 }
 
-# The tolerance line: gmin, abstol and reltol, each divided by 10.
+# The tolerance line: gmin, abstol and reltol, and chgtol where the bench sets it, each divided
+# by 10.
 proc tighter_options {bench deck} {
-    set pattern {^\.option gmin=(\S+) abstol=(\S+) reltol=(\S+)$}
+    set pattern {^\.option gmin=(\S+) abstol=(\S+) reltol=(\S+)(?: chgtol=(\S+))?$}
     set lines [regexp -all -inline -line $pattern $deck]
-    if {[llength $lines] != 4} {
-        error "tighten: benches/$bench.spice has no single tolerance line (.option gmin= abstol= reltol=)"
+    if {[llength $lines] != 5} {
+        error "tighten: benches/$bench.spice has no single tolerance line (.option gmin= abstol= reltol= \[chgtol=\])"
     }
-    lassign $lines line gmin abstol reltol
+    lassign $lines line gmin abstol reltol chgtol
+    set names {gmin abstol reltol}
+    set values [list $gmin $abstol $reltol]
+    if {$chgtol ne ""} {
+        lappend names chgtol
+        lappend values $chgtol
+    }
     set tight ".option"
-    foreach name {gmin abstol reltol} value [list $gmin $abstol $reltol] {
+    foreach name $names value $values {
         if {![string is double -strict $value] || $value <= 0} {
             error "tighten: $name '$value' in benches/$bench.spice is not a positive number"
         }

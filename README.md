@@ -37,8 +37,10 @@ slow_cold. The pin is specified for a source of 10 kOhm.
 
 ## Results
 
-All figures come from one `signoff run` of .ci/run on a clean clone, at commit f08c2ac (the
-whole .ci/run took 4,358 s on 8 cores, against the 25 minutes aimed at: doc/review.md, CI time). They are from the schematic with alano_buf and alano_tsw drawn and extracted
+All figures come from one `signoff run` of .ci/run on a clean clone with an empty HOME, at
+commit f869a84: the whole .ci/run took 945 s on 8 cores (within the 25 minutes aimed at), and
+the channel's spec rows 5,259 core-seconds (within 8,000; each bench's cost is in doc/review.md,
+"CI time and each bench's cost"). They are from the schematic with alano_buf and alano_tsw drawn and extracted
 (capacitance only); alano_esd, alano_drv and alano_bias are schematics with estimated wire
 loads. Each row holds at tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C)
 unless the row names fewer, and the table gives the worst corner. Every missed row stands in
@@ -52,8 +54,8 @@ CI, are in doc/review.md.
 | pin_ratio, rails-tied over bootstrapped pin current, with the PNP estimate under J3 | >= 5 | 26.4 | fast_hot, 125 C | met |
 | pin_ratio_mc, 20 samples | >= 5 | 9.96 | fast_hot, 125 C | met |
 | pin_ratio_stretch (gates nothing) | >= 20 | 101 | tt, 27 C | met |
-| droop, held values up then down | <= 2 mV/ms | 0.134 mV/ms | fast_hot, 125 C | met |
-| droop_mc, 20 samples | <= 2 mV/ms | 0.672 mV/ms | fast_hot, 125 C | met |
+| droop, held values up then down | <= 2 mV/ms | 0.135 mV/ms | fast_hot, 125 C | met |
+| droop_mc, 20 samples | <= 2 mV/ms | 0.674 mV/ms | fast_hot, 125 C | met |
 | settle, full-scale steps after 2 us of track | <= 1 mV | 0.0014 mV | slow_cold | met |
 | offset, both buffers | <= 5 mV | 0.80 mV | fast_hot | met |
 | offset_mc, 30 samples | <= 5 mV | 3.29 mV | fast_hot, sample 19 | met |
@@ -64,7 +66,7 @@ CI, are in doc/review.md.
 | headroom, loop gain at vdd/2 | >= 60 dB | 90.3 dB | slow_cold | met |
 | headroom_ends, loop gain at 0.1 V and vdd-0.1 V (project row) | >= 55 dB | 55.5 dB | fast_hot | met |
 | seq_passes | >= 2 | 2 | tt, 125 C | met |
-| seq_leak_ratio | >= 5 | 9056 | tt, 125 C | met |
+| seq_leak_ratio | >= 5 | 9054 | tt, 125 C | met |
 | supply | <= 350 uA | 288 uA | tt | met |
 | startup_time | <= 50 us | 0.34 us | slow_cold | met |
 | startup_current | >= 0.1 uA | 6.84 uA | slow_cold | met |

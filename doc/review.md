@@ -198,12 +198,14 @@ the initial guess (doc/failures.md). Newton iterations of one offset run, the sa
 | before: 17-point DC sweep, every point by gmin stepping (5 by true gmin at tt) | 15,613 | 14,765 |
 | after: one operating point at vdd/2, then the levels in a transient | 1,048 (241 time points) | 1,192 (236 time points) |
 
-Gmin stepping by bench after the change (run logs at tt): offset 1 a run (its operating
-point); stab 105 a run (each AC analysis solves its own operating point); pin 7 a run (three
-levels in two modes, and the transient's start; 11 before); buf_step, function, settle and
-droop 1 each (the transient's start); drv, startup, supply, mode and seq none (their supply
-ramps from 0 V, or, for drv, they hold no buffer). No run of this design fell back to the
-transient operating point in the runs named here. The cause of the cold-start failure is not
+Gmin stepping by bench after the change, counted in the run logs of the CI run of f869a84 as
+starts of dynamic or true gmin stepping (an operating point whose dynamic stepping failed
+counts twice): offset 1 a run (its one operating point); stab 105 to 115 a run (each AC
+analysis solves its own operating point); pin 7 to 8 (six DC points and the transient's
+start; 11 operating points before); droop 2 (the transient's start, by true gmin stepping);
+buf_step 1; function and settle 1 at two corners and none at the third; mode 1 at one corner;
+drv, startup, supply and seq none (their supply ramps from 0 V, or, for drv, they hold no
+buffer). No run.log of that CI has "Transient op". The cause of the cold-start failure is not
 found after three recorded attempts on the buffer (doc/failures.md): the fold tops as ideal
 sources, the class-AB control as fixed voltages, and the input stage cut to the PMOS pair with
 every bias node held; alano_bias alone also fails from the guess. An operating point of the
@@ -219,9 +221,13 @@ key; a comma is read as a sweep): with the former deck the nominal run stopped a
 earlier, at the first step (16.07 us): the forcing was not the whole cause. With HOLD forced only
 in hold and 0.2 us pin steps, droop reads 0.00219 mV/ms and droop_mc gives a figure on all 20
 samples, 0.00213 to 0.0291 mV/ms (sample 19); no run fell back to the transient operating
-point. A 50 ns step limit against the bench's 200 ns moved droop_max by 0.45% there.
+point. A 50 ns step limit against the bench's 200 ns moved droop_max by 0.45% there. Run again
+on the bench as CI runs it (chgtol 1e-13, commit f869a84; `-j 8`, build/sim/droop_m6, not
+committed): droop 0.00219894 mV/ms, droop_mc 0.0021263 to 0.029225 mV/ms (sample 19) on all
+20 samples, no transient fallback.
 
-F8's check after the change (`make droopcheck`, fast_hot, 125 C; mV/ms):
+F8's check after the change (`make droopcheck`, fast_hot, 125 C, before chgtol was raised; the
+droop bench's fast_hot figures did not move with it, 0.134902 mV/ms both ways; mV/ms):
 
 | hold | forced (droop bench) | floating, 10 to 12 us | floating, 100 to 950 us |
 |---|---|---|---|
@@ -238,7 +244,57 @@ this change). The longest file is the seq bench's known-answer pair, run side by
 
 ### CI time and each bench's cost (M4, P5)
 
-COSTTABLE
+Each bench's cost in the channel's sign-off, from the run folders (`tclsh
+benches/post/cost.tcl build/signoff/alano/spec`, which .ci/run prints): a run is one thread, so
+its time from its command file to its last file is its core-seconds. "Before" is `signoff run
+signoff/alano.toml -j 4` on a clone of the last landed commit 3d0401b, beside other work on the
+machine (load about 8 on 8 cores), not a CI run; its folders are the only ones of that design
+kept. "First CI" is .ci/run on a clean clone of 5f14f5c (offset, pin, seq and supply benches
+changed, droop's forcing changed); "this CI" is .ci/run on a clean clone of f869a84, with the
+droop bench's chgtol raised. Both CI runs: 8 cores, empty HOME, exit 0.
+
+| bench | budget | before: runs, core-s, longest run | first CI (5f14f5c) | this CI (f869a84): runs, core-s, longest run |
+|---|---|---|---|---|
+| buf_step | rest | 3, 12, 4 s (fast_hot) | 12 | 3, 11, 4 s (fast_hot) |
+| droop | 2,700 | 63, 3464, 85 s (fast_hot_temp_125_sample_18) | 3125 | 63, 1601, 29 s (fast_hot_temp_125_sample_14) |
+| drv | rest | 3, 54, 19 s (fast_hot) | 61 | 3, 56, 20 s (slow_cold) |
+| flow | rest | 1, 73, 73 s (tt) | 87 | 1, 84, 84 s (tt) |
+| function | rest | 3, 134, 45 s (fast_hot) | 157 | 3, 147, 52 s (fast_hot) |
+| logic | rest | 1, 10, 10 s (tt) | 10 | 1, 12, 12 s (tt) |
+| mode | rest | 3, 100, 34 s (fast_hot) | 131 | 3, 113, 42 s (tt) |
+| model | rest | 3, 273, 92 s (slow_cold) | 345 | 3, 322, 111 s (fast_hot) |
+| offset | 300 | 93, 2040, 30 s (fast_hot_sample_7) | 277 | 93, 249, 4 s (slow_cold_sample_20) |
+| pin | 3,000 | 64, 4014, 86 s (fast_hot_temp_125_sample_18) | 2193 | 64, 2105, 41 s (slow_cold_temp_125_sample_7) |
+| seq | rest | 1, 110, 110 s (tt_temp_125) | 87 | 1, 87, 87 s (tt_temp_125) |
+| settle | rest | 3, 146, 53 s (tt) | 94 | 3, 73, 25 s (fast_hot) |
+| stab | rest | 3, 307, 105 s (slow_cold) | 367 | 3, 328, 119 s (slow_cold) |
+| startup | rest | 3, 70, 26 s (tt) | 98 | 3, 64, 24 s (fast_hot) |
+| supply | rest | 1, 11, 11 s (tt) | 7 | 1, 7, 7 s (tt) |
+| the rest together | 2,000 | 1300 | 1456 | 1304 |
+| all spec rows | 8,000 | 10818 | 7051 | 5259 |
+
+The first CI took 1,246 s in all (spec rows 906 s of wall time, faults 209 s) with 7,051
+core-seconds of spec rows; droop missed its budget there (3,125). This CI took 945 s in all
+(spec rows 666 s, faults 187 s; make test's longest file 74 s) with 5,259 core-seconds: every budget is
+met. The first CI's log and this CI's run logs show no transient-fallback note. Per-sample costs went
+from about 63 to 33 s (pin), 55 to 25 s (droop) and 22 to 2.7 s (offset). What was cut:
+
+- offset: one operating point at vdd/2 and the 17 levels in a quasi-static transient, in place of
+  17 operating points from the initial guess (M3 above; every figure of the 93 runs within
+  0.04 uV of the DC sweep's).
+- pin: levels of 15.5 us (18 before; the transient 77.7 us against 90.2), the bootstrapped
+  current read 8 to 10 us after BOOT rises and the rails-tied 2 to 3.5 us after it falls, each
+  with its settling figure beside it in the deck; reltol 1e-4 (1e-5), with its record; each DC
+  level solved once (six operating points a run against ten, the same currents).
+- droop: HOLD forced only in hold (M6), 0.2 us pin steps, a 200 ns step limit (50 ns) and chgtol
+  1e-13 (1e-14), with their records.
+- seq: START at 8 us (20) and the record 24 us long (40); supply: track and hold 6 and 4.2 us
+  (13 and 10 us); each with its settling figure in the deck.
+
+Samples, seeds, levels, corners and both orders are as before. The model bench (345 and 322
+core-seconds, its longest run 111 to 116 s) and the stab bench (105 operating points a run by
+gmin stepping) are now the largest of the rest.
+
 
 ### CI time and the mismatch samples (R8, the record of f08c2ac)
 

@@ -14,9 +14,9 @@ signoff/pending with its figure.
 
 | # | finding | held by | result now (run) |
 |---|---|---|---|
-| R1 | S2's HOLD-side junctions not bootstrapped | droop bench: one transient through the held values up then down, signed leakage per level from the forced-HOLD current balance 25 to 27 us into each hold; wells of S2 on FB in hold | droop met: 0.278 mV/ms worst (fast_hot, CI), 0.26 mV/ms in the sweep (-1.36 pA at 0.1 V); droop_mc 0.658 mV/ms worst of 60 samples (CI). The hold after the step down no longer drifts (F1) |
+| R1 | S2's HOLD-side junctions not bootstrapped | droop bench: one transient through the held values up then down, signed leakage per level from the forced-HOLD current balance 10 to 12 us into each hold, HOLD forced only in hold (M6); wells of S2 on FB in hold | droop met: 0.278 mV/ms worst (fast_hot, CI), 0.26 mV/ms in the sweep (-1.36 pA at 0.1 V); droop_mc 0.658 mV/ms worst of 60 samples (CI). The hold after the step down no longer drifts (F1) |
 | R2 | T-switch dead band at slow_cold | `make s2size` (R_on of S1+S2 at slow_cold, leakage at fast_hot); function bench, 9 levels up and down, every corner | S2 feasibility still fails: no TG size meets both ends (24.5 kOhm worst at 1.04 V against 12 kOhm; 2.9 pA of S2 leakage at fast_hot). function met at every corner, 4.26 mV worst (fast_hot, CI). A gate-bootstrapped NMOS S2 is proposed below |
-| R3 | buffer headroom and spill-over hand-over at slow_cold | stab.gain_mid_db (headroom row); offset bench fine sweep at every corner; stack table in alano_buf's notes | headroom met: 81.0 dB worst (slow_cold, CI), but an earlier clean-clone run of the same circuit with the PNP estimate in the top level read 61.8 dB. The slow_cold operating points of the stab bench converge only through ngspice's transient fallback (CI note), so the hold-mode figure depends on capacitance and is not robust; tightest device MN4 with 21 mV to spare at 0.1 V, slow_cold (stack table) |
+| R3 | buffer headroom and spill-over hand-over at slow_cold | stab.gain_mid_db (headroom row); offset bench, 17 levels at every corner; stack table in alano_buf's notes | headroom met: 81.0 dB worst (slow_cold, CI), but an earlier clean-clone run of the same circuit with the PNP estimate in the top level read 61.8 dB. The slow_cold operating points of the stab bench converge only through ngspice's transient fallback (CI note), so the hold-mode figure depends on capacitance and is not robust; tightest device MN4 with 21 mV to spare at 0.1 V, slow_cold (stack table) |
 | R4 | settling and slew at slow_cold | settle bench at every corner; stab prints each buffer's f_u | settle met: 9.3 uV worst (slow_cold, CI), with 20 ns source edges. The revision 3 buffer slews at about 5.5 V/us at slow_cold (1.8 pF Miller), which the pin's 85 ns time constant outruns: see the mode row |
 | R5 | pin ratio has no margin at the mismatch tail | pin bench: ratio and signed currents per level, the levels up then down in one transient and again at DC, worst of both; pin_ratio_mc | pin_ratio met: 15.8 worst with the PNP estimate in (fast_hot, 125 C, CI); pin_ratio_mc met: 6.51 worst of 60 samples (CI), 5.85 in the mc run |
 | R6 | guard hand-over and power-up forward-bias pin-side junctions | mode bench (project row, at most 300 mV): BOOT edges both ways at 0.1 and vdd-0.1 V, two power-ups, full-scale pin steps | missed: 679 mV at slow_cold and at least 521 mV at every corner (CI, drawn buffer), J2 on the pin steps; 881 mV in the sweep. See "Mode row" below |
@@ -42,7 +42,7 @@ signoff/pending with its figure.
 | V5 | GUARD lags the pin's 96 ns edge | mode bench, fwd_steps_mv (pin steps in track and in hold, a step up in hold added) | open: 519 to 702 mV (schematic), J2 behind GUARD; see "Mode row" |
 | V6 | settle_fast at 0.75 us fails on the pin pole | settle bench with the settle_fast row (S2 revision) | not built here: later work on S2 holds it |
 | V7 | R_on flat within 30% out of reach | `make s2size` record | target dropped in the plan; nothing to build |
-| L1 | stab bench accepts the transient fallback | stab and offset post scripts fail on "Transient op" in run.log and on HOLD, GUARD or OUT more than 5 mV (stab) or 10 mV (offset) off each case's level; tests on a log that fell back, a missing log and each node off its level (tests/test_stab.tcl, tests/test_transients.tcl); HOLD in the stab bench set by a 1e12 H inductor from the source (exact at DC), the 1 GOhm beside it as the held input's AC ground | built: the CI run of f08c2ac (clean clone) printed no transient-fallback note, and the stab bench samples seven levels; on another draw (seed 2, slow_cold) one offset sample still fell back, and the post script failed it (records below) |
+| L1 | stab bench accepts the transient fallback | stab and offset post scripts fail on "Transient op" in run.log and on HOLD, GUARD or OUT more than 5 mV (stab) or 10 mV (offset) off each case's level; tests on a log that fell back, a missing log and each node off its level (tests/test_stab.tcl, tests/test_transients.tcl); HOLD in the stab bench set by a 1e12 H inductor from the source (exact at DC), the 1 GOhm beside it as the held input's AC ground | built: the CI run of f08c2ac (clean clone) printed no transient-fallback note, and the stab bench samples seven levels; on another draw (seed 2, slow_cold) one offset sample still fell back, and the post script failed it; with the offset bench's quasi-static levels (M3) all 30 samples of that draw give a figure (records below) |
 | L2 | stack does not fit at 0.1 V, fast_hot | buffer revision 4 (wider bottom mirror, lower bl, longer top cascodes, standard-Vt output devices beside MPO and MNO); stack table at slow_cold and fast_hot in alano_buf's notes; headroom_ends row (stab.gain_ends_db, seven levels) | met: headroom_ends 55.5 dB worst (fast_hot, output buffer at 0.1 V in hold), offset_mc 3.29 mV worst of 90 samples (fast_hot, sample 19), CI of f08c2ac with alano_buf drawn and extracted |
 | L3 | flow input hold assumed | flow rows, logic bench | not built here: later work on the sequencer holds it |
 | L4 | rails-tied track does not settle at slow_cold | the S2 revision; function bench | not built here: later work on S2 holds it |

@@ -52,14 +52,14 @@ signoff/pending with its figure.
 | M1 | the plan's slew formula is wrong for revision 4 | revision 5 (speed apart from precision): buf_step slews, stab f_u, mode.fwd_steps_mv | not built here: revision 5 holds it |
 | M2 | the NMOS tail and the fold feed do not copy their diode | revision 5: offset bench without mismatch, stack table | not built here: revision 5 holds it |
 | M3 | every operating point fails plain Newton | iteration counts of one operating point before and after (below, "Operating points"); the offset bench's levels as one quasi-static transient from a single operating point; gmin-stepping notes in each bench's log | open in the circuit: no cause found in three recorded attempts and more (doc/failures.md), so every bench's operating point still needs gmin stepping and .option noopiter stays. The offset bench needs one operating point a run instead of 17 (about 1,050 to 1,190 Newton iterations a run instead of about 15,000), its 90 samples and 3 nominal runs give every figure within 0.04 uV of the former DC sweep, and seed 2 at slow_cold gives a figure on all 30 samples (2.05 mV worst). The stab bench's operating points (each an AC analysis's own) still need gmin stepping |
-| M4 | CI cannot carry the second version | .ci/run's time and its table of each bench's cost (benches/post/cost.tcl); make test in parallel; waits cut with their settling figures; tolerances loosened only with `make tighten`'s record | see "CI time and each bench's cost" below |
+| M4 | CI cannot carry the second version | .ci/run's time and its table of each bench's cost (benches/post/cost.tcl); make test in parallel; waits cut with their settling figures; tolerances loosened only with `make tighten`'s record | met: .ci/run on a clean clone of f869a84 took 945 s on 8 cores, with 5,259 core-seconds of spec rows (10,818 before); make test 87 s (470 s before). See "CI time and each bench's cost" below |
 | M5 | the buffer's layout script carries a general channel router | revision 5: reading layout/alano_buf.tcl | not built here: revision 5 holds it |
 | M6 | the droop bench stops at tt, 85 C, 1.7 V | droop bench with HOLD forced only in hold and 0.2 us pin steps, run once at tt, 85 C, 1.7 V; `make droopcheck` | met: figures on the nominal run and all 20 samples at that point; the forced figure within 0.3% and 3.3% of the floating hold's (records below) |
 | P1 | C_c of 1.5 pF leaves too little margin and misses 10 MHz | revision 5: stab bench, every loop | not built here: revision 5 holds it |
 | P2 | a boost into nsw cannot reach 17 V/us | revision 5: buf_step, mode bench | not built here: revision 5 holds it |
 | P3 | the 0.2 V lag does not follow, and a dead-zone boost risks a limit cycle | revision 5: mode and stab benches | not built here: revision 5 holds it |
 | P4 | the pin ratio needs a sigma of 0.85 mV | revision 5: offset_mc and pin_ratio_mc on three draws | not built here: revision 5 holds it |
-| P5 | mending the operating point alone leaves about 8,600 core-seconds | per-bench budgets (pin 3,000, droop 2,700, offset 300, the rest 2,000) against the table below; the pin transient cut to 77.7 us and each DC level solved once | see "CI time and each bench's cost" below |
+| P5 | mending the operating point alone leaves about 8,600 core-seconds | per-bench budgets (pin 3,000, droop 2,700, offset 300, the rest 2,000) against the table below; the pin transient cut to 77.7 us and each DC level solved once | met in the CI run of f869a84: pin 2,105, droop 1,601, offset 249 and the rest 1,304 core-seconds. See "CI time and each bench's cost" below |
 
 ## Pin node (C2, C4)
 

@@ -68,8 +68,9 @@ shell rm -f pin.dat
 
 * DC POINTS: each level bootstrapped, then rails-tied. Every operating point starts from the
 * initial guess and a DC point has no history, so a level's points on the way down equal those
-* on the way up (the five-level deck gave the same currents to every printed digit, at every
-* corner and sample): each level is solved once, and the order is the transient's.
+* on the way up (in all 64 runs of the former five-level deck's sign-off, every corner and
+* sample, the currents on the way down equalled those on the way up to every printed digit):
+* each level is solved once, and the order is the transient's.
 foreach lev 0.1 $lmid $lhigh
   alter vsrc dc = $lev
   alter vboot dc = $lvdd

@@ -5,7 +5,8 @@ alano droop bench: hold-node leakage and capacitance, three held values up then 
 * set the time step on the drivers' edges, about 6,660 time points a run. At 1e-13 a run takes
 * about 3,200 accepted points against about 5,000, and on the nominal runs at tt, slow_cold and
 * fast_hot (at the corners' own temperatures) no leakage, capacitance or droop figure moved by
-* more than 0.15% (fast_hot 0.015%); 1e-12 moved droop_max 0.3% and was not taken. Convergence
+* more than 0.15% (fast_hot 0.015%; the check figures leak_drift_pa, under 1 fA, up to 7%);
+* 1e-12 moved droop_max 0.3% and was not taken. Convergence
 * record (make tighten, tt, 125 C, every tolerance and the step limit ten times tighter): leakage
 * 0.09% at most, hold capacitance and droop 0.51%, as before chgtol was raised.
 .option gmin=1e-15 abstol=1e-15 reltol=1e-5 chgtol=1e-13

@@ -4,19 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {alano_buf (revision 4): rail-to-rail unity-gain buffer (XBP pin buffer, XBO output buffer). Ports INP INN OUT IBIAS VDD VSS; unity gain by INN=OUT above.
+T {alano_buf (revision 5): rail-to-rail unity-gain buffer (XBP pin buffer, XBO output buffer). Ports INP INN OUT IBIAS VDD VSS; unity gain by INN=OUT above.
 nfet/pfet_01v8_lvt input pairs with current spill-over (switch MSW, hand-over vref from the PMOS replica MR1 + RR: VDD - Vsg,p - Vdsat - margin),
 folded-cascode summing stage with floating current source (MFP, MFN), Monticelli class-AB output (MAP, MAN floating control) with standard-Vt devices MPO2, MNO2 beside the outputs for the range ends, cascoded Miller CC1, CC2.
 IBIAS: the bias block sinks 10 uA (tt) out of the diode MB0; every current here is a mirror of it (tail 25, fold tops 15 + I_sw/2 each, stacks 2.5 each, bleed 0.6).
 Class-AB loop, floating sources and cascodes are lvt. Current sources and mirrors are standard Vt (pfet Avt 5.9, nfet 3.4 mV.um against lvt pfet 13.9).
-Junction areas: every MOS keeps the symbol's ad/as/pd/ps (0.29 um diffusion per finger side, from W and nf).} -1400 -2000 0 0 0.3 0.3 {}
-T {Stack table (rev 4), headroom left = Vds - Vdsat in mV, from a block operating point of the buffer alone as a follower into 2 pF, biased by alano_bias (schematic):
-ss, 1.62 V, -40 C  input 0.10 V  PMOS pair only: MP1 +629 | MPF1 +38 | MN3 +18 (tightest) | MN4 +17 | MFP +56 | MNAB +48 | MNO +50 | MNT off, in triode (ntail on VSS)
-                   input 0.81 V  NMOS pair only: MNT +52 | MPF1 +44 | MPS1 +45 | MN3 +70 | MAN +102 | MPO +646
-                   input 1.52 V  MN1 +567 | MPF1 +48 | MPS1 +49 | MAN +30 | MN3 +78 | MPO -120 (in triode at the rail: MPO2 carries the output, see beside it)
-ff, 1.98 V, 125 C  input 0.10 V  MP2 +30 | MP1 +34 | MN4 +24 | MN3 +28 | MP5 +26 | MN6 +61 | MPF1 +91 | MNO -8 (4 kT/q exceeds 0.1 V: MNO2 takes over)
-                   input 1.88 V  MN6 +34 | MP5 +43 | MPS1 +71 | MPF1 +98 | MN3 +116 | MPO -382, MPO2 +19
-Rev 4: the summing current is 15 uA in both pair regions; MN3/MN4 carry 15 + I_p/2 (39 uA at fast_hot, 0.1 V).} -1400 -1620 0 0 0.25 0.25 {}
+Junction areas: every MOS keeps the symbol's ad/as/pd/ps (0.29 um diffusion per finger side, from W and nf).
+Rev 5, for precision (speed goes to a separate guard path): larger pairs and mirror (offset sigma about 0.6-0.7 mV at the range ends by the kit's Pelgrom terms),
+stacked Miller capacitors for 60 deg with them, and a cascoded tail mirror built from one 6 um finger (MNSW, MNT, MNF and their cascodes), so tail and feed copy within 1%.} -1400 -2000 0 0 0.3 0.3 {}
+T {Stack table (rev 5), headroom left = Vds - Vdsat in mV, from a block operating point of the buffer alone as a follower (no load at DC), biased by alano_bias (schematic), tightest eight with over 0.2 uA:
+ss, 1.62 V, -40 C  input 0.10 V  PMOS pair only: MN4 +16 | MN3 +17 | MPF1 +38 | MPF2 +39 | MNAB +47 | MNO +49 | MNO2 +67 | MFP +77; MP1 +634
+                   input 0.81 V  NMOS pair only: MNT -13 | MNF -12 | MNSW -10 (the three at one Vds under their cascodes: they copy each other) | MPS1 +32 | MPS2 +33 | MPF1 +40 | MPF2 +41 | MNAB +47
+                   input 1.52 V  MPO -111 (in triode at the rail: MPO2 carries the output) | MNF, MNSW, MNT -10 to -12 | MPS1 +32 | MPS2 +34 | MPF1 +40 | MPF2 +43
+ff, 1.98 V, 125 C  input 0.10 V  MNO -8 (4 kT/q exceeds 0.1 V: MNO2 takes over) | MN4 +28 | MP5 +29 | MN3 +31 | MNO2 +34 | MNSWC +39 | MP2 +40 | MP1 +44
+                   input 1.88 V  MPO -387, MPO2 +18 | MNSW, MNF, MNT -37 to -39 | MP5 +47 | MN6 +53 | MBP2 +75
+Rev 5: the summing current is 15 uA in both pair regions; MN3/MN4 carry 15 + I_p/2 (39 uA at fast_hot, 0.1 V).} -1400 -1620 0 0 0.25 0.25 {}
 T {Wire loads: drawn (layout/alano_buf.tcl); the channel simulates the layout's extraction, so no estimated wire load is left here.} -1400 -1100 0 0 0.25 0.25 {}
 C {ipin.sym} -1300 -800 0 0 {name=p1 lab=INP}
 C {ipin.sym} -1300 -750 0 0 {name=p2 lab=INN}
@@ -128,16 +130,16 @@ T {output PMOS, 37 uA (tt, mid): gm for the
 2.3 pF pole; L=1 keeps Vsg above Vsd(MPF2)
 + Vdsat(MP6) at fast_hot} 4340 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=MP1 L=5 W=96 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=MP1 L=6 W=160 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -480 0 1 {name=l48 lab=ptail}
 C {lab_pin.sym} -20 -450 0 0 {name=l49 lab=INP}
 C {lab_pin.sym} 20 -420 0 1 {name=l50 lab=br}
 C {lab_pin.sym} 20 -450 0 1 {name=l51 lab=ptail}
-T {PMOS pair half: WL 480 (rev 3, was 240): 0.56 mV
-sigma of Vt difference at fast_hot; W/L 19 lowers its
-Vdsat to 0.25 V and raises gm against the mirrors} -60 -390 0 0 0.2 0.2 {}
+T {PMOS pair half (rev 5): WL 960 (was 480): 0.50 mV
+sigma of Vt difference (lvt, 10.9 mV.um); W/L 27 keeps
+Vsg, so it keeps 44 mV of Vds at fast_hot, 0.1 V} -60 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -450 0 0 {name=MP2 L=5 W=96 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -450 0 0 {name=MP2 L=6 W=160 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -480 0 1 {name=l52 lab=ptail}
 C {lab_pin.sym} 380 -450 0 0 {name=l53 lab=INN}
 C {lab_pin.sym} 420 -420 0 1 {name=l54 lab=bl}
@@ -195,30 +197,30 @@ C {lab_pin.sym} 2820 -450 0 1 {name=l79 lab=gp}
 T {class-AB control P: 3.7x MBP2 in W for a
 7.5 uA share of the 15 uA summing current} 2740 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 -480 0 1 {name=l80 lab=fr}
 C {lab_pin.sym} 3200 -420 0 1 {name=l81 lab=OUT}
-T {cascoded Miller, 2.2 pF (rev 4, was 1.8): buys
-back the margin that the wider mirror, cascodes and
-output devices cost (60 deg at fast_hot mid-supply
-in the channel); bottom plate on OUT (driven)} 3140 -390 0 0 0.2 0.2 {}
+T {cascoded Miller, 40x40 um MIM on metal 3 with CC1B
+stacked over it, 6.6 pF in all (rev 5, was 2.2 pF): the larger
+pairs and mirror add gm and poles; 61 deg at fast_hot in the
+channel (schematic); bottom plate on OUT (driven)} 3140 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -480 0 1 {name=l82 lab=br}
 C {lab_pin.sym} 3600 -420 0 1 {name=l83 lab=OUT}
 T {as CC1, into the bottom fold node} 3540 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=MN1 L=9 W=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=MN1 L=8 W=48 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l84 lab=fr}
 C {lab_pin.sym} -20 -100 0 0 {name=l85 lab=INP}
 C {lab_pin.sym} 20 -70 0 1 {name=l86 lab=ntail}
 C {lab_pin.sym} 20 -100 0 1 {name=l87 lab=VSS}
-T {NMOS pair half: WL 144: 0.6 mV sigma of Vt difference;
-W/L 1.8 lowers gm/Id so f_u with the NMOS pair is near
-the PMOS one (rev 4 tried WL 288 at W/L 3.6 and 2: the
-mid-supply gm peak at fast_hot cost 6-8 deg of margin)} -60 -40 0 0 0.2 0.2 {}
+T {NMOS pair half (rev 5): WL 384 (was 144): 0.39 mV sigma of Vt difference;
+W/L 6 (was 1.8) raises gm/Id against the loads' mismatch (sigma 0.59 mV at
+vdd-0.1 V, fast_hot, by the kit's Pelgrom terms); its f_u is held by the
+stacked Miller capacitors} -60 -40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=MN2 L=9 W=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=MN2 L=8 W=48 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l88 lab=fl}
 C {lab_pin.sym} 380 -100 0 0 {name=l89 lab=INN}
 C {lab_pin.sym} 420 -70 0 1 {name=l90 lab=ntail}
@@ -272,23 +274,23 @@ C {lab_pin.sym} 20 250 0 1 {name=l115 lab=VSS}
 T {NMOS reference, 2.5 uA; L=4 as its
 mirrors MNR, MNAB, MNBC} -60 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=MNSW L=1 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 220 0 1 {name=l116 lab=nsw}
+C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=MNSW L=2 W=6 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 220 0 1 {name=l116 lab=nswd}
 C {lab_pin.sym} 380 250 0 0 {name=l117 lab=nsw}
 C {lab_pin.sym} 420 280 0 1 {name=l118 lab=VSS}
 C {lab_pin.sym} 420 250 0 1 {name=l119 lab=VSS}
-T {takes the steered tail current; rev 3:
-L=1 (was 4), 14 um^2 of gate, so nsw follows
-the hand-over in nanoseconds} 340 310 0 0 0.2 0.2 {}
+T {takes the steered tail current; rev 5: six
+6 um fingers at L=2 under the cascode MNSWC, so
+MNT and MNF copy it finger for finger at one Vds} 340 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MNT L=1 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 220 0 1 {name=l120 lab=ntail}
+C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MNT L=2 W=6 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 220 0 1 {name=l120 lab=nt0}
 C {lab_pin.sym} 780 250 0 0 {name=l121 lab=nsw}
 C {lab_pin.sym} 820 280 0 1 {name=l122 lab=VSS}
 C {lab_pin.sym} 820 250 0 1 {name=l123 lab=VSS}
-T {NMOS tail 1:1; with MPBL's bleed it pins
-ntail to VSS while the pair is off (no drift
-into HOLD through the pair's gates)} 740 310 0 0 0.2 0.2 {}
+T {NMOS tail 1:1 (rev 5): MNSW's fingers, cascoded
+by MNTC at MNSW's Vds: copies it within 1% wherever
+the NMOS pair carries the tail (rev 4: 10% low)} 740 310 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=MNR L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 220 0 1 {name=l124 lab=vref}
@@ -297,17 +299,17 @@ C {lab_pin.sym} 1220 280 0 1 {name=l126 lab=VSS}
 C {lab_pin.sym} 1220 250 0 1 {name=l127 lab=VSS}
 T {2.5 uA through MR1 and RR} 1140 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MN3 L=3 W=60 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MN3 L=4 W=120 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 220 0 1 {name=l128 lab=bl}
 C {lab_pin.sym} 1580 250 0 0 {name=l129 lab=yl}
 C {lab_pin.sym} 1620 280 0 1 {name=l130 lab=sm3}
 C {lab_pin.sym} 1620 250 0 1 {name=l131 lab=VSS}
-T {bottom mirror, 15-40 uA: L=3, degenerated by RM3 (0.1 V at
-40 uA); rev 4 W 60 (was 40): 40 mV less Vdsat, so with bl
-lowered (RBNC) MN3 keeps 25-38 mV and the PMOS pair
-20-34 mV at fast_hot, 0.1 V} 1540 310 0 0 0.2 0.2 {}
+T {bottom mirror, 15-40 uA, degenerated by RM3 (0.09 V at 40 uA);
+rev 5 W/L 30, WL 480 (was 60/3): 0.22 mV sigma of Vt difference
+and 30 mV less Vdsat, which RBNC gives to the PMOS pair; keeps
+31 mV at fast_hot and 17 mV at slow_cold, 0.1 V} 1540 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=MN4 L=3 W=60 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=MN4 L=4 W=120 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 220 0 1 {name=l132 lab=br}
 C {lab_pin.sym} 1980 250 0 0 {name=l133 lab=yl}
 C {lab_pin.sym} 2020 280 0 1 {name=l134 lab=sm4}
@@ -355,35 +357,36 @@ T {output NMOS, 27 uA (MNO2 10 uA); weak inversion,
 sinks the 2 pF load edges} 3940 310 0 0 0.2 0.2 {}
 
 
-C {sky130_fd_pr/nfet_01v8.sym} 4400 250 0 0 {name=MNF L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420 220 0 1 {name=l176 lab=fd}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 250 0 0 {name=MNF L=2 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 220 0 1 {name=l176 lab=fd0}
 C {lab_pin.sym} 4380 250 0 0 {name=l177 lab=nsw}
 C {lab_pin.sym} 4420 280 0 1 {name=l178 lab=VSS}
 C {lab_pin.sym} 4420 250 0 1 {name=l179 lab=VSS}
-T {feed: copies the switched tail current
-I_sw/6 (W 2 against MNSW 12) into MPFD; its ratio
-error is common to both fold tops (no offset)} 4340 310 0 0 0.2 0.2 {}
+T {feed (rev 5): one of MNSW's fingers, I_sw/6, under
+MNFC: copies within 1% (rev 4: a 2 um finger at its
+own Vds, 19% low); its error is common to both fold tops} 4340 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 4800 -800 0 0 {name=MPFD L=2 W=24 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -800 0 0 {name=MPFD L=2.5 W=36 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 -830 0 1 {name=l180 lab=sfd}
 C {lab_pin.sym} 4780 -800 0 0 {name=l181 lab=fd}
 C {lab_pin.sym} 4820 -770 0 1 {name=l182 lab=fd}
 C {lab_pin.sym} 4820 -800 0 1 {name=l183 lab=VDD}
-T {feed diode, I_sw/6 (4 uA at tt); L=2,
-W 24 for the 1:3 of MPS1/MPS2: fd follows
-the hand-over within tens of ns} 4740 -740 0 0 0.2 0.2 {}
+T {feed diode, I_sw/6 (4 uA at tt); three 12 um
+fingers for the 1:3 of MPS1/MPS2 (same L, same
+finger); RFD is RS1 x3: fd follows the hand-over
+within tens of ns} 4740 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 5200 -800 0 0 {name=MPS1 L=2 W=72 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -800 0 0 {name=MPS1 L=2.5 W=108 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5220 -830 0 1 {name=l184 lab=ss1}
 C {lab_pin.sym} 5180 -800 0 0 {name=l185 lab=fd}
 C {lab_pin.sym} 5220 -770 0 1 {name=l186 lab=fl}
 C {lab_pin.sym} 5220 -800 0 1 {name=l187 lab=VDD}
 T {I_sw/2 into the fold top (x3 MPFD): what the
 NMOS pair draws, so the summing current stays I0 in
-both regions; rev 4 W 72 (was 36) for 0.3 mV less
-offset sigma at vdd-0.1 V; RS1 takes 0.09 V of its Vsg} 5140 -740 0 0 0.2 0.2 {}
+both regions; rev 5 WL 270 (was 144), 12 um fingers
+as MPFD: 0.50 mV sigma of Vt difference; RS1 takes 0.09 V} 5140 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 5600 -800 0 0 {name=MPS2 L=2 W=72 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 -800 0 0 {name=MPS2 L=2.5 W=108 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5620 -830 0 1 {name=l188 lab=ss2}
 C {lab_pin.sym} 5580 -800 0 0 {name=l189 lab=fd}
 C {lab_pin.sym} 5620 -770 0 1 {name=l190 lab=fr}
@@ -429,13 +432,13 @@ T {0.22 V at 2.5 uA: the fold tops' Vsd less
 their Vsg difference; L 120 left MP5 in
 triode at fast_hot (-2.6 mV at 0.1 V)} 340 1060 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=RBNC W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=RBNC W=0.35 L=84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 970 0 1 {name=l199 lab=sbnc}
 C {lab_pin.sym} 800 1030 0 1 {name=l200 lab=VSS}
 C {lab_pin.sym} 780 1000 0 0 {name=l201 lab=VSS}
-T {0.24 V at 2.5 uA: L 90 (rev 4, was 95) lowers bl
-by 20 mV, shared between the PMOS pair (+30 mV)
-and MN3 (+28 mV) at fast_hot, 0.1 V} 740 1060 0 0 0.2 0.2 {}
+T {0.22 V at 2.5 uA: L 84 (rev 5, was 90) lowers bl
+by 15 mV, which the wider MN3 frees: the PMOS pair
+keeps 44 mV and MN3 31 mV at fast_hot, 0.1 V} 740 1060 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1200 1000 0 0 {name=RM3 W=5.73 L=45.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 970 0 1 {name=l202 lab=sm3}
@@ -479,12 +482,12 @@ guard ring, with a dummy finger at each end and, where the devices share no stri
 source and drain on the stripes beside them, body as the group's; they carry no current.} -1400 1250 0 0 0.25 0.25 {}
 T {NMOS pair MN1/MN2 (d A B B A d): end fingers
 on the pair's end drains, gates on VSS} -60 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=MD_pair_n_0 L=9 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=MD_pair_n_0 L=8 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l401 lab=fr}
 C {lab_pin.sym} -20 1400 0 0 {name=l402 lab=VSS}
 C {lab_pin.sym} 20 1430 0 1 {name=l403 lab=fr}
 C {lab_pin.sym} 20 1400 0 1 {name=l404 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1400 0 0 {name=MD_pair_n_5 L=9 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1400 0 0 {name=MD_pair_n_5 L=8 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 1 {name=l405 lab=fr}
 C {lab_pin.sym} 380 1400 0 0 {name=l406 lab=VSS}
 C {lab_pin.sym} 420 1430 0 1 {name=l407 lab=fr}
@@ -492,22 +495,22 @@ C {lab_pin.sym} 420 1400 0 1 {name=l408 lab=VSS}
 T {bottom mirror MN3/MN4 (d AA d BBBB d AA d): end
 fingers on the end sources sm3; the inner two part
 the sources sm3 and sm4; gates on VSS} 740 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MD_mirror_0 L=3 W=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MD_mirror_0 L=4 W=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1370 0 1 {name=l409 lab=sm3}
 C {lab_pin.sym} 780 1400 0 0 {name=l410 lab=VSS}
 C {lab_pin.sym} 820 1430 0 1 {name=l411 lab=sm3}
 C {lab_pin.sym} 820 1400 0 1 {name=l412 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MD_mirror_3 L=3 W=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MD_mirror_3 L=4 W=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=l413 lab=sm3}
 C {lab_pin.sym} 1180 1400 0 0 {name=l414 lab=VSS}
 C {lab_pin.sym} 1220 1430 0 1 {name=l415 lab=sm4}
 C {lab_pin.sym} 1220 1400 0 1 {name=l416 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1400 0 0 {name=MD_mirror_8 L=3 W=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1400 0 0 {name=MD_mirror_8 L=4 W=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1370 0 1 {name=l417 lab=sm4}
 C {lab_pin.sym} 1580 1400 0 0 {name=l418 lab=VSS}
 C {lab_pin.sym} 1620 1430 0 1 {name=l419 lab=sm3}
 C {lab_pin.sym} 1620 1400 0 1 {name=l420 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=MD_mirror_11 L=3 W=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=MD_mirror_11 L=4 W=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1370 0 1 {name=l421 lab=sm3}
 C {lab_pin.sym} 1980 1400 0 0 {name=l422 lab=VSS}
 C {lab_pin.sym} 2020 1430 0 1 {name=l423 lab=sm3}
@@ -515,12 +518,12 @@ C {lab_pin.sym} 2020 1400 0 1 {name=l424 lab=VSS}
 T {PMOS pair MP1/MP2 (d AA BB BB AA AA BB BB AA d):
 end fingers on the common source ptail, in the
 pair's well, gates on VDD} 2340 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1400 0 0 {name=MD_pair_p_0 L=5 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1400 0 0 {name=MD_pair_p_0 L=6 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 1370 0 1 {name=l425 lab=ptail}
 C {lab_pin.sym} 2380 1400 0 0 {name=l426 lab=VDD}
 C {lab_pin.sym} 2420 1430 0 1 {name=l427 lab=ptail}
 C {lab_pin.sym} 2420 1400 0 1 {name=l428 lab=ptail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1400 0 0 {name=MD_pair_p_17 L=5 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1400 0 0 {name=MD_pair_p_17 L=6 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 1370 0 1 {name=l429 lab=ptail}
 C {lab_pin.sym} 2780 1400 0 0 {name=l430 lab=VDD}
 C {lab_pin.sym} 2820 1430 0 1 {name=l431 lab=ptail}
@@ -528,22 +531,22 @@ C {lab_pin.sym} 2820 1400 0 1 {name=l432 lab=ptail}
 T {spill sources MPS1/MPS2 (d AAA d BBBBBB d AAA d):
 end fingers on the end drains fl; the inner two
 part the sources ss1 and ss2; gates on VDD} 3140 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1400 0 0 {name=MD_spill_0 L=2 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1400 0 0 {name=MD_spill_0 L=2.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 1370 0 1 {name=l433 lab=fl}
 C {lab_pin.sym} 3180 1400 0 0 {name=l434 lab=VDD}
 C {lab_pin.sym} 3220 1430 0 1 {name=l435 lab=fl}
 C {lab_pin.sym} 3220 1400 0 1 {name=l436 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 1400 0 0 {name=MD_spill_4 L=2 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1400 0 0 {name=MD_spill_4 L=2.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 1370 0 1 {name=l437 lab=ss1}
 C {lab_pin.sym} 3580 1400 0 0 {name=l438 lab=VDD}
 C {lab_pin.sym} 3620 1430 0 1 {name=l439 lab=ss2}
 C {lab_pin.sym} 3620 1400 0 1 {name=l440 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 1400 0 0 {name=MD_spill_11 L=2 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1400 0 0 {name=MD_spill_11 L=2.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 1370 0 1 {name=l441 lab=ss2}
 C {lab_pin.sym} 3980 1400 0 0 {name=l442 lab=VDD}
 C {lab_pin.sym} 4020 1430 0 1 {name=l443 lab=ss1}
 C {lab_pin.sym} 4020 1400 0 1 {name=l444 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 1400 0 0 {name=MD_spill_15 L=2 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 1400 0 0 {name=MD_spill_15 L=2.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 1370 0 1 {name=l445 lab=fl}
 C {lab_pin.sym} 4380 1400 0 0 {name=l446 lab=VDD}
 C {lab_pin.sym} 4420 1430 0 1 {name=l447 lab=fl}
@@ -566,3 +569,39 @@ C {lab_pin.sym} 6820 1370 0 1 {name=l457 lab=VDD}
 C {lab_pin.sym} 6780 1400 0 0 {name=l458 lab=VDD}
 C {lab_pin.sym} 6820 1430 0 1 {name=l459 lab=VDD}
 C {lab_pin.sym} 6820 1400 0 1 {name=l460 lab=VDD}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 650 0 0 {name=MNSWC L=1 W=6 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 620 0 1 {name=lr5_1 lab=nsw}
+C {lab_pin.sym} 380 650 0 0 {name=lr5_2 lab=vbn}
+C {lab_pin.sym} 420 680 0 1 {name=lr5_3 lab=nswd}
+C {lab_pin.sym} 420 650 0 1 {name=lr5_4 lab=VSS}
+T {cascode of the tail diode (rev 5): holds MNSW's
+drain at vbn - Vgs, as MNTC and MNFC hold MNT's
+and MNF's (wide-swing mirror, 0.07 V at slow_cold)} 340 710 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 800 650 0 0 {name=MNTC L=1 W=6 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 620 0 1 {name=lr5_5 lab=ntail}
+C {lab_pin.sym} 780 650 0 0 {name=lr5_6 lab=vbn}
+C {lab_pin.sym} 820 680 0 1 {name=lr5_7 lab=nt0}
+C {lab_pin.sym} 820 650 0 1 {name=lr5_8 lab=VSS}
+T {tail cascode: saturated from ntail of about 0.15 V
+(0.25 V at slow_cold, 0.81 V); below it, in the
+hand-over, MSW has steered the tail away} 740 710 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 4400 650 0 0 {name=MNFC L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 620 0 1 {name=lr5_9 lab=fd}
+C {lab_pin.sym} 4380 650 0 0 {name=lr5_10 lab=vbn}
+C {lab_pin.sym} 4420 680 0 1 {name=lr5_11 lab=fd0}
+C {lab_pin.sym} 4420 650 0 1 {name=lr5_12 lab=VSS}
+T {feed cascode: MNSWC's finger at its density} 4340 710 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_2.sym} 3200 650 0 0 {name=CC1B model=cap_mim_m3_2 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3200 620 0 1 {name=lr5_13 lab=OUT}
+C {lab_pin.sym} 3200 680 0 1 {name=lr5_14 lab=fr}
+T {CC1's stacked half (metal 4 to 5): bottom plate on
+fr (CC1's top plate), top plate on OUT} 3140 710 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_2.sym} 3600 650 0 0 {name=CC2B model=cap_mim_m3_2 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3600 620 0 1 {name=lr5_15 lab=OUT}
+C {lab_pin.sym} 3600 680 0 1 {name=lr5_16 lab=br}
+T {CC2's stacked half, as CC1B} 3540 710 0 0 0.2 0.2 {}

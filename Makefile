@@ -13,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/seq/alano_seq_cosim.vvp
 
-.PHONY: all netlist cosim layout extracted png plots sim flow droopcheck crossings test tighten s2size signoff clean params records modelshort
+.PHONY: all netlist cosim layout extracted png plots sim flow droopcheck crossings test tighten s2size signoff clean params records modelshort settle1us bufop
 
 all: netlist cosim layout extracted
 
@@ -146,6 +146,20 @@ crossings: all
 	@mkdir -p build/sim
 	@status=0; \
 	for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do $(call run_bench,$(RECORDS),$$b,$$c,--samples 0); done; done; \
+	exit $$status
+
+# THE BUFFER'S STACK TABLE AND TAIL AND FEED COPIES (alano_buf alone, schematic), at three corners
+bufop: all
+	@mkdir -p build/sim
+	@status=0; \
+	for c in tt slow_cold fast_hot; do $(call run_bench,$(RECORDS),buf_op,$$c,--samples 0 --schematic); done; \
+	exit $$status
+
+# SETTLE AFTER 1 us OF TRACK (settle bench at ttrack = 1 us): a figure that no row judges yet
+settle1us: all
+	@mkdir -p build/sim
+	@status=0; \
+	for c in tt slow_cold fast_hot; do $(call run_bench,$(CONFIG),settle,$$c,--samples 0 --at ttrack=1e-6); done; \
 	exit $$status
 
 # MODEL PARAMETER SETS from the model bench at each corner, into model/alano_params.svh

@@ -367,27 +367,27 @@ T {feed (rev 5): one of MNSW's fingers, I_sw/6, under
 MNFC: copies within 1% (rev 4: a 2 um finger at its
 own Vds, 19% low); its error is common to both fold tops} 4340 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 4800 -800 0 0 {name=MPFD L=2.5 W=36 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -800 0 0 {name=MPFD L=2.5 W=9 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 -830 0 1 {name=l180 lab=sfd}
 C {lab_pin.sym} 4780 -800 0 0 {name=l181 lab=fd}
 C {lab_pin.sym} 4820 -770 0 1 {name=l182 lab=fd}
 C {lab_pin.sym} 4820 -800 0 1 {name=l183 lab=VDD}
-T {feed diode, I_sw/6 (4 uA at tt); three 12 um
+T {feed diode, I_sw/6 (4 uA at tt); four 9 um
 fingers for the 1:3 of MPS1/MPS2 (same L, same
-finger); RFD is RS1 x3: fd follows the hand-over
-within tens of ns} 4740 -740 0 0 0.2 0.2 {}
+finger, written as one finger times four as the
+extraction sees it); RFD is RS1 x3} 4740 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 5200 -800 0 0 {name=MPS1 L=2.5 W=108 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -800 0 0 {name=MPS1 L=2.5 W=9 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5220 -830 0 1 {name=l184 lab=ss1}
 C {lab_pin.sym} 5180 -800 0 0 {name=l185 lab=fd}
 C {lab_pin.sym} 5220 -770 0 1 {name=l186 lab=fl}
 C {lab_pin.sym} 5220 -800 0 1 {name=l187 lab=VDD}
 T {I_sw/2 into the fold top (x3 MPFD): what the
 NMOS pair draws, so the summing current stays I0 in
-both regions; rev 5 WL 270 (was 144), 12 um fingers
-as MPFD: 0.50 mV sigma of Vt difference; RS1 takes 0.09 V} 5140 -740 0 0 0.2 0.2 {}
+both regions; rev 5 WL 270 (was 144), twelve 9 um fingers
+(MPFD four): 0.50 mV sigma of Vt difference; RS1 takes 0.09 V} 5140 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 5600 -800 0 0 {name=MPS2 L=2.5 W=108 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 -800 0 0 {name=MPS2 L=2.5 W=9 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5620 -830 0 1 {name=l188 lab=ss2}
 C {lab_pin.sym} 5580 -800 0 0 {name=l189 lab=fd}
 C {lab_pin.sym} 5620 -770 0 1 {name=l190 lab=fr}
@@ -532,22 +532,22 @@ C {lab_pin.sym} 2820 1400 0 1 {name=l432 lab=ptail}
 T {spill sources MPS1/MPS2 (d AAA d BBBBBB d AAA d):
 end fingers on the end drains fl; the inner two
 part the sources ss1 and ss2; gates on VDD} 3140 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1400 0 0 {name=MD_spill_0 L=2.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1400 0 0 {name=MD_spill_0 L=2.5 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 1370 0 1 {name=l433 lab=fl}
 C {lab_pin.sym} 3180 1400 0 0 {name=l434 lab=VDD}
 C {lab_pin.sym} 3220 1430 0 1 {name=l435 lab=fl}
 C {lab_pin.sym} 3220 1400 0 1 {name=l436 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 1400 0 0 {name=MD_spill_4 L=2.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1400 0 0 {name=MD_spill_4 L=2.5 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 1370 0 1 {name=l437 lab=ss1}
 C {lab_pin.sym} 3580 1400 0 0 {name=l438 lab=VDD}
 C {lab_pin.sym} 3620 1430 0 1 {name=l439 lab=ss2}
 C {lab_pin.sym} 3620 1400 0 1 {name=l440 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 1400 0 0 {name=MD_spill_11 L=2.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1400 0 0 {name=MD_spill_11 L=2.5 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 1370 0 1 {name=l441 lab=ss2}
 C {lab_pin.sym} 3980 1400 0 0 {name=l442 lab=VDD}
 C {lab_pin.sym} 4020 1430 0 1 {name=l443 lab=ss1}
 C {lab_pin.sym} 4020 1400 0 1 {name=l444 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 1400 0 0 {name=MD_spill_15 L=2.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 1400 0 0 {name=MD_spill_15 L=2.5 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 1370 0 1 {name=l445 lab=fl}
 C {lab_pin.sym} 4380 1400 0 0 {name=l446 lab=VDD}
 C {lab_pin.sym} 4420 1430 0 1 {name=l447 lab=fl}

@@ -388,3 +388,18 @@ Fix: none yet. The stretch row (27 C, gates nothing) reads about 3% high at the 
 Seen: make tighten, seq bench at gmin and abstol 1e-16 and reltol 1e-6 (tt, 125 C), with START at 8 us: "timestep too small" at 8.05 us on the forcing source's branch (eforce#branch); the plain bench runs. The earlier record stopped the same way at 27.2 us, after START at 20 us.
 Cause: not found; the forcing source holds HOLD at mid-supply throughout, and the stop follows the sequencer's first edges.
 Fix: none yet; seq still has no tightened figure (its tolerances are unchanged).
+
+## Larger pairs and mirror for offset cost the buffer its phase margin
+Seen: probe decks of the buffer alone as a follower, biased by alano_bias (schematic, one thread each, not committed), fast_hot: with MN1/MN2 at 96/5, MP1/MP2 at 160/8 and MN3/MN4 at 120/4 (offset sigma about 0.5 to 0.75 mV by the kit's Pelgrom terms) and revision 4's 2.2 pF Miller capacitors, the loop's phase at unity gain read -136 to -147 deg, 33 to 44 deg of margin where revision 4 reads 64 to 76 deg.
+Cause: the input pairs' gate capacitance sits on INN, which is OUT in the follower, and on ptail; the mirror's on yl, the pole that the plan's review put at 10 to 15 MHz; and the wider NMOS pair's gm raises the unity-gain frequency at the top of the range. Each of the three cost 4 to 15 deg.
+Fix: sizes chosen against the margin as well as the sigma (MN1/MN2 48/8, MP1/MP2 160/6, MN3/MN4 120/4), and 6.6 pF of Miller capacitance on each fold node: a 40x40 um MIM on metal 3 with a second one stacked over it on metal 4 and 5. In the channel on the schematic the pin buffer keeps 60.9 deg at fast_hot (stab bench); the slew falls to 1.0 to 3.3 V/us (buf_step), which the separate guard path is to make up.
+
+## The schematic's tail copies were off by up to 5% with multi-finger devices
+Seen: a probe with MNSW at 36/2 in six fingers (nf=6) and MNF one 6 um finger (nf=1), at one Vgs and one Vds under their cascodes: MNF carried 4.9% less than a sixth of MNSW at slow_cold, 2.1% at tt.
+Cause: the kit's model wrappers scale each device's threshold shift with the instance's whole width (terms in 7/w), not with its finger's width, so a device of six fingers and a device of one finger of the same size differ. The layout's extraction gives every finger a device of its own, so the drawn buffer does not show it.
+Fix: MNSW, MNT, MNF and their cascodes are one-finger devices with a multiplier (nf=1, mult=6 or 1), as the extraction sees them: MNT and MNF copy MNSW within 1.64% wherever the NMOS pair carries the tail (buf_op bench, three corners).
+
+## Lowering bl for the PMOS pair made the 0.1 V offset worse
+Seen: probe decks as above, fast_hot, 0.1 V: with RBNC shortened from 84 to 80 and 76 um (bl 5 and 10 mV lower) the offset read -0.57 and -0.66 mV against -0.54 mV, the PMOS pair gaining headroom (57 and 70 mV against 44) and MN3 losing it (17 and 2 mV against 31).
+Cause: the systematic offset at the bottom of the range is not the PMOS pair near triode but the mirror: its two sides differ by the cascodes' drain voltages (MN5 drains to yl at 0.69 V, MN6 to gn at 0.48 V; through their drain-induced threshold shift bl sits 3 mV above br), and MN3/MN4 near triode turn the difference into current. The top cascodes do the same at the fold tops (fl 6 mV above fr).
+Fix: RBNC at 84 um (revision 4: 90) with MN3 wider, which gives MN3 and the pair 31 and 44 mV at fast_hot. The systematic spread at fast_hot is still over its 0.25 mV aim; the attempts are in doc/attempts/systematic_1.md.

@@ -198,15 +198,16 @@ C {lab_pin.sym} 2820 -450 0 1 {name=l79 lab=gp}
 T {class-AB control P: 3.7x MBP2 in W for a
 7.5 uA share of the 15 uA summing current} 2740 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=80 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 -480 0 1 {name=l80 lab=fr}
 C {lab_pin.sym} 3200 -420 0 1 {name=l81 lab=OUT}
-T {cascoded Miller, 40x40 um MIM on metal 3 with CC1B
+T {cascoded Miller, 80x20 um MIM on metal 3 with CC1B
 stacked over it, 6.6 pF in all (rev 5, was 2.2 pF): the larger
 pairs and mirror add gm and poles; 61 deg at fast_hot in the
-channel (schematic); bottom plate on OUT (driven)} 3140 -390 0 0 0.2 0.2 {}
+channel (schematic); bottom plate on OUT (driven); long and
+low to lie over the resistor row} 3140 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=80 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -480 0 1 {name=l82 lab=br}
 C {lab_pin.sym} 3600 -420 0 1 {name=l83 lab=OUT}
 T {as CC1, into the bottom fold node} 3540 -390 0 0 0.2 0.2 {}
@@ -275,16 +276,17 @@ C {lab_pin.sym} 20 250 0 1 {name=l115 lab=VSS}
 T {NMOS reference, 2.5 uA; L=4 as its
 mirrors MNR, MNAB, MNBC} -60 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=MNSW L=2 W=6 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=MNSW L=1 W=6 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l116 lab=nswd}
 C {lab_pin.sym} 380 250 0 0 {name=l117 lab=nsw}
 C {lab_pin.sym} 420 280 0 1 {name=l118 lab=VSS}
 C {lab_pin.sym} 420 250 0 1 {name=l119 lab=VSS}
 T {takes the steered tail current; rev 5: six
-6 um fingers at L=2 under the cascode MNSWC, so
-MNT and MNF copy it finger for finger at one Vds} 340 310 0 0 0.2 0.2 {}
+6 um fingers under the cascode MNSWC, so MNT and MNF
+copy it finger for finger at one Vds (L=1: the cascodes
+set the copy, and the short L leaves ntail room)} 340 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MNT L=2 W=6 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MNT L=1 W=6 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 220 0 1 {name=l120 lab=nt0}
 C {lab_pin.sym} 780 250 0 0 {name=l121 lab=nsw}
 C {lab_pin.sym} 820 280 0 1 {name=l122 lab=VSS}
@@ -358,7 +360,7 @@ T {output NMOS, 27 uA (MNO2 10 uA); weak inversion,
 sinks the 2 pF load edges} 3940 310 0 0 0.2 0.2 {}
 
 
-C {sky130_fd_pr/nfet_01v8.sym} 4400 250 0 0 {name=MNF L=2 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 250 0 0 {name=MNF L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 220 0 1 {name=l176 lab=fd0}
 C {lab_pin.sym} 4380 250 0 0 {name=l177 lab=nsw}
 C {lab_pin.sym} 4420 280 0 1 {name=l178 lab=VSS}
@@ -596,13 +598,13 @@ C {lab_pin.sym} 4420 680 0 1 {name=lr5_11 lab=fd0}
 C {lab_pin.sym} 4420 650 0 1 {name=lr5_12 lab=VSS}
 T {feed cascode: MNSWC's finger at its density} 4340 710 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_2.sym} 3200 650 0 0 {name=CC1B model=cap_mim_m3_2 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 3200 650 0 0 {name=CC1B model=cap_mim_m3_2 W=80 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 620 0 1 {name=lr5_13 lab=OUT}
 C {lab_pin.sym} 3200 680 0 1 {name=lr5_14 lab=fr}
 T {CC1's stacked half (metal 4 to 5): bottom plate on
 fr (CC1's top plate), top plate on OUT} 3140 710 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_2.sym} 3600 650 0 0 {name=CC2B model=cap_mim_m3_2 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 3600 650 0 0 {name=CC2B model=cap_mim_m3_2 W=80 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 620 0 1 {name=lr5_15 lab=OUT}
 C {lab_pin.sym} 3600 680 0 1 {name=lr5_16 lab=br}
 T {CC2's stacked half, as CC1B} 3540 710 0 0 0.2 0.2 {}

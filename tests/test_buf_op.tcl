@@ -52,7 +52,7 @@ proc bufop_case {name levels copies {logline "Note: gmin stepping"}} {
     set text ""
     set k 0
     foreach l $levels {
-        append text "level $k $l [expr {$l - 0.0002}]\n"
+        append text "level $k $l [expr {$l - 0.0002}] [expr {1.3e-4 + 1e-6 * $k}]\n"
         incr k
     }
     test::write $dir buf_op_levels.dat $text
@@ -79,6 +79,8 @@ if {$code == 0} {
         "copy_feed_pct_6 [dict get $figures copy_feed_pct_6], expected 3 (MNF at a sixth of MNSW)"
     test::record bufop_worst_last [expr {abs([dict get $figures copy_worst_pct] - 3.0) < 1e-6}] \
         "copy_worst_pct [dict get $figures copy_worst_pct], expected 3: the hand-over level must not count"
+    test::record bufop_idd [expr {abs([dict get $figures idd_buf_ua_4] - 134.0) < 1e-6}] \
+        "idd_buf_ua_4 [dict get $figures idd_buf_ua_4], expected 134"
     test::record bufop_margin_min [expr {abs([dict get $figures margin_min_mv_0] - 5.0) < 1e-6}] \
         "margin_min_mv_0 [dict get $figures margin_min_mv_0], expected 5 (MP1)"
     test::record bufop_stack_order [regexp {stack_3 \(0\.900 V\): MP1 \+5 \| MNSW \+10 \| MNT \+10 \| MNF \+10 \| MN3 \+30\n} $out] \
@@ -96,8 +98,8 @@ test::record bufop_worst_first [expr {$code == 0 && abs([dict get $figures copy_
 
 # failures: OUT off its level, a transient fallback, six levels, a table without MNF, no table
 set dir [bufop_case bufop_off $levels $copies]
-test::write $dir buf_op_levels.dat [string map {"level 4 1.15 1.1498" "level 4 1.15 1.17"} \
-    [join [lmap k {0 1 2 3 4 5 6} {format "level %d %s %s" $k [lindex $levels $k] [expr {[lindex $levels $k] - 0.0002}]}] \n]]
+test::write $dir buf_op_levels.dat [string map {"level 4 1.15 1.1498 " "level 4 1.15 1.17 "} \
+    [join [lmap k {0 1 2 3 4 5 6} {format "level %d %s %s 1.3e-4" $k [lindex $levels $k] [expr {[lindex $levels $k] - 0.0002}]}] \n]]
 test::expect_fail bufop_out_off_level buf_op.tcl $dir
 set dir [bufop_case bufop_fallback $levels $copies "Transient op started"]
 test::expect_fail bufop_transient_fallback buf_op.tcl $dir
@@ -112,3 +114,8 @@ test::expect_fail bufop_missing_table buf_op.tcl $dir
 set dir [bufop_case bufop_garbled $levels $copies]
 test::write $dir buf_op_2.txt "this is not an operating point\n"
 test::expect_fail bufop_garbled_table buf_op.tcl $dir
+
+# a supply current out of the buffer (the source's sign turned) fails
+set dir [bufop_case bufop_negative_idd $levels $copies]
+test::write $dir buf_op_levels.dat [join [lmap k {0 1 2 3 4 5 6} {format "level %d %s %s -1.3e-4" $k [lindex $levels $k] [expr {[lindex $levels $k] - 0.0002}]}] \n]
+test::expect_fail bufop_negative_idd buf_op.tcl $dir

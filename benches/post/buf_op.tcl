@@ -4,6 +4,7 @@
 #   carry over 0.2 uA, a text line for the stack table; margin_min_mv_K, the least of them;
 # - copy_tail_pct_K and copy_feed_pct_K: MNT's and MNF's currents against MNSW's, scaled by
 #   their widths and multipliers, in percent off a perfect copy;
+# - idd_buf_ua_K: the buffer's own supply current (its VDD pin, the bias block apart);
 # - copy_worst_pct: the largest magnitude of both, over the levels where MNSW carries at least
 #   90% of its largest current: the hand-over done, MSW steers the whole tail into the NMOS
 #   pair. Inside the hand-over (at 1.62 V, -40 C, from about 0.5 to 0.75 V) ntail has too
@@ -98,7 +99,7 @@ proc bufop::copy {ops dev path} {
     return [expr {100.0 * (abs([bufop::get $ops $dev id $path]) / ($isw * $scale) - 1.0)}]
 }
 
-# the levels file: a list of {k level out}, seven of them, k = 0..6 in order
+# the levels file: a list of {k level out idd}, seven of them, k = 0..6 in order
 proc bufop::levels {path} {
     if {![file readable $path]} {
         error "no levels file $path"
@@ -108,11 +109,14 @@ proc bufop::levels {path} {
     close $f
     set list {}
     foreach line [split [string trim $text] \n] {
-        if {![regexp {^level\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> k l o] ||
-            ![wave::number $k] || ![wave::number $l] || ![wave::number $o]} {
+        if {![regexp {^level\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> k l o i] ||
+            ![wave::number $k] || ![wave::number $l] || ![wave::number $o] || ![wave::number $i]} {
             error "$path: not a level line: $line"
         }
-        lappend list [list [expr {int($k)}] $l $o]
+        if {$i <= 0} {
+            error "$path: the buffer's supply current at level $k is $i A, not a current into it"
+        }
+        lappend list [list [expr {int($k)}] $l $o $i]
     }
     if {[llength $list] != 7} {
         error "$path has [llength $list] levels, expected 7"
@@ -133,7 +137,7 @@ proc bufop::report {dir} {
     set isw_max 0.0
     set rows {}
     foreach row $levels {
-        lassign $row k level out
+        lassign $row k level out idd
         wave::at_level "OUT at the level $level V" $out $level 0.01
         set path [file join $dir buf_op_$k.txt]
         set ops [bufop::read_show $path]
@@ -145,6 +149,7 @@ proc bufop::report {dir} {
         }
         puts [format "stack_%d (%.3f V): %s" $k $level [join $text " | "]]
         wave::figure margin_min_mv_$k [lindex $m 0 0]
+        wave::figure idd_buf_ua_$k [expr {1e6 * $idd}]
         set isw [expr {abs([bufop::get $ops xmnsw id $path])}]
         set isw_max [expr {max($isw_max, $isw)}]
         set ct [bufop::copy $ops xmnt $path]

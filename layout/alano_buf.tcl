@@ -9,10 +9,13 @@ snap internal
 # alano_buf, the buffer's core: every device drawn by the kit's procedures, in four rows that
 # face each other across shared metal3 channels; stubs in metal2 from each stripe, gate run,
 # ring and resistor end to its net's track; metal4 columns join a net's tracks across channels.
-# Everything follows the tables below. To add a device: give it a line in the device table and
-# put its name in a row (a matched pair: both devices in the table, and a line in the groups
-# with its finger order); its nets get tracks of their own. A dummy added to a group is listed
-# at the end of the run ("dummy ...") and goes into the schematic's dummy block. Room left at
+# Everything follows the tables below, the wiring too: each net's channels, its track in each and
+# its columns are written by hand in the routes table, and the checks after the placement stop
+# the build where the table does not fit the placement. To add a device: give it a line in the
+# device table and put its name in a row (a matched pair: both devices in the table, and a line
+# in the groups with its finger order), then give its new nets their tracks and columns in the
+# routes (the run prints each item's and each track's x). A dummy added to a group is listed at
+# the end of the run ("dummy ...") and goes into the schematic's dummy block. Room left at
 # no cost in width (revision 4): about 13 um at the right end of the fold row and 4 um in the
 # NMOS row; the resistor row ends 1 um short of the Miller capacitors, which hang over it.
 # Further devices lengthen a row or add one.
@@ -120,12 +123,65 @@ set rows {
 }
 
 # QUIET TRACKS: in the channel between the input pairs the inputs run on their own tracks, each
-# between two rail tracks, over the pairs' width; nothing else runs beside them there, and no
-# other net's m4 column comes within quiet_space of them. In hold the output buffer's INP is the
-# hold node, driven only by leakage, and INN is OUT: coupling into INP closes a slow loop.
-# channel (counted from 0 below the bottom row)  tracks from the bottom
-set quiet {2 {VSS INP VDD INN VSS}}
+# between two rail tracks, over the pairs' width (the quiet span: the inputs' stubs and
+# quiet_space either side); no other net's m4 column crosses the span, and none comes within
+# quiet_space of an input's. In hold the output buffer's INP is the hold node, driven only by
+# leakage, and INN is OUT: coupling into INP closes a slow loop.
+# channel  first track  nets from the bottom (each alone on its track, as in the routes)
+set quiet {2 4 {VSS INP VDD INN VSS}}
 set quiet_space 2.5
+
+# ROUTES, by hand: each net's tracks as channel/track, and the x (um) of its m4 columns, each
+# column joining all the net's tracks. Channel c runs under row c (channel 4 over the top row),
+# its tracks counted from 0 at the bottom. A stub from below lands on its net's lowest track in
+# the channel, one from above on its highest; a rail's stub inside the quiet span takes the
+# rail's quiet tracks, outside it the rail's others. A track runs from its net's leftmost stub or
+# column to its rightmost (a rail's quiet track over the quiet span too), so nets share a track
+# where they keep 0.5 um apart. In a channel the nets met only from below lie lowest, those met
+# only from above highest, and a net whose stub from below stands beside another's from above
+# lies under it. A column stands where its net's tracks overlap, clear of the other columns, the
+# capacitors' risers and the quiet span. Channel 0 holds the bias row's gates; 1 the resistors'
+# ends (below) and the NMOS row's sources and drains (above); 2 the NMOS gates (below) and the
+# PMOS row's (above); 3 the PMOS row's sources and drains (below) and the fold's (above); 4 the
+# fold's gates. Every rule here is checked after the placement, and a miss stops the build.
+# net   tracks                    columns
+set routes {
+    VSS   {1/7 2/0 2/4 2/8}         {85.33}   # bodies, dummy gates; 2/4 and 2/8 quiet
+    VDD   {1/4 2/6 2/12 3/7 4/0}    {181.72}  # 2/6 quiet, between the inputs
+    INP   {2/5}                     {}        # both pairs' gates on one track each
+    INN   {2/7}                     {}
+    OUT   {1/11 2/2 3/1}            {169.19}  # output drains, the capacitors' bottom plates (2/2)
+    IBIAS {0/0 2/12 3/2 4/1}        {212.31}  # the PMOS mirrors' gates in rows 0, 2, 3; MB0's drain (3/2)
+    ptail {3/0}                     {}        # the PMOS pair's sources and wells, MSW, MPT
+    ntail {1/10}                    {}
+    fl    {1/11 3/8}                {6.10}    # MN2's drains at the left end, MPF1, MPS1, MP5
+    fr    {1/12 2/0 3/9}            {117.44}  # MN1's drains, CC1's top plate (2/0), MPF2, MPS2
+    bl    {1/10 3/2}                {86.49}   # the mirror's and MP2's drains, MN5
+    br    {1/9 2/1 3/1}             {91.75}   # the mirror's and MP1's drains, MN6, CC2's top plate (2/1)
+    xl    {1/9 3/1}                 {162.37}
+    yl    {1/12 2/2 3/4}            {119.14}  # the mirror's gates, beside it
+    gn    {1/10 2/2 3/2}            {148.35}  # the output gates
+    gp    {1/12 2/9 3/6}            {167.59}
+    nsw   {1/3 2/1 3/3}             {87.59}
+    fd    {1/11 2/11 3/2}           {130.04}
+    sfd   {1/0 3/1}                 {144.01}  # resistor ends, met only from below in channel 1
+    ss1   {1/0 3/1}                 {108.28}
+    ss2   {1/0 3/2}                 {110.79}
+    sbpc  {1/1 3/1}                 {190.44}
+    sm3   {1/2}                     {}        # RM3 and RM4 straight up to the mirror's sources
+    sm4   {1/5}                     {}
+    sbnc  {1/2}                     {}
+    vref  {1/2 2/12}                {187.86}
+    rp    {1/6 2/3}                 {208.30}
+    vbn   {1/12 2/3 3/1}            {193.08}
+    vbnc  {1/5 2/3}                 {134.94}
+    vbpc  {1/11 2/11 3/1}           {191.69}
+    vabn  {1/8 2/2 3/5}             {139.05}
+    vabp  {1/12 2/10 3/4}           {195.20}
+    an    {1/11 2/2}                {142.91}
+    ap    {2/11 3/2}                {199.31}
+}
+set routes [regsub -all -line {#.*$} $routes {}]
 
 # GEOMETRY (um): cell gap in a row, track pitch, track to cell edge, stub and column spacing
 set gap 1.4
@@ -382,260 +438,155 @@ foreach pl $placed {
     incr k
 }
 
-# CHANNELS: channel c lies below row c (channel nrows above the top row). A pin going down from
-# row r lands in channel r from above; one going up, in channel r + 1 from below. From the bottom,
-# a channel holds the tracks of nets reached only from below (lo), of nets reached from both sides
-# (mid), the quiet tracks (q), and the tracks of nets reached only from above (hi). A track is a
-# net's alias NET/c/band. Stubs from below and above must not meet: in the mid band a net whose
-# stub from below passes one from above goes below it, and a net caught both ways takes a lo and
-# a hi track instead.
-array set qstack $quiet
+# TRACKS FROM THE ROUTES: a pin going down from row r lands in channel r from above, one going up
+# in channel r + 1 from below. A track is an alias NET/channel/track.
+foreach {net tracks cols} $routes {
+    if {[info exists ntracks($net)]} { error "routes: $net listed twice" }
+    set ntracks($net) {}
+    foreach ct $tracks {
+        if {![regexp {^(\d+)/(\d+)$} $ct -> c t] || $c > $nrows} { error "routes: $net has no channel/track $ct" }
+        lappend ntracks($net) [list $c $t]
+        lappend ontrack($c,$t) $net
+        set reach($net/$c/$t) {}
+    }
+    set columns($net) $cols
+    if {[llength $tracks] > 1 && ![llength $cols]} { error "routes: $net has [llength $tracks] tracks and no column" }
+    if {[llength $tracks] < 2 && [llength $cols]} { error "routes: $net's column joins no two tracks" }
+}
+lassign $quiet qc qt0 qnets
+set k $qt0
+foreach net $qnets {
+    if {![info exists ontrack($qc,$k)] || $ontrack($qc,$k) ne $net} { error "quiet track $qc/$k carries [expr {[info exists ontrack($qc,$k)] ? $ontrack($qc,$k) : "nothing"}], not $net alone" }
+    set isquiet($net/$qc/$k) 1
+    incr k
+}
+foreach net $qnets { if {$net ni {VDD VSS} && [llength $ntracks($net)] != 1} { error "$net runs outside its quiet track" } }
+set pinlist {}
 foreach pl $placed {
     lassign $pl r c xc name pins dy
     foreach p $pins {
         lassign $p side net x pdy layer
-        set ch [expr {$side eq "up" ? $r + 1 : $r}]
-        lappend chpins($ch) [list [expr {$side eq "up" ? "below" : "above"}] $net $x $r [expr {$dy + $pdy}] $layer]
+        lappend pinlist [list [expr {$side eq "up" ? $r + 1 : $r}] [expr {$side eq "up" ? "below" : "above"}] $net $x $r [expr {$dy + $pdy}] $layer]
     }
 }
-foreach c [array names qstack] {
-    set xs {}
-    foreach p $chpins($c) {
-        lassign $p from net x
-        if {$net ni {VDD VSS} && [lsearch $qstack($c) $net] >= 0} { lappend xs $x }
-    }
-    set qspan($c) [list [expr {[tcl::mathfunc::min {*}$xs] - $quiet_space}] [expr {[tcl::mathfunc::max {*}$xs] + $quiet_space}]]
+set xs {}
+foreach p $pinlist {
+    lassign $p c from net x
+    if {$c == $qc && $net in $qnets && $net ni {VDD VSS}} { lappend xs $x }
 }
+if {![llength $xs]} { error "no input stub in the quiet channel $qc" }
+set qspan [list [expr {[tcl::mathfunc::min {*}$xs] - $quiet_space}] [expr {[tcl::mathfunc::max {*}$xs] + $quiet_space}]]
+lassign $qspan q1 q2
+# each pin's track: from below the lowest of its net's tracks in the channel, from above the highest
+set k 0
+foreach p $pinlist {
+    lassign $p c from net x
+    if {![info exists ntracks($net)]} { error "routes: no tracks for $net" }
+    set ts {}
+    foreach ct $ntracks($net) {
+        lassign $ct tc t
+        if {$tc != $c} continue
+        set inside [expr {$c == $qc && $x > $q1 && $x < $q2}]
+        if {$net in {VDD VSS} && [info exists isquiet($net/$c/$t)] != $inside} continue
+        lappend ts $t
+    }
+    if {![llength $ts]} { error "routes: $net has no track in channel $c for its stub at x = [format %.2f $x]" }
+    set ts [lsort -integer $ts]
+    set alias $net/$c/[expr {$from eq "below" ? [lindex $ts 0] : [lindex $ts end]}]
+    lset pinlist $k [linsert $p end $alias]
+    lappend reach($alias) $x
+    incr k
+}
+foreach alias [array names isquiet] { lappend reach($alias) $q1 $q2 }
 proc net_of {alias} { return [lindex [split $alias /] 0] }
 proc chan_of {alias} { return [lindex [split $alias /] 1] }
-
-# the band of each pin; split holds the nets that take lo and hi tracks in a channel
-proc assign_pins {} {
-    global chpins qstack qspan split
-    set result {}
-    foreach c [lsort -integer [array names chpins]] {
-        array unset sides
-        foreach p $chpins($c) { lassign $p from net; set sides($net,$from) 1 }
-        foreach p $chpins($c) {
-            lassign $p from net x r dy layer
-            set alias ""
-            if {[info exists qstack($c)]} {
-                lassign $qspan($c) q1 q2
-                set ks [lsearch -all $qstack($c) $net]
-                if {[llength $ks] && ($net ni {VDD VSS} || ($x > $q1 && $x < $q2))} {
-                    # from below the lowest quiet track of the net, from above the highest
-                    set k [expr {$from eq "below" ? [lindex $ks 0] : [lindex $ks end]}]
-                    set alias $net/$c/q$k
-                }
-            }
-            if {$alias eq ""} {
-                if {[info exists sides($net,below)] && [info exists sides($net,above)] && ![info exists split($net,$c)]} {
-                    set alias $net/$c/mid
-                } else {
-                    set alias $net/$c/[expr {$from eq "below" ? "lo" : "hi"}]
-                }
-            }
-            lappend result [list $c $from $alias $x $r $dy $layer]
-        }
-    }
-    return $result
+proc track_of {alias} { return [lindex [split $alias /] 2] }
+foreach alias [array names reach] {
+    set net [net_of $alias]
+    if {![llength $reach($alias)]} { error "track $alias carries no stub" }
+    lappend reach($alias) {*}$columns($net)
+    set span($alias) [list [expr {[tcl::mathfunc::min {*}$reach($alias)] - 0.3}] [expr {[tcl::mathfunc::max {*}$reach($alias)] + 0.3}]]
+    lappend aliases($net) $alias
 }
 
-# mid band order: below(a) lists the aliases that must lie below a
-proc mid_order {pinlist} {
-    global stub_space below
-    array unset below
-    foreach p $pinlist {
-        lassign $p c from alias x
-        if {$from ne "below" || ![string match */mid $alias]} continue
-        foreach p2 $pinlist {
-            lassign $p2 c2 from2 alias2 x2
-            if {$c2 != $c || $from2 ne "above" || ![string match */mid $alias2] || $alias2 eq $alias} continue
-            if {abs($x - $x2) < $stub_space} { lappend below($alias2) $alias }
+# CHECKS of the routes: every track of a channel used; nets on one track 0.5 um apart; a stub from
+# below lands under every other net's stub from above beside it
+for {set c 0} {$c <= $nrows} {incr c} {
+    set ntr($c) 0
+    foreach key [array names ontrack $c,*] { set ntr($c) [expr {max($ntr($c), [lindex [split $key ,] 1] + 1)}] }
+    for {set t 0} {$t < $ntr($c)} {incr t} {
+        if {![info exists ontrack($c,$t)]} { error "channel $c: track $t carries no net" }
+        set prev ""
+        foreach e [lsort -real -index 1 [lmap n $ontrack($c,$t) {list $n {*}$span($n/$c/$t)}]] {
+            lassign $e net x1 x2
+            if {$prev ne "" && $x1 < $end + 0.5} { error "track $c/$t: $prev and $net meet (x = [format %.2f $x1])" }
+            set prev $net
+            set end $x2
         }
     }
-    foreach a [array names below] { set below($a) [lsort -unique $below($a)] }
-}
-# a cycle: the first alias met twice on a walk down the constraints
-proc find_cycle {} {
-    global below
-    foreach start [lsort [array names below]] {
-        set seen [list $start]
-        set stack [list [list $start [list $start]]]
-        array unset done
-        while {[llength $stack]} {
-            lassign [lindex $stack end] a path
-            set stack [lrange $stack 0 end-1]
-            if {[info exists done($a)]} continue
-            set done($a) 1
-            if {![info exists below($a)]} continue
-            foreach b $below($a) {
-                if {$b eq $start} { return $path }
-                lappend stack [list $b [concat $path [list $b]]]
-            }
-        }
-    }
-    return {}
-}
-set pinlist [assign_pins]
-mid_order $pinlist
-while {[llength [set cyc [find_cycle]]]} {
-    # the net of the cycle with the fewest pins takes lo and hi tracks
-    set fewest ""
-    foreach a $cyc {
-        set n [llength [lsearch -all -index 2 $pinlist $a]]
-        if {$fewest eq "" || $n < $nfew} { set fewest $a; set nfew $n }
-    }
-    set split([net_of $fewest],[chan_of $fewest]) 1
-    set pinlist [assign_pins]
-    mid_order $pinlist
 }
 foreach p $pinlist {
-    lassign $p c from alias x
-    lappend reach($alias) $x
-}
-foreach c [array names qstack] {
-    set k 0
-    foreach net $qstack($c) {
-        # a rail's quiet track spans the quiet span; it joins its rail through its column
-        if {![info exists reach($net/$c/q$k)]} { set reach($net/$c/q$k) {} }
-        lappend reach($net/$c/q$k) {*}$qspan($c)
-        incr k
+    lassign $p c from net x r dy layer alias
+    if {$from ne "below"} continue
+    foreach p2 $pinlist {
+        lassign $p2 c2 from2 net2 x2 r2 dy2 layer2 alias2
+        if {$c2 != $c || $from2 ne "above" || $net2 eq $net || abs($x - $x2) >= $stub_space} continue
+        if {[track_of $alias] >= [track_of $alias2]} { error "stubs of $alias and $alias2 cross at x = [format %.2f $x]" }
     }
 }
 
-# COLUMNS: a net with more than one track gets one m4 column, where its tracks overlap if they
-# do (else at the median of its pins), moved sideways clear of the risers, the hanging capacitors
-# and the columns already placed; other nets' columns keep out of the quiet span
+# CHECKS of the columns: each within its tracks' channels, column_space clear of the others and of
+# the capacitors' risers (quiet_space where an input's is one of them), a loud one clear of the
+# quiet span, none under a hanging capacitor (which ends its row: nothing in the channels under it
+# reaches past its left edge)
 set obstacles {}
 foreach p $pinlist {
-    lassign $p c from alias x r dy layer
-    if {[string match m4* $layer]} { lappend obstacles [list $x [expr {$layer eq "m4top" ? 1.5 : 0.24}] 0 $c [net_of $alias]] }
+    lassign $p c from net x r dy layer
+    if {[string match m4* $layer]} { lappend obstacles [list $x [expr {$layer eq "m4top" ? 1.5 : 0.24}] 0 $c $net] }
 }
-# a hanging capacitor ends its row: nothing in the channels under it reaches past its left edge
 foreach h $hanging {
     lassign $h r name x1 x2
     lappend obstacles [list [expr {$x1 + 5000.0}] 5000.0 0 $r $name]
 }
-foreach alias [array names reach] { lappend aliases([net_of $alias]) $alias }
-set columns {}
-foreach net [lsort [array names aliases]] {
-    if {[llength $aliases($net)] < 2} continue
+set cols {}
+foreach net [lsort [array names columns]] {
+    if {![llength $columns($net)]} continue
     set chans [lmap a $aliases($net) {chan_of $a}]
-    set c1 [tcl::mathfunc::min {*}$chans]
-    set c2 [tcl::mathfunc::max {*}$chans]
-    set xs {}
-    set lo -1e9
-    set hi 1e9
-    foreach a $aliases($net) {
-        lappend xs {*}$reach($a)
-        set lo [expr {max($lo, [tcl::mathfunc::min {*}$reach($a)])}]
-        set hi [expr {min($hi, [tcl::mathfunc::max {*}$reach($a)])}]
-    }
-    set xs [lsort -real $xs]
-    set x0 [lindex $xs [expr {[llength $xs] / 2}]]
-    if {$lo <= $hi} { set x0 [expr {min(max($x0, $lo), $hi)}] }
-    set loud [expr {$net ni {VDD VSS INP INN}}]
-    for {set k 0} {$k < 4000} {incr k} {
-        set cx [expr {$x0 + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.2}]
-        set clear 1
-        foreach o [concat $obstacles $columns] {
-            lassign $o ox ohw oc1 oc2 onet
-            set space $column_space
-            if {[lsearch {INP INN} $net] >= 0 || [lsearch {INP INN} $onet] >= 0} { set space [expr {$quiet_space + 0.25}] }
-            if {abs($cx - $ox) < $ohw + $space && $oc1 <= $c2 && $oc2 >= $c1} { set clear 0; break }
-        }
-        foreach qc [array names qstack] {
-            lassign $qspan($qc) q1 q2
-            if {$loud && $c1 <= $qc && $c2 >= $qc && $cx > $q1 && $cx < $q2} { set clear 0 }
-        }
-        if {$cx < 0.5} { set clear 0 }
-        if {$clear} break
-    }
-    if {!$clear} { error "no room for the column of $net" }
-    lappend columns [list $cx 0.25 $c1 $c2 $net]
-    puts [format "column %-6s x %7.2f, channels %d to %d" $net $cx $c1 $c2]
-    foreach a $aliases($net) { lappend reach($a) $cx }
+    foreach cx $columns($net) { lappend cols [list $cx 0.25 [tcl::mathfunc::min {*}$chans] [tcl::mathfunc::max {*}$chans] $net] }
 }
-
-# TRACKS: each alias spans its pins and column; each band packed by the left-edge rule, several
-# nets on one track where they keep 0.5 um apart; in the mid band a net only above those that
-# must lie below it
-foreach alias [array names reach] {
-    set span($alias) [list [expr {[tcl::mathfunc::min {*}$reach($alias)] - 0.3}] [expr {[tcl::mathfunc::max {*}$reach($alias)] + 0.3}]]
-    lassign [split $alias /] net c band
-    lappend band_aliases($c,$band) $alias
-}
-proc pack {list} {
-    global span below
-    set left [lsort -real -index 1 [lmap a [lsort $list] {list $a [lindex $span($a) 0]}]]
-    set rest [lmap e $left {lindex $e 0}]
-    set done {}
-    set tracks {}
-    while {[llength $rest]} {
-        set tr {}
-        set end -1e9
-        set next {}
-        foreach a $rest {
-            lassign $span($a) x1 x2
-            set ready 1
-            if {[info exists below($a)]} {
-                foreach b $below($a) { if {[lsearch $done $b] < 0} { set ready 0 } }
-            }
-            if {$ready && $x1 > $end + 0.5} {
-                lappend tr $a
-                set end $x2
-            } else {
-                lappend next $a
-            }
+foreach col $cols {
+    lassign $col cx hw c1 c2 net
+    if {$cx < 0.5} { error "column of $net at x = $cx leaves the cell" }
+    if {$net ni {VDD VSS INP INN} && $c1 <= $qc && $c2 >= $qc && $cx > $q1 && $cx < $q2} { error "column of $net at x = $cx crosses the quiet span" }
+    foreach o [concat $obstacles $cols] {
+        lassign $o ox ohw oc1 oc2 onet
+        if {$o eq $col} continue
+        set space [expr {"INP" in [list $net $onet] || "INN" in [list $net $onet] ? $quiet_space + 0.25 : $column_space}]
+        if {abs($cx - $ox) < $ohw + $space && $oc1 <= $c2 && $oc2 >= $c1} {
+            error "column of $net at x = $cx within [format %.2f $space] um of $onet's at [format %.2f $ox]"
         }
-        if {![llength $tr]} { error "mid band order has a cycle: $rest" }
-        lappend tracks $tr
-        lappend done {*}$tr
-        set rest $next
     }
-    return $tracks
 }
 
 # Y: channels and rows stacked upwards
 set y 0.0
 for {set r 0} {$r <= $nrows} {incr r} {
-    set all {}
-    foreach band {lo mid} {
-        if {[info exists band_aliases($r,$band)]} { lappend all {*}[pack $band_aliases($r,$band)] }
-    }
-    if {[info exists qstack($r)]} {
-        set k 0
-        foreach net $qstack($r) { lappend all [list $net/$r/q$k]; incr k }
-    }
-    if {[info exists band_aliases($r,hi)]} { lappend all {*}[lreverse [pack $band_aliases($r,hi)]] }
-    puts "channel $r: [llength $all] tracks"
-    if {[llength $all]} {
+    if {$ntr($r)} {
         set yt [expr {$y + ($r > 0 ? $edge : 0.5)}]
-        foreach tr $all {
-            foreach a $tr { set ytrack($a) $yt }
-            set yt [expr {$yt + $pitch_track}]
+        foreach alias [array names span] {
+            if {[chan_of $alias] == $r} { set ytrack($alias) [expr {$yt + [track_of $alias] * $pitch_track}] }
         }
-        set y [expr {$yt - $pitch_track + ($r < $nrows ? $edge : 0.5)}]
+        set y [expr {$yt + ($ntr($r) - 1) * $pitch_track + ($r < $nrows ? $edge : 0.5)}]
     }
+    puts "channel $r: $ntr($r) tracks"
     if {$r == $nrows} break
     lassign $extent($r) down up
     set yrow($r) [expr {$y + $down}]
     set y [expr {$yrow($r) + $up}]
 }
-set y_top $y
+foreach alias [lsort -dictionary [array names span]] { puts [format "track %-12s x %7.2f to %7.2f" $alias {*}$span($alias)] }
 
-# CHECKS: stubs from below and above in a channel meet nowhere; hanging capacitors clear of the
-# channel and row below them
-foreach p $pinlist {
-    lassign $p c from alias x
-    if {$from ne "below"} continue
-    foreach p2 $pinlist {
-        lassign $p2 c2 from2 alias2 x2
-        if {$c2 != $c || $from2 ne "above" || [net_of $alias2] eq [net_of $alias] || abs($x - $x2) >= $stub_space} continue
-        if {$ytrack($alias) >= $ytrack($alias2)} { error "stubs of $alias and $alias2 cross at x = $x" }
-    }
-}
+# CHECKS of the hanging capacitors: clear of the layout's bottom, and of the channel and row below
 foreach h $hanging {
     lassign $h r name x1 x2
     foreach pl $placed {
@@ -670,7 +621,7 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
 }
 foreach p $pinlist {
-    lassign $p c from alias x r dy layer
+    lassign $p c from net x r dy layer alias
     set y0 [expr {$yrow($r) + $dy}]
     set yt $ytrack($alias)
     switch $layer {
@@ -701,7 +652,7 @@ foreach p $pinlist {
 }
 # two stub pads on one track closer than the m2 spacing are joined into one
 foreach p $pinlist {
-    lassign $p c from alias x r dy layer
+    lassign $p c from net x r dy layer alias
     if {$layer in {m2 li}} { lappend padx($alias) $x }
 }
 foreach alias [array names padx] {
@@ -710,7 +661,7 @@ foreach alias [array names padx] {
         if {$xb - $xa < 0.55} { rect metal2 [expr {$xa - 0.2}] [expr {$ytrack($alias) - 0.2}] [expr {$xb + 0.2}] [expr {$ytrack($alias) + 0.2}] }
     }
 }
-foreach col $columns {
+foreach col $cols {
     lassign $col cx hw c1 c2 net
     set ys [lmap a $aliases($net) {set ytrack($a)}]
     rect metal4 [expr {$cx - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$cx + 0.15}] [tcl::mathfunc::max {*}$ys]

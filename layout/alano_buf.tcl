@@ -469,6 +469,12 @@ foreach pl $placed {
         lappend pinlist [list [expr {$side eq "up" ? $r + 1 : $r}] [expr {$side eq "up" ? "below" : "above"}] $net $x $r [expr {$dy + $pdy}] $layer]
     }
 }
+# each net's stubs in each channel, from below and from above, printed for writing the routes
+foreach p $pinlist { lassign $p c from net x; lappend stubx($net,$c,$from) $x }
+foreach key [lsort -dictionary [array names stubx]] {
+    set xs [lsort -real $stubx($key)]
+    puts [format "stubs %-6s channel %s from %-5s %3d, x %7.2f to %7.2f" {*}[split $key ,] [llength $xs] [lindex $xs 0] [lindex $xs end]]
+}
 set xs {}
 foreach p $pinlist {
     lassign $p c from net x

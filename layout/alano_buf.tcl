@@ -15,10 +15,19 @@ snap internal
 # device table and put its name in a row (a matched pair: both devices in the table, and a line
 # in the groups with its finger order), then give its new nets their tracks and columns in the
 # routes (the run prints each item's and each track's x). A dummy added to a group is listed at
-# the end of the run ("dummy ...") and goes into the schematic's dummy block. Room left at
-# no cost in width (revision 4): about 13 um at the right end of the fold row and 4 um in the
-# NMOS row; the resistor row ends 1 um short of the Miller capacitors, which hang over it.
-# Further devices lengthen a row or add one.
+# the end of the run ("dummy ...") and goes into the schematic's dummy block.
+#
+# AREA (revision 5): 42,638 um^2 (367.3 x 116.1 um), against 28,557 um^2 at revision 4 and over
+# the 32,000 um^2 aimed at. Revision 5's devices take about a third more area than revision
+# 4's: the NMOS pair grows from 57 to 118 um of row, the mirror from 41 to 87, the PMOS pair
+# from 97 to 140, the spill sources from 38 to 71 (nine fingers each have one centroid only with
+# five inner dummies), the tail mirror and its cascodes add 57 um, and the stacked Miller
+# capacitors are 46 um a side (35 at revision 4). In four rows with shared channels the NMOS row
+# with the capacitors at its end sets the width (367 um) and the channels between the rows reach
+# 18 tracks, so the wiring grows with the rows. A fifth row, or the resistors under the
+# capacitors with their ends turned away from them, were estimated by hand at 35,000 to 41,000
+# um^2 and not drawn; reaching 32,000 um^2 wants a denser floorplan than rows of single-ring
+# devices (rows with their gates taken out on their diffusion side, back to back).
 
 # DEVICE TABLE: the sizes of xschem/alano_buf.sch, each in this one place
 # name  kit device       W     L    nf  D      G      S      B
@@ -31,24 +40,24 @@ set devices {
     MPAB pfet_01v8       10    4    1   vabn   IBIAS  VDD    VDD
     MPBC pfet_01v8       10    4    1   vbnc   IBIAS  VDD    VDD
     MPBL pfet_01v8       2.5   4    1   nsw    IBIAS  VDD    VDD
-    MPFD pfet_01v8       24    2    2   fd     fd     sfd    VDD
-    MPS1 pfet_01v8       72    2    6   fl     fd     ss1    VDD
-    MPS2 pfet_01v8       72    2    6   fr     fd     ss2    VDD
+    MPFD pfet_01v8       36    2.5  3   fd     fd     sfd    VDD
+    MPS1 pfet_01v8       108   2.5  9   fl     fd     ss1    VDD
+    MPS2 pfet_01v8       108   2.5  9   fr     fd     ss2    VDD
     MR1  pfet_01v8_lvt   8     5    1   rp     rp     VDD    VDD
     MBP1 pfet_01v8_lvt   1.8   1    1   ap     ap     VDD    VDD
     MBPC pfet_01v8_lvt   12    1    1   vbpc   vbpc   sbpc   VDD
     MPO  pfet_01v8_lvt   18    1    2   OUT    gp     VDD    VDD
     MPO2 pfet_01v8       144   0.5  12  OUT    gp     VDD    VDD
-    MP1  pfet_01v8_lvt   96    5    8   br     INP    ptail  ptail
-    MP2  pfet_01v8_lvt   96    5    8   bl     INN    ptail  ptail
+    MP1  pfet_01v8_lvt   160   6    10  br     INP    ptail  ptail
+    MP2  pfet_01v8_lvt   160   6    10  bl     INN    ptail  ptail
     MSW  pfet_01v8_lvt   40    1    4   nsw    vref   ptail  ptail
     MP5  pfet_01v8_lvt   56    1    4   xl     vbpc   fl     VDD
     MP6  pfet_01v8_lvt   56    1    4   gp     vbpc   fr     VDD
     MBP2 pfet_01v8_lvt   6     0.5  1   vabp   vabp   ap     ap
     MFP  pfet_01v8_lvt   22    0.5  2   yl     vabp   xl     xl
     MAP  pfet_01v8_lvt   22    0.5  2   gn     vabp   gp     gp
-    MN1  nfet_01v8_lvt   16    9    2   fr     INP    ntail  VSS
-    MN2  nfet_01v8_lvt   16    9    2   fl     INN    ntail  VSS
+    MN1  nfet_01v8_lvt   48    8    6   fr     INP    ntail  VSS
+    MN2  nfet_01v8_lvt   48    8    6   fl     INN    ntail  VSS
     MFN  nfet_01v8_lvt   4     0.5  1   xl     vabn   yl     VSS
     MAN  nfet_01v8_lvt   4     0.5  1   gp     vabn   gn     VSS
     MN5  nfet_01v8_lvt   14    1    1   yl     vbnc   bl     VSS
@@ -59,12 +68,15 @@ set devices {
     MNO  nfet_01v8_lvt   30    0.5  6   OUT    gn     VSS    VSS
     MNO2 nfet_01v8       120   0.5  24  OUT    gn     VSS    VSS
     MB2  nfet_01v8       2     4    1   vbn    vbn    VSS    VSS
-    MNSW nfet_01v8       12    1    2   nsw    nsw    VSS    VSS
-    MNT  nfet_01v8       12    1    2   ntail  nsw    VSS    VSS
-    MNF  nfet_01v8       2     1    1   fd     nsw    VSS    VSS
+    MNSW nfet_01v8       36    2    6   nswd   nsw    VSS    VSS
+    MNT  nfet_01v8       36    2    6   nt0    nsw    VSS    VSS
+    MNF  nfet_01v8       6     2    1   fd0    nsw    VSS    VSS
+    MNSWC nfet_01v8      36    1    6   nsw    vbn    nswd   VSS
+    MNTC nfet_01v8       36    1    6   ntail  vbn    nt0    VSS
+    MNFC nfet_01v8       6     1    1   fd     vbn    fd0    VSS
     MNR  nfet_01v8       2     4    1   vref   vbn    VSS    VSS
-    MN3  nfet_01v8       60    3    4   bl     yl     sm3    VSS
-    MN4  nfet_01v8       60    3    4   br     yl     sm4    VSS
+    MN3  nfet_01v8       120   4    8   bl     yl     sm3    VSS
+    MN4  nfet_01v8       120   4    8   br     yl     sm4    VSS
     MNAB nfet_01v8       2     4    1   vabp   vbn    VSS    VSS
     MNBC nfet_01v8       2     4    1   vbpc   vbn    VSS    VSS
 }
@@ -81,14 +93,18 @@ set resistors {
     RFD  sfd   VDD   1.41  68.14  6
     RR   vref  rp    0.35  120    8
     RBPC sbpc  VDD   0.35  90     6
-    RBNC VSS   sbnc  0.35  90     6
+    RBNC VSS   sbnc  0.35  84     6
 }
 
-# MILLER CAPACITORS (cap_mim_m3_1): top plate on the fold node, bottom plate on OUT
-# name  top  bottom  W   L
+# MILLER CAPACITORS, each a cap_mim_m3_1 with a cap_mim_m3_2 of its size stacked over it: metal 3
+# (OUT) - capm - metal 4 (the fold node) - cap2m - metal 5 (OUT). The lower one's top plate and
+# the upper one's bottom plate are one metal 4 plate. The upper one is flipped, its contact strip
+# on the left, and sits 1 um left of the lower one, so that its plate keeps 1 um from the lower
+# one's metal 4 strip to OUT on the right; a metal 5 strap joins its top plate to that strip.
+# name  fold  OUT  W   L   stacked
 set capacitors {
-    CC1  fr   OUT     33  33
-    CC2  br   OUT     33  33
+    CC1  fr    OUT  40  40  CC1B
+    CC2  br    OUT  40  40  CC2B
 }
 
 # MATCHED GROUPS, each one kit device: one diffusion row of fingers in one guard ring, a letter
@@ -96,13 +112,15 @@ set capacitors {
 # PMOS, VSS for NMOS) and its source and drain on the stripes beside it. Both devices' fingers
 # have one centroid (checked below). The end dummies continue the row's poly and diffusion; a
 # dummy inside the row parts two stripes that the devices do not share (the mirror's and the
-# spill sources' sources, the fold sources' two lone drains).
+# spill sources' sources, a spill source's source from the other's drain, the fold sources' two
+# lone drains). The PMOS pair's ten fingers each have one centroid with no inner dummy only with
+# drains at both ends, so its end dummies sit on br.
 # name   A     B     fingers
 set groups {
-    pair_n MN1   MN2   {d A B B A d}
-    mirror MN3   MN4   {d A A d B B B B d A A d}
-    pair_p MP1   MP2   {d A A B B B B A A A A B B B B A A d}
-    spill  MPS1  MPS2  {d A A A d B B B B B B d A A A d}
+    pair_n MN1   MN2   {d A B B A A B B A A B B A d}
+    mirror MN3   MN4   {d A A A A d B B B B B B B B d A A A A d}
+    pair_p MP1   MP2   {d A B B A A B B A A B B A A B B A A B B A d}
+    spill  MPS1  MPS2  {d A A A d B B B B B B d A A d B d A A A A d B B d}
     fold   MPF1  MPF2  {d A A B B A A B B B B A A B B A d B A A B B A A A A B B A A B B d}
 }
 
@@ -112,14 +130,16 @@ set groups {
 # NMOS row's drains in one, both input pairs' gates in the next, the PMOS row's and the fold
 # sources' drains in the third. The input pairs sit at the left, one above the other, so INP and
 # INN stay short and away from the output stage (right) and the Miller capacitors (bottom right).
-# MNO and MNO2 sit side by side below MPO2 and MPO, MNO2's right end under MPO2, so that OUT's
-# column joins the output devices' tracks where they overlap; two of the PMOS row's bias mirrors end the resistor row, which keeps the
-# PMOS row within the fold row's width. A number in a row is a gap in um.
+# The output devices MPO2, MPO, MNO and MNO2 sit side by side in the PMOS row, their drains on one
+# OUT track; the NMOS bias devices and the feed's MNF and MNFC end the resistor row, RM3 and RM4
+# under the mirror; MPT and the bias mirrors MB0, MB1 and MPAB end the fold row. A number in a
+# row is a gap in um: 1 um before the NMOS pair keeps its gate stubs clear of the PMOS pair's,
+# 0.3 um between the capacitors their metal 5 apart (1.6 um).
 set rows {
-    up   {RM3 RM4 RS1 RS2 RBNC RR RBPC RFD MPBC MPBL}
-    down {pair_n MNT MNSW MNF mirror MN5 MN6 MFN MAN MBNC MBN2 MBN1 MNO MNO2 MB2 MNR MNAB MNBC MR1 CC1 CC2}
-    up   {pair_p spill MPFD MP5 MP6 MFP MAP MPO2 MPO MBPC MBP2 MBP1 MSW MPT MB0 MB1 MPAB}
-    down {fold}
+    up   {RS1 RS2 RBNC RR RBPC RFD MPBC MPBL MB2 MNR MNAB MNBC MR1 MNF MNFC RM3 RM4}
+    down {1 pair_n MNT MNSW MNSWC MNTC mirror MN5 MN6 CC1 0.3 CC2}
+    up   {pair_p spill MPFD MP5 MP6 MFP MAP MPO2 MPO MNO MNO2 MFN MAN MBNC MBN2 MBN1 MBPC MBP2 MBP1 MSW}
+    down {fold MPT MB0 MB1 MPAB}
 }
 
 # QUIET TRACKS: in the channel between the input pairs the inputs run on their own tracks, each
@@ -128,7 +148,7 @@ set rows {
 # quiet_space of an input's. In hold the output buffer's INP is the hold node, driven only by
 # leakage, and INN is OUT: coupling into INP closes a slow loop.
 # channel  first track  nets from the bottom (each alone on its track, as in the routes)
-set quiet {2 4 {VSS INP VDD INN VSS}}
+set quiet {2 5 {VSS INP VDD INN VSS}}
 set quiet_space 2.5
 
 # ROUTES, by hand: each net's tracks as channel/track, and the x (um) of its m4 columns, each
@@ -146,40 +166,43 @@ set quiet_space 2.5
 # fold's gates. Every rule here is checked after the placement, and a miss stops the build.
 # net   tracks                    columns
 set routes {
-    VSS   {1/7 2/0 2/4 2/8}         {85.33}   # bodies, dummy gates; 2/4 and 2/8 quiet
-    VDD   {1/4 2/6 2/12 3/7 4/0}    {181.72}  # 2/6 quiet, between the inputs
-    INP   {2/5}                     {}        # both pairs' gates on one track each
-    INN   {2/7}                     {}
-    OUT   {1/11 2/2 3/1}            {169.19}  # output drains, the capacitors' bottom plates (2/2)
-    IBIAS {0/0 2/12 3/2 4/1}        {212.31}  # the PMOS mirrors' gates in rows 0, 2, 3; MB0's drain (3/2)
-    ptail {3/0}                     {}        # the PMOS pair's sources and wells, MSW, MPT
-    ntail {1/10}                    {}
-    fl    {1/11 3/8}                {6.10}    # MN2's drains at the left end, MPF1, MPS1, MP5
-    fr    {1/12 2/0 3/9}            {117.44}  # MN1's drains, CC1's top plate (2/0), MPF2, MPS2
-    bl    {1/10 3/2}                {86.49}   # the mirror's and MP2's drains, MN5
-    br    {1/9 2/1 3/1}             {91.75}   # the mirror's and MP1's drains, MN6, CC2's top plate (2/1)
-    xl    {1/9 3/1}                 {162.37}
-    yl    {1/12 2/2 3/4}            {119.14}  # the mirror's gates, beside it
-    gn    {1/10 2/2 3/2}            {148.35}  # the output gates
-    gp    {1/12 2/9 3/6}            {167.59}
-    nsw   {1/3 2/1 3/3}             {87.59}
-    fd    {1/11 2/11 3/2}           {130.04}
-    sfd   {1/0 3/1}                 {144.01}  # resistor ends, met only from below in channel 1
-    ss1   {1/0 3/1}                 {108.28}
-    ss2   {1/0 3/2}                 {110.79}
-    sbpc  {1/1 3/1}                 {190.44}
-    sm3   {1/2}                     {}        # RM3 and RM4 straight up to the mirror's sources
-    sm4   {1/5}                     {}
-    sbnc  {1/2}                     {}
-    vref  {1/2 2/12}                {187.86}
-    rp    {1/6 2/3}                 {208.30}
-    vbn   {1/12 2/3 3/1}            {193.08}
-    vbnc  {1/5 2/3}                 {134.94}
-    vbpc  {1/11 2/11 3/1}           {191.69}
-    vabn  {1/8 2/2 3/5}             {139.05}
-    vabp  {1/12 2/10 3/4}           {195.20}
-    an    {1/11 2/2}                {142.91}
-    ap    {2/11 3/2}                {199.31}
+    VSS   {1/10 2/0 2/5 2/9 3/1}    {195.56}  # bodies, sources, dummy gates; 2/5 and 2/9 quiet
+    VDD   {1/1 2/7 2/13 3/14 4/0}   {132.28}  # 2/7 quiet, between the inputs
+    INP   {2/6}                     {}        # both pairs' gates on one track each
+    INN   {2/8}                     {}
+    OUT   {2/0 3/8}                 {282.26}  # the capacitors' risers (2/0), the output drains (3/8)
+    IBIAS {0/3 3/16 4/1}            {272.13}  # column just left of the capacitors
+    ptail {3/12}                    {}        # the PMOS pair's sources and wells, MSW, MPT
+    ntail {1/16}                    {}        # the NMOS pair's sources, MNTC
+    nt0   {1/14}                    {}        # MNT under MNTC
+    nswd  {1/13}                    {}        # MNSW under MNSWC
+    nsw   {0/2 1/11 2/1 3/3}        {157.85}  # the tail mirror's gates (R1, R0), MNSWC, MPBL, MSW
+    fd    {1/1 2/12 3/0}            {202.78}  # MNFC's drain, the spill gates, MPFD
+    fd0   {1/1}                     {}        # MNF under MNFC
+    fl    {1/15 3/13}               {133.42}  # MN2's drains, MPF1, MPS1, MP5
+    fr    {1/17 2/1 3/15}           {159.02}  # MN1's drains, CC1's plate (2/1), MPF2, MPS2, MP6
+    bl    {1/17 3/1}                {184.78}  # the mirror's and MP2's drains
+    br    {1/15 2/2 3/0}            {139.21}  # the mirror's and MP1's drains, CC2's plate (2/2)
+    xl    {3/0}                     {}
+    yl    {1/16 2/3 3/5}            {246.99}  # the mirror's gates, MN5, MFP, MFN
+    gn    {1/17 2/10 3/7}           {271.08}  # the output gates, MN6
+    gp    {2/10 3/2}                {256.65}
+    sfd   {1/7 3/2}                 {215.10}  # resistor ends, met only from below in channel 1
+    ss1   {1/0 3/0}                 {181.34}
+    ss2   {1/2 3/2}                 {172.97}
+    sbpc  {1/6 3/10}                {268.74}
+    sm3   {1/11}                    {}        # RM3 and RM4 straight up to the mirror's sources
+    sm4   {1/12}                    {}
+    sbnc  {1/3 3/11}                {269.86}
+    vref  {1/4 2/11}                {169.98}
+    rp    {0/0 1/5}                 {190.42}
+    vbn   {0/1 1/9 2/3 3/17}        {168.62}  # the cascodes' gates (R0, R1), MB1, MB2
+    vbnc  {1/8 2/4 3/9}             {267.68}
+    vbpc  {1/0 2/13 3/4}            {236.71}
+    vabn  {2/10 3/13}               {312.82}
+    vabp  {1/2 2/12 3/6}            {248.05}
+    an    {2/10 3/0}                {316.68}
+    ap    {2/13 3/0}                {329.01}
 }
 set routes [regsub -all -line {#.*$} $routes {}]
 
@@ -307,7 +330,7 @@ foreach {name a bnet w l n} $resistors {
     set ls [expr {($l + ($n - 1) * ($w - 0.48) + $bend_end($w)) / $n}]
     set item($name) [list res $name $a $bnet $w [format %.3f $ls] $n]
 }
-foreach {name top bottom w l} $capacitors {
+foreach {name top bottom w l upper} $capacitors {
     set item($name) [list cap $name $top $bottom $w $l]
 }
 
@@ -333,6 +356,48 @@ proc kit_cell {kind params} {
     }
     set cells($key) $cname
     return $cname
+}
+
+# A STACKED MILLER CAPACITOR, one cell of the two kit cells and the strap: the upper one's mimcap2
+# centred 1 um left of the lower one's mimcap, a via4 over the lower one's OUT strip 1.5 um under the capacitor's top edge, metal 5 from there to the upper one's top plate.
+# Its pins, from the lower kit cell's origin: the fold node's m4 riser from the plate's top edge,
+# OUT's from the strip.
+proc layer_bbox {c layer} {
+    global scale
+    load $c -quiet
+    select top cell
+    select clear
+    select area $layer
+    set b [lmap v [select bbox] {expr {$v * $scale}}]
+    select clear
+    return $b
+}
+proc cap_stack {w l} {
+    global bbox scale cap_pins
+    set name buf_cc$w
+    if {[info exists bbox($name)]} { return $name }
+    set c1 [kit_cell cap_mim_m3_1 [list w $w l $l nx 1 ny 1 ccov 10]]
+    set c2 [kit_cell cap_mim_m3_2 [list w $w l $l nx 1 ny 1 ccov 10]]
+    lassign [layer_bbox $c1 mimcap] a1 b1 a2 b2
+    lassign [layer_bbox $c2 mimcap2] e1 f1 e2 f2
+    set x4 [lindex [layer_bbox $c1 metal4] 2]
+    set cx [expr {($a1 + $a2) / 2.0}]
+    set cy [expr {($b1 + $b2) / 2.0}]
+    set xo [expr {$x4 - 0.24}]
+    set yv [expr {$cy + $l / 2.0 - 1.5}]
+    load $name -quiet
+    box position 0 0
+    getcell $c1 child 0 0 parent 0um 0um
+    box position 0 0
+    getcell $c2 h child 0 0 parent [grid [expr {$cx - 1.0 + ($e1 + $e2) / 2.0}]]um [grid [expr {$cy - ($f1 + $f2) / 2.0}]]um
+    # Magic's via4 is drawn as its metal 4 pad, 1.18 um: one 0.8 um cut with 0.19 um around it
+    square via4 $xo $yv 0.59
+    rect metal5 [expr {$cx - 3.0}] [expr {$yv - 0.8}] [expr {$xo + 0.71}] [expr {$yv + 0.8}]
+    save $name
+    select top cell
+    set bbox($name) [lmap v [box values] {expr {$v * $scale}}]
+    set cap_pins($name) [list [expr {$cx - 1.0}] [expr {$cy + $l / 2.0 - 0.5}] $xo $yv]
+    return $name
 }
 
 # ROW PLACEMENT in x, and the PINS of every item: a pin is a net's stub from an item into the
@@ -402,14 +467,12 @@ foreach {side row} $rows {
             }
             cap {
                 lassign $it type nm top bottom w l
-                set c [kit_cell cap_mim_m3_1 [list w $w l $l nx 1 ny 1 ccov 10]]
+                set c [cap_stack $w $l]
                 lassign $bbox($c) bx1 by1 bx2 by2
                 set xc [expr {$x - $bx1}]
-                # the kit's unit has its top plate's m4 over 10% of its width, centred 0.73 um
-                # left of the unit's centre, and its bottom plate's m4 strip, 0.48 um wide, centred
-                # w/2 + 0.67 um right of it (15.43 to 15.91 um at w = 30, 16.93 to 17.41 at 33)
-                lappend pins [list up $top [expr {$xc - 0.73}] [expr {$by2 - 1.0}] m4top]
-                lappend pins [list up $bottom [expr {$xc + $w / 2.0 + 0.67}] [expr {$by2 - 1.0}] m4bot]
+                lassign $cap_pins($c) xt yt xo yo
+                lappend pins [list up $top [expr {$xc + $xt}] $yt m4top]
+                lappend pins [list up $bottom [expr {$xc + $xo}] $yo m4bot]
                 lappend hanging [list $r $name [expr {$xc + $bx1}] [expr {$xc + $bx2}]]
             }
         }

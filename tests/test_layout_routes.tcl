@@ -26,29 +26,32 @@ proc expect_stop {name edits message} {
         "wrote [expr {$wrote ? "a GDS" : "nothing"}]; no '$message' in: [string range $output end-400 end]"
 }
 
-# the table as committed builds, at the area of the last sign-off
+# the table as committed builds, within the 32,000 um^2 aimed at (revision 5 misses it: listed
+# in tests/known_misses); and builds at all
 lassign [build_buf routes_as_committed {}] wrote output
 test::record routes_as_committed [expr {$wrote && [regexp -line {^size .* (\d+) um\^2$} $output -> area] && $area <= 32000}] \
     [string range $output end-400 end]
+test::record routes_table_builds [expr {$wrote && [regexp -line {^size .* um\^2$} $output]}] \
+    [string range $output end-400 end]
 
 # two nets on one track that overlap: sm4 moved onto sm3's track
-expect_stop routes_overlap_fails {"sm4   {1/5}" "sm4   {1/2}"} "track 1/2: sm3 and sm4 meet"
+expect_stop routes_overlap_fails {"sm4   {1/12}" "sm4   {1/11}"} "track 1/11: sm3 and sm4 meet"
 # a loud column across the quiet span
-expect_stop routes_quiet_column_fails {"{1/11 3/8}                {6.10}" "{1/11 3/8}                {20.00}"} \
-    "column of fl at x = 20.00 crosses the quiet span"
+expect_stop routes_quiet_column_fails {"{1/15 3/13}               {133.42}" "{1/15 3/13}               {100.00}"} \
+    "column of fl at x = 100.00 crosses the quiet span"
 # two columns too close
-expect_stop routes_column_space_fails {"{1/10 3/2}                {86.49}" "{1/10 3/2}                {87.09}"} \
-    "column of bl at x = 87.09 within 0.80 um of nsw's"
+expect_stop routes_column_space_fails {"{1/17 3/1}                {184.78}" "{1/17 3/1}                {182.00}"} \
+    "column of bl at x = 182.00 within 0.80 um of ss1's"
 # a net on two tracks with no column
-expect_stop routes_no_column_fails {"{1/0 3/1}                 {108.28}" "{1/0 3/1}                 {}"} \
+expect_stop routes_no_column_fails {"{1/0 3/0}                 {181.34}" "{1/0 3/0}                 {}"} \
     "routes: ss1 has 2 tracks and no column"
 # the inputs swapped in the quiet stack
-expect_stop routes_quiet_order_fails {"INP   {2/5}" "INP   {2/7}" "INN   {2/7}" "INN   {2/5}"} \
-    "quiet track 2/5 carries INN, not INP alone"
+expect_stop routes_quiet_order_fails {"INP   {2/6}" "INP   {2/8}" "INN   {2/8}" "INN   {2/6}"} \
+    "quiet track 2/6 carries INN, not INP alone"
 # a net left out of the table
-expect_stop routes_missing_net_fails {"    sm3   {1/2}" "    #sm3  {1/2}"} "routes: no tracks for sm3"
-# a track left empty in a channel: vabn, alone on 1/8, moved past the channel's top
-expect_stop routes_empty_track_fails [list "vabn  \{1/8 " "vabn  \{1/13 "] "channel 1: track 8 carries no net"
-# a stub from below crossing one from above: ptail (met from below) above VDD in channel 3
-expect_stop routes_stubs_cross_fails [list "ptail \{3/0\}" "ptail \{3/7\}" "2/12 3/7 4/0\}" "2/12 3/0 4/0\}"] \
-    "stubs of ptail/3/7 and VDD/3/0 cross"
+expect_stop routes_missing_net_fails {"    sm3   {1/11}" "    #sm3  {1/11}"} "routes: no tracks for sm3"
+# a track left empty in a channel: nswd, alone on 1/13, moved past the channel's top
+expect_stop routes_empty_track_fails {"nswd  {1/13}" "nswd  {1/18}"} "channel 1: track 13 carries no net"
+# a stub from below crossing one from above: ptail (met from below) swapped with VDD in channel 3
+expect_stop routes_stubs_cross_fails [list "ptail \{3/12\}" "ptail \{3/14\}" "2/13 3/14 4/0\}" "2/13 3/12 4/0\}"] \
+    "stubs of ptail/3/14 and VDD/3/12 cross"

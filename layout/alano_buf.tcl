@@ -332,6 +332,7 @@ foreach {name a bnet w l n} $resistors {
 }
 foreach {name top bottom w l upper} $capacitors {
     set item($name) [list cap $name $top $bottom $w $l]
+    puts "capacitor $name ${w} x $l um, $upper stacked over it"
 }
 
 # KIT CELLS, one per distinct drawing

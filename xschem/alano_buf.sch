@@ -12,13 +12,14 @@ Class-AB loop, floating sources and cascodes are lvt. Current sources and mirror
 Junction areas: every MOS keeps the symbol's ad/as/pd/ps (0.29 um diffusion per finger side, from W and nf).
 Rev 5, for precision (speed goes to a separate guard path): larger pairs and mirror (offset sigma about 0.6-0.7 mV at the range ends by the kit's Pelgrom terms),
 stacked Miller capacitors for 60 deg with them, and a cascoded tail mirror built from one 6 um finger (MNSW, MNT, MNF and their cascodes), so tail and feed copy within 1%.} -1400 -2000 0 0 0.3 0.3 {}
-T {Stack table (rev 5), headroom left = Vds - Vdsat in mV, from a block operating point of the buffer alone as a follower (no load at DC), biased by alano_bias (schematic), tightest eight with over 0.2 uA:
-ss, 1.62 V, -40 C  input 0.10 V  PMOS pair only: MN4 +16 | MN3 +17 | MPF1 +38 | MPF2 +39 | MNAB +47 | MNO +49 | MNO2 +67 | MFP +77; MP1 +634
-                   input 0.81 V  NMOS pair only: MNT -13 | MNF -12 | MNSW -10 (the three at one Vds under their cascodes: they copy each other) | MPS1 +32 | MPS2 +33 | MPF1 +40 | MPF2 +41 | MNAB +47
-                   input 1.52 V  MPO -111 (in triode at the rail: MPO2 carries the output) | MNF, MNSW, MNT -10 to -12 | MPS1 +32 | MPS2 +34 | MPF1 +40 | MPF2 +43
-ff, 1.98 V, 125 C  input 0.10 V  MNO -8 (4 kT/q exceeds 0.1 V: MNO2 takes over) | MN4 +28 | MP5 +29 | MN3 +31 | MNO2 +34 | MNSWC +39 | MP2 +40 | MP1 +44
-                   input 1.88 V  MPO -387, MPO2 +18 | MNSW, MNF, MNT -37 to -39 | MP5 +47 | MN6 +53 | MBP2 +75
-Rev 5: the summing current is 15 uA in both pair regions; MN3/MN4 carry 15 + I_p/2 (39 uA at fast_hot, 0.1 V).} -1400 -1620 0 0 0.25 0.25 {}
+T {Stack table (rev 5), headroom left = Vds - Vdsat in mV, the tightest eight devices carrying over 0.2 uA, from the buf_op bench (make bufop: the buffer alone as a follower, biased by alano_bias, schematic):
+ss, 1.62 V, -40 C  input 0.10 V  PMOS pair only: MN4 +16 | MN3 +18 | MPF1 +38 | MPF2 +39 | MNAB +48 | MNO +50 | MNO2 +67 | MFP +78
+                   input 0.81 V  NMOS pair only: MNT -13 | MNF -12 | MNSW -10 (the three at one Vds under their cascodes, so they copy each other) | MPS1 +32 | MPS2 +33 | MPF1 +40 | MPF2 +41 | MNAB +48
+                   input 1.52 V  MPO -103 (in triode at the rail: MPO2 carries the output) | MNF -12 | MNSW -10 | MNT -10 | MPS1 +32 | MPS2 +34 | MPF1 +40 | MPF2 +42
+ff, 1.98 V, 125 C  input 0.10 V  MNO -7 (4 kT/q exceeds 0.1 V: MNO2 takes over) | MN4 +28 | MP5 +28 | MN3 +31 | MNO2 +33 | MNSWC +39 | MP2 +41 | MP1 +44
+                   input 1.88 V  MPO -378, MPO2 +20 | MNSW -40 | MNF -39 | MNT -38 | MP5 +46 | MN6 +53 | MBP2 +74
+Tail and feed copies (same bench): MNT and MNF within 1.64% of MNSW wherever MSW steers the whole tail (worst: MNT at 0.81 V, slow_cold); inside the hand-over MNTC has no room
+(MNT 36% short at 0.56 V, slow_cold; 39% at 0.3 V, fast_hot, where MSW steers a few uA). The summing current is 15 uA in both pair regions; MN3/MN4 carry 15 + I_p/2 (39 uA at fast_hot, 0.1 V).} -1400 -1620 0 0 0.25 0.25 {}
 T {Wire loads: drawn (layout/alano_buf.tcl); the channel simulates the layout's extraction, so no estimated wire load is left here.} -1400 -1100 0 0 0.25 0.25 {}
 C {ipin.sym} -1300 -800 0 0 {name=p1 lab=INP}
 C {ipin.sym} -1300 -750 0 0 {name=p2 lab=INN}
@@ -197,15 +198,16 @@ C {lab_pin.sym} 2820 -450 0 1 {name=l79 lab=gp}
 T {class-AB control P: 3.7x MBP2 in W for a
 7.5 uA share of the 15 uA summing current} 2740 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -450 0 0 {name=CC1 model=cap_mim_m3_1 W=80 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 -480 0 1 {name=l80 lab=fr}
 C {lab_pin.sym} 3200 -420 0 1 {name=l81 lab=OUT}
-T {cascoded Miller, 40x40 um MIM on metal 3 with CC1B
+T {cascoded Miller, 80x20 um MIM on metal 3 with CC1B
 stacked over it, 6.6 pF in all (rev 5, was 2.2 pF): the larger
 pairs and mirror add gm and poles; 61 deg at fast_hot in the
-channel (schematic); bottom plate on OUT (driven)} 3140 -390 0 0 0.2 0.2 {}
+channel (schematic); bottom plate on OUT (driven); long and
+low to lie over the resistor row} 3140 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -450 0 0 {name=CC2 model=cap_mim_m3_1 W=80 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -480 0 1 {name=l82 lab=br}
 C {lab_pin.sym} 3600 -420 0 1 {name=l83 lab=OUT}
 T {as CC1, into the bottom fold node} 3540 -390 0 0 0.2 0.2 {}
@@ -274,16 +276,17 @@ C {lab_pin.sym} 20 250 0 1 {name=l115 lab=VSS}
 T {NMOS reference, 2.5 uA; L=4 as its
 mirrors MNR, MNAB, MNBC} -60 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=MNSW L=2 W=6 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=MNSW L=1 W=6 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l116 lab=nswd}
 C {lab_pin.sym} 380 250 0 0 {name=l117 lab=nsw}
 C {lab_pin.sym} 420 280 0 1 {name=l118 lab=VSS}
 C {lab_pin.sym} 420 250 0 1 {name=l119 lab=VSS}
 T {takes the steered tail current; rev 5: six
-6 um fingers at L=2 under the cascode MNSWC, so
-MNT and MNF copy it finger for finger at one Vds} 340 310 0 0 0.2 0.2 {}
+6 um fingers under the cascode MNSWC, so MNT and MNF
+copy it finger for finger at one Vds (L=1: the cascodes
+set the copy, and the short L leaves ntail room)} 340 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MNT L=2 W=6 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MNT L=1 W=6 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 220 0 1 {name=l120 lab=nt0}
 C {lab_pin.sym} 780 250 0 0 {name=l121 lab=nsw}
 C {lab_pin.sym} 820 280 0 1 {name=l122 lab=VSS}
@@ -357,7 +360,7 @@ T {output NMOS, 27 uA (MNO2 10 uA); weak inversion,
 sinks the 2 pF load edges} 3940 310 0 0 0.2 0.2 {}
 
 
-C {sky130_fd_pr/nfet_01v8.sym} 4400 250 0 0 {name=MNF L=2 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 250 0 0 {name=MNF L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 220 0 1 {name=l176 lab=fd0}
 C {lab_pin.sym} 4380 250 0 0 {name=l177 lab=nsw}
 C {lab_pin.sym} 4420 280 0 1 {name=l178 lab=VSS}
@@ -366,27 +369,27 @@ T {feed (rev 5): one of MNSW's fingers, I_sw/6, under
 MNFC: copies within 1% (rev 4: a 2 um finger at its
 own Vds, 19% low); its error is common to both fold tops} 4340 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 4800 -800 0 0 {name=MPFD L=2.5 W=36 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -800 0 0 {name=MPFD L=2.5 W=9 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 -830 0 1 {name=l180 lab=sfd}
 C {lab_pin.sym} 4780 -800 0 0 {name=l181 lab=fd}
 C {lab_pin.sym} 4820 -770 0 1 {name=l182 lab=fd}
 C {lab_pin.sym} 4820 -800 0 1 {name=l183 lab=VDD}
-T {feed diode, I_sw/6 (4 uA at tt); three 12 um
+T {feed diode, I_sw/6 (4 uA at tt); four 9 um
 fingers for the 1:3 of MPS1/MPS2 (same L, same
-finger); RFD is RS1 x3: fd follows the hand-over
-within tens of ns} 4740 -740 0 0 0.2 0.2 {}
+finger, written as one finger times four as the
+extraction sees it); RFD is RS1 x3} 4740 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 5200 -800 0 0 {name=MPS1 L=2.5 W=108 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -800 0 0 {name=MPS1 L=2.5 W=9 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5220 -830 0 1 {name=l184 lab=ss1}
 C {lab_pin.sym} 5180 -800 0 0 {name=l185 lab=fd}
 C {lab_pin.sym} 5220 -770 0 1 {name=l186 lab=fl}
 C {lab_pin.sym} 5220 -800 0 1 {name=l187 lab=VDD}
 T {I_sw/2 into the fold top (x3 MPFD): what the
 NMOS pair draws, so the summing current stays I0 in
-both regions; rev 5 WL 270 (was 144), 12 um fingers
-as MPFD: 0.50 mV sigma of Vt difference; RS1 takes 0.09 V} 5140 -740 0 0 0.2 0.2 {}
+both regions; rev 5 WL 270 (was 144), twelve 9 um fingers
+(MPFD four): 0.50 mV sigma of Vt difference; RS1 takes 0.09 V} 5140 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 5600 -800 0 0 {name=MPS2 L=2.5 W=108 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 -800 0 0 {name=MPS2 L=2.5 W=9 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5620 -830 0 1 {name=l188 lab=ss2}
 C {lab_pin.sym} 5580 -800 0 0 {name=l189 lab=fd}
 C {lab_pin.sym} 5620 -770 0 1 {name=l190 lab=fr}
@@ -531,22 +534,22 @@ C {lab_pin.sym} 2820 1400 0 1 {name=l432 lab=ptail}
 T {spill sources MPS1/MPS2 (d AAA d BBBBBB d AAA d):
 end fingers on the end drains fl; the inner two
 part the sources ss1 and ss2; gates on VDD} 3140 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1400 0 0 {name=MD_spill_0 L=2.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1400 0 0 {name=MD_spill_0 L=2.5 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 1370 0 1 {name=l433 lab=fl}
 C {lab_pin.sym} 3180 1400 0 0 {name=l434 lab=VDD}
 C {lab_pin.sym} 3220 1430 0 1 {name=l435 lab=fl}
 C {lab_pin.sym} 3220 1400 0 1 {name=l436 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 1400 0 0 {name=MD_spill_4 L=2.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1400 0 0 {name=MD_spill_4 L=2.5 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 1370 0 1 {name=l437 lab=ss1}
 C {lab_pin.sym} 3580 1400 0 0 {name=l438 lab=VDD}
 C {lab_pin.sym} 3620 1430 0 1 {name=l439 lab=ss2}
 C {lab_pin.sym} 3620 1400 0 1 {name=l440 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 1400 0 0 {name=MD_spill_11 L=2.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1400 0 0 {name=MD_spill_11 L=2.5 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 1370 0 1 {name=l441 lab=ss2}
 C {lab_pin.sym} 3980 1400 0 0 {name=l442 lab=VDD}
 C {lab_pin.sym} 4020 1430 0 1 {name=l443 lab=ss1}
 C {lab_pin.sym} 4020 1400 0 1 {name=l444 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 1400 0 0 {name=MD_spill_15 L=2.5 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 1400 0 0 {name=MD_spill_15 L=2.5 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 1370 0 1 {name=l445 lab=fl}
 C {lab_pin.sym} 4380 1400 0 0 {name=l446 lab=VDD}
 C {lab_pin.sym} 4420 1430 0 1 {name=l447 lab=fl}
@@ -595,13 +598,13 @@ C {lab_pin.sym} 4420 680 0 1 {name=lr5_11 lab=fd0}
 C {lab_pin.sym} 4420 650 0 1 {name=lr5_12 lab=VSS}
 T {feed cascode: MNSWC's finger at its density} 4340 710 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_2.sym} 3200 650 0 0 {name=CC1B model=cap_mim_m3_2 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 3200 650 0 0 {name=CC1B model=cap_mim_m3_2 W=80 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 620 0 1 {name=lr5_13 lab=OUT}
 C {lab_pin.sym} 3200 680 0 1 {name=lr5_14 lab=fr}
 T {CC1's stacked half (metal 4 to 5): bottom plate on
 fr (CC1's top plate), top plate on OUT} 3140 710 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_2.sym} 3600 650 0 0 {name=CC2B model=cap_mim_m3_2 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 3600 650 0 0 {name=CC2B model=cap_mim_m3_2 W=80 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 620 0 1 {name=lr5_15 lab=OUT}
 C {lab_pin.sym} 3600 680 0 1 {name=lr5_16 lab=br}
 T {CC2's stacked half, as CC1B} 3540 710 0 0 0.2 0.2 {}

@@ -483,95 +483,90 @@ T {matched to RS1} 2740 1060 0 0 0.2 0.2 {}
 T {Dummies of the drawn layout (layout/alano_buf.tcl), as drawn: each matched group is one row of fingers in one
 guard ring, with a dummy finger at each end and, where the devices share no stripe, between them. Gates on the rail,
 source and drain on the stripes beside them, body as the group's; they carry no current.} -1400 1250 0 0 0.25 0.25 {}
-T {NMOS pair MN1/MN2 (d A B B A d): end fingers
-on the pair's end drains, gates on VSS} -60 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=MD_pair_n_0 L=8 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {NMOS pair MN1/MN2 (d A BB AA BB A d), four 12 um fingers a side:
+end fingers on the pair's end drains fr, gates on VSS} -60 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=MD_pair_n_0 L=8 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l401 lab=fr}
 C {lab_pin.sym} -20 1400 0 0 {name=l402 lab=VSS}
 C {lab_pin.sym} 20 1430 0 1 {name=l403 lab=fr}
 C {lab_pin.sym} 20 1400 0 1 {name=l404 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1400 0 0 {name=MD_pair_n_5 L=8 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1400 0 0 {name=MD_pair_n_9 L=8 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 1 {name=l405 lab=fr}
 C {lab_pin.sym} 380 1400 0 0 {name=l406 lab=VSS}
 C {lab_pin.sym} 420 1430 0 1 {name=l407 lab=fr}
 C {lab_pin.sym} 420 1400 0 1 {name=l408 lab=VSS}
-T {bottom mirror MN3/MN4 (d AA d BBBB d AA d): end
-fingers on the end sources sm3; the inner two part
-the sources sm3 and sm4; gates on VSS} 740 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MD_mirror_0 L=4 W=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1370 0 1 {name=l409 lab=sm3}
+T {bottom mirror MN3/MN4 (d AAA d BBBBBB d AAA d), six 20 um
+fingers a side: end fingers on the end drains bl; the inner
+two part the sources sm3 and sm4; gates on VSS} 740 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MD_mirror_0 L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1370 0 1 {name=l409 lab=bl}
 C {lab_pin.sym} 780 1400 0 0 {name=l410 lab=VSS}
-C {lab_pin.sym} 820 1430 0 1 {name=l411 lab=sm3}
+C {lab_pin.sym} 820 1430 0 1 {name=l411 lab=bl}
 C {lab_pin.sym} 820 1400 0 1 {name=l412 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MD_mirror_3 L=4 W=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MD_mirror_4 L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=l413 lab=sm3}
 C {lab_pin.sym} 1180 1400 0 0 {name=l414 lab=VSS}
 C {lab_pin.sym} 1220 1430 0 1 {name=l415 lab=sm4}
 C {lab_pin.sym} 1220 1400 0 1 {name=l416 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1400 0 0 {name=MD_mirror_8 L=4 W=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1400 0 0 {name=MD_mirror_11 L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1370 0 1 {name=l417 lab=sm4}
 C {lab_pin.sym} 1580 1400 0 0 {name=l418 lab=VSS}
 C {lab_pin.sym} 1620 1430 0 1 {name=l419 lab=sm3}
 C {lab_pin.sym} 1620 1400 0 1 {name=l420 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=MD_mirror_11 L=4 W=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1370 0 1 {name=l421 lab=sm3}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=MD_mirror_15 L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1370 0 1 {name=l421 lab=bl}
 C {lab_pin.sym} 1980 1400 0 0 {name=l422 lab=VSS}
-C {lab_pin.sym} 2020 1430 0 1 {name=l423 lab=sm3}
+C {lab_pin.sym} 2020 1430 0 1 {name=l423 lab=bl}
 C {lab_pin.sym} 2020 1400 0 1 {name=l424 lab=VSS}
-T {PMOS pair MP1/MP2 (d AA BB BB AA AA BB BB AA d):
-end fingers on the common source ptail, in the
-pair's well, gates on VDD} 2340 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1400 0 0 {name=MD_pair_p_0 L=6 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {PMOS pair MP1/MP2 (d AA BBBB AA BB AAAA BB d), eight
+20 um fingers a side: end fingers on the common source
+ptail, in the pair's well, gates on VDD} 2340 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1400 0 0 {name=MD_pair_p_0 L=6 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 1370 0 1 {name=l425 lab=ptail}
 C {lab_pin.sym} 2380 1400 0 0 {name=l426 lab=VDD}
 C {lab_pin.sym} 2420 1430 0 1 {name=l427 lab=ptail}
 C {lab_pin.sym} 2420 1400 0 1 {name=l428 lab=ptail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1400 0 0 {name=MD_pair_p_17 L=6 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1400 0 0 {name=MD_pair_p_17 L=6 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 1370 0 1 {name=l429 lab=ptail}
 C {lab_pin.sym} 2780 1400 0 0 {name=l430 lab=VDD}
 C {lab_pin.sym} 2820 1430 0 1 {name=l431 lab=ptail}
 C {lab_pin.sym} 2820 1400 0 1 {name=l432 lab=ptail}
-T {spill sources MPS1/MPS2 (d AAA d BBBBBB d AAA d):
-end fingers on the end drains fl; the inner two
-part the sources ss1 and ss2; gates on VDD} 3140 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1400 0 0 {name=MD_spill_0 L=2.5 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {spill sources MPS1/MPS2 (d AAA d BBBBBB d AAA d), six 18 um
+fingers a side: end fingers on the end drains fl; the inner
+two part the sources ss1 and ss2; gates on VDD} 3140 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1400 0 0 {name=MD_spill_0 L=2.5 W=18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 1370 0 1 {name=l433 lab=fl}
 C {lab_pin.sym} 3180 1400 0 0 {name=l434 lab=VDD}
 C {lab_pin.sym} 3220 1430 0 1 {name=l435 lab=fl}
 C {lab_pin.sym} 3220 1400 0 1 {name=l436 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 1400 0 0 {name=MD_spill_4 L=2.5 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1400 0 0 {name=MD_spill_4 L=2.5 W=18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 1370 0 1 {name=l437 lab=ss1}
 C {lab_pin.sym} 3580 1400 0 0 {name=l438 lab=VDD}
 C {lab_pin.sym} 3620 1430 0 1 {name=l439 lab=ss2}
 C {lab_pin.sym} 3620 1400 0 1 {name=l440 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 1400 0 0 {name=MD_spill_11 L=2.5 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1400 0 0 {name=MD_spill_11 L=2.5 W=18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 1370 0 1 {name=l441 lab=ss2}
 C {lab_pin.sym} 3980 1400 0 0 {name=l442 lab=VDD}
 C {lab_pin.sym} 4020 1430 0 1 {name=l443 lab=ss1}
 C {lab_pin.sym} 4020 1400 0 1 {name=l444 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 1400 0 0 {name=MD_spill_15 L=2.5 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 1400 0 0 {name=MD_spill_15 L=2.5 W=18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 1370 0 1 {name=l445 lab=fl}
 C {lab_pin.sym} 4380 1400 0 0 {name=l446 lab=VDD}
 C {lab_pin.sym} 4420 1430 0 1 {name=l447 lab=fl}
 C {lab_pin.sym} 4420 1400 0 1 {name=l448 lab=VDD}
-T {fold sources MPF1/MPF2, 15 fingers each in one
-row: end fingers on VDD, and one in the middle
-between the two lone drains fl and fr; gates on VDD} 5940 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6000 1400 0 0 {name=MD_fold_0 L=8 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6020 1370 0 1 {name=l449 lab=VDD}
-C {lab_pin.sym} 5980 1400 0 0 {name=l450 lab=VDD}
-C {lab_pin.sym} 6020 1430 0 1 {name=l451 lab=VDD}
-C {lab_pin.sym} 6020 1400 0 1 {name=l452 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 6400 1400 0 0 {name=MD_fold_16 L=8 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6420 1370 0 1 {name=l453 lab=fr}
-C {lab_pin.sym} 6380 1400 0 0 {name=l454 lab=VDD}
-C {lab_pin.sym} 6420 1430 0 1 {name=l455 lab=fl}
-C {lab_pin.sym} 6420 1400 0 1 {name=l456 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 6800 1400 0 0 {name=MD_fold_32 L=8 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6820 1370 0 1 {name=l457 lab=VDD}
-C {lab_pin.sym} 6780 1400 0 0 {name=l458 lab=VDD}
-C {lab_pin.sym} 6820 1430 0 1 {name=l459 lab=VDD}
-C {lab_pin.sym} 6820 1400 0 1 {name=l460 lab=VDD}
+T {fold sources MPF1/MPF2, twelve 10 um fingers each in one
+row (d AA BB AA BB AA BBBB AA BB AA BB AA d): end fingers
+on VDD; gates on VDD} 4740 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 1400 0 0 {name=MD_fold_0 L=8 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 1370 0 1 {name=l449 lab=VDD}
+C {lab_pin.sym} 4780 1400 0 0 {name=l450 lab=VDD}
+C {lab_pin.sym} 4820 1430 0 1 {name=l451 lab=VDD}
+C {lab_pin.sym} 4820 1400 0 1 {name=l452 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 1400 0 0 {name=MD_fold_25 L=8 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 1370 0 1 {name=l453 lab=VDD}
+C {lab_pin.sym} 5180 1400 0 0 {name=l454 lab=VDD}
+C {lab_pin.sym} 5220 1430 0 1 {name=l455 lab=VDD}
+C {lab_pin.sym} 5220 1400 0 1 {name=l456 lab=VDD}
 
 C {sky130_fd_pr/nfet_01v8.sym} 400 650 0 0 {name=MNSWC L=1 W=6 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 620 0 1 {name=lr5_1 lab=nsw}

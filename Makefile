@@ -57,7 +57,7 @@ doc/alano_tsw_layout.png: build/gds/alano_tsw.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< alano_tsw $@
 
 doc/alano_buf_layout.png: build/gds/alano_buf.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py $< alano_buf $@ 800 282
+	$(PYTHON_EXE) layout/png.py $< alano_buf $@ 800 355
 
 # DATASHEET PLOTS in doc/: the plot decks (benches/plots.toml) at fast_hot, tt and slow_cold,
 # the stab bench at tt and the offset bench's mismatch run at tt, then tables and drawings.

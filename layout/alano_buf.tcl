@@ -17,47 +17,49 @@ snap internal
 # routes (the run prints each item's and each track's x). A dummy added to a group is listed at
 # the end of the run ("dummy ...") and goes into the schematic's dummy block.
 #
-# AREA (revision 5): 42,638 um^2 (367.3 x 116.1 um), against 28,557 um^2 at revision 4 and over
-# the 32,000 um^2 aimed at. Revision 5's devices take about a third more area than revision
-# 4's: the NMOS pair grows from 57 to 118 um of row, the mirror from 41 to 87, the PMOS pair
-# from 97 to 140, the spill sources from 38 to 71 (nine fingers each have one centroid only with
-# five inner dummies), the tail mirror and its cascodes add 57 um, and the stacked Miller
-# capacitors are 46 um a side (35 at revision 4). In four rows with shared channels the NMOS row
-# with the capacitors at its end sets the width (367 um) and the channels between the rows reach
-# 18 tracks, so the wiring grows with the rows. A fifth row, or the resistors under the
-# capacitors with their ends turned away from them, were estimated by hand at 35,000 to 41,000
-# um^2 and not drawn; reaching 32,000 um^2 wants a denser floorplan than rows of single-ring
-# devices (rows with their gates taken out on their diffusion side, back to back).
+# AREA (revision 5): 31,397 um^2 (265.9 x 118.1 um), against 28,557 um^2 at revision 4: 2,840
+# um^2 (10%) more. Revision 5's pairs, mirror and spill sources have about twice revision 4's
+# gate area, the tail mirror adds six-finger devices and cascodes, and the Miller capacitors are
+# stacked pairs of 80 x 20 um. Three choices hold the growth: the capacitors lie over the
+# resistor row, which needs no metal 3 to 5, instead of beside it; the long devices take fewer,
+# wider fingers (the PMOS pair eight of 20 um a side, the NMOS pair four of 12 um, the mirror six
+# of 20 um, the spill sources six of 18 um, the fold sources twelve of 10 um), which brings the
+# rows to about 266 um; and the bias mirrors MB0, MB1 and MPAB end the NMOS row. The cost is
+# taller rows (the PMOS pair and the mirror 21.8 um) and 18 tracks in the channel over the
+# resistor row.
 
-# DEVICE TABLE: the sizes of xschem/alano_buf.sch, each in this one place
+# DEVICE TABLE: the sizes of xschem/alano_buf.sch, each in this one place. W is a device's whole
+# width and nf the fingers drawn: LVS joins a device's parallel fingers, so the schematic may
+# write the same W as other fingers or as one finger with a multiplier (MPS1 and MPS2 twelve of
+# 9 um, MNSW and MNT six of 6 um).
 # name  kit device       W     L    nf  D      G      S      B
 set devices {
     MB0  pfet_01v8       40    4    4   IBIAS  IBIAS  VDD    VDD
     MB1  pfet_01v8       10    4    1   vbn    IBIAS  VDD    VDD
     MPT  pfet_01v8       100   4    10  ptail  IBIAS  VDD    VDD
-    MPF1 pfet_01v8       120   8    15  fl     IBIAS  VDD    VDD
-    MPF2 pfet_01v8       120   8    15  fr     IBIAS  VDD    VDD
+    MPF1 pfet_01v8       120   8    12  fl     IBIAS  VDD    VDD
+    MPF2 pfet_01v8       120   8    12  fr     IBIAS  VDD    VDD
     MPAB pfet_01v8       10    4    1   vabn   IBIAS  VDD    VDD
     MPBC pfet_01v8       10    4    1   vbnc   IBIAS  VDD    VDD
     MPBL pfet_01v8       2.5   4    1   nsw    IBIAS  VDD    VDD
-    MPFD pfet_01v8       36    2.5  3   fd     fd     sfd    VDD
-    MPS1 pfet_01v8       108   2.5  9   fl     fd     ss1    VDD
-    MPS2 pfet_01v8       108   2.5  9   fr     fd     ss2    VDD
+    MPFD pfet_01v8       36    2.5  2   fd     fd     sfd    VDD
+    MPS1 pfet_01v8       108   2.5  6   fl     fd     ss1    VDD
+    MPS2 pfet_01v8       108   2.5  6   fr     fd     ss2    VDD
     MR1  pfet_01v8_lvt   8     5    1   rp     rp     VDD    VDD
     MBP1 pfet_01v8_lvt   1.8   1    1   ap     ap     VDD    VDD
     MBPC pfet_01v8_lvt   12    1    1   vbpc   vbpc   sbpc   VDD
     MPO  pfet_01v8_lvt   18    1    2   OUT    gp     VDD    VDD
     MPO2 pfet_01v8       144   0.5  12  OUT    gp     VDD    VDD
-    MP1  pfet_01v8_lvt   160   6    10  br     INP    ptail  ptail
-    MP2  pfet_01v8_lvt   160   6    10  bl     INN    ptail  ptail
+    MP1  pfet_01v8_lvt   160   6    8   br     INP    ptail  ptail
+    MP2  pfet_01v8_lvt   160   6    8   bl     INN    ptail  ptail
     MSW  pfet_01v8_lvt   40    1    4   nsw    vref   ptail  ptail
     MP5  pfet_01v8_lvt   56    1    4   xl     vbpc   fl     VDD
     MP6  pfet_01v8_lvt   56    1    4   gp     vbpc   fr     VDD
     MBP2 pfet_01v8_lvt   6     0.5  1   vabp   vabp   ap     ap
     MFP  pfet_01v8_lvt   22    0.5  2   yl     vabp   xl     xl
     MAP  pfet_01v8_lvt   22    0.5  2   gn     vabp   gp     gp
-    MN1  nfet_01v8_lvt   48    8    6   fr     INP    ntail  VSS
-    MN2  nfet_01v8_lvt   48    8    6   fl     INN    ntail  VSS
+    MN1  nfet_01v8_lvt   48    8    4   fr     INP    ntail  VSS
+    MN2  nfet_01v8_lvt   48    8    4   fl     INN    ntail  VSS
     MFN  nfet_01v8_lvt   4     0.5  1   xl     vabn   yl     VSS
     MAN  nfet_01v8_lvt   4     0.5  1   gp     vabn   gn     VSS
     MN5  nfet_01v8_lvt   14    1    1   yl     vbnc   bl     VSS
@@ -68,15 +70,15 @@ set devices {
     MNO  nfet_01v8_lvt   30    0.5  6   OUT    gn     VSS    VSS
     MNO2 nfet_01v8       120   0.5  24  OUT    gn     VSS    VSS
     MB2  nfet_01v8       2     4    1   vbn    vbn    VSS    VSS
-    MNSW nfet_01v8       36    2    6   nswd   nsw    VSS    VSS
-    MNT  nfet_01v8       36    2    6   nt0    nsw    VSS    VSS
-    MNF  nfet_01v8       6     2    1   fd0    nsw    VSS    VSS
+    MNSW nfet_01v8       36    1    6   nswd   nsw    VSS    VSS
+    MNT  nfet_01v8       36    1    6   nt0    nsw    VSS    VSS
+    MNF  nfet_01v8       6     1    1   fd0    nsw    VSS    VSS
     MNSWC nfet_01v8      36    1    6   nsw    vbn    nswd   VSS
     MNTC nfet_01v8       36    1    6   ntail  vbn    nt0    VSS
     MNFC nfet_01v8       6     1    1   fd     vbn    fd0    VSS
     MNR  nfet_01v8       2     4    1   vref   vbn    VSS    VSS
-    MN3  nfet_01v8       120   4    8   bl     yl     sm3    VSS
-    MN4  nfet_01v8       120   4    8   br     yl     sm4    VSS
+    MN3  nfet_01v8       120   4    6   bl     yl     sm3    VSS
+    MN4  nfet_01v8       120   4    6   br     yl     sm4    VSS
     MNAB nfet_01v8       2     4    1   vabp   vbn    VSS    VSS
     MNBC nfet_01v8       2     4    1   vbpc   vbn    VSS    VSS
 }
@@ -101,10 +103,14 @@ set resistors {
 # the upper one's bottom plate are one metal 4 plate. The upper one is flipped, its contact strip
 # on the left, and sits 1 um left of the lower one, so that its plate keeps 1 um from the lower
 # one's metal 4 strip to OUT on the right; a metal 5 strap joins its top plate to that strip.
-# name  fold  OUT  W   L   stacked
+# Each pair lies over a row of resistors, centred on the row, from x (um): a resistor needs no
+# metal 3 to 5 above it, and its ends' metal 2 stubs pass under the capacitor to the channel.
+# The plates rise in m4 to the channel above the row. CC2 starts 1.8 um past CC1, so that CC1's
+# metal 5 strap keeps 1.6 um from CC2's contact strip.
+# name  fold  OUT  W   L   stacked  over row  x
 set capacitors {
-    CC1  fr    OUT  40  40  CC1B
-    CC2  br    OUT  40  40  CC2B
+    CC1  fr    OUT  80  20  CC1B     0         1.0
+    CC2  br    OUT  80  20  CC2B     0         89.1
 }
 
 # MATCHED GROUPS, each one kit device: one diffusion row of fingers in one guard ring, a letter
@@ -112,16 +118,15 @@ set capacitors {
 # PMOS, VSS for NMOS) and its source and drain on the stripes beside it. Both devices' fingers
 # have one centroid (checked below). The end dummies continue the row's poly and diffusion; a
 # dummy inside the row parts two stripes that the devices do not share (the mirror's and the
-# spill sources' sources, a spill source's source from the other's drain, the fold sources' two
-# lone drains). The PMOS pair's ten fingers each have one centroid with no inner dummy only with
-# drains at both ends, so its end dummies sit on br.
+# spill sources' sources). With runs of three fingers at the ends, the mirror's end dummies sit
+# on its drain bl and the spill sources' on fl; the PMOS pair's and the fold's on their sources.
 # name   A     B     fingers
 set groups {
-    pair_n MN1   MN2   {d A B B A A B B A A B B A d}
-    mirror MN3   MN4   {d A A A A d B B B B B B B B d A A A A d}
-    pair_p MP1   MP2   {d A B B A A B B A A B B A A B B A A B B A d}
-    spill  MPS1  MPS2  {d A A A d B B B B B B d A A d B d A A A A d B B d}
-    fold   MPF1  MPF2  {d A A B B A A B B B B A A B B A d B A A B B A A A A B B A A B B d}
+    pair_n MN1   MN2   {d A B B A A B B A d}
+    mirror MN3   MN4   {d A A A d B B B B B B d A A A d}
+    pair_p MP1   MP2   {d A A B B B B A A B B A A A A B B d}
+    spill  MPS1  MPS2  {d A A A d B B B B B B d A A A d}
+    fold   MPF1  MPF2  {d A A B B A A B B A A B B B B A A B B A A B B A A d}
 }
 
 # ROWS, bottom first. "up": sources, drains, bodies, resistor ends and capacitor plates go up to
@@ -132,14 +137,14 @@ set groups {
 # INN stay short and away from the output stage (right) and the Miller capacitors (bottom right).
 # The output devices MPO2, MPO, MNO and MNO2 sit side by side in the PMOS row, their drains on one
 # OUT track; the NMOS bias devices and the feed's MNF and MNFC end the resistor row, RM3 and RM4
-# under the mirror; MPT and the bias mirrors MB0, MB1 and MPAB end the fold row. A number in a
-# row is a gap in um: 1 um before the NMOS pair keeps its gate stubs clear of the PMOS pair's,
-# 0.3 um between the capacitors their metal 5 apart (1.6 um).
+# under the mirror; the bias mirrors MB0, MB1 and MPAB end the NMOS row, MPT the fold row. The
+# Miller capacitors lie over RS1 to RM4. A number in a row is a gap in um: 1 um before the NMOS
+# pair keeps its gate stubs clear of the PMOS pair's.
 set rows {
-    up   {RS1 RS2 RBNC RR RBPC RFD MPBC MPBL MB2 MNR MNAB MNBC MR1 MNF MNFC RM3 RM4}
-    down {1 pair_n MNT MNSW MNSWC MNTC mirror MN5 MN6 CC1 0.3 CC2}
-    up   {pair_p spill MPFD MP5 MP6 MFP MAP MPO2 MPO MNO MNO2 MFN MAN MBNC MBN2 MBN1 MBPC MBP2 MBP1 MSW}
-    down {fold MPT MB0 MB1 MPAB}
+    up   {RS1 RS2 RBNC RR RBPC RFD RM3 RM4 MPBC MPBL MB2 MNR MNAB MNBC MR1 MNF MNFC}
+    down {1 pair_n MNT MNSW MNSWC MNTC mirror MN5 MN6 MFN MAN MBNC MBN2 MBN1 MB0 MB1 MPAB}
+    up   {pair_p spill MPFD MP5 MP6 MFP MAP MPO2 MPO MNO MNO2 MBPC MBP2 MBP1 MSW}
+    down {fold MPT}
 }
 
 # QUIET TRACKS: in the channel between the input pairs the inputs run on their own tracks, each
@@ -148,7 +153,7 @@ set rows {
 # quiet_space of an input's. In hold the output buffer's INP is the hold node, driven only by
 # leakage, and INN is OUT: coupling into INP closes a slow loop.
 # channel  first track  nets from the bottom (each alone on its track, as in the routes)
-set quiet {2 5 {VSS INP VDD INN VSS}}
+set quiet {2 4 {VSS INP VDD INN VSS}}
 set quiet_space 2.5
 
 # ROUTES, by hand: each net's tracks as channel/track, and the x (um) of its m4 columns, each
@@ -160,49 +165,50 @@ set quiet_space 2.5
 # where they keep 0.5 um apart. In a channel the nets met only from below lie lowest, those met
 # only from above highest, and a net whose stub from below stands beside another's from above
 # lies under it. A column stands where its net's tracks overlap, clear of the other columns, the
-# capacitors' risers and the quiet span. Channel 0 holds the bias row's gates; 1 the resistors'
-# ends (below) and the NMOS row's sources and drains (above); 2 the NMOS gates (below) and the
-# PMOS row's (above); 3 the PMOS row's sources and drains (below) and the fold's (above); 4 the
-# fold's gates. Every rule here is checked after the placement, and a miss stops the build.
+# capacitors' risers and the quiet span, and no column crosses a row under a capacitor. Channel 0
+# holds the resistor row's gates; 1 the resistors' ends and the capacitors' risers (below) and
+# the NMOS row's sources and drains (above); 2 the NMOS row's gates (below) and the PMOS row's
+# (above); 3 the PMOS row's sources and drains (below) and the fold row's (above); 4 the fold
+# row's gates. Every rule here is checked after the placement, and a miss stops the build.
 # net   tracks                    columns
 set routes {
-    VSS   {1/10 2/0 2/5 2/9 3/1}    {195.56}  # bodies, sources, dummy gates; 2/5 and 2/9 quiet
-    VDD   {1/1 2/7 2/13 3/14 4/0}   {132.28}  # 2/7 quiet, between the inputs
-    INP   {2/6}                     {}        # both pairs' gates on one track each
-    INN   {2/8}                     {}
-    OUT   {2/0 3/8}                 {282.26}  # the capacitors' risers (2/0), the output drains (3/8)
-    IBIAS {0/3 3/16 4/1}            {272.13}  # column just left of the capacitors
-    ptail {3/12}                    {}        # the PMOS pair's sources and wells, MSW, MPT
-    ntail {1/16}                    {}        # the NMOS pair's sources, MNTC
-    nt0   {1/14}                    {}        # MNT under MNTC
-    nswd  {1/13}                    {}        # MNSW under MNSWC
-    nsw   {0/2 1/11 2/1 3/3}        {157.85}  # the tail mirror's gates (R1, R0), MNSWC, MPBL, MSW
-    fd    {1/1 2/12 3/0}            {202.78}  # MNFC's drain, the spill gates, MPFD
+    VSS   {1/6 2/0 2/4 2/8 3/3}     {206.54}  # bodies, sources, dummy gates; 2/4 and 2/8 quiet
+    VDD   {1/8 2/6 2/12 3/6 4/0}    {100.83}  # 2/6 quiet, between the inputs
+    INP   {2/5}                     {}        # both pairs' gates on one track each
+    INN   {2/7}                     {}
+    OUT   {1/2 3/2}                 {226.04}  # the capacitors' risers (1/2), the output drains (3/2)
+    IBIAS {0/1 1/17 2/0 4/1}        {237.71}  # the mirror gates of every row, MB0's drain (1/17)
+    ptail {3/5}                     {}        # the PMOS pair's sources and wells, MSW, MPT
+    ntail {1/17}                    {}        # the NMOS pair's sources, MNTC
+    nt0   {1/15}                    {}        # MNT under MNTC
+    nswd  {1/14}                    {}        # MNSW under MNSWC
+    nsw   {0/2 1/9 2/1 3/1}         {176.50}  # the tail mirror's gates, MNSWC, MPBL, MSW
+    fd    {1/0 2/11 3/1}            {166.23}  # MNFC's drain, the spill gates, MPFD
     fd0   {1/1}                     {}        # MNF under MNFC
-    fl    {1/15 3/13}               {133.42}  # MN2's drains, MPF1, MPS1, MP5
-    fr    {1/17 2/1 3/15}           {159.02}  # MN1's drains, CC1's plate (2/1), MPF2, MPS2, MP6
-    bl    {1/17 3/1}                {184.78}  # the mirror's and MP2's drains
-    br    {1/15 2/2 3/0}            {139.21}  # the mirror's and MP1's drains, CC2's plate (2/2)
-    xl    {3/0}                     {}
-    yl    {1/16 2/3 3/5}            {246.99}  # the mirror's gates, MN5, MFP, MFN
-    gn    {1/17 2/10 3/7}           {271.08}  # the output gates, MN6
-    gp    {2/10 3/2}                {256.65}
-    sfd   {1/7 3/2}                 {215.10}  # resistor ends, met only from below in channel 1
-    ss1   {1/0 3/0}                 {181.34}
-    ss2   {1/2 3/2}                 {172.97}
-    sbpc  {1/6 3/10}                {268.74}
-    sm3   {1/11}                    {}        # RM3 and RM4 straight up to the mirror's sources
+    fl    {1/16 3/2 3/8}            {136.47}  # MN2's drains; MPS1 and MP5 (3/2), MPF1 (3/8)
+    fr    {1/7 3/7}                 {101.93}  # MN1's drains, CC1's riser (1/7), MPF2, MPS2, MP6
+    bl    {1/17 3/1}                {135.33}  # the mirror's and MP2's drains, MN5
+    br    {1/11 3/0}                {129.90}  # the mirror's and MP1's drains, MN6, CC2's riser
+    xl    {1/16 3/0}                {189.94}
+    yl    {1/15 2/3 3/3}            {191.13}  # the mirror's gates, MN5, MFN, MFP
+    gn    {1/13 2/10 3/0}           {215.33}  # the output gates, MN6, MAN, MAP
+    gp    {1/14 2/10 3/2}           {196.17}
+    sfd   {1/0 3/0}                 {164.83}  # resistor ends, met only from below in channel 1
+    ss1   {1/0 3/3}                 {128.28}
+    ss2   {1/1 3/4}                 {137.65}
+    sbpc  {1/5 3/2}                 {247.28}
+    sm3   {1/10}                    {}        # RM3 and RM4 straight up to the mirror's sources
     sm4   {1/12}                    {}
-    sbnc  {1/3 3/11}                {269.86}
-    vref  {1/4 2/11}                {169.98}
-    rp    {0/0 1/5}                 {190.42}
-    vbn   {0/1 1/9 2/3 3/17}        {168.62}  # the cascodes' gates (R0, R1), MB1, MB2
-    vbnc  {1/8 2/4 3/9}             {267.68}
-    vbpc  {1/0 2/13 3/4}            {236.71}
-    vabn  {2/10 3/13}               {312.82}
-    vabp  {1/2 2/12 3/6}            {248.05}
-    an    {2/10 3/0}                {316.68}
-    ap    {2/13 3/0}                {329.01}
+    sbnc  {1/7}                     {}
+    vref  {1/3 2/9}                 {221.62}
+    rp    {0/1 1/4}                 {245.26}
+    vbn   {0/0 1/9 2/2}             {222.68}  # the cascodes' gates (R0, R1), MB1, MB2
+    vbnc  {1/1 1/17 2/1}            {207.76}  # MPBC and MBNC (1/1, from below), MN5, MN6 (2/1)
+    vbpc  {1/1 2/12 3/4}            {239.54}
+    vabn  {1/16 2/0}                {223.95}
+    vabp  {1/1 2/11 3/0}            {232.18}
+    an    {1/17 2/0}                {227.81}
+    ap    {2/12 3/2}                {256.15}
 }
 set routes [regsub -all -line {#.*$} $routes {}]
 
@@ -330,9 +336,8 @@ foreach {name a bnet w l n} $resistors {
     set ls [expr {($l + ($n - 1) * ($w - 0.48) + $bend_end($w)) / $n}]
     set item($name) [list res $name $a $bnet $w [format %.3f $ls] $n]
 }
-foreach {name top bottom w l upper} $capacitors {
-    set item($name) [list cap $name $top $bottom $w $l]
-    puts "capacitor $name ${w} x $l um, $upper stacked over it"
+foreach {name top bottom w l upper cr cx} $capacitors {
+    puts "capacitor $name ${w} x $l um, $upper stacked over it, over row $cr"
 }
 
 # KIT CELLS, one per distinct drawing
@@ -402,9 +407,9 @@ proc cap_stack {w l} {
 }
 
 # ROW PLACEMENT in x, and the PINS of every item: a pin is a net's stub from an item into the
-# channel on one side, {side net x dy layer}, dy from the item's centre. A capacitor hangs from
-# its row's top edge over the channel and row below (which keep clear of it), and its plates
-# rise in m4 to the channel above.
+# channel on one side, {side net x dy layer}, dy from the item's centre. The capacitors over a
+# row are placed with it; the row's edges keep 0.65 um past their plates, so that the channels'
+# tracks keep 1.4 um from their metal 3 (capm.2b's 1.2 um from the plate grown by 0.14 um).
 set nrows [expr {[llength $rows] / 2}]
 set placed {}
 set r 0
@@ -466,40 +471,28 @@ foreach {side row} $rows {
                 lappend pins [list $side VSS [expr {$xc + $bx1 + 0.265}] [expr {$sg * ($by2 - 0.265)}] li]
                 set flip($c) [expr {$side eq "up"}]
             }
-            cap {
-                lassign $it type nm top bottom w l
-                set c [cap_stack $w $l]
-                lassign $bbox($c) bx1 by1 bx2 by2
-                set xc [expr {$x - $bx1}]
-                lassign $cap_pins($c) xt yt xo yo
-                lappend pins [list up $top [expr {$xc + $xt}] $yt m4top]
-                lappend pins [list up $bottom [expr {$xc + $xo}] $yo m4bot]
-                lappend hanging [list $r $name [expr {$xc + $bx1}] [expr {$xc + $bx2}]]
-            }
         }
-        if {[lindex $it 0] ne "cap"} {
-            lassign $extent($r) dn upx
-            set extent($r) [list [expr {max($dn, -$by1)}] [expr {max($upx, $by2)}]]
-        }
-        lappend placed [list $r $c $xc $name $pins]
+        lassign $extent($r) dn upx
+        set extent($r) [list [expr {max($dn, -$by1)}] [expr {max($upx, $by2)}]]
+        lappend placed [list $r $c $xc $name $pins 0.0]
         set x [expr {$xc + $bx2 + $gap}]
         puts [format "item %-7s row %d  x %7.2f to %7.2f" $name $r [expr {$xc + $bx1}] [expr {$xc + $bx2}]]
     }
     set row_right($r) $x
+    foreach {name top bottom w l upper cr cx} $capacitors {
+        if {$cr != $r} continue
+        set c [cap_stack $w $l]
+        lassign $bbox($c) bx1 by1 bx2 by2
+        set xc [expr {$cx - $bx1}]
+        lassign $cap_pins($c) xt yt xo yo
+        set pins [list [list up $top [expr {$xc + $xt}] $yt m4top] [list up $bottom [expr {$xc + $xo}] $yo m4bot]]
+        lassign $extent($r) dn upx
+        set extent($r) [list [expr {max($dn, 0.65 - $by1)}] [expr {max($upx, $by2 + 0.65)}]]
+        lappend placed [list $r $c $xc $name $pins 0.0]
+        lappend overs [list $r $name [expr {$xc + $bx1}] [expr {$xc + $bx2}] $by1 $by2]
+        puts [format "item %-7s row %d  x %7.2f to %7.2f, over the row" $name $r [expr {$xc + $bx1}] [expr {$xc + $bx2}]]
+    }
     incr r
-}
-# a hanging capacitor's centre, from its row's centre line: its top 0.5 um under the row's top
-# edge, so the channel's first tracks above it keep the 1.2 um of capm.2b from its metal3 and
-# the 1.34 um of capm.11 from its capm
-set hanging [expr {[info exists hanging] ? $hanging : {}}]
-set cap_drop 0.5
-set k 0
-foreach pl $placed {
-    lassign $pl r c xc name pins
-    set dy 0.0
-    if {[lindex $item($name) 0] eq "cap"} { set dy [expr {[lindex $extent($r) 1] - [lindex $bbox($c) 3] - $cap_drop}] }
-    lset placed $k [list $r $c $xc $name $pins $dy]
-    incr k
 }
 
 # TRACKS FROM THE ROUTES: a pin going down from row r lands in channel r from above, one going up
@@ -607,16 +600,11 @@ foreach p $pinlist {
 
 # CHECKS of the columns: each within its tracks' channels, column_space clear of the others and of
 # the capacitors' risers (quiet_space where an input's is one of them), a loud one clear of the
-# quiet span, none under a hanging capacitor (which ends its row: nothing in the channels under it
-# reaches past its left edge)
+# quiet span
 set obstacles {}
 foreach p $pinlist {
     lassign $p c from net x r dy layer
     if {[string match m4* $layer]} { lappend obstacles [list $x [expr {$layer eq "m4top" ? 1.5 : 0.24}] 0 $c $net] }
-}
-foreach h $hanging {
-    lassign $h r name x1 x2
-    lappend obstacles [list [expr {$x1 + 5000.0}] 5000.0 0 $r $name]
 }
 set cols {}
 foreach net [lsort [array names columns]] {
@@ -656,24 +644,34 @@ for {set r 0} {$r <= $nrows} {incr r} {
 }
 foreach alias [lsort -dictionary [array names span]] { puts [format "track %-12s x %7.2f to %7.2f" $alias {*}$span($alias)] }
 
-# CHECKS of the hanging capacitors: clear of the layout's bottom, and of the channel and row below
-foreach h $hanging {
-    lassign $h r name x1 x2
-    foreach pl $placed {
-        lassign $pl pr c xc nm pins dy
-        if {$nm ne $name} continue
-        if {$yrow($r) + $dy + [lindex $bbox($c) 1] < 0} { error "$name hangs below the layout" }
-    }
-    foreach alias [array names span] {
-        if {[chan_of $alias] != $r} continue
-        lassign $span($alias) s1 s2
-        if {$s1 < $x2 + 1.2 && $s2 > $x1 - 1.2} { error "track $alias runs under $name, or within the 1.2 um of capm.2b" }
-    }
+# CHECKS of the capacitors over a row: no other item of the row under them but resistors, no
+# column across the row there, no track within 1.4 um of their metal 3, metal 5 1.6 um apart
+set overs [expr {[info exists overs] ? $overs : {}}]
+foreach o $overs {
+    lassign $o r name x1 x2 y1 y2
     foreach pl $placed {
         lassign $pl pr c xc nm
-        if {$pr != $r - 1} continue
+        if {$pr != $r || $nm eq $name} continue
         lassign $bbox($c) bx1 by1 bx2 by2
-        if {$xc + $bx1 < $x2 + 1.0 && $xc + $bx2 > $x1 - 1.0} { error "$nm lies under $name" }
+        if {$xc + $bx1 >= $x2 + 1.0 || $xc + $bx2 <= $x1 - 1.0} continue
+        if {[lsearch -exact [lmap o2 $overs {lindex $o2 1}] $nm] >= 0} continue
+        if {![info exists item($nm)] || [lindex $item($nm) 0] ne "res"} { error "$nm lies under $name" }
+    }
+    foreach o2 $overs {
+        lassign $o2 r2 n2 u1 u2
+        if {$n2 ne $name && $r2 == $r && $u1 >= $x1 && $u1 < $x2 + 1.7} { error "capacitors $name and $n2 less than 1.7 um apart" }
+    }
+    foreach col $cols {
+        lassign $col cx hw c1 c2 net
+        if {$c1 <= $r && $c2 > $r && $cx > $x1 - 1.0 && $cx < $x2 + 1.0} { error "column of $net at x = $cx crosses $name" }
+    }
+    foreach alias [array names span] {
+        if {[chan_of $alias] ni [list $r [expr {$r + 1}]]} continue
+        lassign $span($alias) s1 s2
+        set yt $ytrack($alias)
+        if {$s1 < $x2 + 1.4 && $s2 > $x1 - 1.4 && $yt + 0.2 > $yrow($r) + $y1 - 1.4 && $yt - 0.2 < $yrow($r) + $y2 + 1.4} {
+            error "track $alias within 1.4 um of $name's metal 3"
+        }
     }
 }
 

@@ -54,7 +54,7 @@ T {input tail 25 uA (10 units, rev 3, was 30):
 less pair gm against 1.17 pF of Miller for PM,
 and 12 uA less in MN3/MN4 at fast_hot, 0.1 V} 740 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -800 0 0 {name=MPF1 L=8 W=120 nf=15 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -800 0 0 {name=MPF1 L=8 W=120 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -830 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 1180 -800 0 0 {name=l14 lab=IBIAS}
 C {lab_pin.sym} 1220 -770 0 1 {name=l15 lab=fl}
@@ -63,7 +63,7 @@ T {fold top fixed part I0 = 15 uA (rev 3, was 8): the
 summing current must exceed the Miller current CC*SR, or
 the cascodes starve while slewing; L 8 for 0.25 mV sigma} 1140 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -800 0 0 {name=MPF2 L=8 W=120 nf=15 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -800 0 0 {name=MPF2 L=8 W=120 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -830 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 1580 -800 0 0 {name=l18 lab=IBIAS}
 C {lab_pin.sym} 1620 -770 0 1 {name=l19 lab=fr}
@@ -131,7 +131,7 @@ T {output PMOS, 37 uA (tt, mid): gm for the
 2.3 pF pole; L=1 keeps Vsg above Vsd(MPF2)
 + Vdsat(MP6) at fast_hot} 4340 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=MP1 L=6 W=160 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=MP1 L=6 W=160 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -480 0 1 {name=l48 lab=ptail}
 C {lab_pin.sym} -20 -450 0 0 {name=l49 lab=INP}
 C {lab_pin.sym} 20 -420 0 1 {name=l50 lab=br}
@@ -140,7 +140,7 @@ T {PMOS pair half (rev 5): WL 960 (was 480): 0.50 mV
 sigma of Vt difference (lvt, 10.9 mV.um); W/L 27 keeps
 Vsg, so it keeps 44 mV of Vds at fast_hot, 0.1 V} -60 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -450 0 0 {name=MP2 L=6 W=160 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -450 0 0 {name=MP2 L=6 W=160 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -480 0 1 {name=l52 lab=ptail}
 C {lab_pin.sym} 380 -450 0 0 {name=l53 lab=INN}
 C {lab_pin.sym} 420 -420 0 1 {name=l54 lab=bl}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 3600 -480 0 1 {name=l82 lab=br}
 C {lab_pin.sym} 3600 -420 0 1 {name=l83 lab=OUT}
 T {as CC1, into the bottom fold node} 3540 -390 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=MN1 L=8 W=48 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=MN1 L=8 W=48 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l84 lab=fr}
 C {lab_pin.sym} -20 -100 0 0 {name=l85 lab=INP}
 C {lab_pin.sym} 20 -70 0 1 {name=l86 lab=ntail}
@@ -222,7 +222,7 @@ W/L 6 (was 1.8) raises gm/Id against the loads' mismatch (sigma 0.59 mV at
 vdd-0.1 V, fast_hot, by the kit's Pelgrom terms); its f_u is held by the
 stacked Miller capacitors} -60 -40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=MN2 L=8 W=48 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=MN2 L=8 W=48 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l88 lab=fl}
 C {lab_pin.sym} 380 -100 0 0 {name=l89 lab=INN}
 C {lab_pin.sym} 420 -70 0 1 {name=l90 lab=ntail}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 1220 280 0 1 {name=l126 lab=VSS}
 C {lab_pin.sym} 1220 250 0 1 {name=l127 lab=VSS}
 T {2.5 uA through MR1 and RR} 1140 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MN3 L=4 W=120 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MN3 L=4 W=120 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 220 0 1 {name=l128 lab=bl}
 C {lab_pin.sym} 1580 250 0 0 {name=l129 lab=yl}
 C {lab_pin.sym} 1620 280 0 1 {name=l130 lab=sm3}
@@ -312,7 +312,7 @@ rev 5 W/L 30, WL 480 (was 60/3): 0.22 mV sigma of Vt difference
 and 30 mV less Vdsat, which RBNC gives to the PMOS pair; keeps
 31 mV at fast_hot and 17 mV at slow_cold, 0.1 V} 1540 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=MN4 L=4 W=120 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=MN4 L=4 W=120 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 220 0 1 {name=l132 lab=br}
 C {lab_pin.sym} 1980 250 0 0 {name=l133 lab=yl}
 C {lab_pin.sym} 2020 280 0 1 {name=l134 lab=sm4}
@@ -369,27 +369,27 @@ T {feed (rev 5): one of MNSW's fingers, I_sw/6, under
 MNFC: copies within 1% (rev 4: a 2 um finger at its
 own Vds, 19% low); its error is common to both fold tops} 4340 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 4800 -800 0 0 {name=MPFD L=2.5 W=9 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -800 0 0 {name=MPFD L=2.5 W=18 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 -830 0 1 {name=l180 lab=sfd}
 C {lab_pin.sym} 4780 -800 0 0 {name=l181 lab=fd}
 C {lab_pin.sym} 4820 -770 0 1 {name=l182 lab=fd}
 C {lab_pin.sym} 4820 -800 0 1 {name=l183 lab=VDD}
-T {feed diode, I_sw/6 (4 uA at tt); four 9 um
+T {feed diode, I_sw/6 (4 uA at tt); two 18 um
 fingers for the 1:3 of MPS1/MPS2 (same L, same
-finger, written as one finger times four as the
+finger, written as one finger times two as the
 extraction sees it); RFD is RS1 x3} 4740 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 5200 -800 0 0 {name=MPS1 L=2.5 W=9 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -800 0 0 {name=MPS1 L=2.5 W=18 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5220 -830 0 1 {name=l184 lab=ss1}
 C {lab_pin.sym} 5180 -800 0 0 {name=l185 lab=fd}
 C {lab_pin.sym} 5220 -770 0 1 {name=l186 lab=fl}
 C {lab_pin.sym} 5220 -800 0 1 {name=l187 lab=VDD}
 T {I_sw/2 into the fold top (x3 MPFD): what the
 NMOS pair draws, so the summing current stays I0 in
-both regions; rev 5 WL 270 (was 144), twelve 9 um fingers
-(MPFD four): 0.50 mV sigma of Vt difference; RS1 takes 0.09 V} 5140 -740 0 0 0.2 0.2 {}
+both regions; rev 5 WL 270 (was 144), six 18 um fingers
+(MPFD two): 0.50 mV sigma of Vt difference; RS1 takes 0.09 V} 5140 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 5600 -800 0 0 {name=MPS2 L=2.5 W=9 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 -800 0 0 {name=MPS2 L=2.5 W=18 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5620 -830 0 1 {name=l188 lab=ss2}
 C {lab_pin.sym} 5580 -800 0 0 {name=l189 lab=fd}
 C {lab_pin.sym} 5620 -770 0 1 {name=l190 lab=fr}

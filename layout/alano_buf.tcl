@@ -36,7 +36,7 @@ snap internal
 set devices {
     MB0  pfet_01v8       40    4    4   IBIAS  IBIAS  VDD    VDD
     MB1  pfet_01v8       10    4    1   vbn    IBIAS  VDD    VDD
-    MPT  pfet_01v8       100   4    10  ptail  IBIAS  VDD    VDD
+    MPT  pfet_01v8       105   4    10  ptail  IBIAS  VDD    VDD
     MPF1 pfet_01v8       120   8    12  fl     IBIAS  VDD    VDD
     MPF2 pfet_01v8       120   8    12  fr     IBIAS  VDD    VDD
     MPAB pfet_01v8       10    4    1   vabn   IBIAS  VDD    VDD

@@ -7,7 +7,7 @@ E {}
 T {alano_buf (revision 5): rail-to-rail unity-gain buffer (XBP pin buffer, XBO output buffer). Ports INP INN OUT IBIAS VDD VSS; unity gain by INN=OUT above.
 nfet/pfet_01v8_lvt input pairs with current spill-over (switch MSW, hand-over vref from the PMOS replica MR1 + RR: VDD - Vsg,p - Vdsat - margin),
 folded-cascode summing stage with floating current source (MFP, MFN), Monticelli class-AB output (MAP, MAN floating control) with standard-Vt devices MPO2, MNO2 beside the outputs for the range ends, cascoded Miller CC1, CC2.
-IBIAS: the bias block sinks 10 uA (tt) out of the diode MB0; every current here is a mirror of it (tail 25, fold tops 15 + I_sw/2 each, stacks 2.5 each, bleed 0.6).
+IBIAS: the bias block sinks 10 uA (tt) out of the diode MB0; every current here is a mirror of it (tail 26, fold tops 15 + I_sw/2 each, stacks 2.5 each, bleed 0.6).
 Class-AB loop, floating sources and cascodes are lvt. Current sources and mirrors are standard Vt (pfet Avt 5.9, nfet 3.4 mV.um against lvt pfet 13.9).
 Junction areas: every MOS keeps the symbol's ad/as/pd/ps (0.29 um diffusion per finger side, from W and nf).
 Rev 5, for precision (speed goes to a separate guard path): larger pairs and mirror (offset sigma about 0.6-0.7 mV at the range ends by the kit's Pelgrom terms),
@@ -45,14 +45,15 @@ C {lab_pin.sym} 420 -800 0 1 {name=l8 lab=VDD}
 T {2.5 uA (1 unit) into the NMOS
 reference MB2} 340 -740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 800 -800 0 0 {name=MPT L=4 W=100 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -800 0 0 {name=MPT L=4 W=105 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -830 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 780 -800 0 0 {name=l10 lab=IBIAS}
 C {lab_pin.sym} 820 -770 0 1 {name=l11 lab=ptail}
 C {lab_pin.sym} 820 -800 0 1 {name=l12 lab=VDD}
-T {input tail 25 uA (10 units, rev 3, was 30):
-less pair gm against 1.17 pF of Miller for PM,
-and 12 uA less in MN3/MN4 at fast_hot, 0.1 V} 740 -740 0 0 0.2 0.2 {}
+T {input tail 26 uA (10.5 units; rev 5, was 25): the slew
+I_tail / (CC1 + CC2) into 13.2 pF of Miller; 5% more tail takes the
+settle row at slow_cold from 1.02 to 0.41 mV (extracted), for 0.5 deg
+of margin at fast_hot} 740 -740 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -800 0 0 {name=MPF1 L=8 W=120 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -830 0 1 {name=l13 lab=VDD}

@@ -403,3 +403,28 @@ Fix: MNSW, MNT, MNF and their cascodes are one-finger devices with a multiplier 
 Seen: probe decks as above, fast_hot, 0.1 V: with RBNC shortened from 84 to 80 and 76 um (bl 5 and 10 mV lower) the offset read -0.57 and -0.66 mV against -0.54 mV, the PMOS pair gaining headroom (57 and 70 mV against 44) and MN3 losing it (17 and 2 mV against 31).
 Cause: the systematic offset at the bottom of the range is not the PMOS pair near triode but the mirror: its two sides differ by the cascodes' drain voltages (MN5 drains to yl at 0.69 V, MN6 to gn at 0.48 V; through their drain-induced threshold shift bl sits 3 mV above br), and MN3/MN4 near triode turn the difference into current. The top cascodes do the same at the fold tops (fl 6 mV above fr).
 Fix: RBNC at 84 um (revision 4: 90) with MN3 wider, which gives MN3 and the pair 31 and 44 mV at fast_hot. The systematic spread at fast_hot is still over its 0.25 mV aim; the attempts are in doc/attempts/systematic_1.md.
+
+## Revision 5 layout failed LVS on the dummy block
+Seen: the first revision 5 drawing (42,638 um^2, the sizes of the first revision 5 schematic) against the schematic: LVS failed on the dummies.
+Cause: the schematic's dummy block still had revision 4's dummy connections, which no common-centroid finger order at revision 5's finger counts produces.
+Fix: the dummy block follows the drawn finger orders (14 dummies: the NMOS pair's two on fr, the mirror's four on bl and between sm3 and sm4, the PMOS pair's two on ptail, the spill sources' four on fl and between ss1 and ss2, the fold's two on VDD); LVS matches.
+
+## Stacked Miller capacitors' top plates floated
+Seen: the drawn revision 5 buffer's extraction: CC1B and CC2B had no top-plate connection, and buf_step's operating point fell back to ngspice's transient one.
+Cause: via4 was painted at its 0.8 um cut size, and Magic then writes no cut for it.
+Fix: via4 painted 1.18 um wide; the top plates reach OUT and buf_step converges at DC.
+
+## Metal 5 of the two capacitor stacks too close
+Seen: DRC of the first drawing with the 80 x 20 um stacks: their metal 5 came within 1.4 um of each other against the 1.6 um rule.
+Cause: the metal 5 strap ran past the via's enclosure towards the other stack.
+Fix: the strap ends at the via's enclosure and the two stacks stand 1.8 um apart; DRC-clean.
+
+## Input pairs' gate stubs crossed
+Seen: the layout script's checks stopped the build of the wider revision 5 rows: the stubs of INN and INP from the two input pairs crossed in their shared channel.
+Cause: with the longer pairs the NMOS pair's first gate stub stood at the x of the PMOS pair's last.
+Fix: a 1 um gap before the NMOS pair in its row.
+
+## Settle row missed on the drawn revision 5 at slow_cold
+Seen: `signoff sim signoff/alano.toml settle --samples 0` with the drawn revision 5 buffer: err_down_mv 1.02 mV at slow_cold against the 1 mV row (0.40 mV on the schematic). A probe of the same run saving GUARD and HOLD: 2 us after the step down GUARD still sat 0.67 mV and HOLD 0.8 mV under their final values; the pin buffer had slewed for 1.4 us of the 2 us (about 1 V/us into 13.2 pF of Miller capacitance) and was settling with about 0.12 us left per e-fold. The extraction's wiring capacitance took the rest.
+Cause: the slew, I_tail / (CC1 + CC2), with the Miller capacitance tripled for the phase margin; the settling error falls by about ten for each 10% of speed, so the schematic's margin did not carry to the extraction.
+Fix: the input tail 5% up (MPT 105/4, was 100/4): settle reads 0.415 mV at slow_cold on the extraction, and pm_pin_track 60.5 deg at fast_hot (61.0 before). Probes on the extracted netlist with the tail 10% up read 0.11 mV and 60.06 deg, with the Miller capacitors 10% smaller 0.055 mV and 58.7 deg.

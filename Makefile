@@ -13,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/seq/alano_seq_cosim.vvp
 
-.PHONY: all netlist cosim layout extracted png plots sim flow droopcheck crossings test tighten s2size signoff clean params records modelshort
+.PHONY: all netlist cosim layout extracted png plots sim flow droopcheck crossings test tighten s2size signoff clean params records modelshort candidates
 
 all: netlist cosim layout extracted
 
@@ -181,6 +181,41 @@ modelshort: all
 	@mkdir -p build/sim
 	@status=0; \
 	for c in tt fast_hot; do $(call run_bench,$(RECORDS),model_short,$$c,--samples 0); done; \
+	exit $$status
+
+# GUARD-SPEED CANDIDATES (revision 5) on the schematic, into build/cand: each candidate's lag
+# deck at slow_cold, stab deck at fast_hot and supply deck at tt, two runs at a time with one
+# thread each; then the offset deck with CAND_SAMPLES mismatch samples (signoff's fixed seeds)
+# at fast_hot and slow_cold, two threads. The record goes to doc/review.md by hand ("Guard speed
+# path: the candidates (revision 5)"). A run that gives no figure fails the target.
+CAND_CONFIG  := benches/guard/cand.toml
+CANDIDATES   := base split comp slowpin
+CAND_MC      := base split comp
+CAND_SAMPLES := 30
+CAND_RUNS    := $(foreach c,$(CANDIDATES),lag_$(c):slow_cold stab_$(c):fast_hot supply_$(c):tt)
+
+define cand_sim
+signoff sim $(CAND_CONFIG) $(1) --corner $(2) --schematic $(3) --out build/cand/$(1).$(2) \
+  > build/cand/$(1).$(2).log 2>&1; rc=$$?; \
+head -n -1 build/cand/$(1).$(2).log; \
+if [ $$rc -ne 0 ] || ! grep -q '^$(1) $(2)[^:]*: [a-z_0-9]*=' build/cand/$(1).$(2).log; then \
+  echo "candidate run $(1) at $(2) gave no figure (build/cand/$(1).$(2).log)"; exit 1; \
+fi
+endef
+
+candidates: all
+	@mkdir -p build/cand
+	@set -- $(CAND_RUNS); status=0; \
+	while [ $$# -gt 0 ]; do \
+	  a=$${1%%:*}; ca=$${1##*:}; shift; b=""; \
+	  if [ $$# -gt 0 ]; then b=$${1%%:*}; cb=$${1##*:}; shift; fi; \
+	  ( $(call cand_sim,$$a,$$ca,--samples 0 -j 1) ) & job=$$!; \
+	  if [ -n "$$b" ]; then ( $(call cand_sim,$$b,$$cb,--samples 0 -j 1) ) || status=1; fi; \
+	  wait $$job || status=1; \
+	done; \
+	for c in $(CAND_MC); do for k in fast_hot slow_cold; do \
+	  ( $(call cand_sim,offset_$$c,$$k,--samples $(CAND_SAMPLES) -j 2) ) || status=1; \
+	done; done; \
 	exit $$status
 
 # WHAT CI RUNS after signoff: measurement tests and the leakage known-answer cases, the test

@@ -185,20 +185,22 @@ modelshort: all
 
 # GUARD-SPEED CANDIDATES (revision 5) on the schematic, into build/cand: each candidate's lag
 # deck at slow_cold, stab deck at fast_hot and supply deck at tt, two runs at a time with one
-# thread each; then the offset deck with CAND_SAMPLES mismatch samples (signoff's fixed seeds)
+# thread each, and split-band with R_f at 50 kOhm (lag and stab); then the offset deck with
+# CAND_SAMPLES mismatch samples (signoff's fixed seeds)
 # at fast_hot and slow_cold, two threads. The record goes to doc/review.md by hand ("Guard speed
 # path: the candidates (revision 5)"). A run that gives no figure fails the target.
 CAND_CONFIG  := benches/guard/cand.toml
 CANDIDATES   := base split comp slowpin
 CAND_MC      := base split comp
 CAND_SAMPLES := 30
-CAND_RUNS    := $(foreach c,$(CANDIDATES),lag_$(c):slow_cold stab_$(c):fast_hot supply_$(c):tt)
+CAND_RUNS    := $(foreach c,$(CANDIDATES),lag_$(c):slow_cold stab_$(c):fast_hot supply_$(c):tt) \
+                lag_split50:slow_cold stab_split50:fast_hot
 
 define cand_sim
 signoff sim $(CAND_CONFIG) $(1) --corner $(2) --schematic $(3) --out build/cand/$(1).$(2) \
   > build/cand/$(1).$(2).log 2>&1; rc=$$?; \
 head -n -1 build/cand/$(1).$(2).log; \
-if [ $$rc -ne 0 ] || ! grep -q '^$(1) $(2)[^:]*: [a-z_0-9]*=' build/cand/$(1).$(2).log; then \
+if [ $$rc -ne 0 ] || ! grep -q "^$(1) $(2)[^:]*: [a-z_0-9]*=" build/cand/$(1).$(2).log; then \
   echo "candidate run $(1) at $(2) gave no figure (build/cand/$(1).$(2).log)"; exit 1; \
 fi
 endef

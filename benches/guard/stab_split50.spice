@@ -1,0 +1,6 @@
+guard-speed probe, candidate 1 with R_f of 50 kOhm: loop gain of every loop
+.include $ROOT/benches/kit_dnw.spice
+.include $ROOT/benches/guard/fol.spice
+.include $ROOT/benches/guard/split50.spice
+.include $ROOT/benches/guard/stab_body.spice
+.end

@@ -203,8 +203,9 @@ modelshort: all
 # slow_cold (alano_buf's own unity-gain frequency there); then the offset deck with
 # CAND_SAMPLES mismatch samples (signoff's fixed seeds) at fast_hot, two threads. (At slow_cold
 # one or two of 30 samples of the reference and the composite fell back to ngspice's transient
-# operating point, with alano_buf revision 5: no figure, so it is not run here.) The record goes to doc/review.md by hand ("Guard speed
-# path: the candidates (revision 5)"). A run that gives no figure fails the target.
+# operating point, with alano_buf revision 5: no figure, so it is not run here.) The record goes
+# to doc/review.md by hand ("Guard speed path: the candidates (revision 5)"). A run that gives no
+# figure fails the target.
 CAND_CONFIG  := benches/guard/cand.toml
 CANDIDATES   := base split comp slowpin
 CAND_MC      := base split comp

@@ -199,7 +199,7 @@ modelshort: all
 
 # GUARD-SPEED CANDIDATES (revision 5) on the schematic, into build/cand: each candidate's lag
 # deck at slow_cold, stab deck at fast_hot and supply deck at tt, two runs at a time with one
-# thread each, split-band with R_f at 50 kOhm (lag and stab) and the reference's stab deck at
+# thread each, split-band with R_f at a third (lag and stab) and the reference's stab deck at
 # slow_cold (alano_buf's own unity-gain frequency there); then the offset deck with
 # CAND_SAMPLES mismatch samples (signoff's fixed seeds) at fast_hot, two threads. (At slow_cold
 # one or two of 30 samples of the reference and the composite fell back to ngspice's transient

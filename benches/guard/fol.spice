@@ -5,7 +5,8 @@
 * lower; OUT's own load is the compensation, every inner node is a mirror pole of a few hundred
 * MHz. An auxiliary PMOS pair (AUXP against AUXN) adds k (AUXP - AUXN) to OUT, k about 1/2 at the
 * range ends, for the composite's null; tied to VDD it carries nothing. (k = 1/4 left the null
-* short at 0.1 V, fast_hot, where OUT reads about 150 mV high: its NMOS mirror is near triode.)
+* short at 0.1 V, fast_hot, where OUT read 120 to 150 mV high before the mirror and well changes
+* below; now 56 mV.)
 * Bias from IBP, the gate of the pin buffer's own bias diode (XMB0, pfet_01v8 L=4 W=40: IB, 9.8 uA
 * at tt, 6.8 uA at slow_cold): total 4.5 IB (44 uA at tt), 5.5 IB with the auxiliary pair on.
 .subckt guard_fol INP INN OUT AUXP AUXN REF IBP VDD VSS
@@ -27,9 +28,10 @@ XMN1 dn INP ntl VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 p
 XMN2 OUT INN ntl VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
 XMP3 dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=64 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
 XMP4 OUT dn VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=64 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
-* LOWER OTA: lvt PMOS pair 16/0.5, wells on their common source; lvt NMOS mirror 64/0.5, deep in
-* weak inversion so that MN4 still sinks with OUT at 0.1 V (at 16/0.5 OUT stood 150 mV high there
-* at fast_hot)
+* LOWER OTA: lvt PMOS pair 16/0.5 with its wells on VDD, whose body effect raises its Vsg at the
+* bottom of the range so that the diode side's drain (MN3's Vgs) stays below the common source at
+* 0.1 V (wells on the source: 121 mV high there at fast_hot); lvt NMOS mirror 64/0.5, deep in
+* weak inversion so that MN4 still sinks with OUT at 0.1 V (at 16/0.5: 150 mV high)
 XMP1 dp INP ptl VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
 XMP2 OUT INN ptl VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
 XMN3 dp dp VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=64 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1

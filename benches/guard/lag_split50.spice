@@ -1,4 +1,4 @@
-guard-speed probe, candidate 1 with R_f of 50 kOhm: GUARD's lag on pin-like edges
+guard-speed probe, candidate 1 with R_f at a third (55 kOhm): GUARD's lag on pin-like edges
 .include $ROOT/benches/kit_dnw.spice
 .include $ROOT/benches/guard/fol.spice
 .include $ROOT/benches/guard/split50.spice

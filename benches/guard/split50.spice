@@ -1,4 +1,4 @@
-* Guard-speed probe, candidate 1 with R_f at a third: split-band guard drive, R_f about 50 kOhm.
+* Guard-speed probe, candidate 1 with R_f at a third: split-band guard drive, R_f about 55 kOhm.
 * As benches/guard/split.spice in every other device: the point of the lag against GUARD's DC
 * error (the guards' leakage through R_f) at a smaller R_f.
 * alano_buf (XBP) is a follower on its own output BO (INN = BO): BO feeds S1, as today's GUARD
@@ -7,11 +7,12 @@
 *   C_f about 15 x GUARD's own capacitance to the rails C_g (1.35 pF at slow_cold with XBP's
 *   input and S1 moved off it, from the first probe's edge: 10 pF passed 0.88 of XF's edge), so
 *   that an edge reaches GUARD at C_f / (C_f + C_g), about 0.94 of XF's
-*   R_f against C_f: during an edge the lagging BO (alano_buf slews at about 3.4 V/us at
-*   slow_cold) pulls on GUARD through R_f with about 0.6 V / R_f; at 50 kOhm that took more than
-*   twice C_g's own charging current (first probes: lag 0.26 V). 150 kOhm cuts it to about 3 uA;
-*   the residue of an edge then decays with R_f (C_f + C_g), about 4 us at slow_cold (crossover
-*   about 40 kHz, far under alano_buf's 3 MHz)
+*   R_f against C_f: during an edge the lagging BO (alano_buf revision 4 slews at about
+*   3.4 V/us at slow_cold, revision 5 slower) pulls on GUARD through R_f with about 0.6 V / R_f;
+*   at 50 kOhm that took more than twice C_g's own charging current (first probes: lag 0.26 V).
+*   165 kOhm cuts it to about 3 uA;
+*   the residue of an edge then decays with R_f (C_f + C_g), about 4.4 us at slow_cold (crossover
+*   about 40 kHz, far under alano_buf's unity-gain frequency)
 * Ports as benches/guard/base.spice: PD/PL XBP's output pin and BO, FD/FL XF's and its node FO.
 .csparam fast_loop = 1
 .subckt guard_core PIN OUT TRACK BOOT VDD VSS GUARD PD PL FD FL OD
@@ -21,7 +22,7 @@ XBP PIN PL PD IB_PIN VDD VSS alano_buf
 XF PIN FL FD VDD VDD REF IB_PIN VDD VSS guard_fol
 * C_f: 100 x 100 um cap_mim_m3_1, about 20 pF; its bottom plate (the larger parasitic) on FO
 XCF GUARD FL sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
-* R_f: res_high_po 0.35 um wide, about 50 kOhm (63 kOhm at slow_cold); 1 nA of guard leakage
+* R_f: res_high_po 0.35 x 55 um, a third of split.spice's (55 kOhm at tt); 1 nA of guard leakage
 * through it is 0.05 mV
 XRF PL GUARD VSS sky130_fd_pr__res_high_po W=0.35 L=55 mult=1 m=1
 Xtsw PL MID HOLD OUT S1 S1B S2 S2B S3 S3B S4 WON WONB VDD VSS alano_tsw

@@ -382,3 +382,154 @@ The earlier record (first landing's design): pin moved 0.00%, droop 0.03%, seq s
   cause of the rise, not checked by a run. The bootstrapped pin
   currents there are a few fA, near the benches' abstol and gmin times a volt, so the figure
   sits near the numerical floor.
+
+## Guard speed path: the candidates (revision 5)
+
+The four candidates of architecture.md ("Revision 5: speed apart from precision") were sketched
+in transistors as probe subcircuits and run beside the channel as it stands. Everything here is
+from the schematic of every block (`signoff sim --schematic`: alano_buf revision 5 as merged from
+the main line, alano_tsw's schematic, not the drawn cells), one thread a run, no extraction.
+Figures are from `make candidates` at commit 162280b (build/cand; later commits changed the
+decks' comments only); revision 4 figures in brackets are from `make candidates` at commit
+71d629d, before the merge, with the lag deck's earlier 10 us windows and the offset deck's
+operating points from zero (every other deck the same). Circuits and decks are in benches/guard/
+(cand.toml lists them); the figures come from benches/post/guard_lag.tcl, guard_stab.tcl and
+guard_offset.tcl (tests/test_guard_*.tcl) and the supply bench's post script.
+
+- lag: the channel powered up from 0 V, the source stepping 0.1 V <-> vdd-0.1 V through 10 kOhm
+  with 2 ns edges, up and down in track and in the bootstrapped hold; the lag is the largest
+  abs(GUARD - PIN) from each edge to the next, and GUARD must sit within 20 mV of PIN before each
+  edge or no figure is given. slow_cold.
+- margins: Tian's method at each loop's own driver pin (pin: XBP, fast: the fast path's driver,
+  out: XBO), at 0.1 V, 0.3 V and vdd/2, in track and in the bootstrapped hold, with the channel's
+  loads and the 10 kOhm source, so that the pin node's feedback through the junctions is in each
+  loop. fast_hot. A composite's "pin" loop is its outer loop, its "fast" loop the inner one
+  opened at the follower's output, which holds the outer loop too.
+- GUARD's DC error: abs(GUARD - PIN) at the margin cases' operating points, no mismatch,
+  fast_hot (125 C).
+- sigma: GUARD - PIN at DC at 0.1 V and vdd-0.1 V, 30 mismatch samples at fast_hot with signoff's
+  seeds; signoff's sigma, the same as benches/post/spread.tcl's (n - 1).
+- supply: the supply bench's stimulus and post script (track and hold, pin at vdd/2), tt.
+
+### What each candidate is
+
+1. Split-band guard drive (benches/guard/split.spice): a small fast follower XF drives GUARD
+   through C_f, a 100 x 100 um cap_mim_m3_1 (about 20 pF); alano_buf follows on its own output
+   BO (INN = BO), which feeds S1 as GUARD does today and reaches GUARD through R_f, 0.35 x 165 um
+   of res_high_po (165 kOhm at tt, 155 at fast_hot, 177 at slow_cold, from the resistor alone).
+   XF (benches/guard/fol.spice) is two single-stage current-mirror OTAs whose outputs join (an
+   lvt NMOS pair into a PMOS mirror, an lvt PMOS pair into an NMOS mirror), loaded only by its
+   output and biased from the pin buffer's own bias line: 4.5 IB by design, and the supply rises
+   48 uA at tt. C_f is about 15 times GUARD's own capacitance to the rails once XBP's input and
+   S1 are off it (1.35 pF, from an edge in an exploratory probe on revision 4). A second point,
+   R_f at a third (55 kOhm at tt, split50.spice), shows the trade.
+2. Composite with an offset null (comp.spice): XF drives GUARD alone (INN = GUARD); alano_buf
+   compares PIN with GUARD as today and drives XF's auxiliary PMOS pair (tail IB, about half of
+   XF's gain at the range ends) against XF's bias diode REF. S1 stays on GUARD.
+3. Slew enhancer in alano_buf: not sketched in transistors (below).
+4. A slower pin (slowpin.spice): one more cap_mim_m3_1 of 26 x 26 um on PIN, about 1.4 pF, which
+   takes the pin's time constant from 96 to about 110 ns at cap high, the most that settle and
+   settle_fast allow.
+
+### Figures
+
+| candidate | lag, track / hold, slow_cold | margin: pin / fast / out, fast_hot | GUARD's DC error, fast_hot | sigma at 0.1 V / vdd-0.1 V, fast_hot | supply, tt |
+|---|---|---|---|---|---|
+| the channel as it stands (reference) | 855 / 854 mV [738 / 736] | 60.9 / - / 64.5 deg [59.9 / - / 61.5] | 0.54 mV [0.81] | 0.94 / 0.44 mV, mean -0.60 / -0.43 [1.24 / 0.93] | 288.9 uA [288.0] |
+| 1. split-band, R_f 165 kOhm | 248 / 248 mV [156 / 156] | 62.2 / 100.6 / 64.5 deg [60.7 / 100.8 / 61.5] | 3.30 mV [3.53] | 0.92 / 0.43 mV, mean -3.33 / -3.49, worst sample -5.16 mV [1.22 / 0.91] | 336.9 uA [335.9] |
+| 1. split-band, R_f 55 kOhm | no figure: the transient stalled (below) | 62.3 / 104.8 / 64.5 deg | 1.47 mV | not run | not run |
+| 2. composite | 611 / 319 mV [572 / 314] | 70.3 / 63.2 / 61.5 deg [57.2 / 56.1 / 60.1] | 0.57 mV [0.87] | 0.94 / 0.49 mV; on sample 19 the null sits on the rail (B = 1.98 V) and GUARD is -1.63 mV off against the reference's -0.33 [1.24 / 0.92] | 347.0 uA [346.1] |
+| 3. slew enhancer | not run; at least 0.59 V by hand (below) | not run | not run | not run | not run |
+| 4. slower pin | 846 / 845 mV [702 / 700] | 61.7 / - / 64.5 deg [60.5 / - / 61.5] | 0.54 mV [0.81] | alano_buf's own (the reference's): untouched | 288.9 uA [288.0] |
+
+Targets: lag at most 0.2 V; every margin at least 60 deg; sigma at most 0.85 mV; supply at most
+350 uA at tt.
+
+The margins are the smallest over the three levels and both modes; "-" is a loop the candidate
+does not have. Every probed loop holds 60 deg on revision 5 (the composite's did not on revision
+4: 57.2 and 56.1 deg). The lag counts the whole window after each edge. The forward bias of J2
+on the falling edges and of J3 on the rising ones (fwd_j2_mv, fwd_j3_mv, the same runs) sits at
+most 73 mV and 44 mV under the lag of those edges for every candidate; split-band's are 248 and
+232 mV.
+
+Slew enhancer, by hand. An enhancer takes away the slew limit and leaves alano_buf's
+small-signal speed. A single-pole follower of time constant tau_b on the pin's edge
+(1.42 V, tau_p = 96 ns) lags at most 1.42 V x r^(1 / (1 - r)), r = tau_b / tau_p, with unlimited
+slew. alano_buf revision 5 crosses unity at 1.29 MHz at slow_cold (pin loop in track at 0.3 V,
+`make candidates`, the reference's stab run at slow_cold): tau_b = 123 ns, r = 1.28, at least
+0.59 V; revision 4's 2.8 MHz at slow_cold (the review's table) gives 0.39 V. The 0.2 V target
+needs r <= 0.22, about 7.6 MHz by
+this figure and 10 MHz by the 1.6 times that revision 3 measured against it, which P1 showed
+costs the loop's margin. So no enhancer within alano_buf meets the target without a faster
+buffer, and it was not drawn in transistors; its margin, sigma and supply were not run.
+
+Where split-band's lag comes from (revision 5, the lag run's own record of XF's output FD and
+alano_buf's BO): the lag peaks 0.8 to 0.95 us after the edge, when PIN has arrived and XF sits
+40 to 44 mV from it, while BO, slewing, is still 432 to 452 mV behind; GUARD is 188 to 208 mV
+behind XF. That is C_f's division (about 6% by the 1.35 pF, 90 mV of the edge) and the charge
+that the lagging BO draws from GUARD through R_f. On revision 4 the same circuit lagged 156 mV:
+the lag follows alano_buf's slew through R_f, the very dependence that split-band is meant to
+remove. GUARD's DC
+error is the guards' leakage (their rail-side junctions) through R_f: 2.76 mV above the
+reference over 155 kOhm at fast_hot, about 18 nA, and 0.93 mV over a third of it, in proportion.
+Under 0.25 mV it would need R_f under about 14 kOhm, and by hand the pull through R_f would
+then need C_f of hundreds of pF.
+
+### The choice: split-band, with a non-linear link in place of R_f
+
+Split-band is the only candidate within reach of the 0.2 V lag. The composite's follower
+carries S1's hold capacitor and alano_buf's input pair (160/6 um PMOS, 48/8 um NMOS) in track
+(611 mV) and its null range runs out at vdd-0.1 V on one sample of 30; the slower pin moves
+the lag by 9 mV; the enhancer cannot pass 0.59 V. Split-band's fast loop has 100 deg, it leaves
+alano_buf's loop and its sigma as they are (C_f blocks XF's offset: 0.92 / 0.43 mV against
+0.94 / 0.44), and it costs 48 uA at tt (336.9 uA against the 350 uA row) and a 100 x 100 um
+MIM. As probed, with a linear R_f, it misses twice: 248 mV of lag, and a systematic 2.8 mV on
+GUARD that the pin ratio reads as offset. Both come from R_f alone, so the next step builds
+split-band with a link from BO to GUARD that is low-resistance near balance (DC error under
+0.25 mV with about 18 nA of guard leakage) and passes little current while BO is far from GUARD
+(a current-limited link, or a switch that opens while abs(BO - GUARD) is above a dead zone
+wider than the offsets): with it the lag would be XF's 40 to 44 mV plus C_f's division, about
+0.13 V by hand from these figures. That link is not designed or run here; the choice stands on
+it and goes to the reviewer with it.
+
+### Not run
+
+- The slew enhancer in transistors (by hand only, above).
+- split-band at R_f 55 kOhm: its lag transient at slow_cold stalled (not finished in the bench's
+  5 minutes, and an 18 us version not in 3 minutes; the other lag runs take about a minute); the
+  cause was not found. Its supply and mismatch were not run.
+- Mismatch at slow_cold: on revision 5 the reference fell back to ngspice's transient operating
+  point on 2 of 30 samples with operating points from zero at each end and on 1 of 30 with the
+  DC sweeps, and the composite on 2 of 30 (from zero; not run with the sweeps), so those runs give
+  no figure and `make candidates` runs fast_hot only. On revision 4 (71d629d): reference
+  1.08 / 0.77 mV,
+  split-band 1.07 / 0.77 mV, composite 1 of 30 fell back. alano_buf revision 5's own sigma at
+  slow_cold is not in this record.
+- settle, settle_fast, function, the mode bench (power-up, BOOT edges), pin_ratio and droop with
+  any candidate; the lag at tt and fast_hot; the margins at slow_cold (reference only) and at
+  seven levels; the crossings; layout and extraction.
+
+### Design failures in the probes (exploratory decks, not kept)
+
+1. C_f of 70 x 70 um (about 10 pF) passed 0.88 of XF's edge to GUARD: GUARD's capacitance to
+   the rails is 1.35 pF, not the 1 pF assumed. Fix: 100 x 100 um.
+2. R_f of 0.35 x 55 um with C_f of 20 pF lagged 0.26 V on revision 4 (an earlier XF): BO's pull
+   through R_f. Fix: 0.35 x 165 um (156 mV on revision 4), which set the DC error above.
+3. XF with its NMOS mirror at 16/0.5 um and its PMOS pair's wells on their source read 120 to
+   150 mV high at 0.1 V, fast_hot: the mirror left saturation and the pair's drain met its source
+   potential; the composite's null (then k about 1/4) ran out, GUARD 12 to 25 mV (track) and 60 to
+   130 mV (hold) above PIN over those steps. Fix: mirrors 64/0.5 um deep in weak inversion, the
+   pair's wells on VDD
+   (body effect raises its Vsg at the bottom of the range), auxiliary tail IB: 56 mV, and the null
+   held at 0.1 V.
+4. Split-band with alano_buf sensing GUARD at DC (INN from GUARD through 0.35 x 350 um of
+   res_high_po and from BO through 10 pF, the same time constant as R_f (C_f + C_g)), revision 4:
+   61 deg or more on every loop at fast_hot and GUARD's DC error back to 0.82 mV, but at
+   slow_cold GUARD and BO wandered for microseconds after power-up (BO up to 100 mV above PIN,
+   GUARD 37 mV off 7 us after power-up), and BO, which feeds S1, carries the R_f drop instead.
+   Dropped.
+5. The lag deck with 7 us from power-up to the first edge and 10 us windows: split-band's GUARD,
+   recovering with R_f (C_f + C_g), about 4.4 us at slow_cold on revision 5, failed the settled
+   check (26 and 32 mV). Fix: 15 us and 15 us.
+6. The composite's first lag transient (revision 4, before fix 3) ran more than 11 minutes and
+   was stopped; the lag runs now have a 5 minute limit.

@@ -496,8 +496,12 @@ it and goes to the reviewer with it.
 
 - The slew enhancer in transistors (by hand only, above).
 - split-band at R_f 55 kOhm: its lag transient at slow_cold stalled (not finished in the bench's
-  5 minutes, and an 18 us version not in 3 minutes; the other lag runs take about a minute); the
-  cause was not found. Its supply and mismatch were not run.
+  5 minutes; the other lag runs take about a minute). Shortened copies of the deck (exploratory)
+  reach 17.0 us in 10 s and do not reach 17.5 us in 90 s: it stalls 1.0 to 1.5 us after the first
+  rising edge, while BO slews up toward vdd-0.1 V. Its loops are not the cause by the small
+  signal: `signoff sim benches/guard/cand.toml stab_split50 --corner slow_cold --schematic`
+  gives 74.4 / 101.1 / 75.1 deg (stab_split there: 74.4 / 95.8 / 75.1 deg, GUARD's DC error
+  0.22 mV at -40 C). The cause was not found. Its supply and mismatch were not run.
 - Mismatch at slow_cold: on revision 5 the reference fell back to ngspice's transient operating
   point on 2 of 30 samples with operating points from zero at each end and on 1 of 30 with the
   DC sweeps, and the composite on 2 of 30 (from zero; not run with the sweeps), so those runs give

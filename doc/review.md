@@ -438,6 +438,7 @@ guard_offset.tcl (tests/test_guard_*.tcl) and the supply bench's post script.
 | the channel as it stands (reference) | 855 / 854 mV [738 / 736] | 60.9 / - / 64.5 deg [59.9 / - / 61.5] | 0.54 mV [0.81] | 0.94 / 0.44 mV, mean -0.60 / -0.43 [1.24 / 0.93] | 288.9 uA [288.0] |
 | 1. split-band, R_f 165 kOhm | 248 / 248 mV [156 / 156] | 62.2 / 100.6 / 64.5 deg [60.7 / 100.8 / 61.5] | 3.30 mV [3.53] | 0.92 / 0.43 mV, mean -3.33 / -3.49, worst sample -5.16 mV [1.22 / 0.91] | 336.9 uA [335.9] |
 | 1. split-band, R_f 55 kOhm | no figure: the transient stalled (below) | 62.3 / 104.8 / 64.5 deg | 1.47 mV | not run | not run |
+| 1. split-band, ideal current-limited link in place of R_f (a bound) | 176 / 176 mV | 62.8 / 115.9 / 64.5 deg | 0.72 mV | not run (the link is R_0 at DC: as R_f 165 kOhm, with 0.18 mV of shift) | not run (the link is behavioural) |
 | 2. composite | 611 / 319 mV [572 / 314] | 70.3 / 63.2 / 61.5 deg [57.2 / 56.1 / 60.1] | 0.57 mV [0.87] | 0.94 / 0.49 mV; on sample 19 the null sits on the rail (B = 1.98 V) and GUARD is -1.63 mV off against the reference's -0.33 [1.24 / 0.92] | 347.0 uA [346.1] |
 | 3. slew enhancer | not run; at least 0.59 V by hand (below) | not run | not run | not run | not run |
 | 4. slower pin | 846 / 845 mV [702 / 700] | 61.7 / - / 64.5 deg [60.5 / - / 61.5] | 0.54 mV [0.81] | alano_buf's own (the reference's): untouched | 288.9 uA [288.0] |
@@ -488,13 +489,20 @@ GUARD that the pin ratio reads as offset. Both come from R_f alone, so the next 
 split-band with a link from BO to GUARD that is low-resistance near balance (DC error under
 0.25 mV with about 18 nA of guard leakage) and passes little current while BO is far from GUARD
 (a current-limited link, or a switch that opens while abs(BO - GUARD) is above a dead zone
-wider than the offsets): with it the lag would be XF's 40 to 44 mV plus C_f's division, about
-0.13 V by hand from these figures. That link is not designed or run here; the choice stands on
-it and goes to the reviewer with it.
+wider than the offsets). A behavioural bound of such a link (benches/guard/splitlink.spice,
+I = I_lim tanh((BO - GUARD) / (I_lim R_0)) with R_0 = 10 kOhm and I_lim = 1 uA, run by
+`signoff sim benches/guard/cand.toml lag_splitlink --corner slow_cold --schematic` and
+stab_splitlink at fast_hot, at commit of this section; not part of `make candidates`) lags
+176 mV, with XF 38 mV from PIN and GUARD 138 mV behind XF at the peak (C_f's division and 1 uA
+of pull), margins 62.8 / 115.9 / 64.5 deg and GUARD's DC error 0.72 mV (0.18 mV over the
+reference's). The link in transistors is not designed or run here; the choice stands on it and
+goes to the reviewer with it.
 
 ### Not run
 
 - The slew enhancer in transistors (by hand only, above).
+- The current-limited link in transistors (only its behavioural bound, above), and with it the
+  lag at other corners, supply and mismatch.
 - split-band at R_f 55 kOhm: its lag transient at slow_cold stalled (not finished in the bench's
   5 minutes; the other lag runs take about a minute). Shortened copies of the deck (exploratory)
   reach 17.0 us in 10 s and do not reach 17.5 us in 90 s: it stalls 1.0 to 1.5 us after the first

@@ -492,7 +492,7 @@ split-band with a link from BO to GUARD that is low-resistance near balance (DC 
 wider than the offsets). A behavioural bound of such a link (benches/guard/splitlink.spice,
 I = I_lim tanh((BO - GUARD) / (I_lim R_0)) with R_0 = 10 kOhm and I_lim = 1 uA, run by
 `signoff sim benches/guard/cand.toml lag_splitlink --corner slow_cold --schematic` and
-stab_splitlink at fast_hot, at commit of this section; not part of `make candidates`) lags
+stab_splitlink at fast_hot, on the decks committed in 3a1d890; not part of `make candidates`) lags
 176 mV, with XF 38 mV from PIN and GUARD 138 mV behind XF at the peak (C_f's division and 1 uA
 of pull), margins 62.8 / 115.9 / 64.5 deg and GUARD's DC error 0.72 mV (0.18 mV over the
 reference's). The link in transistors is not designed or run here; the choice stands on it and

@@ -425,6 +425,32 @@ Cause: with the longer pairs the NMOS pair's first gate stub stood at the x of t
 Fix: a 1 um gap before the NMOS pair in its row.
 
 ## Settle row missed on the drawn revision 5 at slow_cold
-Seen: `signoff sim signoff/alano.toml settle --samples 0` with the drawn revision 5 buffer: err_down_mv 1.02 mV at slow_cold against the 1 mV row (0.40 mV on the schematic). A probe of the same run saving GUARD and HOLD: 2 us after the step down GUARD still sat 0.67 mV and HOLD 0.8 mV under their final values; the pin buffer had slewed for 1.4 us of the 2 us (about 1 V/us into 13.2 pF of Miller capacitance) and was settling with about 0.12 us left per e-fold. The extraction's wiring capacitance took the rest.
+Seen: `signoff sim signoff/alano.toml settle --samples 0` with the drawn revision 5 buffer: err_down_mv 1.02 mV at slow_cold against the 1 mV row (0.40 mV on the schematic). A probe of the same run saving GUARD and HOLD: 2 us after the step down GUARD still sat 0.67 mV and HOLD 0.8 mV under their final values; the pin buffer had slewed for 1.4 us of the 2 us (about 1 V/us into 13.2 pF of Miller capacitance) and was settling with a time constant of about 0.12 us. The extraction's wiring capacitance took the rest.
 Cause: the slew, I_tail / (CC1 + CC2), with the Miller capacitance tripled for the phase margin; the settling error falls by about ten for each 10% of speed, so the schematic's margin did not carry to the extraction.
 Fix: the input tail 5% up (MPT 105/4, was 100/4): settle reads 0.415 mV at slow_cold on the extraction, and pm_pin_track 60.5 deg at fast_hot (61.0 before). Probes on the extracted netlist with the tail 10% up read 0.11 mV and 60.06 deg, with the Miller capacitors 10% smaller 0.055 mV and 58.7 deg.
+
+## Guard-speed candidates: failures in the probes
+Seen, cause and fix of each, in the candidates' probe circuits (benches/guard/; exploratory decks, not kept), in the order met:
+
+1. C_f of 70 x 70 um (about 10 pF) passed 0.88 of XF's edge to GUARD: GUARD's capacitance to
+   the rails is 1.35 pF, not the 1 pF assumed. Fix: 100 x 100 um.
+2. R_f of 0.35 x 55 um with C_f of 20 pF lagged 0.26 V on revision 4 (an earlier XF): BO's pull
+   through R_f. Fix: 0.35 x 165 um (156 mV on revision 4), which sets GUARD's DC error (doc/review.md, the candidates).
+3. XF with its NMOS mirror at 16/0.5 um and its PMOS pair's wells on their source read 120 to
+   150 mV high at 0.1 V, fast_hot: the mirror left saturation and the pair's drain met its source
+   potential; the composite's null (then k about 1/4) ran out, GUARD 12 to 25 mV (track) and 60 to
+   130 mV (hold) above PIN over those steps. Fix: mirrors 64/0.5 um deep in weak inversion, the
+   pair's wells on VDD
+   (body effect raises its Vsg at the bottom of the range), auxiliary tail IB: 56 mV, and the null
+   held at 0.1 V.
+4. Split-band with alano_buf sensing GUARD at DC (INN from GUARD through 0.35 x 350 um of
+   res_high_po and from BO through 10 pF, the same time constant as R_f (C_f + C_g)), revision 4:
+   61 deg or more on every loop at fast_hot and GUARD's DC error back to 0.82 mV, but at
+   slow_cold GUARD and BO wandered for microseconds after power-up (BO up to 100 mV above PIN,
+   GUARD 37 mV off 7 us after power-up), and BO, which feeds S1, carries the R_f drop instead.
+   Dropped.
+5. The lag deck with 7 us from power-up to the first edge and 10 us windows: split-band's GUARD,
+   recovering with R_f (C_f + C_g), about 4.4 us at slow_cold on revision 5, failed the settled
+   check (26 and 32 mV). Fix: 15 us and 15 us.
+6. The composite's first lag transient (revision 4, before fix 3) ran more than 11 minutes and
+   was stopped; the lag runs now have a 5 minute limit.

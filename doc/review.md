@@ -47,19 +47,19 @@ signoff/pending with its figure.
 | L3 | flow input hold assumed | flow rows, logic bench | not built here: later work on the sequencer holds it |
 | L4 | rails-tied track does not settle at slow_cold | the S2 revision; function bench | not built here: later work on S2 holds it |
 | L5 | pin driven before the supply | mode bench power-up cases | not built here: later work holds it |
-| L6 | matched units each in their own ring | layout/alano_buf.tcl: each matched group one kit device, one diffusion row in one guard ring, dummies at its ends continuing poly and diffusion | built for alano_buf (DRC- and LVS-clean, 28,557 um^2); alano_tsw's script unchanged |
+| L6 | matched units each in their own ring | layout/alano_buf.tcl: each matched group one kit device, one diffusion row in one guard ring, dummies at its ends continuing poly and diffusion | built for alano_buf at revision 5 (DRC- and LVS-clean, AREA); alano_tsw's script unchanged |
 | L7 | model leakage and pin current never compared | make records | not built here: later work on the model holds it |
-| M1 | the plan's slew formula is wrong for revision 4 | revision 5 (speed apart from precision): buf_step slews, stab f_u, mode.fwd_steps_mv | not built here: revision 5 holds it |
-| M2 | the NMOS tail and the fold feed do not copy their diode | revision 5: offset bench without mismatch, stack table | not built here: revision 5 holds it |
+| M1 | the plan's slew formula is wrong for revision 4 | buf_step slews, stab f_u; the guard path's candidates (below) | measured on revision 5: I_tail / (CC1 + CC2) = 1.26 V/us by hand at slow_cold against SLEWSC (buf_step, CI); no booster is built on the folds, and the candidates' record shows an enhancer inside alano_buf cannot pass 0.59 V of lag at revision 5's 1.29 MHz (below) |
+| M2 | the NMOS tail and the fold feed do not copy their diode | buf_op bench (`make bufop`): copy_tail_pct_K, copy_feed_pct_K, copy_worst_pct at seven levels, three corners; stack table in alano_buf's notes | met: MNT and MNF within COPYWORST of MNSW wherever MSW steers the whole tail (schematic), from one 6 um finger at one Vds under cascodes; inside the hand-over MNT still falls short, 36% at 0.56 V, slow_cold ("Buffer revision 5" below) |
 | M3 | every operating point fails plain Newton | iteration counts of one operating point before and after (below, "Operating points"); the offset bench's levels as one quasi-static transient from a single operating point; gmin-stepping notes in each bench's log | open in the circuit: no cause found in three recorded attempts and more (doc/failures.md), so every bench's operating point still needs gmin stepping and .option noopiter stays. The offset bench needs one operating point a run instead of 17 (about 1,050 to 1,190 Newton iterations a run instead of about 15,000), its 90 samples and 3 nominal runs give every figure within 0.04 uV of the former DC sweep, and seed 2 at slow_cold gives a figure on all 30 samples (2.05 mV worst). The stab bench's operating points (each an AC analysis's own) still need gmin stepping |
 | M4 | CI cannot carry the second version | .ci/run's time and its table of each bench's cost (benches/post/cost.tcl); make test in parallel; waits cut with their settling figures; tolerances loosened only with `make tighten`'s record | met: .ci/run on a clean clone of f869a84 took 945 s on 8 cores, with 5,259 core-seconds of spec rows (10,818 before); make test 87 s (470 s before). See "CI time and each bench's cost" below |
-| M5 | the buffer's layout script carries a general channel router | revision 5: reading layout/alano_buf.tcl | not built here: revision 5 holds it |
+| M5 | the buffer's layout script carries a general channel router | reading layout/alano_buf.tcl; its table checks and tests/test_layout_routes.tcl | met: each net's tracks and columns in a routes table written by hand beside the device table; no assignment, cycle search or packing left; DRC- and LVS-clean at revision 5, AREA ("Buffer revision 5", Layout) |
 | M6 | the droop bench stops at tt, 85 C, 1.7 V | droop bench with HOLD forced only in hold and 0.2 us pin steps, run once at tt, 85 C, 1.7 V; `make droopcheck` | met: figures on the nominal run and all 20 samples at that point; the forced figure within 0.3% and 3.3% of the floating hold's (records below) |
-| P1 | C_c of 1.5 pF leaves too little margin and misses 10 MHz | revision 5: stab bench, every loop | not built here: revision 5 holds it |
-| P2 | a boost into nsw cannot reach 17 V/us | revision 5: buf_step, mode bench | not built here: revision 5 holds it |
-| P3 | the 0.2 V lag does not follow, and a dead-zone boost risks a limit cycle | revision 5: mode and stab benches | not built here: revision 5 holds it |
-| P4 | the pin ratio needs a sigma of 0.85 mV | revision 5: offset_mc and pin_ratio_mc on three draws | not built here: revision 5 holds it |
-| P5 | mending the operating point alone leaves about 8,600 core-seconds | per-bench budgets (pin 3,000, droop 2,700, offset 300, the rest 2,000) against the table below; the pin transient cut to 77.7 us and each DC level solved once | met in the CI run of f869a84: pin 2,105, droop 1,601, offset 249 and the rest 1,304 core-seconds. See "CI time and each bench's cost" below |
+| P1 | C_c of 1.5 pF leaves too little margin and misses 10 MHz | stab bench, every loop; the candidates' stab decks | the C_c target dropped: revision 5 has 6.6 pF on each fold node and 60 deg or more in the channel at every corner (STABMIN, CI); speed is left to the guard path. A pole table of alano_buf was not made, since no speed is planned inside it |
+| P2 | a boost into nsw cannot reach 17 V/us | the candidates' record (slew enhancer) | not built: the enhancer was judged by hand (at least 0.59 V of lag at revision 5's unity gain) and not drawn; the chosen path leaves alano_buf's slew as it is |
+| P3 | the 0.2 V lag does not follow, and a dead-zone boost risks a limit cycle | lag from a transient of the pin-like edge (benches/guard, `make candidates`) | measured for each candidate on the schematic: split-band 248 mV with a linear link, 176 mV with the bound of a current-limited one, the composite 611 mV, the slower pin 846 mV, the channel as it stands 855 mV (below); no dead-zone boost built |
+| P4 | the pin ratio needs a sigma of 0.85 mV | offset_mc and pin_ratio_mc on three draws, drawn buffer (records in "Buffer revision 5") | met: each buffer's sigma 0.34 to 0.80 mV at every level on three draws at fast_hot and slow_cold, 0.80 mV worst at the range ends; pin_ratio_mc PINRATIOMIN worst on three draws at fast_hot, 125 C |
+| P5 | mending the operating point alone leaves about 8,600 core-seconds | per-bench budgets (pin 3,000, droop 2,700, offset 300, the rest 2,000) against the cost table of .ci/run | COSTP5 |
 
 ## Pin node (C2, C4)
 
@@ -110,6 +110,244 @@ power-good condition in alano_bias). The pin steps themselves need a buffer that
 about 17 V/us at slow_cold with f_u of 10 MHz: the slew booster of the plan (not built) and a
 flatter gm over the hand-over, so that the Miller capacitors can shrink, are the fixes not yet
 tried. The out_of_reach key is off the row while they are.
+
+## Buffer revision 5: precision and true copies (M2, M5, P4)
+
+Revision 5 keeps alano_buf precise and leaves the guard's edge speed to a separate path
+(architecture, "Revision 5: speed apart from precision"; the candidates below). What changed
+against revision 4, each size's reason beside it in xschem/alano_buf.sch:
+
+| devices | revision 4 | revision 5 | why |
+|---|---|---|---|
+| MN1/MN2 (lvt) | 16/9 | 48/8 | 0.39 mV sigma of Vt difference (was 0.64), and gm/Id up against the loads' mismatch |
+| MP1/MP2 (lvt) | 96/5 | 160/6 | 0.50 mV sigma of Vt difference (was 0.70); W/L kept near 27 for its headroom at 0.1 V |
+| MN3/MN4 | 60/3 | 120/4 | 0.22 mV sigma of Vt difference (was 0.35) and 30 mV less Vdsat, given to the PMOS pair by RBNC (84 um, was 90) |
+| MPS1/MPS2, MPFD | 72/2, 24/2 | 108/2.5, 36/2.5 in 18 um fingers | 0.50 mV sigma (was 0.69), and the 1:3 finger for finger |
+| MNSW, MNT, MNF | 12/1, 12/1, 2/1, each at its own Vds | six, six and one 6/1 fingers under cascodes MNSWC, MNTC, MNFC on vbn | M2: the tail and the feed copy their diode at one Vds |
+| MPT | 100/4 | 105/4 | 5% more tail for the settle row on the extraction (doc/failures.md) |
+| CC1, CC2 | 33x33 um, 2.2 pF each | 80x20 um on metal 3 with a second 80x20 um MIM stacked on metal 4-5, 6.6 pF each | the larger devices' poles and gm; 60 deg of margin in the channel |
+
+The sigma figures in the table are the kit's Pelgrom terms (sw_mm_vth0 of each device over
+the square root of its area). Probe decks of the buffer alone, with each pair's term times its
+gm over the input pair's (not committed), put the offset sigma at 0.56 to 0.73 mV at the range
+ends at fast_hot and slow_cold, and 200 mismatch samples of the buffer alone at an earlier point of
+the design (MN1/MN2 32/8, single 40x40 um capacitors stacked; same probes) read 0.61 to
+0.71 mV there.
+
+### Offset sigma and the pin ratio on three draws (P4)
+
+offset_mc in the channel with the drawn buffer extracted, 30 samples a corner
+(`signoff sim signoff/alano.toml offset --corner fast_hot,slow_cold --samples 30 --seed N` on
+commit a8f4c5a, the final design; sigma by `tclsh benches/post/spread.tcl`). Seed 1 is CI's
+draw. Worst sample of the row, then each buffer's sigma at 0.1 V, vdd/2 and vdd-0.1 V (mV):
+
+| draw | corner | worst sample | pin buffer sigma | output buffer sigma |
+|---|---|---|---|---|
+| seed 1 (CI's) | fast_hot | 2.30 mV (10017) | 0.63, 0.34, 0.45 | 0.70, 0.45, 0.58 |
+| seed 1 (CI's) | slow_cold | 1.86 mV (10017) | 0.56, 0.44, 0.44 | 0.67, 0.56, 0.55 |
+| seed 2 | fast_hot | 2.03 mV (20029) | 0.77, 0.40, 0.50 | 0.66, 0.42, 0.61 |
+| seed 2 | slow_cold | 1.66 mV (20029) | 0.65, 0.49, 0.48 | 0.58, 0.56, 0.56 |
+| seed 3 | fast_hot | 2.26 mV (30028) | 0.80, 0.50, 0.65 | 0.58, 0.41, 0.52 |
+| seed 3 | slow_cold | 1.74 mV (30028) | 0.69, 0.59, 0.59 | 0.52, 0.52, 0.51 |
+
+Every sigma at the range ends is at most 0.80 mV, within the 0.85 mV aim; revision 4 read
+0.66 to 1.48 mV on its three draws (records below, "Other mismatch draws"). An earlier drawing
+of revision 5, with 5% less tail (commit fd6eea4), read 0.93 mV for the pin buffer at 0.1 V,
+fast_hot on seed 2, with one sample at -2.64 mV (3.1 sigma); its other sigmas at the range
+ends were 0.52 to 0.81 mV. A draw is a draw of every finger of the extraction, so any change
+of the layout draws anew. On the schematic (commit acf633f) the same three seeds read 0.46 to
+0.76 mV at the range ends.
+
+pin_ratio_mc, 20 samples at fast_hot, 125 C (`signoff sim signoff/alano.toml pin --corner
+fast_hot --samples 20 --seed N`, the final design, extracted): PINRATIO. Revision 4: 9.96 on
+CI's draw and 5.44 on a draw the project never ran. The CI run's figures at all three corners
+are in the README.
+
+### Copies and the stack (M2)
+
+The buf_op bench (`make bufop`: benches/buf_op.spice and benches/post/buf_op.tcl, the buffer
+alone as a follower biased by alano_bias, schematic, since it reads the devices by name) prints
+the stack table of xschem/alano_buf.sch and each copy at seven levels. MNT and MNF copy MNSW
+within COPYWORST wherever MSW steers the whole tail (at least 90% of MNSW's largest current):
+COPYCORNERS. Revision 4: MNT 10% and MNF 19% low at slow_cold, 0.81 V. Inside the hand-over
+the tail's cascode has no room and MNT falls short (36% at 0.56 V, slow_cold; 39% at 0.3 V,
+fast_hot, where MSW steers a few uA), as revision 4's did (70% there); the bench prints those
+levels as copy_tail_pct_K. The buffer's own supply at tt is BUFIDD (idd_buf_ua_K; 138 uA at
+vdd/2 for revision 4's probe).
+
+### Systematic offset (aim 0.25 mV), phase margin, speed
+
+- Systematic spread without mismatch: missed at fast_hot, 0.40 mV at least (0.536 mV at 0.1 V
+  against 0.139 mV at vdd/2, schematic); 0.13 and 0.11 mV at tt and slow_cold. The attempt,
+  its cause and the fix that meets it at an area cost are in doc/attempts/systematic_1.md.
+- Phase margin of both buffers in the channel, track and hold, every corner: at least 60 deg
+  (CI below: STABCI).
+- Speed: unity gain 1.3 to 1.6 MHz in the channel (stab), slew SLEWCI (buf_step, CI). The
+  slew follows M1's formula: I_tail / (CC1 + CC2) = 16.6 uA / 13.2 pF = 1.26 V/us at
+  slow_cold by hand (IBIAS 6.84 uA, tail 2.43 times it).
+- settle (2 us of track): SETTLECI. The held error after 1 us of track (`make settle1us`, the
+  settle bench at ttrack = 1 us, drawn buffer, commit a8f4c5a), a figure and not yet a row:
+  SETTLE1US. The boosted S2 needs 1 mV there; the pin buffer's speed through S1 sets it, and
+  the guard path below does not move it as chosen (S1 stays on alano_buf's output).
+
+### Layout (M5)
+
+layout/alano_buf.tcl draws the buffer from tables written by hand: the devices (total W, L,
+fingers drawn, nets), the resistors, the two stacked Miller capacitors (a cap_mim_m3_1 with a
+cap_mim_m3_2 over it, 80 x 20 um each) lying over the resistor row, the matched groups with
+their finger orders (each one diffusion row in one guard ring, common centroid checked), the
+rows, the quiet input tracks, and the routes: for each net its tracks as channel/track and the
+x of its metal 4 columns. No procedure assigns channels or packs tracks; the routes table was
+started once from the former router's choice and is kept by hand. What remains draws from the
+tables and checks them against the placement (two nets meeting on a track, stubs from two
+sides crossing, a column too close to another, across the quiet span or across a capacitor's
+row, a track near a capacitor's metal 3); each check stops the build with a message and has a
+test case in tests/test_layout_routes.tcl. The area is AREA, BUFAREAPCT over revision 4's
+28,557: revision 5 about doubles the gate area of the pairs, mirror and spill sources and adds
+the cascoded tail mirror, while the capacitors over the resistors and wider fingers hold the
+rows to 266 um. DRC-clean (KLayout and Magic) and LVS-clean (`signoff run
+signoff/alano_buf.toml`, SIGNOFF PASS; buf_step on the extraction BUFSTEP).
+
+## Guard speed path: the candidates (revision 5)
+
+The four candidates of architecture.md ("Revision 5: speed apart from precision") were sketched
+in transistors as probe subcircuits and run beside the channel as it stands. Everything here is
+from the schematic of every block (`signoff sim --schematic`: alano_buf revision 5 as merged from
+the main line, alano_tsw's schematic, not the drawn cells), one thread a run, no extraction.
+Figures are from `make candidates` at commit 162280b (build/cand; later commits changed the
+decks' comments only); revision 4 figures in brackets are from `make candidates` at commit
+71d629d, before the merge, with the lag deck's earlier 10 us windows and the offset deck's
+operating points from zero (every other deck the same). Circuits and decks are in benches/guard/
+(cand.toml lists them); the figures come from benches/post/guard_lag.tcl, guard_stab.tcl and
+guard_offset.tcl (tests/test_guard_*.tcl) and the supply bench's post script.
+
+- lag: the channel powered up from 0 V, the source stepping 0.1 V <-> vdd-0.1 V through 10 kOhm
+  with 2 ns edges, up and down in track and in the bootstrapped hold; the lag is the largest
+  abs(GUARD - PIN) from each edge to the next, and GUARD must sit within 20 mV of PIN before each
+  edge or no figure is given. slow_cold.
+- margins: Tian's method at each loop's own driver pin (pin: XBP, fast: the fast path's driver,
+  out: XBO), at 0.1 V, 0.3 V and vdd/2, in track and in the bootstrapped hold, with the channel's
+  loads and the 10 kOhm source, so that the pin node's feedback through the junctions is in each
+  loop. fast_hot. A composite's "pin" loop is its outer loop, its "fast" loop the inner one
+  opened at the follower's output, which holds the outer loop too.
+- GUARD's DC error: abs(GUARD - PIN) at the margin cases' operating points, no mismatch,
+  fast_hot (125 C).
+- sigma: GUARD - PIN at DC at 0.1 V and vdd-0.1 V, 30 mismatch samples at fast_hot with signoff's
+  seeds; signoff's sigma, the same as benches/post/spread.tcl's (n - 1).
+- supply: the supply bench's stimulus and post script (track and hold, pin at vdd/2), tt.
+
+### What each candidate is
+
+1. Split-band guard drive (benches/guard/split.spice): a small fast follower XF drives GUARD
+   through C_f, a 100 x 100 um cap_mim_m3_1 (about 20 pF); alano_buf follows on its own output
+   BO (INN = BO), which feeds S1 as GUARD does today and reaches GUARD through R_f, 0.35 x 165 um
+   of res_high_po (165 kOhm at tt, 155 at fast_hot, 177 at slow_cold, from the resistor alone).
+   XF (benches/guard/fol.spice) is two single-stage current-mirror OTAs whose outputs join (an
+   lvt NMOS pair into a PMOS mirror, an lvt PMOS pair into an NMOS mirror), loaded only by its
+   output and biased from the pin buffer's own bias line: 4.5 IB by design, and the supply rises
+   48 uA at tt. C_f is about 15 times GUARD's own capacitance to the rails once XBP's input and
+   S1 are off it (1.35 pF, from an edge in an exploratory probe on revision 4). A second point,
+   R_f at a third (55 kOhm at tt, split50.spice), shows the trade.
+2. Composite with an offset null (comp.spice): XF drives GUARD alone (INN = GUARD); alano_buf
+   compares PIN with GUARD as today and drives XF's auxiliary PMOS pair (tail IB, about half of
+   XF's gain at the range ends) against XF's bias diode REF. S1 stays on GUARD.
+3. Slew enhancer in alano_buf: not sketched in transistors (below).
+4. A slower pin (slowpin.spice): one more cap_mim_m3_1 of 26 x 26 um on PIN, about 1.4 pF, which
+   takes the pin's time constant from 96 to about 110 ns at cap high, the most that settle and
+   settle_fast allow.
+
+### Figures
+
+| candidate | lag, track / hold, slow_cold | margin: pin / fast / out, fast_hot | GUARD's DC error, fast_hot | sigma at 0.1 V / vdd-0.1 V, fast_hot | supply, tt |
+|---|---|---|---|---|---|
+| the channel as it stands (reference) | 855 / 854 mV [738 / 736] | 60.9 / - / 64.5 deg [59.9 / - / 61.5] | 0.54 mV [0.81] | 0.94 / 0.44 mV, mean -0.60 / -0.43 [1.24 / 0.93] | 288.9 uA [288.0] |
+| 1. split-band, R_f 165 kOhm | 248 / 248 mV [156 / 156] | 62.2 / 100.6 / 64.5 deg [60.7 / 100.8 / 61.5] | 3.30 mV [3.53] | 0.92 / 0.43 mV, mean -3.33 / -3.49, worst sample -5.16 mV [1.22 / 0.91] | 336.9 uA [335.9] |
+| 1. split-band, R_f 55 kOhm | no figure: the transient stalled (below) | 62.3 / 104.8 / 64.5 deg | 1.47 mV | not run | not run |
+| 1. split-band, ideal current-limited link in place of R_f (a bound) | 176 / 176 mV | 62.8 / 115.9 / 64.5 deg | 0.72 mV | not run (the link is R_0 at DC: as R_f 165 kOhm, with 0.18 mV of shift) | not run (the link is behavioural) |
+| 2. composite | 611 / 319 mV [572 / 314] | 70.3 / 63.2 / 61.5 deg [57.2 / 56.1 / 60.1] | 0.57 mV [0.87] | 0.94 / 0.49 mV; on sample 19 the null sits on the rail (B = 1.98 V) and GUARD is -1.63 mV off against the reference's -0.33 [1.24 / 0.92] | 347.0 uA [346.1] |
+| 3. slew enhancer | not run; at least 0.59 V by hand (below) | not run | not run | not run | not run |
+| 4. slower pin | 846 / 845 mV [702 / 700] | 61.7 / - / 64.5 deg [60.5 / - / 61.5] | 0.54 mV [0.81] | alano_buf's own (the reference's): untouched | 288.9 uA [288.0] |
+
+Targets: lag at most 0.2 V; every margin at least 60 deg; sigma at most 0.85 mV; supply at most
+350 uA at tt.
+
+The margins are the smallest over the three levels and both modes; "-" is a loop the candidate
+does not have. Every probed loop holds 60 deg on revision 5 (the composite's did not on revision
+4: 57.2 and 56.1 deg). The lag counts the whole window after each edge. The forward bias of J2
+on the falling edges and of J3 on the rising ones (fwd_j2_mv, fwd_j3_mv, the same runs) sits at
+most 73 mV and 44 mV under the lag of those edges for every candidate; split-band's are 248 and
+232 mV.
+
+Slew enhancer, by hand. An enhancer takes away the slew limit and leaves alano_buf's
+small-signal speed. A single-pole follower of time constant tau_b on the pin's edge
+(1.42 V, tau_p = 96 ns) lags at most 1.42 V x r^(1 / (1 - r)), r = tau_b / tau_p, with unlimited
+slew. alano_buf revision 5 crosses unity at 1.29 MHz at slow_cold (pin loop in track at 0.3 V,
+`make candidates`, the reference's stab run at slow_cold): tau_b = 123 ns, r = 1.28, at least
+0.59 V; revision 4's 2.8 MHz at slow_cold (the review's table) gives 0.39 V. The 0.2 V target
+needs r <= 0.22, about 7.6 MHz by
+this figure and 10 MHz by the 1.6 times that revision 3 measured against it, which P1 showed
+costs the loop's margin. So no enhancer within alano_buf meets the target without a faster
+buffer, and it was not drawn in transistors; its margin, sigma and supply were not run.
+
+Where split-band's lag comes from (revision 5, the lag run's own record of XF's output FD and
+alano_buf's BO): the lag peaks 0.8 to 0.95 us after the edge, when PIN has arrived and XF sits
+40 to 44 mV from it, while BO, slewing, is still 432 to 452 mV behind; GUARD is 188 to 208 mV
+behind XF. That is C_f's division (about 6% by the 1.35 pF, 90 mV of the edge) and the charge
+that the lagging BO draws from GUARD through R_f. On revision 4 the same circuit lagged 156 mV:
+the lag follows alano_buf's slew through R_f, the very dependence that split-band is meant to
+remove. GUARD's DC
+error is the guards' leakage (their rail-side junctions) through R_f: 2.76 mV above the
+reference over 155 kOhm at fast_hot, about 18 nA, and 0.93 mV over a third of it, in proportion.
+Under 0.25 mV it would need R_f under about 14 kOhm, and by hand the pull through R_f would
+then need C_f of hundreds of pF.
+
+### The choice: split-band, with a non-linear link in place of R_f
+
+Split-band is the only candidate within reach of the 0.2 V lag. The composite's follower
+carries S1's hold capacitor and alano_buf's input pair (160/6 um PMOS, 48/8 um NMOS) in track
+(611 mV) and its null range runs out at vdd-0.1 V on one sample of 30; the slower pin moves
+the lag by 9 mV; the enhancer cannot pass 0.59 V. Split-band's fast loop has 100 deg, it leaves
+alano_buf's loop and its sigma as they are (C_f blocks XF's offset: 0.92 / 0.43 mV against
+0.94 / 0.44), and it costs 48 uA at tt (336.9 uA against the 350 uA row) and a 100 x 100 um
+MIM. As probed, with a linear R_f, it misses twice: 248 mV of lag, and a systematic 2.8 mV on
+GUARD that the pin ratio reads as offset. Both come from R_f alone, so the next step builds
+split-band with a link from BO to GUARD that is low-resistance near balance (DC error under
+0.25 mV with about 18 nA of guard leakage) and passes little current while BO is far from GUARD
+(a current-limited link, or a switch that opens while abs(BO - GUARD) is above a dead zone
+wider than the offsets). A behavioural bound of such a link (benches/guard/splitlink.spice,
+I = I_lim tanh((BO - GUARD) / (I_lim R_0)) with R_0 = 10 kOhm and I_lim = 1 uA, run by
+`signoff sim benches/guard/cand.toml lag_splitlink --corner slow_cold --schematic` and
+stab_splitlink at fast_hot, on the decks committed in 3a1d890; not part of `make candidates`) lags
+176 mV, with XF 38 mV from PIN and GUARD 138 mV behind XF at the peak (C_f's division and 1 uA
+of pull), margins 62.8 / 115.9 / 64.5 deg and GUARD's DC error 0.72 mV (0.18 mV over the
+reference's). The link in transistors is not designed or run here; the choice stands on it and
+goes to the reviewer with it.
+
+### Not run
+
+- The slew enhancer in transistors (by hand only, above).
+- The current-limited link in transistors (only its behavioural bound, above), and with it the
+  lag at other corners, supply and mismatch.
+- split-band at R_f 55 kOhm: its lag transient at slow_cold stalled (not finished in the bench's
+  5 minutes; the other lag runs take about a minute). Shortened copies of the deck (exploratory)
+  reach 17.0 us in 10 s and do not reach 17.5 us in 90 s: it stalls 1.0 to 1.5 us after the first
+  rising edge, while BO slews up toward vdd-0.1 V. Its loops are not the cause by the small
+  signal: `signoff sim benches/guard/cand.toml stab_split50 --corner slow_cold --schematic`
+  gives 74.4 / 101.1 / 75.1 deg (stab_split there: 74.4 / 95.8 / 75.1 deg, GUARD's DC error
+  0.22 mV at -40 C). The cause was not found. Its supply and mismatch were not run.
+- Mismatch at slow_cold: on revision 5 the reference fell back to ngspice's transient operating
+  point on 2 of 30 samples with operating points from zero at each end and on 1 of 30 with the
+  DC sweeps, and the composite on 2 of 30 (from zero; not run with the sweeps), so those runs give
+  no figure and `make candidates` runs fast_hot only. On revision 4 (71d629d): reference
+  1.08 / 0.77 mV,
+  split-band 1.07 / 0.77 mV, composite 1 of 30 fell back. alano_buf revision 5's own sigma at
+  slow_cold is not in this record.
+- settle, settle_fast, function, the mode bench (power-up, BOOT edges), pin_ratio and droop with
+  any candidate; the lag at tt and fast_hot; the margins at slow_cold (reference only) and at
+  seven levels; the crossings; layout and extraction.
+
+The design failures met in the probes (exploratory decks, not kept) are in doc/failures.md,
+"Guard-speed candidates: failures in the probes".
 
 ## Records outside CI
 
@@ -382,166 +620,3 @@ The earlier record (first landing's design): pin moved 0.00%, droop 0.03%, seq s
   cause of the rise, not checked by a run. The bootstrapped pin
   currents there are a few fA, near the benches' abstol and gmin times a volt, so the figure
   sits near the numerical floor.
-
-## Guard speed path: the candidates (revision 5)
-
-The four candidates of architecture.md ("Revision 5: speed apart from precision") were sketched
-in transistors as probe subcircuits and run beside the channel as it stands. Everything here is
-from the schematic of every block (`signoff sim --schematic`: alano_buf revision 5 as merged from
-the main line, alano_tsw's schematic, not the drawn cells), one thread a run, no extraction.
-Figures are from `make candidates` at commit 162280b (build/cand; later commits changed the
-decks' comments only); revision 4 figures in brackets are from `make candidates` at commit
-71d629d, before the merge, with the lag deck's earlier 10 us windows and the offset deck's
-operating points from zero (every other deck the same). Circuits and decks are in benches/guard/
-(cand.toml lists them); the figures come from benches/post/guard_lag.tcl, guard_stab.tcl and
-guard_offset.tcl (tests/test_guard_*.tcl) and the supply bench's post script.
-
-- lag: the channel powered up from 0 V, the source stepping 0.1 V <-> vdd-0.1 V through 10 kOhm
-  with 2 ns edges, up and down in track and in the bootstrapped hold; the lag is the largest
-  abs(GUARD - PIN) from each edge to the next, and GUARD must sit within 20 mV of PIN before each
-  edge or no figure is given. slow_cold.
-- margins: Tian's method at each loop's own driver pin (pin: XBP, fast: the fast path's driver,
-  out: XBO), at 0.1 V, 0.3 V and vdd/2, in track and in the bootstrapped hold, with the channel's
-  loads and the 10 kOhm source, so that the pin node's feedback through the junctions is in each
-  loop. fast_hot. A composite's "pin" loop is its outer loop, its "fast" loop the inner one
-  opened at the follower's output, which holds the outer loop too.
-- GUARD's DC error: abs(GUARD - PIN) at the margin cases' operating points, no mismatch,
-  fast_hot (125 C).
-- sigma: GUARD - PIN at DC at 0.1 V and vdd-0.1 V, 30 mismatch samples at fast_hot with signoff's
-  seeds; signoff's sigma, the same as benches/post/spread.tcl's (n - 1).
-- supply: the supply bench's stimulus and post script (track and hold, pin at vdd/2), tt.
-
-### What each candidate is
-
-1. Split-band guard drive (benches/guard/split.spice): a small fast follower XF drives GUARD
-   through C_f, a 100 x 100 um cap_mim_m3_1 (about 20 pF); alano_buf follows on its own output
-   BO (INN = BO), which feeds S1 as GUARD does today and reaches GUARD through R_f, 0.35 x 165 um
-   of res_high_po (165 kOhm at tt, 155 at fast_hot, 177 at slow_cold, from the resistor alone).
-   XF (benches/guard/fol.spice) is two single-stage current-mirror OTAs whose outputs join (an
-   lvt NMOS pair into a PMOS mirror, an lvt PMOS pair into an NMOS mirror), loaded only by its
-   output and biased from the pin buffer's own bias line: 4.5 IB by design, and the supply rises
-   48 uA at tt. C_f is about 15 times GUARD's own capacitance to the rails once XBP's input and
-   S1 are off it (1.35 pF, from an edge in an exploratory probe on revision 4). A second point,
-   R_f at a third (55 kOhm at tt, split50.spice), shows the trade.
-2. Composite with an offset null (comp.spice): XF drives GUARD alone (INN = GUARD); alano_buf
-   compares PIN with GUARD as today and drives XF's auxiliary PMOS pair (tail IB, about half of
-   XF's gain at the range ends) against XF's bias diode REF. S1 stays on GUARD.
-3. Slew enhancer in alano_buf: not sketched in transistors (below).
-4. A slower pin (slowpin.spice): one more cap_mim_m3_1 of 26 x 26 um on PIN, about 1.4 pF, which
-   takes the pin's time constant from 96 to about 110 ns at cap high, the most that settle and
-   settle_fast allow.
-
-### Figures
-
-| candidate | lag, track / hold, slow_cold | margin: pin / fast / out, fast_hot | GUARD's DC error, fast_hot | sigma at 0.1 V / vdd-0.1 V, fast_hot | supply, tt |
-|---|---|---|---|---|---|
-| the channel as it stands (reference) | 855 / 854 mV [738 / 736] | 60.9 / - / 64.5 deg [59.9 / - / 61.5] | 0.54 mV [0.81] | 0.94 / 0.44 mV, mean -0.60 / -0.43 [1.24 / 0.93] | 288.9 uA [288.0] |
-| 1. split-band, R_f 165 kOhm | 248 / 248 mV [156 / 156] | 62.2 / 100.6 / 64.5 deg [60.7 / 100.8 / 61.5] | 3.30 mV [3.53] | 0.92 / 0.43 mV, mean -3.33 / -3.49, worst sample -5.16 mV [1.22 / 0.91] | 336.9 uA [335.9] |
-| 1. split-band, R_f 55 kOhm | no figure: the transient stalled (below) | 62.3 / 104.8 / 64.5 deg | 1.47 mV | not run | not run |
-| 1. split-band, ideal current-limited link in place of R_f (a bound) | 176 / 176 mV | 62.8 / 115.9 / 64.5 deg | 0.72 mV | not run (the link is R_0 at DC: as R_f 165 kOhm, with 0.18 mV of shift) | not run (the link is behavioural) |
-| 2. composite | 611 / 319 mV [572 / 314] | 70.3 / 63.2 / 61.5 deg [57.2 / 56.1 / 60.1] | 0.57 mV [0.87] | 0.94 / 0.49 mV; on sample 19 the null sits on the rail (B = 1.98 V) and GUARD is -1.63 mV off against the reference's -0.33 [1.24 / 0.92] | 347.0 uA [346.1] |
-| 3. slew enhancer | not run; at least 0.59 V by hand (below) | not run | not run | not run | not run |
-| 4. slower pin | 846 / 845 mV [702 / 700] | 61.7 / - / 64.5 deg [60.5 / - / 61.5] | 0.54 mV [0.81] | alano_buf's own (the reference's): untouched | 288.9 uA [288.0] |
-
-Targets: lag at most 0.2 V; every margin at least 60 deg; sigma at most 0.85 mV; supply at most
-350 uA at tt.
-
-The margins are the smallest over the three levels and both modes; "-" is a loop the candidate
-does not have. Every probed loop holds 60 deg on revision 5 (the composite's did not on revision
-4: 57.2 and 56.1 deg). The lag counts the whole window after each edge. The forward bias of J2
-on the falling edges and of J3 on the rising ones (fwd_j2_mv, fwd_j3_mv, the same runs) sits at
-most 73 mV and 44 mV under the lag of those edges for every candidate; split-band's are 248 and
-232 mV.
-
-Slew enhancer, by hand. An enhancer takes away the slew limit and leaves alano_buf's
-small-signal speed. A single-pole follower of time constant tau_b on the pin's edge
-(1.42 V, tau_p = 96 ns) lags at most 1.42 V x r^(1 / (1 - r)), r = tau_b / tau_p, with unlimited
-slew. alano_buf revision 5 crosses unity at 1.29 MHz at slow_cold (pin loop in track at 0.3 V,
-`make candidates`, the reference's stab run at slow_cold): tau_b = 123 ns, r = 1.28, at least
-0.59 V; revision 4's 2.8 MHz at slow_cold (the review's table) gives 0.39 V. The 0.2 V target
-needs r <= 0.22, about 7.6 MHz by
-this figure and 10 MHz by the 1.6 times that revision 3 measured against it, which P1 showed
-costs the loop's margin. So no enhancer within alano_buf meets the target without a faster
-buffer, and it was not drawn in transistors; its margin, sigma and supply were not run.
-
-Where split-band's lag comes from (revision 5, the lag run's own record of XF's output FD and
-alano_buf's BO): the lag peaks 0.8 to 0.95 us after the edge, when PIN has arrived and XF sits
-40 to 44 mV from it, while BO, slewing, is still 432 to 452 mV behind; GUARD is 188 to 208 mV
-behind XF. That is C_f's division (about 6% by the 1.35 pF, 90 mV of the edge) and the charge
-that the lagging BO draws from GUARD through R_f. On revision 4 the same circuit lagged 156 mV:
-the lag follows alano_buf's slew through R_f, the very dependence that split-band is meant to
-remove. GUARD's DC
-error is the guards' leakage (their rail-side junctions) through R_f: 2.76 mV above the
-reference over 155 kOhm at fast_hot, about 18 nA, and 0.93 mV over a third of it, in proportion.
-Under 0.25 mV it would need R_f under about 14 kOhm, and by hand the pull through R_f would
-then need C_f of hundreds of pF.
-
-### The choice: split-band, with a non-linear link in place of R_f
-
-Split-band is the only candidate within reach of the 0.2 V lag. The composite's follower
-carries S1's hold capacitor and alano_buf's input pair (160/6 um PMOS, 48/8 um NMOS) in track
-(611 mV) and its null range runs out at vdd-0.1 V on one sample of 30; the slower pin moves
-the lag by 9 mV; the enhancer cannot pass 0.59 V. Split-band's fast loop has 100 deg, it leaves
-alano_buf's loop and its sigma as they are (C_f blocks XF's offset: 0.92 / 0.43 mV against
-0.94 / 0.44), and it costs 48 uA at tt (336.9 uA against the 350 uA row) and a 100 x 100 um
-MIM. As probed, with a linear R_f, it misses twice: 248 mV of lag, and a systematic 2.8 mV on
-GUARD that the pin ratio reads as offset. Both come from R_f alone, so the next step builds
-split-band with a link from BO to GUARD that is low-resistance near balance (DC error under
-0.25 mV with about 18 nA of guard leakage) and passes little current while BO is far from GUARD
-(a current-limited link, or a switch that opens while abs(BO - GUARD) is above a dead zone
-wider than the offsets). A behavioural bound of such a link (benches/guard/splitlink.spice,
-I = I_lim tanh((BO - GUARD) / (I_lim R_0)) with R_0 = 10 kOhm and I_lim = 1 uA, run by
-`signoff sim benches/guard/cand.toml lag_splitlink --corner slow_cold --schematic` and
-stab_splitlink at fast_hot, on the decks committed in 3a1d890; not part of `make candidates`) lags
-176 mV, with XF 38 mV from PIN and GUARD 138 mV behind XF at the peak (C_f's division and 1 uA
-of pull), margins 62.8 / 115.9 / 64.5 deg and GUARD's DC error 0.72 mV (0.18 mV over the
-reference's). The link in transistors is not designed or run here; the choice stands on it and
-goes to the reviewer with it.
-
-### Not run
-
-- The slew enhancer in transistors (by hand only, above).
-- The current-limited link in transistors (only its behavioural bound, above), and with it the
-  lag at other corners, supply and mismatch.
-- split-band at R_f 55 kOhm: its lag transient at slow_cold stalled (not finished in the bench's
-  5 minutes; the other lag runs take about a minute). Shortened copies of the deck (exploratory)
-  reach 17.0 us in 10 s and do not reach 17.5 us in 90 s: it stalls 1.0 to 1.5 us after the first
-  rising edge, while BO slews up toward vdd-0.1 V. Its loops are not the cause by the small
-  signal: `signoff sim benches/guard/cand.toml stab_split50 --corner slow_cold --schematic`
-  gives 74.4 / 101.1 / 75.1 deg (stab_split there: 74.4 / 95.8 / 75.1 deg, GUARD's DC error
-  0.22 mV at -40 C). The cause was not found. Its supply and mismatch were not run.
-- Mismatch at slow_cold: on revision 5 the reference fell back to ngspice's transient operating
-  point on 2 of 30 samples with operating points from zero at each end and on 1 of 30 with the
-  DC sweeps, and the composite on 2 of 30 (from zero; not run with the sweeps), so those runs give
-  no figure and `make candidates` runs fast_hot only. On revision 4 (71d629d): reference
-  1.08 / 0.77 mV,
-  split-band 1.07 / 0.77 mV, composite 1 of 30 fell back. alano_buf revision 5's own sigma at
-  slow_cold is not in this record.
-- settle, settle_fast, function, the mode bench (power-up, BOOT edges), pin_ratio and droop with
-  any candidate; the lag at tt and fast_hot; the margins at slow_cold (reference only) and at
-  seven levels; the crossings; layout and extraction.
-
-### Design failures in the probes (exploratory decks, not kept)
-
-1. C_f of 70 x 70 um (about 10 pF) passed 0.88 of XF's edge to GUARD: GUARD's capacitance to
-   the rails is 1.35 pF, not the 1 pF assumed. Fix: 100 x 100 um.
-2. R_f of 0.35 x 55 um with C_f of 20 pF lagged 0.26 V on revision 4 (an earlier XF): BO's pull
-   through R_f. Fix: 0.35 x 165 um (156 mV on revision 4), which set the DC error above.
-3. XF with its NMOS mirror at 16/0.5 um and its PMOS pair's wells on their source read 120 to
-   150 mV high at 0.1 V, fast_hot: the mirror left saturation and the pair's drain met its source
-   potential; the composite's null (then k about 1/4) ran out, GUARD 12 to 25 mV (track) and 60 to
-   130 mV (hold) above PIN over those steps. Fix: mirrors 64/0.5 um deep in weak inversion, the
-   pair's wells on VDD
-   (body effect raises its Vsg at the bottom of the range), auxiliary tail IB: 56 mV, and the null
-   held at 0.1 V.
-4. Split-band with alano_buf sensing GUARD at DC (INN from GUARD through 0.35 x 350 um of
-   res_high_po and from BO through 10 pF, the same time constant as R_f (C_f + C_g)), revision 4:
-   61 deg or more on every loop at fast_hot and GUARD's DC error back to 0.82 mV, but at
-   slow_cold GUARD and BO wandered for microseconds after power-up (BO up to 100 mV above PIN,
-   GUARD 37 mV off 7 us after power-up), and BO, which feeds S1, carries the R_f drop instead.
-   Dropped.
-5. The lag deck with 7 us from power-up to the first edge and 10 us windows: split-band's GUARD,
-   recovering with R_f (C_f + C_g), about 4.4 us at slow_cold on revision 5, failed the settled
-   check (26 and 32 mV). Fix: 15 us and 15 us.
-6. The composite's first lag transient (revision 4, before fix 3) ran more than 11 minutes and
-   was stopped; the lag runs now have a 5 minute limit.

@@ -41,7 +41,7 @@ set devices {
     MPF2 pfet_01v8       120   8    12  fr     IBIAS  VDD    VDD
     MPAB pfet_01v8       10    4    1   vabn   IBIAS  VDD    VDD
     MPBC pfet_01v8       10    4    1   vbnc   IBIAS  VDD    VDD
-    MPBL pfet_01v8       2.5   4    1   nsw    IBIAS  VDD    VDD
+    MPBL pfet_01v8       1.25  4    1   nsw    IBIAS  VDD    VDD
     MPFD pfet_01v8       36    2.5  2   fd     fd     sfd    VDD
     MPS1 pfet_01v8       108   2.5  6   fl     fd     ss1    VDD
     MPS2 pfet_01v8       108   2.5  6   fr     fd     ss2    VDD

@@ -419,14 +419,16 @@ as MPO2 near VSS; it carries 10 of the 37 uA
 of Iq at tt (the replica MBN1 copies MNO alone);
 W/L 240 for 1.4 dB more loop gain at 0.1 V, fast_hot} 4740 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPBL L=4 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPBL L=4 W=1.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l192 lab=VDD}
 C {lab_pin.sym} -20 1000 0 0 {name=l193 lab=IBIAS}
 C {lab_pin.sym} 20 1030 0 1 {name=l194 lab=nsw}
 C {lab_pin.sym} 20 1000 0 1 {name=l195 lab=VDD}
-T {bleed, 0.6 uA (1/4 unit) into nsw: the
-tail mirror and feed never fall to zero
-current, so the off pair's tail cannot drift} -60 1060 0 0 0.2 0.2 {}
+T {bleed, 0.3 uA (1/8 unit; rev 5, was 0.6) into nsw: the
+tail mirror and feed never fall to zero current, so the off
+pair's tail cannot drift; half of rev 4's keeps the buffer
+at 140 uA at tt with the larger tail (about 1.9 uA of
+supply per 0.6 uA of bleed, through MNT and the feed)} -60 1060 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 400 1000 0 0 {name=RBPC W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 970 0 1 {name=l196 lab=VDD}

@@ -13,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/seq/alano_seq_cosim.vvp
 
-.PHONY: all netlist cosim layout extracted png plots sim flow droopcheck crossings test tighten s2size signoff clean params records modelshort settle1us bufop candidates
+.PHONY: all netlist cosim layout extracted png plots sim flow droopcheck crossings test tighten s2size signoff clean params records modelshort settle1us bufop candidates candreview
 
 all: netlist cosim layout extracted
 
@@ -234,6 +234,48 @@ candidates: all
 	done; \
 	for c in $(CAND_MC); do \
 	  ( $(call cand_sim,offset_$$c,fast_hot,--samples $(CAND_SAMPLES) -j 2) ) || status=1; \
+	done; \
+	exit $$status
+
+# REVIEW OF THE GUARD-SPEED CHOICE on the schematic, into build/candreview: the review's probe
+# decks (benches/guard/review/review.toml), the link bound of cand.toml, and the channel's own
+# settle and mode benches at the same corners beside them, two runs at a time with one thread
+# each. Each entry is config:bench:corner:ttrack (- for the bench's own). A run that gives no
+# figure fails the target; a missed row of the channel's benches is a figure.
+REVIEW_CONFIG := benches/guard/review/review.toml
+REVIEW_RUNS   := $(REVIEW_CONFIG):lag_link_mos:slow_cold:- $(REVIEW_CONFIG):lag_link_pair:slow_cold:- \
+                 $(CAND_CONFIG):lag_splitlink:slow_cold:- $(REVIEW_CONFIG):mode_link:slow_cold:- \
+                 $(CONFIG):mode:slow_cold:- $(REVIEW_CONFIG):settle_link:slow_cold:- \
+                 $(CONFIG):settle:slow_cold:- $(REVIEW_CONFIG):settle_link:fast_hot:- \
+                 $(CONFIG):settle:fast_hot:- $(REVIEW_CONFIG):settle_link_fast:fast_hot:- \
+                 $(REVIEW_CONFIG):settle_link:slow_cold:1e-6 $(REVIEW_CONFIG):settle_link:fast_hot:1e-6 \
+                 $(CONFIG):settle:fast_hot:1e-6 $(REVIEW_CONFIG):stab_link_mos:fast_hot:- \
+                 $(CAND_CONFIG):lag_splitlink:fast_hot:- $(REVIEW_CONFIG):lag_link_mos_hot:fast_hot:- \
+                 $(REVIEW_CONFIG):lag_link_pair_hot:fast_hot:- $(CONFIG):settle:slow_cold:1e-6 \
+                 $(REVIEW_CONFIG):lag_link_dz:slow_cold:- $(REVIEW_CONFIG):lag_link_dz:fast_hot:- \
+                 $(REVIEW_CONFIG):settle_link_dz:fast_hot:- $(REVIEW_CONFIG):settle_link_dz:fast_hot:1e-6
+
+define review_sim
+e=$(1); cfg=$$(echo $$e | cut -d: -f1); b=$$(echo $$e | cut -d: -f2); c=$$(echo $$e | cut -d: -f3); \
+tt=$$(echo $$e | cut -d: -f4); at=""; tag=$$b.$$c; \
+if [ "$$tt" != "-" ]; then at="--at ttrack=$$tt"; tag=$$b.$$c.ttrack$$tt; fi; \
+signoff sim $$cfg $$b --corner $$c --schematic --samples 0 -j 1 $$at --out build/candreview/$$tag \
+  > build/candreview/$$tag.log 2>&1; \
+head -n -1 build/candreview/$$tag.log; \
+if ! grep -q "^$$b $$c[^:]*: [a-z_0-9]*=" build/candreview/$$tag.log; then \
+  echo "review run $$b at $$c gave no figure (build/candreview/$$tag.log)"; exit 1; \
+fi
+endef
+
+candreview: all
+	@mkdir -p build/candreview
+	@set -- $(REVIEW_RUNS); status=0; \
+	while [ $$# -gt 0 ]; do \
+	  a=$$1; shift; b=""; \
+	  if [ $$# -gt 0 ]; then b=$$1; shift; fi; \
+	  ( $(call review_sim,$$a) ) & job=$$!; \
+	  if [ -n "$$b" ]; then ( $(call review_sim,$$b) ) || status=1; fi; \
+	  wait $$job || status=1; \
 	done; \
 	exit $$status
 

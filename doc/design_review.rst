@@ -390,3 +390,69 @@ figures are Pelgrom arithmetic), a real booster circuit.
      - a budget of core-seconds per bench (pin 3,000, droop 2,700, offset 300, the rest 2,000);
        the pin transient's length and step limit cut to what its figure needs.
      - the per-bench table in doc/review.md
+
+Eighth round
+------------
+
+A review of the guard-speed path chosen in revision 5's first part (doc/review.md, "Guard speed
+path: the candidates"), by one reviewer who had no part in the choice, against the
+specification, the architecture's revision 5, S2 and power-down sections and the third and
+plan reviews. It read the record, the probe circuits and decks, and their post scripts, and ran
+the candidates' decks and its own (benches/guard/review/, `make candreview`) on the schematic,
+one thread a run: links that a circuit can give in place of the bound, a dead-zone link, and
+the channel's settle and mode benches on split-band. Not run: the link in transistors,
+mismatch with any link, extraction, tt, the supply row with the link, the function, droop and
+pin benches, the crossings, the mode bench at tt and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - Split-band keeps S1 on alano_buf's output: the held error after 1 us of track reads
+       326 mV at slow_cold with the link's bound, and a single pole at 1.29 MHz behind the
+       pin's 96 ns leaves 1.75 mV at 1 us even without a slew limit.
+     - the boosted S2's row (settle_fast)
+     - say where S1's 1 us precision comes from: a fast node nulled by alano_buf on S1's side,
+       or a pin buffer fast in slew and bandwidth.
+     - part 2: `make settle1us` on the built path, every corner
+   * - Q2
+     - The bound (1 uA of limit at 10 kOhm, 10 mV from balance to limit) is under kT/q: a MOS
+       limiter lags 196 and 222 mV (slow_cold, fast_hot), a differential pair 296 and 311 mV
+       with J2 310 mV forward.
+     - project row (mode)
+     - a link specified by what a circuit gives, its conductance near balance and its current
+       when open set apart (a switch outside a dead zone); the lag margin from C_f and XF.
+     - part 2: the lag deck with the link in transistors; mode.fwd_steps_mv
+   * - Q3
+     - The lag was judged at slow_cold alone; split-band's binds at fast_hot (183 mV with the
+       bound, 222 mV with the MOS limiter).
+     - project row (mode)
+     - the candidates' lag at slow_cold, tt and fast_hot.
+     - part 2: `make candidates`
+   * - Q4
+     - The limited link returns GUARD slowly after an edge, while the junctions from PIN to the
+       guards draw through the source: settle at 2 us 0.336 mV (fast_hot) and 0.308 mV
+       (slow_cold) against the channel's 0.015 and 0.127 mV.
+     - binding row (settle)
+     - GUARD's return after an edge, to under about 1 mV well inside 1 us, a design figure of
+       the link.
+     - part 2: settle and the 1 us figure on the built path
+   * - Q5
+     - Power-down not worked out: C_f keeps its charge and only the link returns it; charged to
+       VDD, 42 us against the 10 us wake row (arithmetic from a probe's 42 mV/us).
+     - the power-down rows (wake)
+     - C_f discharged, or the link bypassed, while EN is low and for a wake interval; BON held
+       until GUARD is near PIN.
+     - power-down: mode bench with EN edges, wake row
+   * - Q6
+     - The record's sigma at 0.1 V, fast_hot (0.94 mV for the channel, 0.92 mV with split-band,
+       its own draw) misses the 0.85 mV aim without saying so, and an active link adds its
+       offset to GUARD.
+     - binding row (pin_ratio_mc)
+     - state the miss; count the link's offset in part 2's sigma.
+     - part 2: offset deck and pin_ratio_mc on three draws with the built link

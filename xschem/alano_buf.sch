@@ -13,13 +13,14 @@ Junction areas: every MOS keeps the symbol's ad/as/pd/ps (0.29 um diffusion per 
 Rev 5, for precision (speed goes to a separate guard path): larger pairs and mirror (offset sigma about 0.6-0.7 mV at the range ends by the kit's Pelgrom terms),
 stacked Miller capacitors for 60 deg with them, and a cascoded tail mirror built from one 6 um finger (MNSW, MNT, MNF and their cascodes), so tail and feed copy within 1%.} -1400 -2000 0 0 0.3 0.3 {}
 T {Stack table (rev 5), headroom left = Vds - Vdsat in mV, the tightest eight devices carrying over 0.2 uA, from the buf_op bench (make bufop: the buffer alone as a follower, biased by alano_bias, schematic):
-ss, 1.62 V, -40 C  input 0.10 V  PMOS pair only: MN4 +16 | MN3 +18 | MPF1 +38 | MPF2 +39 | MNAB +48 | MNO +50 | MNO2 +67 | MFP +78
-                   input 0.81 V  NMOS pair only: MNT -13 | MNF -12 | MNSW -10 (the three at one Vds under their cascodes, so they copy each other) | MPS1 +32 | MPS2 +33 | MPF1 +40 | MPF2 +41 | MNAB +48
-                   input 1.52 V  MPO -103 (in triode at the rail: MPO2 carries the output) | MNF -12 | MNSW -10 | MNT -10 | MPS1 +32 | MPS2 +34 | MPF1 +40 | MPF2 +42
-ff, 1.98 V, 125 C  input 0.10 V  MNO -7 (4 kT/q exceeds 0.1 V: MNO2 takes over) | MN4 +28 | MP5 +28 | MN3 +31 | MNO2 +33 | MNSWC +39 | MP2 +41 | MP1 +44
-                   input 1.88 V  MPO -378, MPO2 +20 | MNSW -40 | MNF -39 | MNT -38 | MP5 +46 | MN6 +53 | MBP2 +74
-Tail and feed copies (same bench): MNT and MNF within 1.64% of MNSW wherever MSW steers the whole tail (worst: MNT at 0.81 V, slow_cold); inside the hand-over MNTC has no room
-(MNT 36% short at 0.56 V, slow_cold; 39% at 0.3 V, fast_hot, where MSW steers a few uA). The summing current is 15 uA in both pair regions; MN3/MN4 carry 15 + I_p/2 (39 uA at fast_hot, 0.1 V).} -1400 -1620 0 0 0.25 0.25 {}
+ss, 1.62 V, -40 C  input 0.10 V  PMOS pair only: MN4 +17 | MN3 +18 | MPF1 +40 | MPF2 +41 | MNAB +48 | MNO +49 | MNO2 +67 | MFP +77
+                   input 0.81 V  NMOS pair only: MNT +3 | MNF +4 | MNSW +6 (the three at one Vds under their cascodes, so they copy each other) | MPS1 +30 | MPS2 +31 | MPF1 +42 | MPF2 +43 | MNAB +48
+                   input 1.52 V  MPO -104 (in triode at the rail: MPO2 carries the output) | MNF +4 | MNSW +5 | MNT +6 | MPS1 +30 | MPS2 +32 | MPF1 +42 | MPF2 +44
+ff, 1.98 V, 125 C  input 0.10 V  MNO -8 (4 kT/q exceeds 0.1 V: MNO2 takes over) | MNSWC -6 (the bleed alone) | MN4 +28 | MP5 +30 | MN3 +31 | MNO2 +33 | MP2 +41 | MP1 +44
+                   input 1.88 V  MPO -379, MPO2 +20 | MNSW +4 | MNF +6 | MNT +7 | MP5 +48 | MN6 +54 | MPS1 +72
+Tail and feed copies (same bench): MNT and MNF within 1.28% of MNSW wherever MSW steers the whole tail (worst: MNT at 0.81 V, slow_cold); inside the hand-over MNTC has no room
+(MNT 34% short at 0.56 V, slow_cold; 26% at 0.3 V, fast_hot, where MSW steers a few uA). The summing current is 15 uA in both pair regions; MN3/MN4 carry 15 + I_p/2 (39 uA at fast_hot, 0.1 V).
+The buffer's own supply at tt: 139.6 uA at vdd/2, 111 to 146 uA over 0.1 V to vdd-0.1 V (idd_buf_ua_K).} -1400 -1620 0 0 0.25 0.25 {}
 T {Wire loads: drawn (layout/alano_buf.tcl); the channel simulates the layout's extraction, so no estimated wire load is left here.} -1400 -1100 0 0 0.25 0.25 {}
 C {ipin.sym} -1300 -800 0 0 {name=p1 lab=INP}
 C {ipin.sym} -1300 -750 0 0 {name=p2 lab=INN}

@@ -21,7 +21,7 @@ channel runs from 1.62 to 1.98 V and -40 to 125 C.
 | block | file | content |
 |---|---|---|
 | alano_esd | xschem/alano_esd.sch | J1..J4 as nfet_01v8 drain junctions in deep n-well, DNW diodes, guard TGs, rail ties on their own signals, 8.5 pF pin MIM |
-| alano_buf | xschem/alano_buf.sch, layout/alano_buf.tcl | rail-to-rail buffer (revision 4): lvt pairs with spill-over, folded cascode, class-AB output with standard-Vt devices for the range ends, cascoded Miller; drawn |
+| alano_buf | xschem/alano_buf.sch, layout/alano_buf.tcl | rail-to-rail buffer (revision 5, for precision): lvt pairs with spill-over and a cascoded tail mirror, folded cascode, class-AB output with standard-Vt devices for the range ends, cascoded Miller capacitors stacked on metal 3 to 5; drawn |
 | alano_tsw | xschem/alano_tsw.sch, layout/alano_tsw.tcl | S1, S3 lvt TGs, S2 with bootstrapped wells, S4, 5 pF cap_mim_m3_1; drawn |
 | alano_drv | xschem/alano_drv.sch | switch drivers, BOOT latch, slow guard TG drive held until START, break-before-make rail-tie and well-control signals |
 | alano_bias | xschem/alano_bias.sch | constant-gm bias on res_high_po with start-up and START |
@@ -119,7 +119,12 @@ on the model, recorded in doc/records_model.md), `make modelshort` (model agains
 on a track shorter than the minimum), `make droopcheck` (a floating hold against the droop bench's forced
 figure), `make crossings` (each block's bench at four crossings of the specification's
 ranges), `make s2size` (the S2 feasibility deck), `make tighten` (the pin, droop and seq
-benches with their tolerances, and the pin and droop step limits, ten times tighter). Their records are in doc/review.md.
+benches with their tolerances, and the pin and droop step limits, ten times tighter),
+`make bufop` (alano_buf alone as a follower: its stack table, the tail and feed copies and its
+own supply current, on the schematic), `make settle1us` (the settle bench with 1 us of track,
+a figure that no row judges yet), `make candidates` (the guard-speed candidates' probe decks in
+benches/guard/: lag, margins, supply and offset), `make candreview` (the review's probe decks
+of that choice, benches/guard/review/). Their records are in doc/review.md.
 
 `make plots` runs the plot decks in benches/plots/ and the stab and offset benches (30
 mismatch samples at tt), two simulations at a time, in about 12 minutes. It draws with

@@ -427,7 +427,7 @@ Fix: a 1 um gap before the NMOS pair in its row.
 ## Settle row missed on the drawn revision 5 at slow_cold
 Seen: `signoff sim signoff/alano.toml settle --samples 0` with the drawn revision 5 buffer: err_down_mv 1.02 mV at slow_cold against the 1 mV row (0.40 mV on the schematic). A probe of the same run saving GUARD and HOLD: 2 us after the step down GUARD still sat 0.67 mV and HOLD 0.8 mV under their final values; the pin buffer had slewed for 1.4 us of the 2 us (about 1 V/us into 13.2 pF of Miller capacitance) and was settling with a time constant of about 0.12 us. The extraction's wiring capacitance took the rest.
 Cause: the slew, I_tail / (CC1 + CC2), with the Miller capacitance tripled for the phase margin; the settling error falls by about ten for each 10% of speed, so the schematic's margin did not carry to the extraction.
-Fix: the input tail 5% up (MPT 105/4, was 100/4): settle reads 0.415 mV at slow_cold on the extraction, and pm_pin_track 60.5 deg at fast_hot (61.0 before). Probes on the extracted netlist with the tail 10% up read 0.11 mV and 60.06 deg, with the Miller capacitors 10% smaller 0.055 mV and 58.7 deg.
+Fix: the input tail 5% up (MPT 105/4, was 100/4): settle reads 0.415 mV at slow_cold on the extraction, and pm_pin_track 60.5 deg at fast_hot (61.0 before); 0.49 mV and 60.5 deg once the bleed into nsw was halved for the supply aim. Probes on the extracted netlist with the tail 10% up read 0.11 mV and 60.06 deg, with the Miller capacitors 10% smaller 0.055 mV and 58.7 deg.
 
 ## Guard-speed candidates: failures in the probes
 Seen, cause and fix of each, in the candidates' probe circuits (benches/guard/; exploratory decks, not kept), in the order met:

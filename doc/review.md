@@ -1,6 +1,6 @@
 # Design review: findings and what holds them
 
-The plan was reviewed seven times: findings R1 to R9 and cases C1 to C4 before design, F1 to
+The plan was reviewed eight times: findings R1 to R9 and cases C1 to C4 before design, F1 to
 F8 after the first landing, V1 to V7 on the second version's plan, L1 to L7 after the
 second landing, M1 to M6 after the third landing and P1 to P5 on the revision 5 plan. doc/design_review.rst keeps the failing cases and their
 fixes. This table says which bench, test or run holds each one and what it shows now.
@@ -50,7 +50,7 @@ signoff/pending with its figure.
 | L6 | matched units each in their own ring | layout/alano_buf.tcl: each matched group one kit device, one diffusion row in one guard ring, dummies at its ends continuing poly and diffusion | built for alano_buf at revision 5 (DRC- and LVS-clean, AREA); alano_tsw's script unchanged |
 | L7 | model leakage and pin current never compared | make records | not built here: later work on the model holds it |
 | M1 | the plan's slew formula is wrong for revision 4 | buf_step slews, stab f_u; the guard path's candidates (below) | measured on revision 5: I_tail / (CC1 + CC2) = 1.26 V/us by hand at slow_cold against SLEWSC (buf_step, CI); no booster is built on the folds, and the candidates' record shows an enhancer inside alano_buf cannot pass 0.59 V of lag at revision 5's 1.29 MHz (below) |
-| M2 | the NMOS tail and the fold feed do not copy their diode | buf_op bench (`make bufop`): copy_tail_pct_K, copy_feed_pct_K, copy_worst_pct at seven levels, three corners; stack table in alano_buf's notes | met: MNT and MNF within COPYWORST of MNSW wherever MSW steers the whole tail (schematic), from one 6 um finger at one Vds under cascodes; inside the hand-over MNT still falls short, 36% at 0.56 V, slow_cold ("Buffer revision 5" below) |
+| M2 | the NMOS tail and the fold feed do not copy their diode | buf_op bench (`make bufop`): copy_tail_pct_K, copy_feed_pct_K, copy_worst_pct at seven levels, three corners; stack table in alano_buf's notes | met: MNT and MNF within 1.28% of MNSW wherever MSW steers the whole tail (schematic), from one 6 um finger at one Vds under cascodes; inside the hand-over MNT still falls short, 34% at 0.56 V, slow_cold ("Buffer revision 5" below) |
 | M3 | every operating point fails plain Newton | iteration counts of one operating point before and after (below, "Operating points"); the offset bench's levels as one quasi-static transient from a single operating point; gmin-stepping notes in each bench's log | open in the circuit: no cause found in three recorded attempts and more (doc/failures.md), so every bench's operating point still needs gmin stepping and .option noopiter stays. The offset bench needs one operating point a run instead of 17 (about 1,050 to 1,190 Newton iterations a run instead of about 15,000), its 90 samples and 3 nominal runs give every figure within 0.04 uV of the former DC sweep, and seed 2 at slow_cold gives a figure on all 30 samples (2.05 mV worst). The stab bench's operating points (each an AC analysis's own) still need gmin stepping |
 | M4 | CI cannot carry the second version | .ci/run's time and its table of each bench's cost (benches/post/cost.tcl); make test in parallel; waits cut with their settling figures; tolerances loosened only with `make tighten`'s record | met: .ci/run on a clean clone of f869a84 took 945 s on 8 cores, with 5,259 core-seconds of spec rows (10,818 before); make test 87 s (470 s before). See "CI time and each bench's cost" below |
 | M5 | the buffer's layout script carries a general channel router | reading layout/alano_buf.tcl; its table checks and tests/test_layout_routes.tcl | met: each net's tracks and columns in a routes table written by hand beside the device table; no assignment, cycle search or packing left; DRC- and LVS-clean at revision 5, AREA ("Buffer revision 5", Layout) |
@@ -58,8 +58,14 @@ signoff/pending with its figure.
 | P1 | C_c of 1.5 pF leaves too little margin and misses 10 MHz | stab bench, every loop; the candidates' stab decks | the C_c target dropped: revision 5 has 6.6 pF on each fold node and 60 deg or more in the channel at every corner (STABMIN, CI); speed is left to the guard path. A pole table of alano_buf was not made, since no speed is planned inside it |
 | P2 | a boost into nsw cannot reach 17 V/us | the candidates' record (slew enhancer) | not built: the enhancer was judged by hand (at least 0.59 V of lag at revision 5's unity gain) and not drawn; the chosen path leaves alano_buf's slew as it is |
 | P3 | the 0.2 V lag does not follow, and a dead-zone boost risks a limit cycle | lag from a transient of the pin-like edge (benches/guard, `make candidates`) | measured for each candidate on the schematic: split-band 248 mV with a linear link, 176 mV with the bound of a current-limited one, the composite 611 mV, the slower pin 846 mV, the channel as it stands 855 mV (below); no dead-zone boost built |
-| P4 | the pin ratio needs a sigma of 0.85 mV | offset_mc and pin_ratio_mc on three draws, drawn buffer (records in "Buffer revision 5") | met: each buffer's sigma 0.34 to 0.80 mV at every level on three draws at fast_hot and slow_cold, 0.80 mV worst at the range ends; pin_ratio_mc PINRATIOMIN worst on three draws at fast_hot, 125 C |
+| P4 | the pin ratio needs a sigma of 0.85 mV | offset_mc and pin_ratio_mc on three draws, drawn buffer (records in "Buffer revision 5") | met on CI's draw: each buffer's sigma at most 0.84 mV at the range ends; on seeds 2 and 3 at most 0.75 mV but for the pin buffer at 0.1 V, fast_hot on seed 3, 0.88 mV (doc/attempts/sigma_1.md); pin_ratio_mc PINRATIOMIN worst on three draws at fast_hot, 125 C |
 | P5 | mending the operating point alone leaves about 8,600 core-seconds | per-bench budgets (pin 3,000, droop 2,700, offset 300, the rest 2,000) against the cost table of .ci/run | COSTP5 |
+| Q1 | split-band keeps S1 on alano_buf's output, so settle_fast (1 mV after 1 us) is out of its reach, which the choice did not say | settle bench at ttrack = 1 us on the built path, every corner (`make settle1us`); `make candreview` for the probe | open for part 2: with the link's bound the held error after 1 us reads 326 mV at slow_cold (the channel as it stands 348 mV) and 0.93 mV at fast_hot (schematic); a single pole at 1.29 MHz behind the pin's 96 ns leaves 1.75 mV at 1 us even without a slew limit. Fix: part 2 says where S1's 1 us precision comes from (a fast node nulled by alano_buf on S1's side, as in the composite, or a pin buffer fast in slew and bandwidth) |
+| Q2 | the link's bound cannot be built: 1 uA of limit at 10 kOhm is 10 mV between limit and balance, under kT/q | lag deck with the link in transistors at slow_cold and fast_hot; mode.fwd_steps_mv at every corner | open for part 2: links a circuit gives (`make candreview`, schematic): a MOS limiter lags 196 mV at slow_cold and 222 mV at fast_hot, a differential pair 296 and 311 mV with J2 310 mV forward against the mode row's 300; a dead-zone link 171 and 181 mV. Fix: the link specified by what a circuit gives (conductance near balance and current when open set apart: a switch outside a dead zone), and the lag margin won from C_f against GUARD's own capacitance and from XF, with room for extraction and mismatch |
+| Q3 | the candidates' lag was judged at slow_cold alone, where split-band's binds at fast_hot | the candidates' lag at slow_cold, tt and fast_hot | open for part 2: the bound lags 174 mV at slow_cold and 183 mV at fast_hot, the MOS limiter 196 and 222 mV (schematic). Fix: the lag at three corners in `make candidates` |
+| Q4 | the limited link returns GUARD slowly after each edge, and the junctions from PIN to the guards draw current through the source meanwhile | settle row and the 1 us figure on the built path, every corner | open for part 2: settle at 2 us with the bound 0.336 mV at fast_hot and 0.308 mV at slow_cold against the channel's 0.015 and 0.127 mV (schematic); 0.095 mV with a 10 uA link, 0.039 mV with the dead-zone link. Fix: GUARD's return after an edge, to under about 1 mV well inside 1 us, a design figure of the link |
+| Q5 | power-down is not worked out for split-band: C_f keeps its charge and only the link returns it | mode bench with EN edges; the wake row (power-down revision) | open for part 2 (arithmetic from a probe at slow_cold: after power-up GUARD returns at about 42 mV/us; with C_f charged to VDD the return would take 42 us against the 10 us wake row). Fix: C_f discharged, or the link bypassed, while EN is low and for a wake interval; BON held until GUARD is near PIN |
+| Q6 | the record's sigma at 0.1 V, fast_hot misses the 0.85 mV aim without saying so, and an active link adds its own offset to GUARD | offset deck and pin_ratio_mc on three draws with the built link | stated: the candidates' offset deck (schematic, operating points from zero, its own draw) reads 0.94 mV for the channel and 0.92 mV with split-band at 0.1 V, fast_hot; the channel's offset bench reads 0.67 to 0.88 mV there for each buffer on three draws, drawn ("Buffer revision 5"). Fix: the link's offset counted in the sigma of part 2 |
 
 ## Pin node (C2, C4)
 
@@ -138,28 +144,31 @@ the design (MN1/MN2 32/8, single 40x40 um capacitors stacked; same probes) read 
 
 offset_mc in the channel with the drawn buffer extracted, 30 samples a corner
 (`signoff sim signoff/alano.toml offset --corner fast_hot,slow_cold --samples 30 --seed N` on
-commit a8f4c5a, the final design; sigma by `tclsh benches/post/spread.tcl`). Seed 1 is CI's
+commit b21a594, the final design; sigma by `tclsh benches/post/spread.tcl`). Seed 1 is CI's
 draw. Worst sample of the row, then each buffer's sigma at 0.1 V, vdd/2 and vdd-0.1 V (mV):
 
 | draw | corner | worst sample | pin buffer sigma | output buffer sigma |
 |---|---|---|---|---|
-| seed 1 (CI's) | fast_hot | 2.30 mV (10017) | 0.63, 0.34, 0.45 | 0.70, 0.45, 0.58 |
-| seed 1 (CI's) | slow_cold | 1.86 mV (10017) | 0.56, 0.44, 0.44 | 0.67, 0.56, 0.55 |
-| seed 2 | fast_hot | 2.03 mV (20029) | 0.77, 0.40, 0.50 | 0.66, 0.42, 0.61 |
-| seed 2 | slow_cold | 1.66 mV (20029) | 0.65, 0.49, 0.48 | 0.58, 0.56, 0.56 |
-| seed 3 | fast_hot | 2.26 mV (30028) | 0.80, 0.50, 0.65 | 0.58, 0.41, 0.52 |
-| seed 3 | slow_cold | 1.74 mV (30028) | 0.69, 0.59, 0.59 | 0.52, 0.52, 0.51 |
+| seed 1 (CI's) | fast_hot | 2.30 mV (10017) | 0.69, 0.42, 0.49 | 0.84, 0.48, 0.58 |
+| seed 1 (CI's) | slow_cold | 1.62 mV (10017) | 0.59, 0.47, 0.47 | 0.75, 0.56, 0.55 |
+| seed 2 | fast_hot | 2.47 mV (20029) | 0.74, 0.39, 0.52 | 0.71, 0.41, 0.58 |
+| seed 2 | slow_cold | 1.91 mV (20029) | 0.63, 0.51, 0.51 | 0.62, 0.54, 0.54 |
+| seed 3 | fast_hot | 2.52 mV (30028) | 0.88, 0.56, 0.71 | 0.67, 0.44, 0.53 |
+| seed 3 | slow_cold | 1.93 mV (30025) | 0.75, 0.66, 0.65 | 0.59, 0.52, 0.51 |
 
-Every sigma at the range ends is at most 0.80 mV, within the 0.85 mV aim; revision 4 read
-0.66 to 1.48 mV on its three draws (records below, "Other mismatch draws"). An earlier drawing
-of revision 5, with 5% less tail (commit fd6eea4), read 0.93 mV for the pin buffer at 0.1 V,
-fast_hot on seed 2, with one sample at -2.64 mV (3.1 sigma); its other sigmas at the range
-ends were 0.52 to 0.81 mV. A draw is a draw of every finger of the extraction, so any change
-of the layout draws anew. On the schematic (commit acf633f) the same three seeds read 0.46 to
-0.76 mV at the range ends.
+On CI's draw every sigma at the range ends is at most 0.84 mV (the output buffer at 0.1 V,
+fast_hot), within the 0.85 mV aim; on seed 3 the pin buffer at 0.1 V, fast_hot reads 0.88 mV,
+a miss of the aim (doc/attempts/sigma_1.md); every other figure on the three draws is at most
+0.75 mV. Revision 4 read 0.66 to 1.48 mV on its three draws (records below, "Other mismatch
+draws"). A draw is a draw of every finger of the extraction, and a change of the layout draws
+some devices anew: on two earlier drawings of revision 5 (commits fd6eea4 and a8f4c5a, 5%
+less tail and twice the bleed) the same seeds read 0.62 to 0.93 mV and 0.63 to 0.80 mV for the
+buffer at 0.1 V, fast_hot, whose sigma over these nine draws of thirty is about 0.75 mV (pin
+buffer) and 0.68 mV (output buffer). On the schematic (commit acf633f) the same three seeds
+read 0.46 to 0.76 mV at the range ends.
 
 pin_ratio_mc, 20 samples at fast_hot, 125 C (`signoff sim signoff/alano.toml pin --corner
-fast_hot --samples 20 --seed N`, the final design, extracted): PINRATIO. Revision 4: 9.96 on
+fast_hot --samples 20 --seed N`, commit b21a594, extracted): 14.51 on seed 2 (sample 20017) and 14.16 on seed 3 (sample 30018); CI's draw in the CI run below. Revision 4: 9.96 on
 CI's draw and 5.44 on a draw the project never ran. The CI run's figures at all three corners
 are in the README.
 
@@ -168,12 +177,13 @@ are in the README.
 The buf_op bench (`make bufop`: benches/buf_op.spice and benches/post/buf_op.tcl, the buffer
 alone as a follower biased by alano_bias, schematic, since it reads the devices by name) prints
 the stack table of xschem/alano_buf.sch and each copy at seven levels. MNT and MNF copy MNSW
-within COPYWORST wherever MSW steers the whole tail (at least 90% of MNSW's largest current):
-COPYCORNERS. Revision 4: MNT 10% and MNF 19% low at slow_cold, 0.81 V. Inside the hand-over
-the tail's cascode has no room and MNT falls short (36% at 0.56 V, slow_cold; 39% at 0.3 V,
+within 1.28% wherever MSW steers the whole tail (at least 90% of MNSW's largest current):
+1.28% at slow_cold (MNT at 0.81 V), 0.42% at tt and 0.44% at fast_hot (commit b21a594). Revision 4: MNT 10% and MNF 19% low at slow_cold, 0.81 V. Inside the hand-over
+the tail's cascode has no room and MNT falls short (34% at 0.56 V, slow_cold; 26% at 0.3 V,
 fast_hot, where MSW steers a few uA), as revision 4's did (70% there); the bench prints those
-levels as copy_tail_pct_K. The buffer's own supply at tt is BUFIDD (idd_buf_ua_K; 138 uA at
-vdd/2 for revision 4's probe).
+levels as copy_tail_pct_K. The buffer's own supply at tt is 139.6 uA at vdd/2, the supply row's
+level, and 111 to 146 uA over the range (idd_buf_ua_K; revision 4's probe read about 138 and
+146 uA). The bleed into nsw was halved to hold the 140 uA at vdd/2 with 5% more tail.
 
 ### Systematic offset (aim 0.25 mV), phase margin, speed
 
@@ -186,8 +196,8 @@ vdd/2 for revision 4's probe).
   slew follows M1's formula: I_tail / (CC1 + CC2) = 16.6 uA / 13.2 pF = 1.26 V/us at
   slow_cold by hand (IBIAS 6.84 uA, tail 2.43 times it).
 - settle (2 us of track): SETTLECI. The held error after 1 us of track (`make settle1us`, the
-  settle bench at ttrack = 1 us, drawn buffer, commit a8f4c5a), a figure and not yet a row:
-  SETTLE1US. The boosted S2 needs 1 mV there; the pin buffer's speed through S1 sets it, and
+  settle bench at ttrack = 1 us, drawn buffer, commit b21a594), a figure and not yet a row:
+  27.3 mV at tt, 367 mV at slow_cold and 2.33 mV at fast_hot (err_max; the step down sets each). The boosted S2 needs 1 mV there; the pin buffer's speed through S1 sets it, and
   the guard path below does not move it as chosen (S1 stays on alano_buf's output).
 
 ### Layout (M5)
@@ -345,6 +355,19 @@ goes to the reviewer with it.
 - settle, settle_fast, function, the mode bench (power-up, BOOT edges), pin_ratio and droop with
   any candidate; the lag at tt and fast_hot; the margins at slow_cold (reference only) and at
   seven levels; the crossings; layout and extraction.
+
+### Review of the choice (Q1 to Q6)
+
+One reviewer who had no part in the choice read the record and ran the candidates' decks and
+its own (benches/guard/review/, `make candreview`, schematic): links that a circuit can give,
+a dead-zone link, and the channel's settle and mode benches on split-band. Its six findings are
+in the review table (Q1 to Q6) with their fixes, and in doc/design_review.rst (eighth round).
+The choice stands as the direction for part 2 with them: split-band's link is to be specified
+by what a circuit gives (Q2) and judged at three corners (Q3), with GUARD's return after an
+edge as a figure of its own (Q4), a defined state in power-down (Q5) and its offset counted
+(Q6); and part 2 must say where S1's 1 us precision comes from (Q1), which split-band as probed
+does not give. The record above is from commit 162280b, before the input tail and the bleed of
+the final revision 5 buffer; `make candidates` is to be rerun on part 2's buffer.
 
 The design failures met in the probes (exploratory decks, not kept) are in doc/failures.md,
 "Guard-speed candidates: failures in the probes".
@@ -583,23 +606,24 @@ The earlier record (first landing's design): pin moved 0.00%, droop 0.03%, seq s
 
 ## Open items
 
-- Buffer revision 4 against the plan's table (architecture.md, "Buffer, revision 4"), all on
-  the schematic unless CI is named:
-  - offset sigma at most 1.2 mV: met on CI's draw (0.66 to 1.09 mV for each buffer and level
-    in the channel, drawn) and for the buffer alone (0.69 to 0.93 mV over 30 samples, a
-    buffer-alone probe deck, not committed); missed on seed 3 (1.48 mV at most: records below); supply of one buffer 137 uA at tt (same probe deck); the
-    stack fits at both ends (stack table in alano_buf's notes), with the output devices in
-    triode within 0.1 V of a rail, where MPO2 and MNO2 take over;
-  - missed: unity-gain frequency 2.8 to 3.9 MHz at slow_cold against 10 MHz; slew 3.9 V/us up
-    and 2.9 V/us down at slow_cold against 17 V/us, with no slew booster; GUARD's lag (the
-    mode row's pin steps); systematic offset within 0.25 mV over the range at tt (spread
-    0.15 mV) and slow_cold (0.19 mV) but 0.57 mV at fast_hot, where it runs from -0.24 mV
-    near mid-supply to -0.81 mV at 0.1 V (buffer alone, 17 levels, the same probe deck);
-    phase margin at least 60 deg: 58.6 deg worst (pm_pin_track, fast_hot, drawn buffer, CI
-    of f08c2ac), against the locked 55.
-  - The trade that set them: each size that lowered the offset sigma or fitted the stack
-    cost phase margin where both pairs conduct at fast_hot, and the 2.2 pF Miller capacitors
-    that buy it back slow the buffer (doc/failures.md, revision 4 notes).
+- Buffer revision 5 against the plan's target table (architecture.md, "Revision 5: speed apart
+  from precision"), part 1 (alano_buf precise; the guard path is part 2):
+  - met: the pin buffer's and the output buffer's offset sigma at most 0.85 mV at the range
+    ends on CI's draw (0.84 mV worst, drawn) and on seed 2; pin_ratio_mc at least 6.5 on three draws; the
+    tail and feed copies within 2% where the NMOS pair carries the tail; phase margin at least
+    60 deg in the channel at every corner; offset_mc, headroom_ends, settle, buf_step,
+    function and supply met (CI);
+  - missed: the systematic spread at fast_hot (0.40 mV against 0.25 mV; doc/attempts/
+    systematic_1.md); the sigma of the pin buffer at 0.1 V, fast_hot on seed 3 (0.88 mV;
+    doc/attempts/sigma_1.md); the copies inside the hand-over (MNT 34% short at 0.56 V,
+    slow_cold); the buffer's own supply at tt peaks at 146 uA at vdd-0.3 V against the 140 uA
+    aim (139.6 uA at vdd/2, the supply row's level); the operating point still needs gmin stepping
+    (M3).
+  - The trade that set them: the precision that P4 asks for doubles the gate area of the pairs
+    and mirror, and the 6.6 pF of Miller capacitance that keeps 60 deg with them slows the
+    buffer (unity gain 1.3 to 1.6 MHz, 1 to 3 V/us) and the held value after 1 us of track
+    (367 mV at slow_cold): the guard path of part 2 does not restore that, and the boosted S2's
+    settle_fast (1 us) needs it.
 
 - S2 architecture: a single nfet_01v8 S2 whose gate is bootstrapped to MID + VDD in track
   (constant Vgs) gives about 1.4 kOhm at every level at slow_cold and 0.39 + 0.39 pA of hold

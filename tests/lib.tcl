@@ -240,3 +240,30 @@ proc test::offset_record {dir columns {unsettled -1}} {
     test::write $dir offset.dat $text
     test::write $dir offset_read.dat $reads
 }
+
+# A file's whole text.
+proc test::slurp {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# The known loop of tests/cases/tian_known.spice: gain 1000 with poles at 1/(2 pi 1 MOhm 15.9 pF)
+# and 1/(2 pi 1 kOhm cl). Returns {unity-gain frequency, phase margin in deg}, by bisection.
+proc test::two_pole {cl} {
+    set pi [expr {acos(-1)}]
+    set p1 [expr {1 / (2 * $pi * 1e6 * 15.9e-12)}]
+    set p2 [expr {1 / (2 * $pi * 1e3 * $cl)}]
+    set lo 1e3
+    set hi 1e10
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($lo * $hi)}]
+        if {1000 / hypot(1, $f / $p1) / hypot(1, $f / $p2) > 1} {
+            set lo $f
+        } else {
+            set hi $f
+        }
+    }
+    return [list $f [expr {180 - (atan($f / $p1) + atan($f / $p2)) * 180 / $pi}]]
+}

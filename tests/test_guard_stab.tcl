@@ -2,39 +2,17 @@
 # T = 1000 / ((1 + s/p1)(1 + s/p2)), p1 = 10 kHz, p2 = 1/(2 pi 1k Cl), from tests/cases/tian_known.spice
 source [file join $test::root benches post loop.tcl]
 
-proc gs_slurp {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
 
 proc gs_run_known {dir cl} {
     set here [pwd]
     cd $dir
     test::write $dir known.spice [string map [list "cl=15.9p" "cl=$cl"] \
-        [gs_slurp [file join $test::root tests cases tian_known.spice]]]
+        [test::slurp [file join $test::root tests cases tian_known.spice]]]
     set code [catch {exec ngspice -b known.spice > ngspice.log 2>@1}]
     cd $here
     return $code
 }
 
-proc gs_analytic {cl} {
-    set pi [expr {acos(-1)}]
-    set p1 [expr {1 / (2 * $pi * 1e6 * 15.9e-12)}]
-    set p2 [expr {1 / (2 * $pi * 1e3 * $cl)}]
-    set lo 1e3
-    set hi 1e10
-    for {set i 0} {$i < 200} {incr i} {
-        set f [expr {sqrt($lo * $hi)}]
-        if {1000 / hypot(1, $f / $p1) / hypot(1, $f / $p2) > 1} {
-            set lo $f
-        } else {
-            set hi $f
-        }
-    }
-    return [list $f [expr {180 - (atan($f / $p1) + atan($f / $p2)) * 180 / $pi}]]
-}
 
 # The probe's cases: loops (in order) in track then hold at 0.1 V, 0.3 V and vdd/2 (1.98 V supply).
 # opts: slow (case number with the slower loop), latch (case whose latch is low), off {case node
@@ -108,8 +86,8 @@ if {[gs_run_known $dir_a 15.9p] || [gs_run_known $dir_b 47.7p]} {
     test::record guard_stab_known_loop 0 "ngspice failed on the known loop"
 } else {
     set dirs [list $dir_a $dir_b]
-    lassign [gs_analytic 15.9e-12] fc_a pm_a
-    lassign [gs_analytic 47.7e-12] fc_b pm_b
+    lassign [test::two_pole 15.9e-12] fc_a pm_a
+    lassign [test::two_pole 47.7e-12] fc_b pm_b
     set loops {pin fast out}
 
     # the slower loop in one case, first or later: it lands in its own loop, mode and level only
@@ -169,7 +147,7 @@ if {[gs_run_known $dir_a 15.9p] || [gs_run_known $dir_b 47.7p]} {
     gs_expect_fail guard_stab_no_log $dir {*}$loops
     set dir [test::folder guard_stab_garbled]
     gs_cases $dir $dirs $loops {}
-    set text [gs_slurp [file join $dir stab.idx]]
+    set text [test::slurp [file join $dir stab.idx]]
     test::write $dir stab.idx [string map {"case 4 pin track 0.3 0.3" "case 4 pin track 0.3 x"} $text]
     gs_expect_fail guard_stab_garbled $dir {*}$loops
     set dir [test::folder guard_stab_no_index]

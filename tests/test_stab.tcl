@@ -13,29 +13,7 @@ proc run_known {dir cl} {
     return $code
 }
 
-proc test::slurp {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
 
-proc analytic {cl} {
-    set pi [expr {acos(-1)}]
-    set p1 [expr {1 / (2 * $pi * 1e6 * 15.9e-12)}]
-    set p2 [expr {1 / (2 * $pi * 1e3 * $cl)}]
-    set lo 1e3
-    set hi 1e10
-    for {set i 0} {$i < 200} {incr i} {
-        set f [expr {sqrt($lo * $hi)}]
-        if {1000 / hypot(1, $f / $p1) / hypot(1, $f / $p2) > 1} {
-            set lo $f
-        } else {
-            set hi $f
-        }
-    }
-    return [list $f [expr {180 - (atan($f / $p1) + atan($f / $p2)) * 180 / $pi}]]
-}
 
 set dir_a [test::folder stab_loop_a]
 set dir_b [test::folder stab_loop_b]
@@ -45,7 +23,7 @@ if {[run_known $dir_a 15.9p] || [run_known $dir_b 47.7p]} {
     set run1 [loop::read_run [file join $dir_a run1.dat]]
     set run2 [loop::read_run [file join $dir_a run2.dat]]
     lassign [loop::margins [loop::tian $run1 $run2]] fc pm gain
-    lassign [analytic 15.9e-12] fc_ref pm_ref
+    lassign [test::two_pole 15.9e-12] fc_ref pm_ref
     test::record stab_known_pm [expr {abs($pm - $pm_ref) < 0.5}] "pm $pm, expected $pm_ref"
     test::record stab_known_fc [expr {abs($fc / $fc_ref - 1) < 0.01}] "fc $fc, expected $fc_ref"
     test::record stab_known_gain [expr {abs($gain - 60.0) < 0.05}] "gain $gain dB, expected 60"
@@ -54,7 +32,7 @@ if {[run_known $dir_a 15.9p] || [run_known $dir_b 47.7p]} {
 
     # forty-two cases (track, bootstrapped hold, rails-tied hold; seven levels; two buffers),
     # one with the slower load: the worst is picked whatever its place, and lands in its own mode
-    lassign [analytic 47.7e-12] fc_b pm_b
+    lassign [test::two_pole 47.7e-12] fc_b pm_b
     # a third loop with 50 dB of gain (R1 of 316 kOhm) for the gain figures
     set dir_c [test::folder stab_loop_c]
     set here [pwd]

@@ -4,8 +4,10 @@ These records are too long for CI, so they run on the real-number model (model/a
 and not on transistors. The model takes its figures from the model bench's block simulations;
 model/alano_params.svh holds the sets made by `make params` (schematic of alano_esd, alano_drv
 and alano_bias, extracted alano_buf and alano_tsw, capacitance only). Against the transistors on
-the function bench's sequence the model agrees within 0.18 mV at tt, 0.087 mV at slow_cold and
-0.39 mV at fast_hot (model_held, `make params`).
+the function bench's sequence the model agrees within 0.056 mV at tt, 0.32 mV at slow_cold and
+0.10 mV at fast_hot (model_held, `make params`, revision 5 of alano_buf, commit b21a594). The
+linearity and long-hold records below are from `make records` on those sets; the crossings and
+the short tracks further down are from revision 4's sets and were not run again.
 
 `make records` runs tb/alano_model_records.sv in Icarus once with the tt set and once with the
 fast_hot set, and benches/model/records.tcl reads the results. Every figure below is from the
@@ -20,8 +22,8 @@ that line, and DNL the largest departure of a step of held value from its step o
 
 | parameter set | gain | offset | INL | DNL | worst held - pin |
 |---|---|---|---|---|---|
-| tt (27 C) | 1.00264 | -1.96 mV | 0.56 mV | 0.030 mV | 2.91 mV |
-| fast_hot (125 C) | 1.00447 | -3.65 mV | 0.50 mV | 0.047 mV | 3.80 mV |
+| tt (27 C) | 1.00254 | -1.60 mV | 0.57 mV | 0.025 mV | 3.18 mV |
+| fast_hot (125 C) | 1.00368 | -2.37 mV | 0.51 mV | 0.032 mV | 4.25 mV |
 
 The gain error comes from the pedestal, which grows from about -0.5 mV at 0.1 V to 4 to 7 mV at
 vdd - 0.1 V. The INL is the bend of the two buffers' offsets near the ends of the range. The
@@ -36,13 +38,16 @@ both sets. Droop is the fall over the first millisecond.
 
 | parameter set | mode | droop at 0.1 V | at 0.9 V | at 1.7 V | fall after 100 ms (0.1, 0.9, 1.7 V) |
 |---|---|---|---|---|---|
-| tt | bootstrapped | 0.058 mV/ms | 0.012 mV/ms | 0.040 mV/ms | 5.8, 1.2, 4.0 mV |
-| tt | rails-tied | 15.9 mV/ms | 20.5 mV/ms | 23.7 mV/ms | to 0 V within the hold |
-| fast_hot | bootstrapped | 0.24 mV/ms | 0.035 mV/ms | 0.052 mV/ms | 23.9, 3.6, 5.2 mV |
-| fast_hot | rails-tied | 31.9 mV/ms | 41.2 mV/ms | 46.7 mV/ms | to 0 V within the hold |
+| tt | bootstrapped | 0.019 mV/ms | 0.0019 mV/ms | 0.0048 mV/ms | 1.9, 0.19, 0.48 mV |
+| tt | rails-tied | 13.2 mV/ms | 17.0 mV/ms | 19.7 mV/ms | to 0 V within the hold |
+| fast_hot | bootstrapped | 0.055 mV/ms | 0.0073 mV/ms | 0.0072 mV/ms | 5.5, 0.73, 0.72 mV |
+| fast_hot | rails-tied | 26.4 mV/ms | 34.0 mV/ms | 38.6 mV/ms | to 0 V within the hold |
 
-Bootstrapped, the worst droop is 0.24 mV/ms at 0.1 V with the fast_hot set, within the
-specification's 2 mV/ms (the droop bench's CI figure on transistors at fast_hot is 0.278 mV/ms). The
+Bootstrapped, the worst droop is 0.055 mV/ms at 0.1 V with the fast_hot set, within the
+specification's 2 mV/ms (the droop bench's CI figure on transistors at fast_hot is DROOPCI).
+Against revision 4's sets the bootstrapped droop at 0.1 V fell three- to fourfold. The sets differ in the
+hold node's capacitance (C_HOLD 7.8 against 6.5 pF at tt: the output buffer's larger input
+pairs) and in the buffers' offsets; which of the two moves the droop was not run. The
 rails-tied holds fall to 0 V. That part of the record is not trusted below 0.1 V, because the
 model's leakage is characterised from 0.1 V to vdd - 0.1 V and held flat outside it, so the fall
 toward VSS is an extrapolation.

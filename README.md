@@ -38,9 +38,12 @@ slow_cold. The pin is specified for a source of 10 kOhm.
 ## Results
 
 All figures come from one `signoff run` of .ci/run on a clean clone with an empty HOME, at
-commit f869a84: the whole .ci/run took 945 s on 8 cores (within the 25 minutes aimed at), and
-the channel's spec rows 5,259 core-seconds (within 8,000; each bench's cost is in doc/review.md,
-"CI time and each bench's cost"). They are from the schematic with alano_buf and alano_tsw drawn and extracted
+commit 80f7872: the whole .ci/run took 1,303 s on 8 cores (within the 25 minutes aimed at), and
+the channel's spec rows 7,267 core-seconds (within 8,000). Two of the per-bench budgets were
+exceeded in that run: offset 385 core-seconds against 300 and the benches other than pin,
+droop and offset 2,201 against 2,000; the drv and flow benches, whose circuits did not change,
+took 1.5 times their time in the run before (doc/review.md, "CI time and each bench's cost").
+They are from the schematic with alano_buf and alano_tsw drawn and extracted
 (capacitance only); alano_esd, alano_drv and alano_bias are schematics with estimated wire
 loads. Each row holds at tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C)
 unless the row names fewer, and the table gives the worst corner. Every missed row stands in
@@ -49,36 +52,41 @@ CI, are in doc/review.md.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt, held error over 9 levels up and down | <= 15 mV | 3.90 mV | tt | met |
-| function | <= 15 mV | 6.03 mV | fast_hot | met |
-| pin_ratio, rails-tied over bootstrapped pin current, with the PNP estimate under J3 | >= 5 | 26.4 | fast_hot, 125 C | met |
-| pin_ratio_mc, 20 samples | >= 5 | 9.96 | fast_hot, 125 C | met |
-| pin_ratio_stretch (gates nothing) | >= 20 | 101 | tt, 27 C | met |
-| droop, held values up then down | <= 2 mV/ms | 0.135 mV/ms | fast_hot, 125 C | met |
-| droop_mc, 20 samples | <= 2 mV/ms | 0.674 mV/ms | fast_hot, 125 C | met |
-| settle, full-scale steps after 2 us of track | <= 1 mV | 0.0014 mV | slow_cold | met |
-| offset, both buffers | <= 5 mV | 0.80 mV | fast_hot | met |
-| offset_mc, 30 samples | <= 5 mV | 3.29 mV | fast_hot, sample 19 | met |
-| pm_pin_track, PIN through 10 kOhm, seven levels | >= 55 deg | 58.6 deg | fast_hot | met |
+| function_tt, held error over 9 levels up and down | <= 15 mV | 3.22 mV | tt | met |
+| function | <= 15 mV | 5.04 mV | fast_hot | met |
+| pin_ratio, rails-tied over bootstrapped pin current, with the PNP estimate under J3 | >= 5 | 34.9 | fast_hot, 125 C | met |
+| pin_ratio_mc, 20 samples | >= 5 | 13.8 | fast_hot, 125 C, sample 9 | met |
+| pin_ratio_stretch (gates nothing) | >= 20 | 52.7 | tt, 27 C | met |
+| droop, held values up then down | <= 2 mV/ms | 0.069 mV/ms | fast_hot, 125 C | met |
+| droop_mc, 20 samples | <= 2 mV/ms | 0.339 mV/ms | fast_hot, 125 C, sample 14 | met |
+| settle, full-scale steps after 2 us of track | <= 1 mV | 0.489 mV | slow_cold | met |
+| offset, both buffers | <= 5 mV | 0.51 mV | fast_hot | met |
+| offset_mc, 30 samples | <= 5 mV | 2.97 mV | fast_hot, sample 27 | met |
+| pm_pin_track, PIN through 10 kOhm, seven levels | >= 55 deg | 60.5 deg | fast_hot | met |
 | pm_pin_hold, bootstrapped hold | >= 55 deg | 61.3 deg | fast_hot | met |
-| pm_out_track | >= 55 deg | 59.9 deg | fast_hot | met |
-| pm_out_hold, bootstrapped hold | >= 55 deg | 61.3 deg | fast_hot | met |
-| headroom, loop gain at vdd/2 | >= 60 dB | 90.3 dB | slow_cold | met |
-| headroom_ends, loop gain at 0.1 V and vdd-0.1 V (project row) | >= 55 dB | 55.5 dB | fast_hot | met |
+| pm_out_track | >= 55 deg | 64.1 deg | fast_hot | met |
+| pm_out_hold, bootstrapped hold | >= 55 deg | 64.6 deg | fast_hot | met |
+| headroom, loop gain at vdd/2 | >= 60 dB | 92.8 dB | slow_cold | met |
+| headroom_ends, loop gain at 0.1 V and vdd-0.1 V (project row) | >= 55 dB | 59.9 dB | fast_hot | met |
 | seq_passes | >= 2 | 2 | tt, 125 C | met |
-| seq_leak_ratio | >= 5 | 9054 | tt, 125 C | met |
-| supply | <= 350 uA | 288 uA | tt | met |
-| startup_time | <= 50 us | 0.34 us | slow_cold | met |
+| seq_leak_ratio | >= 5 | 4325 | tt, 125 C | met |
+| supply | <= 350 uA | 293 uA | tt | met |
+| startup_time | <= 50 us | 0.32 us | slow_cold | met |
 | startup_current | >= 0.1 uA | 6.84 uA | slow_cold | met |
-| mode, forward bias of pin-side and S2 junctions (project row) | <= 300 mV | 841 mV | slow_cold | missed (pin steps and power-ups; BOOT edges meet); four attempts in doc/attempts/, pending |
+| mode, forward bias of pin-side and S2 junctions (project row) | <= 300 mV | 781 mV | slow_cold | missed (pin steps and power-ups; BOOT edges meet); four attempts in doc/attempts/, pending |
 | drv_order, break-before-make gap (project row) | >= 2 ns | 6.16 ns | fast_hot | met |
-| buf_step, follower excursion past its final value (project row) | <= 50 mV | 14.1 mV | fast_hot | met |
+| buf_step, follower excursion past its final value (project row) | <= 50 mV | 1.99 mV | fast_hot | met |
 | tsw_leak, drawn T-switch hold leakage (signoff/alano_tsw.toml) | <= 8.9 pA | 3.04 pA | fast_hot, 125 C | met |
-| model_held, the model's held value against the transistors | <= 1 mV | 0.202 mV | fast_hot | met |
+| model_held, the model's held value against the transistors | <= 1 mV | 0.322 mV | slow_cold | met |
 | logic_bench, sequencer bench and reset test | 0 failures | 0 | Icarus | met |
 | flow_violations, stock OpenROAD flow | 0 | 0 | routed | met |
 | flow_setup_slack, slow and fast Liberty, 5% derate | >= 0 ns | 60.61 ns | slow | met |
 | flow_hold_slack | >= 0 ns | 0.19 ns | fast | met |
+
+The buffer's revision 5 is for precision: each buffer's offset sigma is 0.45 to 0.76 mV at
+every level on CI's mismatch draw (0.84 and 0.88 mV at worst on two of three more draws), the
+slew 1.05 to 3.26 V/us and the unity gain 1.2 to 1.8 MHz; after 1 us of track a full-scale step
+is still up to 367 mV from its held value at slow_cold (doc/review.md, "Buffer revision 5").
 
 alano_buf and alano_tsw are DRC-clean (KLayout and Magic) and match their schematics under
 netgen; their configurations end with SIGNOFF PASS. Four planted faults are caught: a
@@ -90,7 +98,7 @@ holds in the mode of the pass before it (logic_bench).
 
 | drawn block | area | plot |
 |---|---|---|
-| alano_buf | 28,557 um^2 (290.0 x 98.5 um) | doc/alano_buf_layout.png |
+| alano_buf | 31,530 um^2 (265.9 x 118.6 um) | doc/alano_buf_layout.png |
 | alano_tsw | 11,458 um^2 (163.7 x 70.0 um) | doc/alano_tsw_layout.png |
 
 ## Use

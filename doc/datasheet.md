@@ -29,7 +29,7 @@ buffer's offset.
 | block | content |
 |---|---|
 | alano_esd | J1..J4 in deep n-well, guard TGs, rail ties, 8.5 pF MIM from PIN to VSS |
-| alano_buf | rail-to-rail unity-gain buffer, used twice: lvt input pairs with spill-over, folded cascode, class-AB output, cascoded Miller compensation |
+| alano_buf | rail-to-rail unity-gain buffer, used twice: lvt input pairs with spill-over and a cascoded tail mirror, folded cascode, class-AB output, cascoded Miller compensation (6.6 pF a side, stacked MIMs); offset sigma about 0.5 to 0.8 mV at the range ends |
 | alano_tsw | S1 and S3 lvt TGs, S2 with bootstrapped wells, S4, 5 pF hold capacitor |
 | alano_drv | break-before-make switch drivers, BOOT latch, slow guard TG drive held until START |
 | alano_bias | constant-gm bias on res_high_po with start-up |
@@ -83,13 +83,19 @@ S1 closes at tt and about 1.05 us after TRACK rises at slow_cold, so a shorter t
 S2's wells on the rails when S3 closes and kicks the hold node by about -1.9 mV at 0.1 V. The
 function bench tracks its last level for exactly 1.5 us.
 
+A full-scale pin step through 10 kOhm settles within 1 mV after 2 us of track (the settle
+row). The revision 5 buffers are slow (1 to 3 V/us, unity gain 1.3 to 1.6 MHz): after 1 us of
+track the held value is still up to 367 mV from its final value at slow_cold, 27 mV at tt and
+2.3 mV at fast_hot (`make settle1us`, drawn buffer, commit b21a594), so a track under 2 us is
+for steps well under full scale.
+
 The process corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and
 capacitors high) and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low). Rows at 125 C
 run every corner's process and supply at that temperature.
 
 ## Electrical characteristics
 
-Every figure in the table comes from the CI run of commit f08c2ac (.ci/run on a clean clone):
+Every figure in the table comes from the CI run of commit 80f7872 (.ci/run on a clean clone):
 `signoff run signoff/alano.toml` for the channel, model, logic and flow rows, and `signoff run
 signoff/alano_buf.toml` and `signoff run signoff/alano_tsw.toml` for the block rows. model_held compares the model with the channel netlist below. The channel benches simulate the
 schematic of alano_esd, alano_drv and alano_bias with estimated wire loads, and the extracted
@@ -105,49 +111,49 @@ or the project's where the row says so.
 
 | row | parameter | conditions | min | typ | max | limit | unit | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | held error, worst \|OUT in hold - PIN\| | 9 levels 0.1 V..VDD-0.1 V, up then down, tt | | 3.00 | | <= 15 | mV | met | channel |
-| function | held error | as above, every corner | 2.11 | 3.90 | 6.03 | <= 15 | mV | met | channel |
-| pin_ratio | pin current, rails-tied over bootstrapped, worst level | track, 0.1 V, VDD/2, VDD-0.1 V, 125 C, PNP estimate in | 26.4 | 44.5 | 54.7 | >= 5 |  | met | channel |
-| pin_ratio_mc | pin current ratio with mismatch, every sample | as above, 20 samples a corner | 9.96 | 44.5 | 172 | >= 5 |  | met | channel |
-| pin_ratio_stretch | pin current ratio (stretch, gates nothing) | tt, 27 C, no mismatch |  | 101 |  | >= 20 |  | met | channel |
-| droop | hold droop, leakage over capacitance, worst held value | bootstrapped hold, 3 levels up then down, 125 C | 0.0187 | 0.0382 | 0.134 | <= 2 | mV/ms | met | channel |
-| droop_mc | hold droop with mismatch, every sample | as above, 20 samples a corner | 0.0252 | 0.0382 | 0.672 | <= 2 | mV/ms | met | channel |
-| settle | held value after 2 us of track against the final held value | full-scale pin step through 10 kOhm, both edges | 6.73e-4 | 6.73e-4 | 1.44e-3 | <= 1 | mV | met | channel |
-| offset | untrimmed buffer offset, worst of both buffers and levels | track, no mismatch | 0.238 | 0.239 | 0.800 | <= 5 | mV | met | channel |
-| offset_mc | untrimmed buffer offset with mismatch, every sample | 30 samples a corner | 0.470 | 0.239 | 3.29 | <= 5 | mV | met | channel |
-| pm_pin_track | pin buffer phase margin | track, PIN through 10 kOhm, worst level | 58.6 | 63.0 | 67.4 | >= 55 | deg | met | channel |
-| pm_pin_hold | pin buffer phase margin | bootstrapped hold, worst level | 61.3 | 65.7 | 70.1 | >= 55 | deg | met | channel |
-| pm_out_track | output buffer phase margin | track, 2 pF, worst level | 59.9 | 62.9 | 70.4 | >= 55 | deg | met | channel |
-| pm_out_hold | output buffer phase margin | bootstrapped hold, driving MID, worst level | 61.3 | 67.7 | 70.9 | >= 55 | deg | met | channel |
-| headroom | DC loop gain of each buffer at VDD/2 | track and hold | 90.3 | 95.0 | 95.0 | >= 60 | dB | met | channel |
-| headroom_ends (project) | DC loop gain of each buffer at 0.1 V and VDD-0.1 V | track and bootstrapped hold, seven levels | 55.5 | 60.5 | 63.3 | >= 55 | dB | met | channel |
+| function_tt | held error, worst \|OUT in hold - PIN\| | 9 levels 0.1 V..VDD-0.1 V, up then down, tt | | 3.22 | | <= 15 | mV | met | channel |
+| function | held error | as above, every corner | 1.72 | 3.22 | 5.04 | <= 15 | mV | met | channel |
+| pin_ratio | pin current, rails-tied over bootstrapped, worst level | track, 0.1 V, VDD/2, VDD-0.1 V, 125 C, PNP estimate in | 34.9 | 52.8 | 62.1 | >= 5 |  | met | channel |
+| pin_ratio_mc | pin current ratio with mismatch, every sample | as above, 20 samples a corner | 13.8 | 52.8 | 106 | >= 5 |  | met | channel |
+| pin_ratio_stretch | pin current ratio (stretch, gates nothing) | tt, 27 C, no mismatch |  | 52.7 |  | >= 20 |  | met | channel |
+| droop | hold droop, leakage over capacitance, worst held value | bootstrapped hold, 3 levels up then down, 125 C | 0.0127 | 0.0228 | 0.0690 | <= 2 | mV/ms | met | channel |
+| droop_mc | hold droop with mismatch, every sample | as above, 20 samples a corner | 0.0042 | 0.0228 | 0.339 | <= 2 | mV/ms | met | channel |
+| settle | held value after 2 us of track against the final held value | full-scale pin step through 10 kOhm, both edges | 0.0219 | 0.0219 | 0.489 | <= 1 | mV | met | channel |
+| offset | untrimmed buffer offset, worst of both buffers and levels | track, no mismatch | 0.180 | 0.180 | 0.508 | <= 5 | mV | met | channel |
+| offset_mc | untrimmed buffer offset with mismatch, every sample | 30 samples a corner | 0.220 | 0.180 | 2.97 | <= 5 | mV | met | channel |
+| pm_pin_track | pin buffer phase margin | track, PIN through 10 kOhm, worst level | 60.5 | 66.8 | 69.2 | >= 55 | deg | met | channel |
+| pm_pin_hold | pin buffer phase margin | bootstrapped hold, worst level | 61.3 | 67.4 | 69.9 | >= 55 | deg | met | channel |
+| pm_out_track | output buffer phase margin | track, 2 pF, worst level | 64.1 | 68.8 | 71.4 | >= 55 | deg | met | channel |
+| pm_out_hold | output buffer phase margin | bootstrapped hold, driving MID, worst level | 64.6 | 69.7 | 72.4 | >= 55 | deg | met | channel |
+| headroom | DC loop gain of each buffer at VDD/2 | track and hold | 92.8 | 98.9 | 98.9 | >= 60 | dB | met | channel |
+| headroom_ends (project) | DC loop gain of each buffer at 0.1 V and VDD-0.1 V | track and bootstrapped hold, seven levels | 59.9 | 63.8 | 65.0 | >= 55 | dB | met | channel |
 | seq_passes | passes completed by the sequencer transient | tt, 1.8 V, 125 C, VDD/2 | | 2 | | >= 2 | passes | met | channel with the RTL |
-| seq_leak_ratio | hold leakage rails-tied over bootstrapped | each pass's hold, tt, 125 C, VDD/2 |  | 9056 |  | >= 5 |  | met | channel with the RTL |
-| supply | supply current, worst of track and hold | tt, 1.8 V, 27 C, transient |  | 288 |  | <= 350 | uA | met | channel |
-| startup_time | bias within 10% of settled after the supply ramp | 1 us and 100 us ramps | 0.0496 | 0.174 | 0.343 | <= 50 | us | met | block |
+| seq_leak_ratio | hold leakage rails-tied over bootstrapped | each pass's hold, tt, 125 C, VDD/2 |  | 4325 |  | >= 5 |  | met | channel with the RTL |
+| supply | supply current, worst of track and hold | tt, 1.8 V, 27 C, transient |  | 293 |  | <= 350 | uA | met | channel |
+| startup_time | bias within 10% of settled after the supply ramp | 1 us and 100 us ramps | 0.0590 | 0.146 | 0.316 | <= 50 | us | met | block |
 | startup_current | settled bias current | after the ramps | 6.84 | 9.78 | 14.7 | >= 0.1 | uA | met | block |
-| model_held | model's held value against the transistors, worst level | function sequence, every corner | 0.066 | 0.088 | 0.202 | <= 1 | mV | met | model against channel |
+| model_held | model's held value against the transistors, worst level | function sequence, every corner | 0.056 | 0.056 | 0.322 | <= 1 | mV | met | model against channel |
 | logic_bench | sequencer bench failures and reset test | Icarus, counts 0, 1, 65535 crossed, with the model | | 0 | | <= 0 | failures | met | RTL with the model |
 | flow_violations | routing DRC and antenna violations | stock OpenROAD flow, sky130_fd_sc_hd | | 0 | | <= 0 | violations | met | routed logic |
 | flow_setup_slack | worst setup slack | slow and fast Liberty, 5% derate, 10 MHz | | 60.61 (slow) | | >= 0 | ns | met | routed logic |
 | flow_hold_slack | worst hold slack | slow and fast Liberty, 5% derate | | 0.19 (fast) | | >= 0 | ns | met | routed logic |
-| mode (project) | worst forward bias of a pin-side or S2 junction | BOOT edges, power-up, full-scale pin steps, 0.1 V and VDD-0.1 V | 616 | 725 | 841 | <= 300 | mV | missed at slow_cold (pending, four attempts) | channel |
+| mode (project) | worst forward bias of a pin-side or S2 junction | BOOT edges, power-up, full-scale pin steps, 0.1 V and VDD-0.1 V | 537 | 694 | 781 | <= 300 | mV | missed at slow_cold (pending, four attempts) | channel |
 | drv_order (project) | smallest gap between a finished break and its make | BOOT edges, into hold and into track | 6.16 | 6.83 | 11.7 | >= 2 | ns | met | block |
-| buf_step (project) | follower excursion past its final value | alano_buf into 2 pF, input through 1 kOhm, steps and a ramp | 0.188 | 3.79 | 14.1 | <= 50 | mV | met | extracted |
+| buf_step (project) | follower excursion past its final value | alano_buf into 2 pF, input through 1 kOhm, steps and a ramp | 0.769 | 1.03 | 1.99 | <= 50 | mV | met | extracted |
 | tsw_leak (project) | hold-node leakage of the T-switch | bootstrapped hold, FB 3 mV either side, 125 C | 1.44 | 1.96 | 3.04 | <= 8.9 | pA | met | extracted |
 
 One row is missed, and signoff/pending lists it with its attempts:
 
-- mode: 841 mV at slow_cold. The pin steps (531 to 704 mV) forward-bias J2 because the
-  revision 4 buffers slew at 3.8 V/us up and 2.9 V/us down at slow_cold against the pin's
-  96 ns time constant; the power-ups (616 to 841 mV) are S2's p-well and START during the
-  supply ramp. The BOOT edges meet the row (55 to 111 mV). doc/attempts/ keeps the four
-  attempts.
+- mode: 781 mV at slow_cold. The pin steps (531 to 781 mV) forward-bias J2 because the
+  revision 5 buffers, made for precision, slew at 1.2 V/us up and 1.05 V/us down at slow_cold
+  against the pin's 96 ns time constant (a separate guard path is to take the edges); the
+  power-ups (537 to 766 mV) are S2's p-well and START during the supply ramp. The BOOT edges
+  meet the row (95 to 136 mV). doc/attempts/ keeps the four attempts.
 
 The pin ratio rows include an estimate of the vertical PNP under J3 (below). The droop rows
 read the hold node's current balance 25 to 27 us into each hold, and a floating hold of 1 ms at
-fast_hot agreed within 6% (doc/review.md). With the worst droop of 0.66 mV/ms, a hold of
-1.5 ms at 125 C stays within 1 mV.
+fast_hot agreed within 6% (doc/review.md, revision 4's record). With the worst droop of
+0.34 mV/ms, a hold of 2.9 ms at 125 C stays within 1 mV.
 
 ## What the simulation leaves out
 
@@ -226,15 +232,15 @@ A run of both passes takes 2 (n_track + n_hold + 17) cycles.
 ## Curves
 
 The curves are made by `make plots` (benches/plots.toml, benches/plots/, drawn with matplotlib)
-from the same circuits as the table (revision 4 buffer, the run made after the CI run of
-f08c2ac on the same sources). Like the table's channel rows, they simulate the
+from the same circuits as the table (revision 5 buffer, run on the sources of commit 80f7872
+before its CI run). Like the table's channel rows, they simulate the
 schematic of the channel with alano_buf and alano_tsw extracted.
 
 ![Pin current against pin level](pin_current.png)
 
 Pin current in track against pin level, bootstrapped and rails-tied, fast_hot (125 C), with the
 PNP estimate under J3. `signoff sim benches/plots.toml pin_curve --corner fast_hot`: DC points
-at 12 levels on the pin bench's set-up. The ratio is 31.9 at VDD-0.1 V and 26.4 at 0.1 V
+at 12 levels on the pin bench's set-up. The ratio is 41.5 at VDD-0.1 V and 34.9 at 0.1 V
 against 2.45 to 2.88 nA of rails-tied current. Schematic, with alano_buf and alano_tsw extracted.
 
 ![Hold droop against held value](droop.png)
@@ -242,8 +248,8 @@ against 2.45 to 2.88 nA of rails-tied current. Schematic, with alano_buf and ala
 Hold droop against held value, bootstrapped and rails-tied hold, fast_hot (125 C). `signoff
 sim benches/plots.toml droop_curve --corner fast_hot`: DC points with HOLD forced through an
 ammeter and the BOOT latch held, capacitance from a 1 kHz AC run. The bootstrapped droop is
-0.14 mV/ms at 0.1 V (0.71 pA on 5.2 pF) and under 0.02 mV/ms elsewhere; rails-tied it is 38 to
-52 mV/ms. Schematic, with alano_buf and alano_tsw extracted.
+0.069 mV/ms at 0.1 V (0.42 pA on 6.1 pF) and under 0.01 mV/ms elsewhere; rails-tied it is 33 to
+45 mV/ms. Schematic, with alano_buf and alano_tsw extracted.
 
 ![Settling of a full-scale step](settle.png)
 
@@ -255,16 +261,16 @@ switch edges are kicks of a few mV as the switches open and close. Schematic, wi
 
 Loop gain and phase of both buffers at VDD/2, tt, in track and in the bootstrapped hold, by
 Tian's method with each loop opened at the buffer's own output inside the channel. `signoff sim
-signoff/alano.toml stab --corner tt`; the margins at tt are 62.9 to 67.7 deg (seven levels). Schematic, with alano_buf and alano_tsw extracted.
+signoff/alano.toml stab --corner tt`; the margins at tt are 66.8 to 69.7 deg (seven levels). Schematic, with alano_buf and alano_tsw extracted.
 
 ![Offset histogram](offset_hist.png)
 
 Offset of both buffers at 0.1 V, VDD/2 and VDD-0.1 V over 30 mismatch samples at tt (CI's
-draw). `signoff sim signoff/alano.toml offset --corner tt --samples 30`; worst sample 2.86 mV. Schematic, with alano_buf and alano_tsw extracted.
+draw). `signoff sim signoff/alano.toml offset --corner tt --samples 30`; worst sample 2.32 mV. Schematic, with alano_buf and alano_tsw extracted.
 
 ![Layout of alano_buf](alano_buf_layout.png)
 
-alano_buf (revision 4), drawn by layout/alano_buf.tcl: 290.0 x 98.5 um (28,557 um^2), DRC-clean
+alano_buf (revision 5), drawn by layout/alano_buf.tcl: 265.9 x 118.6 um (31,530 um^2), DRC-clean
 and LVS-matched (`signoff run signoff/alano_buf.toml`). `make png`.
 
 ![Layout of alano_tsw](alano_tsw_layout.png)

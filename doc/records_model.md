@@ -44,7 +44,7 @@ both sets. Droop is the fall over the first millisecond.
 | fast_hot | rails-tied | 26.4 mV/ms | 34.0 mV/ms | 38.6 mV/ms | to 0 V within the hold |
 
 Bootstrapped, the worst droop is 0.055 mV/ms at 0.1 V with the fast_hot set, within the
-specification's 2 mV/ms (the droop bench's CI figure on transistors at fast_hot is DROOPCI).
+specification's 2 mV/ms (the droop bench's CI figure on transistors at fast_hot is 0.069 mV/ms, CI of 80f7872).
 Against revision 4's sets the bootstrapped droop at 0.1 V fell three- to fourfold. The sets differ in the
 hold node's capacitance (C_HOLD 7.8 against 6.5 pF at tt: the output buffer's larger input
 pairs) and in the buffers' offsets; which of the two moves the droop was not run. The

@@ -14,23 +14,23 @@ signoff/pending with its figure.
 
 | # | finding | held by | result now (run) |
 |---|---|---|---|
-| R1 | S2's HOLD-side junctions not bootstrapped | droop bench: one transient through the held values up then down, signed leakage per level from the forced-HOLD current balance 10 to 12 us into each hold, HOLD forced only in hold (M6); wells of S2 on FB in hold | droop met: 0.278 mV/ms worst (fast_hot, CI), 0.26 mV/ms in the sweep (-1.36 pA at 0.1 V); droop_mc 0.658 mV/ms worst of 60 samples (CI). The hold after the step down no longer drifts (F1) |
-| R2 | T-switch dead band at slow_cold | `make s2size` (R_on of S1+S2 at slow_cold, leakage at fast_hot); function bench, 9 levels up and down, every corner | S2 feasibility still fails: no TG size meets both ends (24.5 kOhm worst at 1.04 V against 12 kOhm; 2.9 pA of S2 leakage at fast_hot). function met at every corner, 4.26 mV worst (fast_hot, CI). A gate-bootstrapped NMOS S2 is proposed below |
-| R3 | buffer headroom and spill-over hand-over at slow_cold | stab.gain_mid_db (headroom row); offset bench, 17 levels at every corner; stack table in alano_buf's notes | headroom met: 81.0 dB worst (slow_cold, CI), but an earlier clean-clone run of the same circuit with the PNP estimate in the top level read 61.8 dB. The slow_cold operating points of the stab bench converge only through ngspice's transient fallback (CI note), so the hold-mode figure depends on capacitance and is not robust; tightest device MN4 with 21 mV to spare at 0.1 V, slow_cold (stack table) |
-| R4 | settling and slew at slow_cold | settle bench at every corner; stab prints each buffer's f_u | settle met: 9.3 uV worst (slow_cold, CI), with 20 ns source edges. The revision 3 buffer slews at about 5.5 V/us at slow_cold (1.8 pF Miller), which the pin's 85 ns time constant outruns: see the mode row |
-| R5 | pin ratio has no margin at the mismatch tail | pin bench: ratio and signed currents per level, the levels up then down in one transient and again at DC, worst of both; pin_ratio_mc | pin_ratio met: 15.8 worst with the PNP estimate in (fast_hot, 125 C, CI); pin_ratio_mc met: 6.51 worst of 60 samples (CI), 5.85 in the mc run |
-| R6 | guard hand-over and power-up forward-bias pin-side junctions | mode bench (project row, at most 300 mV): BOOT edges both ways at 0.1 and vdd-0.1 V, two power-ups, full-scale pin steps | missed: 679 mV at slow_cold and at least 521 mV at every corner (CI, drawn buffer), J2 on the pin steps; 881 mV in the sweep. See "Mode row" below |
-| R7 | seq_leak_ratio: signs can cancel, resolution | seq bench: hold-node current balance in each pass's hold at mid-supply, signed; known-answer cases of pin, droop and seq in `make test`; F8's floating-hold run | seq_leak_ratio met: 3907 (tt, 125 C, CI). The floating-hold slope check is F8 |
+| R1 | S2's HOLD-side junctions not bootstrapped | droop bench: one transient through the held values up then down, signed leakage per level from the forced-HOLD current balance 10 to 12 us into each hold, HOLD forced only in hold (M6); wells of S2 on FB in hold | droop met: 0.069 mV/ms worst (fast_hot, CI of 80f7872); droop_mc 0.339 mV/ms worst of 60 samples (CI of 80f7872). The hold after the step down no longer drifts (F1) |
+| R2 | T-switch dead band at slow_cold | `make s2size` (R_on of S1+S2 at slow_cold, leakage at fast_hot); function bench, 9 levels up and down, every corner | S2 feasibility still fails: no TG size meets both ends (24.5 kOhm worst at 1.04 V against 12 kOhm; 2.9 pA of S2 leakage at fast_hot). function met at every corner, 5.04 mV worst (fast_hot, CI of 80f7872). A gate-bootstrapped NMOS S2 is planned (architecture, "S2 with a boosted gate") |
+| R3 | buffer headroom and spill-over hand-over at slow_cold | stab.gain_mid_db (headroom row); offset bench, 17 levels at every corner; stack table in alano_buf's notes | headroom met: 92.8 dB worst (slow_cold, CI of 80f7872); tightest devices MN4 and MN3 with 17 and 18 mV to spare at 0.1 V, slow_cold (stack table of revision 5, `make bufop`) |
+| R4 | settling and slew at slow_cold | settle bench at every corner; stab prints each buffer's f_u | settle met: 0.489 mV worst (slow_cold, CI of 80f7872), with 20 ns source edges; revision 5 slews at 1.05 to 1.24 V/us at slow_cold, so the 2 us track leaves about half the row, and after 1 us of track the error is 367 mV (`make settle1us`) |
+| R5 | pin ratio has no margin at the mismatch tail | pin bench: ratio and signed currents per level, the levels up then down in one transient and again at DC, worst of both; pin_ratio_mc | pin_ratio met: 34.9 worst with the PNP estimate in (fast_hot, 125 C, CI of 80f7872); pin_ratio_mc met: 13.8 worst of 60 samples (CI of 80f7872), 14.2 and 14.5 worst at fast_hot on seeds 2 and 3 |
+| R6 | guard hand-over and power-up forward-bias pin-side junctions | mode bench (project row, at most 300 mV): BOOT edges both ways at 0.1 and vdd-0.1 V, two power-ups, full-scale pin steps | missed: 781 mV at slow_cold and at least 537 mV at every corner (CI of 80f7872, drawn buffer), J2 on the pin steps. See "Mode row" below |
+| R7 | seq_leak_ratio: signs can cancel, resolution | seq bench: hold-node current balance in each pass's hold at mid-supply, signed; known-answer cases of pin, droop and seq in `make test`; F8's floating-hold run | seq_leak_ratio met: 4325 (tt, 125 C, CI of 80f7872). The floating-hold slope check is F8 |
 | R8 | CI time | .ci/run prints its run time and each bench's cost in the channel's sign-off; `make tighten` reruns pin (125 and 27 C), droop and seq with tolerances ten times tighter | see the records below (M4) |
 | R9 | sequencer counts and BOOT timing | alano_seq: count 0 taken as 1, boot changes one clock after track rises; seq bench | seq_passes met (2). Logic bench (tb/alano_seq_tb.sv): failures = 0 (`signoff sim ... logic`, RTL with the model); counts 0, 1 and 65535 crossed for n_track and n_hold, and boot moves only one clock after track rises. Stock flow: 0 violations, setup slack 60.61 ns (slow), hold slack 0.19 ns (fast) (`signoff sim ... flow`) |
 | C1 | S2's wells on FB while MID jumps at the start of track | alano_tsw keeps S2's wells on the rails from S3 off until about 0.55 us after S1 closes (1.04 us at slow_cold); mode bench watches S2's junctions | fixed for the start of track. Full-scale steps during track still forward-bias S2, because the wells follow OUT while MID runs ahead by S2's RC (mode row) |
 | C2 | full-scale pin step forward-biases J3 | mode bench applies full-scale steps in track and in hold; 8.5 pF MIM from PIN to VSS | J2 291 mV and J3 264 mV on the steps at slow_cold with the revision 2 buffer; with revision 3 (slower slew) J2 679 mV (CI). Open |
 | C3 | sequencer counts of 0 or 1 hold in swapped modes | alano_seq waits SETTLE_CYCLES (16) after boot changes before counting n_track | fixed in the RTL, and met in the logic bench: in every hold clock the model's latched mode is the pass's own (pass 1 bootstrapped, pass 2 rails-tied), at counts 0 and 1 too, with the tt and fast_hot model figures. The planted fault seq_boot_on_hold (boot set where track falls) swaps the modes and fails 15 cases |
-| C4 | pin buffer phase margin ignores the guards' feedback to PIN | stab bench opens XBP's loop at its own output inside the channel, PIN fed through 10 kOhm | met: pm_pin_track 59.6 deg worst (fast_hot, CI), after the pin MIM and the revision 3 buffer (29.5 deg before) |
-| F1 | buffer's large-signal response through its hand-over | buf_step bench and project row (excursion past the final value, at most 50 mV); mode bench | met: 13.0 mV worst (fast_hot, CI, drawn buffer), 0.06 mV at tt; revision 2 gave 132, 339 and 219 mV at tt, slow_cold and fast_hot |
-| F2 | pin_ratio_mc passed CI's draw by luck | offset_mc, pin_ratio_mc; two more draws (record below) | met with the revision 4 buffer, drawn (CI of f08c2ac): offset_mc 3.29 mV worst of 90 samples, offset sigma 0.66 to 1.09 mV for each buffer and level (1.07 mV for the pin buffer at 0.1 V, fast_hot); pin_ratio_mc 9.96 worst of 60 samples. On seeds 2 and 3 offset_mc reads 2.05 to 3.48 mV (records below) |
+| C4 | pin buffer phase margin ignores the guards' feedback to PIN | stab bench opens XBP's loop at its own output inside the channel, PIN fed through 10 kOhm | met: pm_pin_track 60.5 deg worst (fast_hot, CI of 80f7872), with the revision 5 buffer's 6.6 pF a side (29.5 deg before the pin MIM) |
+| F1 | buffer's large-signal response through its hand-over | buf_step bench and project row (excursion past the final value, at most 50 mV); mode bench | met: 1.99 mV worst (fast_hot, CI of 80f7872, drawn buffer), 1.03 mV at tt; revision 2 gave 132, 339 and 219 mV at tt, slow_cold and fast_hot |
+| F2 | pin_ratio_mc passed CI's draw by luck | offset_mc, pin_ratio_mc; two more draws (record below) | met with the revision 5 buffer, drawn (CI of 80f7872): offset_mc 2.97 mV worst of 90 samples, each buffer's sigma 0.45 to 0.76 mV at every level; pin_ratio_mc 13.8 worst of 60 samples. Seeds 1 to 3 in "Buffer revision 5" below (0.88 mV the largest sigma, on seed 3) |
 | F3 | vertical PNP under J3 | PNP estimate in the top level (39 kit pnp_05v5 devices by J3's 446 um^2 p-well, about 32 pA at ff, 125 C); pin bench and pin_ratio_mc | met with it in: pin_ratio 15.8, pin_ratio_mc 6.51 (CI). The estimate stands in the pin bench, the one that reads pin current: in the top level it stopped the mode transient at -40 C. J3 moved to L = 4 um on one shared drain, p-well 700 to 446 um^2 |
-| F4 | stab bench's hold cases rails-tied | stab bench: the BOOT latch held at the case's level through 1 kOhm, and each case's latch state checked by the post script; rails-tied holds printed as pm_*_hold_ref | met: pm_pin_hold 61.7 deg, pm_out_hold 61.2 deg worst (fast_hot, CI), bootstrapped hold |
+| F4 | stab bench's hold cases rails-tied | stab bench: the BOOT latch held at the case's level through 1 kOhm, and each case's latch state checked by the post script; rails-tied holds printed as pm_*_hold_ref | met: pm_pin_hold 61.3 deg, pm_out_hold 64.6 deg worst (fast_hot, CI of 80f7872), bootstrapped hold |
 | F5 | drivers make before they break on BOOT edges | drv bench and project row drv_order (smallest gap between a finished break and its make, at least 2 ns); mode bench's GUARD and OUT disturbance | met: 6.16 ns worst (fast_hot, CI), BOOT rising 72 to 109 ns; on BOOT edges GUARD moves by 39 to 62 mV and OUT by 36 to 58 mV (sweep), mostly charge shared between GUARD and GL, GU |
 | F6 | crossings never run | `make crossings` (record below) | every block's bench meets its rows at all four crossings |
 | F7 | a track shorter than S2's well delay kicks HOLD | minimum track time 1.5 us; the function bench's last level is tracked for 1.5 us | function met with it: 4.26 mV worst (fast_hot, CI). In the sweep the short-tracked level reads the same error as the 2 us tracks at 0.1 V before it (-3.46 mV at fast_hot) |
@@ -38,28 +38,28 @@ signoff/pending with its figure.
 | V1 | S2's p-well on FB in the rails-tied hold | the S2 revision (p-well on VSS outside the bootstrapped hold); mode bench prints S2's MID junction (fwd_s2n_mid_mv) | not built here: later work on S2 holds it |
 | V2 | boosted S2 gate overstressed on an upward step | the S2 revision; stress row | not built here: later work on S2 holds it |
 | V3 | boost charge only after a hold | the S2 revision; wake and track_max rows | not built here: later work on S2 holds it |
-| V4 | a slew-boosted tail alone cannot give 17 V/us | buffer revision 4; buf_step prints slew_up_vus and slew_down_vus; supply row | open: no booster in revision 4. Slew 3.9 V/us up and 2.9 V/us down at slow_cold (schematic, `signoff sim ... buf_step --schematic`); supply of one buffer 137 uA at tt (buffer alone, schematic probe) |
-| V5 | GUARD lags the pin's 96 ns edge | mode bench, fwd_steps_mv (pin steps in track and in hold, a step up in hold added) | open: 519 to 702 mV (schematic), J2 behind GUARD; see "Mode row" |
+| V4 | a slew-boosted tail alone cannot give 17 V/us | buffer revision 4; buf_step prints slew_up_vus and slew_down_vus; supply row | open: no booster; revision 5 slews at 1.24 V/us up and 1.05 V/us down at slow_cold (buf_step, CI of 80f7872); one buffer draws 139.6 uA at tt, vdd/2 (`make bufop`); the guard's speed is to come from the separate path (candidates below) |
+| V5 | GUARD lags the pin's 96 ns edge | mode bench, fwd_steps_mv (pin steps in track and in hold, a step up in hold added) | open: pin steps 531 to 781 mV (CI of 80f7872), J2 behind GUARD; see "Mode row" and the candidates below |
 | V6 | settle_fast at 0.75 us fails on the pin pole | settle bench with the settle_fast row (S2 revision) | not built here: later work on S2 holds it |
 | V7 | R_on flat within 30% out of reach | `make s2size` record | target dropped in the plan; nothing to build |
 | L1 | stab bench accepts the transient fallback | stab and offset post scripts fail on "Transient op" in run.log and on HOLD, GUARD or OUT more than 5 mV (stab) or 10 mV (offset) off each case's level; tests on a log that fell back, a missing log and each node off its level (tests/test_stab.tcl, tests/test_transients.tcl); HOLD in the stab bench set by a 1e12 H inductor from the source (exact at DC), the 1 GOhm beside it as the held input's AC ground | built: the CI run of f08c2ac (clean clone) printed no transient-fallback note, and the stab bench samples seven levels; on another draw (seed 2, slow_cold) one offset sample still fell back, and the post script failed it; with the offset bench's quasi-static levels (M3) all 30 samples of that draw give a figure (records below) |
-| L2 | stack does not fit at 0.1 V, fast_hot | buffer revision 4 (wider bottom mirror, lower bl, longer top cascodes, standard-Vt output devices beside MPO and MNO); stack table at slow_cold and fast_hot in alano_buf's notes; headroom_ends row (stab.gain_ends_db, seven levels) | met: headroom_ends 55.5 dB worst (fast_hot, output buffer at 0.1 V in hold), offset_mc 3.29 mV worst of 90 samples (fast_hot, sample 19), CI of f08c2ac with alano_buf drawn and extracted |
+| L2 | stack does not fit at 0.1 V, fast_hot | buffer revision 4 (wider bottom mirror, lower bl, longer top cascodes, standard-Vt output devices beside MPO and MNO); stack table at slow_cold and fast_hot in alano_buf's notes; headroom_ends row (stab.gain_ends_db, seven levels) | met: headroom_ends 59.9 dB worst (fast_hot, CI of 80f7872), offset_mc 2.97 mV worst of 90 samples (fast_hot, sample 27), alano_buf revision 5 drawn and extracted |
 | L3 | flow input hold assumed | flow rows, logic bench | not built here: later work on the sequencer holds it |
 | L4 | rails-tied track does not settle at slow_cold | the S2 revision; function bench | not built here: later work on S2 holds it |
 | L5 | pin driven before the supply | mode bench power-up cases | not built here: later work holds it |
-| L6 | matched units each in their own ring | layout/alano_buf.tcl: each matched group one kit device, one diffusion row in one guard ring, dummies at its ends continuing poly and diffusion | built for alano_buf at revision 5 (DRC- and LVS-clean, AREA); alano_tsw's script unchanged |
+| L6 | matched units each in their own ring | layout/alano_buf.tcl: each matched group one kit device, one diffusion row in one guard ring, dummies at its ends continuing poly and diffusion | built for alano_buf at revision 5 (DRC- and LVS-clean, 31,530 um^2 (265.9 x 118.6 um)); alano_tsw's script unchanged |
 | L7 | model leakage and pin current never compared | make records | not built here: later work on the model holds it |
-| M1 | the plan's slew formula is wrong for revision 4 | buf_step slews, stab f_u; the guard path's candidates (below) | measured on revision 5: I_tail / (CC1 + CC2) = 1.26 V/us by hand at slow_cold against SLEWSC (buf_step, CI); no booster is built on the folds, and the candidates' record shows an enhancer inside alano_buf cannot pass 0.59 V of lag at revision 5's 1.29 MHz (below) |
+| M1 | the plan's slew formula is wrong for revision 4 | buf_step slews, stab f_u; the guard path's candidates (below) | measured on revision 5: I_tail / (CC1 + CC2) = 1.26 V/us by hand at slow_cold against 1.24 V/us up and 1.05 V/us down (buf_step, CI); no booster is built on the folds, and the candidates' record shows an enhancer inside alano_buf cannot pass 0.59 V of lag at revision 5's 1.29 MHz (below) |
 | M2 | the NMOS tail and the fold feed do not copy their diode | buf_op bench (`make bufop`): copy_tail_pct_K, copy_feed_pct_K, copy_worst_pct at seven levels, three corners; stack table in alano_buf's notes | met: MNT and MNF within 1.28% of MNSW wherever MSW steers the whole tail (schematic), from one 6 um finger at one Vds under cascodes; inside the hand-over MNT still falls short, 34% at 0.56 V, slow_cold ("Buffer revision 5" below) |
 | M3 | every operating point fails plain Newton | iteration counts of one operating point before and after (below, "Operating points"); the offset bench's levels as one quasi-static transient from a single operating point; gmin-stepping notes in each bench's log | open in the circuit: no cause found in three recorded attempts and more (doc/failures.md), so every bench's operating point still needs gmin stepping and .option noopiter stays. The offset bench needs one operating point a run instead of 17 (about 1,050 to 1,190 Newton iterations a run instead of about 15,000), its 90 samples and 3 nominal runs give every figure within 0.04 uV of the former DC sweep, and seed 2 at slow_cold gives a figure on all 30 samples (2.05 mV worst). The stab bench's operating points (each an AC analysis's own) still need gmin stepping |
-| M4 | CI cannot carry the second version | .ci/run's time and its table of each bench's cost (benches/post/cost.tcl); make test in parallel; waits cut with their settling figures; tolerances loosened only with `make tighten`'s record | met: .ci/run on a clean clone of f869a84 took 945 s on 8 cores, with 5,259 core-seconds of spec rows (10,818 before); make test 87 s (470 s before). See "CI time and each bench's cost" below |
-| M5 | the buffer's layout script carries a general channel router | reading layout/alano_buf.tcl; its table checks and tests/test_layout_routes.tcl | met: each net's tracks and columns in a routes table written by hand beside the device table; no assignment, cycle search or packing left; DRC- and LVS-clean at revision 5, AREA ("Buffer revision 5", Layout) |
+| M4 | CI cannot carry the second version | .ci/run's time and its table of each bench's cost (benches/post/cost.tcl); make test in parallel; waits cut with their settling figures; tolerances loosened only with `make tighten`'s record | met: .ci/run on a clean clone of f869a84 took 945 s on 8 cores, with 5,259 core-seconds of spec rows (10,818 before); make test 87 s (470 s before). See "CI time and each bench's cost" below. With revision 5 (CI of 80f7872): 1,303 s and 7,267 core-seconds, two per-bench budgets missed ("CI time with revision 5") |
+| M5 | the buffer's layout script carries a general channel router | reading layout/alano_buf.tcl; its table checks and tests/test_layout_routes.tcl | met: each net's tracks and columns in a routes table written by hand beside the device table; no assignment, cycle search or packing left; DRC- and LVS-clean at revision 5, 31,530 um^2 (265.9 x 118.6 um) ("Buffer revision 5", Layout) |
 | M6 | the droop bench stops at tt, 85 C, 1.7 V | droop bench with HOLD forced only in hold and 0.2 us pin steps, run once at tt, 85 C, 1.7 V; `make droopcheck` | met: figures on the nominal run and all 20 samples at that point; the forced figure within 0.3% and 3.3% of the floating hold's (records below) |
-| P1 | C_c of 1.5 pF leaves too little margin and misses 10 MHz | stab bench, every loop; the candidates' stab decks | the C_c target dropped: revision 5 has 6.6 pF on each fold node and 60 deg or more in the channel at every corner (STABMIN, CI); speed is left to the guard path. A pole table of alano_buf was not made, since no speed is planned inside it |
+| P1 | C_c of 1.5 pF leaves too little margin and misses 10 MHz | stab bench, every loop; the candidates' stab decks | the C_c target dropped: revision 5 has 6.6 pF on each fold node and 60 deg or more in the channel at every corner (pm_pin_track 60.5 deg worst, at fast_hot, CI); speed is left to the guard path. A pole table of alano_buf was not made, since no speed is planned inside it |
 | P2 | a boost into nsw cannot reach 17 V/us | the candidates' record (slew enhancer) | not built: the enhancer was judged by hand (at least 0.59 V of lag at revision 5's unity gain) and not drawn; the chosen path leaves alano_buf's slew as it is |
 | P3 | the 0.2 V lag does not follow, and a dead-zone boost risks a limit cycle | lag from a transient of the pin-like edge (benches/guard, `make candidates`) | measured for each candidate on the schematic: split-band 248 mV with a linear link, 176 mV with the bound of a current-limited one, the composite 611 mV, the slower pin 846 mV, the channel as it stands 855 mV (below); no dead-zone boost built |
-| P4 | the pin ratio needs a sigma of 0.85 mV | offset_mc and pin_ratio_mc on three draws, drawn buffer (records in "Buffer revision 5") | met on CI's draw: each buffer's sigma at most 0.84 mV at the range ends; on seeds 2 and 3 at most 0.75 mV but for the pin buffer at 0.1 V, fast_hot on seed 3, 0.88 mV (doc/attempts/sigma_1.md); pin_ratio_mc PINRATIOMIN worst on three draws at fast_hot, 125 C |
-| P5 | mending the operating point alone leaves about 8,600 core-seconds | per-bench budgets (pin 3,000, droop 2,700, offset 300, the rest 2,000) against the cost table of .ci/run | COSTP5 |
+| P4 | the pin ratio needs a sigma of 0.85 mV | offset_mc and pin_ratio_mc on three draws, drawn buffer (records in "Buffer revision 5") | met on CI's draw: each buffer's sigma at most 0.84 mV at the range ends; on seeds 2 and 3 at most 0.75 mV but for the pin buffer at 0.1 V, fast_hot on seed 3, 0.88 mV (doc/attempts/sigma_1.md); pin_ratio_mc 13.8 (CI's draw, every corner), 14.5 and 14.2 (seeds 2 and 3, fast_hot) worst on three draws at fast_hot, 125 C |
+| P5 | mending the operating point alone leaves about 8,600 core-seconds | per-bench budgets (pin 3,000, droop 2,700, offset 300, the rest 2,000) against the cost table of .ci/run | within 25 minutes (1,303 s) and 8,000 core-seconds (7,267) in the CI of 80f7872, pin (2,592) and droop (2,089) within their budgets; offset (385 against 300) and the rest (2,201 against 2,000) missed there, in a run where the drv and flow benches, whose circuits did not change, took 1.5 times their time in the CI of f869a84 ("CI time with revision 5" below) |
 | Q1 | split-band keeps S1 on alano_buf's output, so settle_fast (1 mV after 1 us) is out of its reach, which the choice did not say | settle bench at ttrack = 1 us on the built path, every corner (`make settle1us`); `make candreview` for the probe | open for part 2: with the link's bound the held error after 1 us reads 326 mV at slow_cold (the channel as it stands 348 mV) and 0.93 mV at fast_hot (schematic); a single pole at 1.29 MHz behind the pin's 96 ns leaves 1.75 mV at 1 us even without a slew limit. Fix: part 2 says where S1's 1 us precision comes from (a fast node nulled by alano_buf on S1's side, as in the composite, or a pin buffer fast in slew and bandwidth) |
 | Q2 | the link's bound cannot be built: 1 uA of limit at 10 kOhm is 10 mV between limit and balance, under kT/q | lag deck with the link in transistors at slow_cold and fast_hot; mode.fwd_steps_mv at every corner | open for part 2: links a circuit gives (`make candreview`, schematic): a MOS limiter lags 196 mV at slow_cold and 222 mV at fast_hot, a differential pair 296 and 311 mV with J2 310 mV forward against the mode row's 300; a dead-zone link 171 and 181 mV. Fix: the link specified by what a circuit gives (conductance near balance and current when open set apart: a switch outside a dead zone), and the lag margin won from C_f against GUARD's own capacitance and from XF, with room for extraction and mismatch |
 | Q3 | the candidates' lag was judged at slow_cold alone, where split-band's binds at fast_hot | the candidates' lag at slow_cold, tt and fast_hot | open for part 2: the bound lags 174 mV at slow_cold and 183 mV at fast_hot, the MOS limiter 196 and 222 mV (schematic). Fix: the lag at three corners in `make candidates` |
@@ -140,29 +140,31 @@ ends at fast_hot and slow_cold, and 200 mismatch samples of the buffer alone at 
 the design (MN1/MN2 32/8, single 40x40 um capacitors stacked; same probes) read 0.61 to
 0.71 mV there.
 
-### Offset sigma and the pin ratio on three draws (P4)
+### Offset sigma and the pin ratio on four draws (P4)
 
 offset_mc in the channel with the drawn buffer extracted, 30 samples a corner
 (`signoff sim signoff/alano.toml offset --corner fast_hot,slow_cold --samples 30 --seed N` on
-commit b21a594, the final design; sigma by `tclsh benches/post/spread.tcl`). Seed 1 is CI's
-draw. Worst sample of the row, then each buffer's sigma at 0.1 V, vdd/2 and vdd-0.1 V (mV):
+commit b21a594, the final design; sigma by `tclsh benches/post/spread.tcl`), and CI's own draw
+(the CI run of 80f7872, samples 1 to 30, which no --seed gives). Worst sample of the row, then each buffer's sigma at 0.1 V, vdd/2 and vdd-0.1 V (mV):
 
 | draw | corner | worst sample | pin buffer sigma | output buffer sigma |
 |---|---|---|---|---|
-| seed 1 (CI's) | fast_hot | 2.30 mV (10017) | 0.69, 0.42, 0.49 | 0.84, 0.48, 0.58 |
-| seed 1 (CI's) | slow_cold | 1.62 mV (10017) | 0.59, 0.47, 0.47 | 0.75, 0.56, 0.55 |
+| CI's | fast_hot | 2.97 mV (27) | 0.75, 0.45, 0.49 | 0.76, 0.49, 0.57 |
+| CI's | slow_cold | 2.23 mV (27) | 0.71, 0.48, 0.47 | 0.66, 0.53, 0.53 |
+| seed 1 | fast_hot | 2.30 mV (10017) | 0.69, 0.42, 0.49 | 0.84, 0.48, 0.58 |
+| seed 1 | slow_cold | 1.62 mV (10017) | 0.59, 0.47, 0.47 | 0.75, 0.56, 0.55 |
 | seed 2 | fast_hot | 2.47 mV (20029) | 0.74, 0.39, 0.52 | 0.71, 0.41, 0.58 |
 | seed 2 | slow_cold | 1.91 mV (20029) | 0.63, 0.51, 0.51 | 0.62, 0.54, 0.54 |
 | seed 3 | fast_hot | 2.52 mV (30028) | 0.88, 0.56, 0.71 | 0.67, 0.44, 0.53 |
 | seed 3 | slow_cold | 1.93 mV (30025) | 0.75, 0.66, 0.65 | 0.59, 0.52, 0.51 |
 
-On CI's draw every sigma at the range ends is at most 0.84 mV (the output buffer at 0.1 V,
-fast_hot), within the 0.85 mV aim; on seed 3 the pin buffer at 0.1 V, fast_hot reads 0.88 mV,
-a miss of the aim (doc/attempts/sigma_1.md); every other figure on the three draws is at most
-0.75 mV. Revision 4 read 0.66 to 1.48 mV on its three draws (records below, "Other mismatch
+On CI's draw every sigma at the range ends is at most 0.76 mV (the output buffer at 0.1 V,
+fast_hot), within the 0.85 mV aim, and so on seeds 1 and 2 (0.84 and 0.74 mV at most); on
+seed 3 the pin buffer at 0.1 V, fast_hot reads 0.88 mV, a miss of the aim
+(doc/attempts/sigma_1.md), its other figures at most 0.75 mV. Revision 4 read 0.66 to 1.48 mV on its three draws (records below, "Other mismatch
 draws"). A draw is a draw of every finger of the extraction, and a change of the layout draws
-some devices anew: on two earlier drawings of revision 5 (commits fd6eea4 and a8f4c5a, 5%
-less tail and twice the bleed) the same seeds read 0.62 to 0.93 mV and 0.63 to 0.80 mV for the
+some devices anew: on two earlier drawings of revision 5 (fd6eea4, with 5% less tail and
+twice the bleed, and a8f4c5a, with twice the bleed) the same seeds read 0.62 to 0.93 mV and 0.63 to 0.80 mV for the
 buffer at 0.1 V, fast_hot, whose sigma over these nine draws of thirty is about 0.75 mV (pin
 buffer) and 0.68 mV (output buffer). On the schematic (commit acf633f) the same three seeds
 read 0.46 to 0.76 mV at the range ends.
@@ -191,11 +193,11 @@ level, and 111 to 146 uA over the range (idd_buf_ua_K; revision 4's probe read a
   against 0.139 mV at vdd/2, schematic); 0.13 and 0.11 mV at tt and slow_cold. The attempt,
   its cause and the fix that meets it at an area cost are in doc/attempts/systematic_1.md.
 - Phase margin of both buffers in the channel, track and hold, every corner: at least 60 deg
-  (CI below: STABCI).
-- Speed: unity gain 1.3 to 1.6 MHz in the channel (stab), slew SLEWCI (buf_step, CI). The
+  (CI below: pm_pin_track 60.5 to 69.2 deg, pm_pin_hold 61.3 to 69.9, pm_out_track 64.1 to 71.4, pm_out_hold 64.6 to 72.4 deg over the corners, CI of 80f7872).
+- Speed: unity gain 1.3 to 1.6 MHz in the channel (stab), slew 1.05 to 3.26 V/us (CI of 80f7872) (buf_step, CI). The
   slew follows M1's formula: I_tail / (CC1 + CC2) = 16.6 uA / 13.2 pF = 1.26 V/us at
   slow_cold by hand (IBIAS 6.84 uA, tail 2.43 times it).
-- settle (2 us of track): SETTLECI. The held error after 1 us of track (`make settle1us`, the
+- settle (2 us of track): 0.489 mV worst at slow_cold (CI of 80f7872). The held error after 1 us of track (`make settle1us`, the
   settle bench at ttrack = 1 us, drawn buffer, commit b21a594), a figure and not yet a row:
   27.3 mV at tt, 367 mV at slow_cold and 2.33 mV at fast_hot (err_max; the step down sets each). The boosted S2 needs 1 mV there; the pin buffer's speed through S1 sets it, and
   the guard path below does not move it as chosen (S1 stays on alano_buf's output).
@@ -212,11 +214,11 @@ started once from the former router's choice and is kept by hand. What remains d
 tables and checks them against the placement (two nets meeting on a track, stubs from two
 sides crossing, a column too close to another, across the quiet span or across a capacitor's
 row, a track near a capacitor's metal 3); each check stops the build with a message and has a
-test case in tests/test_layout_routes.tcl. The area is AREA, BUFAREAPCT over revision 4's
+test case in tests/test_layout_routes.tcl. The area is 31,530 um^2 (265.9 x 118.6 um), 10% over revision 4's
 28,557: revision 5 about doubles the gate area of the pairs, mirror and spill sources and adds
 the cascoded tail mirror, while the capacitors over the resistors and wider fingers hold the
 rows to 266 um. DRC-clean (KLayout and Magic) and LVS-clean (`signoff run
-signoff/alano_buf.toml`, SIGNOFF PASS; buf_step on the extraction BUFSTEP).
+signoff/alano_buf.toml`, SIGNOFF PASS; buf_step on the extraction 0.77 to 1.99 mV (CI of 80f7872)).
 
 ## Guard speed path: the candidates (revision 5)
 
@@ -418,8 +420,8 @@ f08c2ac) and on two more (`signoff sim signoff/alano.toml offset --corner C --sa
 
 | draw | corner | worst sample | pin buffer sigma (mV) | output buffer sigma (mV) |
 |---|---|---|---|---|
-| CI's (seed 1) | fast_hot | 3.29 mV | 1.07, 0.81, 1.09 | 0.96, 0.66, 0.94 |
-| CI's (seed 1) | slow_cold | 2.78 mV | 0.97, 0.95, 0.92 | 0.85, 0.78, 0.76 |
+| CI's | fast_hot | 3.29 mV | 1.07, 0.81, 1.09 | 0.96, 0.66, 0.94 |
+| CI's | slow_cold | 2.78 mV | 0.97, 0.95, 0.92 | 0.85, 0.78, 0.76 |
 | seed 2 | fast_hot | 2.50 mV | 0.89, 0.65, 0.99 | 0.66, 0.50, 0.89 |
 | seed 2 | slow_cold | 2.05 mV in 29 samples; sample 20003 gave no figure (transient fallback). With the offset bench's quasi-static levels: 2.05 mV (sample 20002) on all 30 | 0.81, 0.86, 0.82 (0.80, 0.86, 0.83 on all 30) | 0.69, 0.82, 0.79 (0.68, 0.81, 0.78 on all 30) |
 | seed 3 | fast_hot | 3.48 mV | 1.10, 1.04, 1.48 | 0.88, 0.77, 1.23 |
@@ -556,6 +558,44 @@ Samples, seeds, levels, corners and both orders are as before. The model bench (
 core-seconds, its longest run 111 to 116 s) and the stab bench (105 operating points a run by
 gmin stepping) are now the largest of the rest.
 
+
+### CI time with revision 5 (the CI of 80f7872)
+
+.ci/run on a clean clone of 80f7872 (8 cores, empty HOME, exit 0) took 1,303 s in all (the
+channel's spec rows 925 s of wall time, faults 247 s), with 7,267 core-seconds of spec rows.
+Each bench's cost (`tclsh benches/post/cost.tcl`, as .ci/run prints it) against the CI of
+f869a84:
+
+| bench | budget | f869a84: core-s | 80f7872: runs, core-s, longest run | ratio |
+|---|---|---|---|---|
+| buf_step | rest | 11 | 3, 17, 6 s (slow_cold) | 1.5 |
+| droop | 2,700 | 1601 | 63, 2089, 47 s (fast_hot_temp_125_sample_18) | 1.3 |
+| drv | rest | 56 | 3, 82, 28 s (fast_hot) | 1.5 |
+| flow | rest | 84 | 1, 119, 119 s (tt) | 1.4 |
+| function | rest | 147 | 3, 206, 75 s (tt) | 1.4 |
+| logic | rest | 12 | 1, 14, 14 s (tt) | 1.2 |
+| mode | rest | 113 | 3, 212, 75 s (tt) | 1.9 |
+| model | rest | 322 | 3, 559, 187 s (fast_hot) | 1.7 |
+| offset | 300 | 249 | 93, 385, 6 s (fast_hot_sample_17) | 1.5 |
+| pin | 3,000 | 2105 | 64, 2592, 50 s (fast_hot_temp_125_sample_2) | 1.2 |
+| seq | rest | 87 | 1, 147, 147 s (tt_temp_125) | 1.7 |
+| settle | rest | 73 | 3, 119, 42 s (tt) | 1.6 |
+| stab | rest | 328 | 3, 610, 218 s (tt) | 1.9 |
+| startup | rest | 64 | 3, 105, 38 s (slow_cold) | 1.6 |
+| supply | rest | 7 | 1, 11, 11 s (tt) | 1.6 |
+| the rest together | 2,000 | 1304 | 2201 | 1.7 |
+| all spec rows | 8,000 | 5259 | 7267 | 1.4 |
+
+The run stays within 25 minutes and within 8,000 core-seconds, and pin and droop within their
+budgets; offset (385 against 300) and the rest (2,201 against 2,000) miss theirs. Two causes,
+not parted by a run: the machine ran slower than at the CI of f869a84, since drv and flow, whose
+circuits and flow did not change, took 1.5 and 1.4 times as long (a drv run alone at tt on the
+idle machine after this CI read 24 s by the same reading, against 18 to 20 s a run then); and the drawn revision 5 buffer has
+about twice the transistor fingers of revision 4, each a device of its own in the extraction,
+which lengthens every channel run's set-up: an offset run spends about 4.5 s of its 6 s before
+its analyses start (1.6 s of analysis, 1,309 Newton iterations, 270 time points; a timed copy of
+a CI run folder's deck). The benches with the buffers in them grew most (mode, stab, model
+1.7 to 1.9 times). No bench was cut for this run: the two budgets stand missed on this record.
 
 ### CI time and the mismatch samples (R8, the record of f08c2ac)
 

@@ -7,9 +7,10 @@ pin_ratio_mc reads 14 and more.
 
 - Circuit: revision 5 of alano_buf, drawn (commit b21a594).
 - Runs: `signoff sim signoff/alano.toml offset --corner fast_hot,slow_cold --samples 30 --seed N`,
-  N = 1 (CI's draw), 2, 3; sigma by `tclsh benches/post/spread.tcl` (doc/review.md, "Buffer
-  revision 5"). Met on CI's draw (0.84 mV worst, the output buffer at 0.1 V, fast_hot) and on
-  seed 2 (0.74 mV worst); missed on seed 3 by the pin buffer at 0.1 V, fast_hot: 0.88 mV, with
+  N = 1, 2, 3, and CI's own draw (the CI run of 80f7872); sigma by `tclsh
+  benches/post/spread.tcl` (doc/review.md, "Buffer revision 5"). Met on CI's draw (0.76 mV
+  worst, the output buffer at 0.1 V, fast_hot), on seed 1 (0.84 mV worst, the same place) and
+  on seed 2 (0.74 mV worst); missed on seed 3 by the pin buffer at 0.1 V, fast_hot: 0.88 mV, with
   sample 30028 at -2.52 mV; every other level and corner of seed 3 reads 0.75 mV at
   most.
 - The same seeds on two earlier drawings of revision 5 (commits fd6eea4 and a8f4c5a), which

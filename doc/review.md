@@ -107,6 +107,11 @@ The row (project row, at most 300 mV) is missed, with four recorded attempts (do
    Miller capacitors that keep 60 deg of margin where both pairs conduct at fast_hot slow the
    buffer to 2.8 to 3.9 MHz and 2.9 V/us down at slow_cold.
 
+Revision 5 of the buffer (precision first, this issue's part of the plan) is slower still:
+781 mV at slow_cold (CI of 80f7872; pin steps 531 to 781 mV, power-ups 537 to 766 mV, BOOT
+edges 95 to 136 mV). It is not counted as an attempt at the row: the guard's edge speed is
+left to the separate path chosen below, not yet built.
+
 What remains has three causes, none in the pin node. S2's junctions forward-bias on steps in
 track because the wells follow OUT while MID runs ahead by S2's RC (tens of kOhm into 5 pF);
 the gate-bootstrapped S2 below would cut that RC about tenfold. At power-up S2's p-well
@@ -193,10 +198,11 @@ level, and 111 to 146 uA over the range (idd_buf_ua_K; revision 4's probe read a
   against 0.139 mV at vdd/2, schematic); 0.13 and 0.11 mV at tt and slow_cold. The attempt,
   its cause and the fix that meets it at an area cost are in doc/attempts/systematic_1.md.
 - Phase margin of both buffers in the channel, track and hold, every corner: at least 60 deg
-  (CI below: pm_pin_track 60.5 to 69.2 deg, pm_pin_hold 61.3 to 69.9, pm_out_track 64.1 to 71.4, pm_out_hold 64.6 to 72.4 deg over the corners, CI of 80f7872).
-- Speed: unity gain 1.3 to 1.6 MHz in the channel (stab), slew 1.05 to 3.26 V/us (CI of 80f7872) (buf_step, CI). The
-  slew follows M1's formula: I_tail / (CC1 + CC2) = 16.6 uA / 13.2 pF = 1.26 V/us at
-  slow_cold by hand (IBIAS 6.84 uA, tail 2.43 times it).
+  (CI of 80f7872: pm_pin_track 60.5 to 69.2 deg, pm_pin_hold 61.3 to 69.9, pm_out_track 64.1 to 71.4, pm_out_hold 64.6 to 72.4 deg over the corners).
+- Speed: unity gain 1.2 to 1.8 MHz in the channel (stab) and slew 1.05 to 3.26 V/us (buf_step),
+  both CI of 80f7872. The slew follows M1's formula: by hand, I_tail / (CC1 + CC2) =
+  16.6 uA / 13.2 pF = 1.26 V/us at slow_cold (revision 4's measured tail of 15.8 uA, 5% more),
+  against 1.24 V/us up and 1.05 V/us down measured.
 - settle (2 us of track): 0.489 mV worst at slow_cold (CI of 80f7872). The held error after 1 us of track (`make settle1us`, the
   settle bench at ttrack = 1 us, drawn buffer, commit b21a594), a figure and not yet a row:
   27.3 mV at tt, 367 mV at slow_cold and 2.33 mV at fast_hot (err_max; the step down sets each). The boosted S2 needs 1 mV there; the pin buffer's speed through S1 sets it, and

@@ -594,14 +594,15 @@ f869a84:
 
 The run stays within 25 minutes and within 8,000 core-seconds, and pin and droop within their
 budgets; offset (385 against 300) and the rest (2,201 against 2,000) miss theirs. Two causes,
-not parted by a run: the machine ran slower than at the CI of f869a84, since drv and flow, whose
-circuits and flow did not change, took 1.5 and 1.4 times as long (a drv run alone at tt on the
-idle machine after this CI read 24 s by the same reading, against 18 to 20 s a run then); and the drawn revision 5 buffer has
-about twice the transistor fingers of revision 4, each a device of its own in the extraction,
-which lengthens every channel run's set-up: an offset run spends about 4.5 s of its 6 s before
-its analyses start (1.6 s of analysis, 1,309 Newton iterations, 270 time points; a timed copy of
-a CI run folder's deck). The benches with the buffers in them grew most (mode, stab, model
-1.7 to 1.9 times). No bench was cut for this run: the two budgets stand missed on this record.
+not parted by a run. The machine ran slower than at the CI of f869a84: drv and flow, whose
+circuits and flow did not change, took 1.5 and 1.4 times as long, and the same drv deck at tt
+timed 18, 22 and 24 s in single runs on the idle machine after this CI (about 19 s a run in the
+CI of f869a84, 27 s in this one), so one run's time moves by a fifth from run to run. And the
+buffer grew: the drawn revision 5 extracts to 219 devices and 370 capacitors a buffer against
+revision 4's 195 and 328; an offset run spends about 4.5 s of its 6 s before its analyses
+start (1.6 s of analysis, 1,309 Newton iterations, 270 time points; a timed copy of a CI run
+folder's deck). The benches with the buffers in them grew most (mode, stab, model 1.7 to 1.9
+times), the slower buffer taking more time points on their edges. No bench was cut for this run: the two budgets stand missed on this record.
 
 ### CI time and the mismatch samples (R8, the record of f08c2ac)
 

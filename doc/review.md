@@ -602,7 +602,7 @@ buffer grew: the drawn revision 5 extracts to 219 devices and 370 capacitors a b
 revision 4's 195 and 328; an offset run spends about 4.5 s of its 6 s before its analyses
 start (1.6 s of analysis, 1,309 Newton iterations, 270 time points; a timed copy of a CI run
 folder's deck). The benches with the buffers in them grew most (mode, stab, model 1.7 to 1.9
-times), the slower buffer taking more time points on their edges. No bench was cut for this run: the two budgets stand missed on this record.
+times); which part of that is the slower buffer's and which the machine's was not measured. No bench was cut for this run: the two budgets stand missed on this record.
 
 ### CI time and the mismatch samples (R8, the record of f08c2ac)
 

@@ -107,7 +107,7 @@ The row (project row, at most 300 mV) is missed, with four recorded attempts (do
    Miller capacitors that keep 60 deg of margin where both pairs conduct at fast_hot slow the
    buffer to 2.8 to 3.9 MHz and 2.9 V/us down at slow_cold.
 
-Revision 5 of the buffer (precision first, this issue's part of the plan) is slower still:
+Revision 5 of the buffer (precision first, the first part of the plan's revision 5) is slower still:
 781 mV at slow_cold (CI of 80f7872; pin steps 531 to 781 mV, power-ups 537 to 766 mV, BOOT
 edges 95 to 136 mV). It is not counted as an attempt at the row: the guard's edge speed is
 left to the separate path chosen below, not yet built.

@@ -230,8 +230,8 @@ signoff/alano_buf.toml`, SIGNOFF PASS; buf_step on the extraction 0.77 to 1.99 m
 
 The four candidates of architecture.md ("Revision 5: speed apart from precision") were sketched
 in transistors as probe subcircuits and run beside the channel as it stands. Everything here is
-from the schematic of every block (`signoff sim --schematic`: alano_buf revision 5 as merged from
-the main line, alano_tsw's schematic, not the drawn cells), one thread a run, no extraction.
+from the schematic of every block (`signoff sim --schematic`: alano_buf revision 5 as first drawn up
+(commit acf633f's sizes), alano_tsw's schematic, not the drawn cells), one thread a run, no extraction.
 Figures are from `make candidates` at commit 162280b (build/cand; later commits changed the
 decks' comments only); revision 4 figures in brackets are from `make candidates` at commit
 71d629d, before the merge, with the lag deck's earlier 10 us windows and the offset deck's

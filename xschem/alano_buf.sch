@@ -7,7 +7,7 @@ E {}
 T {alano_buf (revision 5): rail-to-rail unity-gain buffer (XBP pin buffer, XBO output buffer). Ports INP INN OUT IBIAS VDD VSS; unity gain by INN=OUT above.
 nfet/pfet_01v8_lvt input pairs with current spill-over (switch MSW, hand-over vref from the PMOS replica MR1 + RR: VDD - Vsg,p - Vdsat - margin),
 folded-cascode summing stage with floating current source (MFP, MFN), Monticelli class-AB output (MAP, MAN floating control) with standard-Vt devices MPO2, MNO2 beside the outputs for the range ends, cascoded Miller CC1, CC2.
-IBIAS: the bias block sinks 10 uA (tt) out of the diode MB0; every current here is a mirror of it (tail 26, fold tops 15 + I_sw/2 each, stacks 2.5 each, bleed 0.6).
+IBIAS: the bias block sinks 10 uA (tt) out of the diode MB0; every current here is a mirror of it (tail 26, fold tops 15 + I_sw/2 each, stacks 2.5 each, bleed 0.3).
 Class-AB loop, floating sources and cascodes are lvt. Current sources and mirrors are standard Vt (pfet Avt 5.9, nfet 3.4 mV.um against lvt pfet 13.9).
 Junction areas: every MOS keeps the symbol's ad/as/pd/ps (0.29 um diffusion per finger side, from W and nf).
 Rev 5, for precision (speed goes to a separate guard path): larger pairs and mirror (offset sigma about 0.6-0.7 mV at the range ends by the kit's Pelgrom terms),
@@ -294,7 +294,7 @@ C {lab_pin.sym} 780 250 0 0 {name=l121 lab=nsw}
 C {lab_pin.sym} 820 280 0 1 {name=l122 lab=VSS}
 C {lab_pin.sym} 820 250 0 1 {name=l123 lab=VSS}
 T {NMOS tail 1:1 (rev 5): MNSW's fingers, cascoded
-by MNTC at MNSW's Vds: copies it within 1% wherever
+by MNTC at MNSW's Vds: copies it within 1.3% wherever
 the NMOS pair carries the tail (rev 4: 10% low)} 740 310 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=MNR L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -20,12 +20,7 @@ namespace eval bufop {}
 # inside xdut, from one "show all" listing: blocks of a "device" line of names, then one line
 # per parameter with a value for each name
 proc bufop::read_show {path} {
-    if {![file readable $path]} {
-        error "no operating-point table $path"
-    }
-    set f [open $path r]
-    set text [::read $f]
-    close $f
+    set text [wave::text $path "operating-point table"]
     set names {}
     set result {}
     set rows 0
@@ -101,12 +96,7 @@ proc bufop::copy {ops dev path} {
 
 # the levels file: a list of {k level out idd}, seven of them, k = 0..6 in order
 proc bufop::levels {path} {
-    if {![file readable $path]} {
-        error "no levels file $path"
-    }
-    set f [open $path r]
-    set text [::read $f]
-    close $f
+    set text [wave::text $path "levels file"]
     set list {}
     foreach line [split [string trim $text] \n] {
         if {![regexp {^level\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> k l o i] ||

@@ -42,6 +42,17 @@ proc wave::read {path} {
     return $data
 }
 
+# A text file's whole text; what names it in the error when it is missing.
+proc wave::text {path what} {
+    if {![file readable $path]} {
+        error "no $what $path"
+    }
+    set f [open $path r]
+    set text [::read $f]
+    close $f
+    return $text
+}
+
 # A finite number: Tcl's 'string is double' also takes nan and inf.
 proc wave::number {value} {
     if {![string is double -strict $value]} {

@@ -38,11 +38,11 @@ slow_cold. The pin is specified for a source of 10 kOhm.
 ## Results
 
 All figures come from one `signoff run` of .ci/run on a clean clone with an empty HOME, at
-commit 80f7872: the whole .ci/run took 1,303 s on 8 cores (within the 25 minutes aimed at), and
-the channel's spec rows 7,267 core-seconds (within 8,000). Two of the per-bench budgets were
-exceeded in that run: offset 385 core-seconds against 300 and the benches other than pin,
-droop and offset 2,201 against 2,000; the drv and flow benches, whose circuits did not change,
-took 1.5 times their time in the run before (doc/review.md, "CI time and each bench's cost").
+commit 36aec26 (every row's figure the same as in the run of 80f7872 before it): the whole
+.ci/run took 1,158 s on 8 cores (within the 25 minutes aimed at), and the channel's spec rows
+6,579 core-seconds (within 8,000). The offset bench missed its budget of 300 core-seconds
+(353); pin (2,471), droop (2,115) and the rest together (1,640) kept theirs (doc/review.md, "CI
+time with revision 5").
 They are from the schematic with alano_buf and alano_tsw drawn and extracted
 (capacitance only); alano_esd, alano_drv and alano_bias are schematics with estimated wire
 loads. Each row holds at tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C)

@@ -95,7 +95,8 @@ run every corner's process and supply at that temperature.
 
 ## Electrical characteristics
 
-Every figure in the table comes from the CI run of commit 80f7872 (.ci/run on a clean clone):
+Every figure in the table comes from the CI run of commit 36aec26 (.ci/run on a clean clone; the
+run of 80f7872 gave every figure the same):
 `signoff run signoff/alano.toml` for the channel, model, logic and flow rows, and `signoff run
 signoff/alano_buf.toml` and `signoff run signoff/alano_tsw.toml` for the block rows. model_held compares the model with the channel netlist below. The channel benches simulate the
 schematic of alano_esd, alano_drv and alano_bias with estimated wire loads, and the extracted

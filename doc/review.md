@@ -52,14 +52,14 @@ signoff/pending with its figure.
 | M1 | the plan's slew formula is wrong for revision 4 | buf_step slews, stab f_u; the guard path's candidates (below) | measured on revision 5: I_tail / (CC1 + CC2) = 1.26 V/us by hand at slow_cold against 1.24 V/us up and 1.05 V/us down (buf_step, CI); no booster is built on the folds, and the candidates' record shows an enhancer inside alano_buf cannot pass 0.59 V of lag at revision 5's 1.29 MHz (below) |
 | M2 | the NMOS tail and the fold feed do not copy their diode | buf_op bench (`make bufop`): copy_tail_pct_K, copy_feed_pct_K, copy_worst_pct at seven levels, three corners; stack table in alano_buf's notes | met: MNT and MNF within 1.28% of MNSW wherever MSW steers the whole tail (schematic), from one 6 um finger at one Vds under cascodes; inside the hand-over MNT still falls short, 34% at 0.56 V, slow_cold ("Buffer revision 5" below) |
 | M3 | every operating point fails plain Newton | iteration counts of one operating point before and after (below, "Operating points"); the offset bench's levels as one quasi-static transient from a single operating point; gmin-stepping notes in each bench's log | open in the circuit: no cause found in three recorded attempts and more (doc/failures.md), so every bench's operating point still needs gmin stepping and .option noopiter stays. The offset bench needs one operating point a run instead of 17 (about 1,050 to 1,190 Newton iterations a run instead of about 15,000), its 90 samples and 3 nominal runs give every figure within 0.04 uV of the former DC sweep, and seed 2 at slow_cold gives a figure on all 30 samples (2.05 mV worst). The stab bench's operating points (each an AC analysis's own) still need gmin stepping |
-| M4 | CI cannot carry the second version | .ci/run's time and its table of each bench's cost (benches/post/cost.tcl); make test in parallel; waits cut with their settling figures; tolerances loosened only with `make tighten`'s record | met: .ci/run on a clean clone of f869a84 took 945 s on 8 cores, with 5,259 core-seconds of spec rows (10,818 before); make test 87 s (470 s before). See "CI time and each bench's cost" below. With revision 5 (CI of 80f7872): 1,303 s and 7,267 core-seconds, two per-bench budgets missed ("CI time with revision 5") |
+| M4 | CI cannot carry the second version | .ci/run's time and its table of each bench's cost (benches/post/cost.tcl); make test in parallel; waits cut with their settling figures; tolerances loosened only with `make tighten`'s record | met: .ci/run on a clean clone of f869a84 took 945 s on 8 cores, with 5,259 core-seconds of spec rows (10,818 before); make test 87 s (470 s before). See "CI time and each bench's cost" below. With revision 5: 1,303 s and 7,267 core-seconds (CI of 80f7872, two per-bench budgets missed) and 1,158 s and 6,579 core-seconds (CI of 36aec26, offset's budget missed, 353 against 300) ("CI time with revision 5") |
 | M5 | the buffer's layout script carries a general channel router | reading layout/alano_buf.tcl; its table checks and tests/test_layout_routes.tcl | met: each net's tracks and columns in a routes table written by hand beside the device table; no assignment, cycle search or packing left; DRC- and LVS-clean at revision 5, 31,530 um^2 (265.9 x 118.6 um) ("Buffer revision 5", Layout) |
 | M6 | the droop bench stops at tt, 85 C, 1.7 V | droop bench with HOLD forced only in hold and 0.2 us pin steps, run once at tt, 85 C, 1.7 V; `make droopcheck` | met: figures on the nominal run and all 20 samples at that point; the forced figure within 0.3% and 3.3% of the floating hold's (records below) |
 | P1 | C_c of 1.5 pF leaves too little margin and misses 10 MHz | stab bench, every loop; the candidates' stab decks | the C_c target dropped: revision 5 has 6.6 pF on each fold node and 60 deg or more in the channel at every corner (pm_pin_track 60.5 deg worst, at fast_hot, CI); speed is left to the guard path. A pole table of alano_buf was not made, since no speed is planned inside it |
 | P2 | a boost into nsw cannot reach 17 V/us | the candidates' record (slew enhancer) | not built: the enhancer was judged by hand (at least 0.59 V of lag at revision 5's unity gain) and not drawn; the chosen path leaves alano_buf's slew as it is |
 | P3 | the 0.2 V lag does not follow, and a dead-zone boost risks a limit cycle | lag from a transient of the pin-like edge (benches/guard, `make candidates`) | measured for each candidate on the schematic: split-band 248 mV with a linear link, 176 mV with the bound of a current-limited one, the composite 611 mV, the slower pin 846 mV, the channel as it stands 855 mV (below); no dead-zone boost built |
 | P4 | the pin ratio needs a sigma of 0.85 mV | offset_mc and pin_ratio_mc on three draws, drawn buffer (records in "Buffer revision 5") | met on CI's draw: each buffer's sigma at most 0.84 mV at the range ends; on seeds 2 and 3 at most 0.75 mV but for the pin buffer at 0.1 V, fast_hot on seed 3, 0.88 mV (doc/attempts/sigma_1.md); pin_ratio_mc 13.8 (CI's draw, every corner), 14.5 and 14.2 (seeds 2 and 3, fast_hot) worst on three draws at fast_hot, 125 C |
-| P5 | mending the operating point alone leaves about 8,600 core-seconds | per-bench budgets (pin 3,000, droop 2,700, offset 300, the rest 2,000) against the cost table of .ci/run | within 25 minutes (1,303 s) and 8,000 core-seconds (7,267) in the CI of 80f7872, pin (2,592) and droop (2,089) within their budgets; offset (385 against 300) and the rest (2,201 against 2,000) missed there, in a run where the drv and flow benches, whose circuits did not change, took 1.5 times their time in the CI of f869a84 ("CI time with revision 5" below) |
+| P5 | mending the operating point alone leaves about 8,600 core-seconds | per-bench budgets (pin 3,000, droop 2,700, offset 300, the rest 2,000) against the cost table of .ci/run | within 25 minutes (1,303 s) and 8,000 core-seconds (7,267) in the CI of 80f7872, pin (2,592) and droop (2,089) within their budgets; offset (385 against 300) and the rest (2,201 against 2,000) missed there, in a run where the drv and flow benches, whose circuits did not change, took 1.5 times their time in the CI of f869a84; in the CI of 36aec26 (1,158 s, 6,579 core-seconds) only offset misses (353 against 300; "CI time with revision 5" below) |
 | Q1 | split-band keeps S1 on alano_buf's output, so settle_fast (1 mV after 1 us) is out of its reach, which the choice did not say | settle bench at ttrack = 1 us on the built path, every corner (`make settle1us`); `make candreview` for the probe | open for part 2: with the link's bound the held error after 1 us reads 326 mV at slow_cold (the channel as it stands 348 mV) and 0.93 mV at fast_hot (schematic); a single pole at 1.29 MHz behind the pin's 96 ns leaves 1.75 mV at 1 us even without a slew limit. Fix: part 2 says where S1's 1 us precision comes from (a fast node nulled by alano_buf on S1's side, as in the composite, or a pin buffer fast in slew and bandwidth) |
 | Q2 | the link's bound cannot be built: 1 uA of limit at 10 kOhm is 10 mV between limit and balance, under kT/q | lag deck with the link in transistors at slow_cold and fast_hot; mode.fwd_steps_mv at every corner | open for part 2: links a circuit gives (`make candreview`, schematic): a MOS limiter lags 196 mV at slow_cold and 222 mV at fast_hot, a differential pair 296 and 311 mV with J2 310 mV forward against the mode row's 300; a dead-zone link 171 and 181 mV. Fix: the link specified by what a circuit gives (conductance near balance and current when open set apart: a switch outside a dead zone), and the lag margin won from C_f against GUARD's own capacitance and from XF, with room for extraction and mismatch |
 | Q3 | the candidates' lag was judged at slow_cold alone, where split-band's binds at fast_hot | the candidates' lag at slow_cold, tt and fast_hot | open for part 2: the bound lags 174 mV at slow_cold and 183 mV at fast_hot, the MOS limiter 196 and 222 mV (schematic). Fix: the lag at three corners in `make candidates` |
@@ -603,6 +603,15 @@ revision 4's 195 and 328; an offset run spends about 4.5 s of its 6 s before its
 start (1.6 s of analysis, 1,309 Newton iterations, 270 time points; a timed copy of a CI run
 folder's deck). The benches with the buffers in them grew most (mode, stab, model 1.7 to 1.9
 times); which part of that is the slower buffer's and which the machine's was not measured. No bench was cut for this run: the two budgets stand missed on this record.
+
+A second clean-clone .ci/run, on 36aec26 (the same design; docs, a post script's file reading
+and the schematic's notes changed), took 1,158 s with 6,579 core-seconds of spec rows and every
+row's figure as in 80f7872's run: pin 2,471, droop 2,115, offset 353, the rest 1,640 (stab 449,
+model 389, function 183, mode 142, seq 103, settle 98, startup 94, flow 84, drv 63, buf_step 15,
+logic 12, supply 8). drv and flow read about as in the CI of f869a84 there (63 against 56, 84
+against 84), so on this run the machine was near its former speed: the offset bench misses its
+300 core-seconds by itself (353, about 3.8 s a run, most of it the set-up before the analyses),
+and the rest is within its 2,000. Not mended here.
 
 ### CI time and the mismatch samples (R8, the record of f08c2ac)
 

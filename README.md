@@ -25,7 +25,7 @@ channel runs from 1.62 to 1.98 V and -40 to 125 C.
 | alano_tsw | xschem/alano_tsw.sch, layout/alano_tsw.tcl | S1, S3 lvt TGs, S2 with bootstrapped wells, S4, 5 pF cap_mim_m3_1; drawn |
 | alano_drv | xschem/alano_drv.sch | switch drivers, BOOT latch, slow guard TG drive held until START, break-before-make rail-tie and well-control signals |
 | alano_bias | xschem/alano_bias.sch | constant-gm bias on res_high_po with start-up and START |
-| alano_channel | spice/alano_channel.spice | the top level, hand-written, with the estimate of the vertical PNP under J3 |
+| alano_channel | spice/alano_channel.spice | the top level, hand-written (the pin benches add the estimate of the vertical PNP under J3; the top level does not carry it) |
 | alano_seq | rtl/alano_seq.sv, flow/alano_seq.tcl | production test sequencer: a bootstrapped pass, then a rails-tied pass; through the stock OpenROAD flow on sky130_fd_sc_hd |
 | alano_channel (model) | model/alano_channel.sv, model/alano_params.svh | real-number SystemVerilog model of the channel for chip simulations, with parameter sets at tt, slow_cold and fast_hot |
 

@@ -164,6 +164,10 @@ fast_hot agreed within 6% (doc/review.md, revision 4's record). With the worst d
   no kit model. The pin benches carry an estimate from 39 kit pnp_05v5_W3p40L3p40 devices,
   scaled by J3's 446 um^2 p-well (about 32 pA at ff, 125 C). It is not in the other benches,
   where it stopped transients at -40 C.
+- The kit's deep n-well diodes (pw2dn and ps2dn) carry a series resistance that ngspice
+  mishandles, so every bench that runs the channel sets rs = 0 on them at run time
+  (benches/kit_dnw.spice); a simulation of these netlists in ngspice must do the same. The
+  T-switch's own hold-leakage bench (benches/tsw_leak.spice) keeps the kit's rs.
 - The kit does not model leakage of the cap_mim_m3_1 capacitors (hold and pin).
 - Noise is not characterised. ngspice's devices are silent in transient, and it has no
   periodic noise analysis.

@@ -166,8 +166,9 @@ fast_hot agreed within 6% (doc/review.md, revision 4's record). With the worst d
   where it stopped transients at -40 C.
 - The kit's deep n-well diodes (pw2dn and ps2dn) carry a series resistance that ngspice
   mishandles, so every bench that runs the channel sets rs = 0 on them at run time
-  (benches/kit_dnw.spice); a simulation of these netlists in ngspice must do the same. The
-  T-switch's own hold-leakage bench (benches/tsw_leak.spice) keeps the kit's rs.
+  (benches/kit_dnw.spice); a simulation of the channel's schematic or extracted netlists in
+  ngspice must do the same. The tsw_leak row runs on the sign-off's own extraction of the
+  T-switch, which holds no deep n-well diode.
 - The kit does not model leakage of the cap_mim_m3_1 capacitors (hold and pin).
 - Noise is not characterised. ngspice's devices are silent in transient, and it has no
   periodic noise analysis.
